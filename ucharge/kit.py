@@ -6,7 +6,9 @@ import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
+# Run folders live under build/; a worker that runs beside another sets UCHARGE_BUILD to
+# a folder of its own (build/<worker>) so that no two runs share one.
+BUILD = Path(os.environ.get("UCHARGE_BUILD") or ROOT / "build").resolve()
 KNOWN_KITS = ("sky130A",)
 
 

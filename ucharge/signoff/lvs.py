@@ -74,12 +74,36 @@ def lvs(gds, top, schem, schem_top, rundir, flat=False) -> LvsResult:
     return netgen(layout, top, schem, schem_top, rundir)
 
 
+def label_tracks(gds, top, dst) -> Path:
+    """A copy of a cell's GDS whose eight met2 power-clock tracks carry pin labels
+    (CK0..CK3, PULSE0..PULSE3). Extracted for simulation, each track is then a port that
+    the bench ties to its source, as a tiled row ties it to the row's strap: no track is
+    a floating node. Cell LVS and the LEF use the unlabelled cell (tracks are OBS)."""
+    import gdstk
+    from ucharge.geometry import template as T
+    from ucharge.geometry.draw import STAMP
+    from ucharge.geometry.layers import PIN, LABEL
+    lib = gdstk.read_gds(str(gds))
+    cell = next(c for c in lib.cells if c.name == top)
+    (x0, _), (x1, _) = cell.bounding_box()
+    for net in T.TRACK_NETS:
+        y = T.TRACK_Y[net] / 1000
+        cell.add(gdstk.rectangle((x0, y - T.TRACK_W / 2000), (x1, y + T.TRACK_W / 2000),
+                                 layer=PIN["met2"][0], datatype=PIN["met2"][1]))
+        cell.add(gdstk.Label(net, (round((x0 + x1) / 2 * 200) / 200, y),
+                             layer=LABEL["met2"][0], texttype=LABEL["met2"][1]))
+    lib.write_gds(str(dst), timestamp=STAMP)
+    return Path(dst)
+
+
 def extract_cell(cell, corner, rundir) -> Path:
     """Magic-extracted netlist with R and C of library cell `cell` at `corner`'s RC
-    (spec.yaml corners -> rc -> magic_style), built from source into rundir."""
+    (spec.yaml corners -> rc -> magic_style), built from source into rundir, its clock
+    tracks labelled as ports (label_tracks)."""
     from ucharge.cells.library import build
     from ucharge.spec import SPEC
     rundir = Path(rundir)
     cells = build(rundir / "cells")
     style = SPEC["rc"][SPEC["corners"][corner]["rc"]]["magic_style"]
-    return extract(cells[cell].gds, cell, rundir / corner, "pex", style=style)
+    gds = label_tracks(cells[cell].gds, cell, rundir / f"{cell}_{corner}_tracks.gds")
+    return extract(gds, cell, rundir / corner, "pex", style=style)

@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from ucharge.kit import ROOT, run_dir
+from ucharge.kit import ROOT, BUILD, run_dir
 from ucharge.cells.library import build
 from ucharge.cells.arrays import strip, abutment
 from ucharge.geometry import template as T
@@ -53,7 +53,7 @@ def table(recs):
 
 
 def main(out):
-    d = run_dir(*Path(out).resolve().relative_to(ROOT / "build").parts)
+    d = run_dir(*Path(out).resolve().relative_to(BUILD).parts)
     cells = build(d / "cells")
     recs = []
     for c in LOGIC:
@@ -67,4 +67,4 @@ def main(out):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff"))
+    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else BUILD / "signoff"))

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from ucharge import kit
 from ucharge.sim import measure, session, stimulus, verilog_match
-from ucharge.sim.netlist import instance
+from ucharge.sim.netlist import instance, tracks
 from ucharge.sim.session import Bench
 from ucharge.spec import CORNERS, SPEC
 
@@ -67,6 +67,8 @@ def chain_bench(netlist, setup: ChainSetup, prefix: str = "ch", cell: str = "eel
     lines.append(stimulus.pwl_line(f"V{p}a", f"{p}_a", "0", stimulus.data_points(clk, setup.bits(), 1)))
     lines.append(stimulus.pwl_line(f"V{p}ab", f"{p}_ab", "0", stimulus.data_points(clk, setup.bits(), 0)))
     probes = []
+    phases = {k % 4: k for k in range(setup.stages) if k < 4}
+    row = tracks({j: f"{p}_ck{k}" for j, k in phases.items()}, {j: f"{p}_pl{k}" for j, k in phases.items()})
     for k in range(setup.stages):
         ph = k % 4
         a, ab = (f"{p}_a", f"{p}_ab") if k == 0 else (f"{p}_y{k - 1}", f"{p}_yb{k - 1}")
@@ -75,7 +77,7 @@ def chain_bench(netlist, setup: ChainSetup, prefix: str = "ch", cell: str = "eel
         lines.append(stimulus.pwl_line(f"V{p}pl{k}", pl, "0", stimulus.pulse_points(clk, ph, setup.cycles)))
         lines.append(instance(netlist, cell, f"{p}s{k}", {
             "A": a, "AB": ab, "CK": ck, "PULSE": pl, "Y": y, "YB": yb,
-            "VGND": "0", "VNB": "0", "VPB": f"{p}_vpwr", "VPWR": f"{p}_vpwr"}))
+            "VGND": "0", "VNB": "0", "VPB": f"{p}_vpwr", "VPWR": f"{p}_vpwr", **row}))
         lines.append(f"C{p}y{k} {y} 0 {setup.load_f:.6g}")
         lines.append(f"C{p}yb{k} {yb} 0 {setup.load_f:.6g}")
         probes += [f"v({y})", f"v({yb})", f"v({ck})", f"v({pl})", f"i(v{p}ck{k})", f"i(v{p}pl{k})"]

@@ -19,3 +19,14 @@ def instance(path, name: str, inst: str, nodes: dict) -> str:
     if missing:
         raise ValueError(f"{inst}: ports {missing} of {name} not connected")
     return f"X{inst} " + " ".join(nodes[p] for p in ports) + f" {name}"
+
+
+def tracks(ck: dict, pulse: dict) -> dict:
+    """Nodes for the eight clock-track ports of an extracted cell (see
+    signoff.lvs.label_tracks): track CKj on ck[j], PULSEj on pulse[j], as a tiled row
+    ties them to its straps; a phase the bench does not drive is held at 0 V."""
+    out = {}
+    for j in range(4):
+        out[f"CK{j}"] = ck.get(j, "0")
+        out[f"PULSE{j}"] = pulse.get(j, "0")
+    return out

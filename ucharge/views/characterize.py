@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from ucharge.geometry.template import ROW_H, SITE_W, sites
-from ucharge.kit import ROOT
+from ucharge.kit import ROOT, BUILD
 from ucharge.sim import netlist, session
 from ucharge.spec import CORNERS, SPEC, VDD
 from ucharge.views import liberty as lib
@@ -108,7 +108,8 @@ def data_points(bits):
 def cell_line(spice, b, a, ab):
     return netlist.instance(spice, "eel_buf", b, dict(
         A=a, AB=ab, CK=f"{b}_ck", PULSE=f"{b}_p", Y=f"{b}_y", YB=f"{b}_yb",
-        VGND="0", VNB="0", VPB=f"{b}_vpb", VPWR=f"{b}_vpb"))
+        VGND="0", VNB="0", VPB=f"{b}_vpb", VPWR=f"{b}_vpb",
+        **netlist.tracks({0: f"{b}_ck"}, {0: f"{b}_p"})))
 
 
 def common(b, ramp, load):
@@ -472,7 +473,7 @@ def main(argv=None):
     ap.add_argument("--netlist", default="extracted",
                     help="'extracted' (Magic, with R and C, at the corner's RC), or an eel_buf "
                          f"netlist file ({{corner}} is replaced), e.g. {shown(SPICE)}")
-    ap.add_argument("--rundir", default=str(ROOT / "build" / "views" / "characterize"))
+    ap.add_argument("--rundir", default=str(BUILD / "views" / "characterize"))
     ap.add_argument("--check", action="store_true",
                     help="then compare the committed views/lib files with the new ones")
     args = ap.parse_args(argv)
