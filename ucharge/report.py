@@ -1,5 +1,7 @@
 """The committed short report (reports/REPORT.md): cell sign-off, chain residuals, Liberty
-arcs, the routed block and the CI stage times, gathered from the main job's outputs."""
+arcs, the routed block and the table of gates, gathered from the main job's outputs. It
+carries no run times or absolute paths, so a rerun leaves it byte-identical (stage and tool
+times go to build/ and the CI log)."""
 import shutil
 import sys
 
@@ -50,9 +52,6 @@ def section(title, path, note="") -> str:
 
 
 def main() -> int:
-    stage = BUILD / "stage_times.md"
-    if stage.exists():
-        shutil.copy(stage, REPORTS / "stage_times.md")
     block = BUILD / "flow" / "block" / "summary.md"
     if block.exists():
         shutil.copy(block, REPORTS / "block.md")
@@ -65,7 +64,7 @@ def main() -> int:
              section("Liberty", REPORTS / "liberty.md"),
              section("Independent re-simulation", REPORTS / "independent.md"),
              section("Routed block", REPORTS / "block.md"),
-             section("CI stage wall times", REPORTS / "stage_times.md", "From the last `make test` run.\n\n")]
+             section("Gates", REPORTS / "gates.md")]
     (REPORTS / "REPORT.md").write_text("\n".join(parts))
     print((REPORTS / "REPORT.md").read_text())
     missing = [p for p in parts if "not produced" in p]

@@ -1,7 +1,7 @@
 """Run the test suite stage by stage, in the specification's order (rules, cells, simulation,
 views, block), timing each stage; every test file must belong to a stage.
 
-Writes build/stage_times.md and ends with one plain line 'N passed, N failed'."""
+Writes build/stage_times.md (never a committed report: times differ run to run) and ends with one plain line 'N passed, N failed'."""
 import re
 import subprocess
 import sys
@@ -15,20 +15,26 @@ STAGES = [
     ("cells: DRC, LVS, relaxed rules, XOR", ("test_1", "test_xor", "test_relaxed")),
     ("simulation", ("test_sim",)),
     ("views: LEF, Liberty, Verilog", ("test_lef", "test_liberty", "test_verilog", "test_independent")),
-    ("block: SDC, phase rule, routed block", ("test_sdc", "test_phase", "test_block")),
+    ("block: SDC, phase rule, routed block", ("test_sdc", "test_phase", "test_sta", "test_block")),
 ]
 
 
-def stage_files():
-    files = sorted((ROOT / "tests").glob("test_*.py"))
+def stage_files(files=None):
+    """[(stage, [test files])] in order; a test file in no stage is an error."""
+    files = sorted((ROOT / "tests").glob("test_*.py")) if files is None else sorted(files)
     plan, left = [], set(files)
     for name, prefixes in STAGES:
         mine = [f for f in files if f.name.startswith(prefixes)]
         left -= set(mine)
         plan.append((name, mine))
     if left:
-        sys.exit(f"test files in no stage: {sorted(f.name for f in left)}")
+        raise SystemExit(f"test files in no stage: {sorted(f.name for f in left)}")
     return plan
+
+
+def without_tests(plan) -> list:
+    """Stages that have no test file: each fails the run (it has proven nothing)."""
+    return [name for name, files in plan if not files]
 
 
 def counts(text):
@@ -44,8 +50,10 @@ def main():
     BUILD.mkdir(exist_ok=True)
     rows, total = [], {"passed": 0, "failed": 0, "error": 0}
     for name, files in plan:
-        if not files:
-            rows.append((name, 0.0, "no tests yet"))
+        if name in without_tests(plan):
+            rows.append((name, 0.0, "FAILED: no test file"))
+            total["error"] += 1
+            print(f"== stage '{name}': FAILED, no test file", flush=True)
             continue
         t0 = time.time()
         res = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",

@@ -101,7 +101,7 @@ def shown(netlist) -> str:
     return str(p.relative_to(kit.ROOT)) if p.is_relative_to(kit.ROOT) else str(p)
 
 
-def report(netlist, results: dict, setup: ChainSetup, seconds: dict, match: dict, model) -> tuple:
+def report(netlist, results: dict, setup: ChainSetup, match: dict, model) -> tuple:
     """Markdown: residual and settled level per stage/rail/corner, high level, energy."""
     limit = SPEC["limits"]["wait_residual_eel_mv"]
     lines = ["# Four-stage eel_buf chain", "",
@@ -129,11 +129,10 @@ def report(netlist, results: dict, setup: ChainSetup, seconds: dict, match: dict
     lines += ["", "Swing: the lowest high level. CK energy: net V*I of the CK sources over the "
               "measured cycles, per cycle and stage (the PULSE energy needs a finer step than this "
               "bench's; see the independent Liberty bench).", "",
-              "| corner | swing V | of VDD | CK energy fJ/cycle/stage | run s |", "|---|---|---|---|---|"]
+              "| corner | swing V | of VDD | CK energy fJ/cycle/stage |", "|---|---|---|---|"]
     for corner, m in results.items():
         sw = min(m["high"].values())
-        lines.append(f"| {corner} | {sw:.3f} | {sw / setup.clk.vdd:.1%} | {m['energy_ck'] * 1e15:.2f} | "
-                     f"{seconds.get(corner, 0):.0f} |")
+        lines.append(f"| {corner} | {sw:.3f} | {sw / setup.clk.vdd:.1%} | {m['energy_ck'] * 1e15:.2f} |")
     lines += ["", "Verilog match (logic value sign(Y-YB), valid if |Y-YB| >= VDD/2, at the middle "
               f"of every hold quarter of every measured cycle, vs Icarus on `{shown(model)}`):", ""]
     for corner, bad in match.items():
@@ -158,13 +157,14 @@ def main(argv=None) -> int:
     if args.extracted:
         netlist = extracted(rundir)
     files, seconds = run(netlist, rundir, setup)
+    print(", ".join(f"{c}: {s:.0f} s" for c, s in seconds.items()))
     results = {c: measure.chain_figures(session.read_wrdata(f), setup) for c, f in files.items()}
     try:
         model = verilog_match.read_model(verilog_match.run_model(args.model, setup, rundir / "icarus"))
         match = {c: verilog_match.compare(session.read_wrdata(f), model, setup) for c, f in files.items()}
     except (OSError, RuntimeError) as err:          # no model or no samples: a failure
         match = {c: [str(err)] for c in files}
-    text, verdict = report(netlist, results, setup, seconds, match, args.model)
+    text, verdict = report(netlist, results, setup, match, args.model)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(text)
     print(text)

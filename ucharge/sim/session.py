@@ -2,6 +2,7 @@
 corner runs inside the same circuit (benches are disjoint sub-circuits sharing one
 transient analysis). Results come back from ngspice's wrdata file, never from stdout.
 """
+import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +11,27 @@ import numpy as np
 
 from ucharge import kit
 from ucharge.spec import CORNERS
+
+
+class SimError(RuntimeError):
+    pass
+
+
+# Lines of an ngspice log that fail the run: a floating node, a step that collapsed, an
+# error, or an operating point that did not converge (ngspice then carries on regardless).
+LOG_FAILURES = re.compile(r"singular matrix|timestep too small|\berror\b|stepping failed|"
+                          r"op failed|no convergence|iteration limit", re.I)
+
+
+def check_log(path) -> None:
+    """Raise SimError on the first failing line of an ngspice log (see LOG_FAILURES);
+    an empty log (ngspice printed nothing) fails too."""
+    text = Path(path).read_text() if Path(path).exists() else ""
+    if not text.strip():
+        raise SimError(f"ngspice printed nothing: {path}")
+    for line in text.splitlines():
+        if LOG_FAILURES.search(line):
+            raise SimError(f"{path}: {line.strip()}")
 
 
 @dataclass
@@ -53,20 +75,31 @@ def run(corner: str, benches, includes, tstop_s: float, tstep_s: float, rundir: 
     deck.write_text(deck_text(corner, benches, includes, tstop_s, tstep_s, out))
     if out.exists():
         out.unlink()
-    with open(rundir / f"{corner}.log", "w") as log:
-        subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, stdout=log,
-                       stderr=subprocess.STDOUT, check=False)
+    _ngspice(deck, rundir / f"{corner}.log")
     if not out.exists():
-        raise RuntimeError(f"ngspice wrote no results for {corner}: see {rundir / (corner + '.log')}")
+        raise SimError(f"ngspice wrote no results for {corner}: see {rundir / (corner + '.log')}")
     return read_wrdata(out)
 
 
+def _ngspice(deck: Path, log: Path) -> None:
+    with open(log, "w") as fh:
+        subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=fh,
+                       stderr=subprocess.STDOUT, check=False)
+    check_log(log)
+
+
 def read_wrdata(path: Path) -> dict:
+    """{vector name: array} of a wrdata file; fewer than two points, a header that does
+    not fit the columns, or a value that is not finite is an error."""
     with open(path) as fh:
         header = fh.readline().split()
     data = np.loadtxt(path, skiprows=1, ndmin=2)
     if data.shape[0] < 2:
-        raise RuntimeError(f"{path}: no simulation points")
+        raise SimError(f"{path}: no simulation points")
+    if data.shape[1] != len(header):
+        raise SimError(f"{path}: {len(header)} names for {data.shape[1]} columns")
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"{path}: values that are not finite")
     return {name: data[:, i] for i, name in enumerate(header)}
 
 
@@ -87,24 +120,26 @@ def run_corners(jobs: dict, tstop_s: float, tstep_s: float, rundir: Path, worker
     return {c: f for c, f, _ in done}, {c: s for c, _, s in done}
 
 
+def script_text(corner: str, benches, includes, control) -> str:
+    """A deck for `corner` whose .control block is the caller's lines."""
+    head = deck_text(corner, benches, includes, 1.0, 1.0, Path("unused")).split("\n.control\n")[0]
+    return head + "\n.control\nset num_threads=1\n" + "\n".join(control) + "\nquit\n.endc\n.end\n"
+
+
 def run_script(corner: str, benches, includes, control, rundir: Path, outputs) -> dict:
     """One ngspice process for a corner running the caller's .control lines (for example
     a transient with wrdata, then a bisection loop of shorter transients writing its
     result with echo). Returns {name: Path} for `outputs`; a missing one is an error."""
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
-    head = deck_text(corner, benches, includes, 1.0, 1.0, rundir / "unused").split("\n.control\n")[0]
     deck = rundir / f"{corner}.cir"
-    deck.write_text(head + "\n.control\nset num_threads=1\n" + "\n".join(control)
-                    + "\nquit\n.endc\n.end\n")
+    deck.write_text(script_text(corner, benches, includes, control))
     files = {name: rundir / name for name in outputs}
     for f in files.values():
         if f.exists():
             f.unlink()
-    with open(rundir / f"{corner}.log", "w") as log:
-        subprocess.run(["ngspice", "-b", str(deck)], cwd=rundir, stdout=log,
-                       stderr=subprocess.STDOUT, check=False)
+    _ngspice(deck, rundir / f"{corner}.log")
     missing = [str(f) for f in files.values() if not f.exists()]
     if missing:
-        raise RuntimeError(f"ngspice wrote no {missing} for {corner}: see {rundir / (corner + '.log')}")
+        raise SimError(f"ngspice wrote no {missing} for {corner}: see {rundir / (corner + '.log')}")
     return files

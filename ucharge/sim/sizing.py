@@ -105,7 +105,7 @@ def sweep(rundir, points=POINTS, schematic=chain.SCHEMATIC, setup=SETUP):
     return out, ron, seconds
 
 
-def table(results: dict, ron: dict, seconds: dict) -> str:
+def table(results: dict, ron: dict) -> str:
     keys = list(next(iter(ron.values())))
     lines = ["| corner | " + " | ".join(f"R_on {k.upper()} W={w} kohm" for k, w in keys) + " |",
              "|---" * (1 + len(keys)) + "|"]
@@ -121,15 +121,14 @@ def table(results: dict, ron: dict, seconds: dict) -> str:
                          f"{max(m['residual'].values()) * 1e3:.1f} | {max(m['settled'].values()) * 1e3:.1f} | "
                          f"{min(m['high'].values()):.3f} | {m['energy_ck'] * 1e15:.2f} | "
                          f"{m['energy_pulse'] * 1e15:.3f} |")
-    lines.append("")
-    lines.append("Run time (s): " + ", ".join(f"{c} {s:.0f}" for c, s in seconds.items()))
     return "\n".join(lines) + "\n"
 
 
 def main() -> int:
     rundir = kit.run_dir("sim", "sizing")
     results, ron, seconds = sweep(rundir)
-    text = table(results, ron, seconds)
+    text = table(results, ron)
+    print("run time (s): " + ", ".join(f"{c} {s:.0f}" for c, s in seconds.items()))
     (rundir / "sizing.md").write_text(text)
     doc = DOC.read_text()
     if BEGIN not in doc or END not in doc:

@@ -326,6 +326,13 @@ def bisection(values):
     return -s_pass, h_pass
 
 
+def deck(corner, spice):
+    """The whole ngspice deck of one corner (what characterize() runs)."""
+    bs = benches(spice)
+    return session.script_text(corner, bs, [spice], control([p for b in bs for p in b.probes],
+                                                            "main.txt", "bisect.txt"))
+
+
 def characterize(corner, spice, rundir):
     """Run one corner; returns (figures, seconds)."""
     t0 = time.time()
@@ -362,6 +369,8 @@ becomes valid; CK 50 % to output 50 %; rise_transition 20-80 %), falling_edge ar
 to zero: the rail follows CK down in recover and PULSE finishes the fall in wait, so
 fall_transition 80-20 % spans into the wait quarter). Tables are indexed by CK's 20-80 %
 transition and the load on the measured rail; the other rail carries the same load.
+The cell's own clock tracks (CK0 and PULSE0 over its width) are driven with CK and PULSE,
+as a row's straps would be; the other six tracks are held at 0 V.
 Capacitances: charge drawn from the pin over its rising ramp, divided by VDD (A and AB
 over the input's evaluate ramp, PULSE over its rising edge, CK over its evaluate ramp
 with both rails unloaded).

@@ -8,6 +8,8 @@
  * to zero: the rail follows CK down in recover and PULSE finishes the fall in wait, so
  * fall_transition 80-20 % spans into the wait quarter). Tables are indexed by CK's 20-80 %
  * transition and the load on the measured rail; the other rail carries the same load.
+ * The cell's own clock tracks (CK0 and PULSE0 over its width) are driven with CK and PULSE,
+ * as a row's straps would be; the other six tracks are held at 0 V.
  * Capacitances: charge drawn from the pin over its rising ramp, divided by VDD (A and AB
  * over the input's evaluate ramp, PULSE over its rising edge, CK over its evaluate ramp
  * with both rails unloaded).
@@ -90,13 +92,13 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.00970376;
+      capacitance : 0.0123506;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0427378");
+          values ("0.0427594");
         }
         fall_power (scalar) {
           values ("0");
@@ -105,27 +107,27 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00171723;
+      capacitance : 0.00171871;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-1.20605");
+          values ("-1.21094");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-1.24023");
+          values ("-1.24512");
         }
       }
     }
     pin (AB) {
       direction : input;
-      capacitance : 0.00173045;
+      capacitance : 0.00173182;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -145,12 +147,12 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (PULSE) {
       direction : input;
-      capacitance : 0.00420265;
+      capacitance : 0.00602563;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0002022");
+          values ("0.000257712");
         }
         fall_power (scalar) {
           values ("0");
@@ -167,14 +169,14 @@ library (ucharge__ss_100C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("0.910795, 1.23575", \
-            "0.953694, 1.32302");
+          values ("0.911807, 1.23652", \
+            "0.954783, 1.32383");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("2.27909, 2.10565", \
-            "2.94827, 2.73406");
+          values ("2.2781, 2.10509", \
+            "2.94717, 2.73342");
         }
       }
       timing () {
@@ -183,14 +185,14 @@ library (ucharge__ss_100C_3v30) {
         cell_fall (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("0.20483, 0.349791", \
-            "0.206381, 0.35276");
+          values ("0.206109, 0.351526", \
+            "0.207643, 0.354509");
         }
         fall_transition (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("8.77569, 8.78463", \
-            "9.37662, 9.38738");
+          values ("8.77451, 8.78495", \
+            "9.37556, 9.38774");
         }
       }
     }
@@ -204,14 +206,14 @@ library (ucharge__ss_100C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("0.893789, 1.22398", \
-            "0.933443, 1.30877");
+          values ("0.895064, 1.22499", \
+            "0.934812, 1.30985");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("2.27579, 2.0994", \
-            "2.94614, 2.72914");
+          values ("2.2742, 2.09832", \
+            "2.94437, 2.72793");
         }
       }
       timing () {
@@ -220,14 +222,14 @@ library (ucharge__ss_100C_3v30) {
         cell_fall (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("0.19806, 0.340771", \
-            "0.199557, 0.343603");
+          values ("0.199257, 0.342403", \
+            "0.200736, 0.345247");
         }
         fall_transition (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("8.77793, 8.7816", \
-            "9.37892, 9.38463");
+          values ("8.77686, 8.78178", \
+            "9.37797, 9.38488");
         }
       }
     }

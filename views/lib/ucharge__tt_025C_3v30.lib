@@ -8,6 +8,8 @@
  * to zero: the rail follows CK down in recover and PULSE finishes the fall in wait, so
  * fall_transition 80-20 % spans into the wait quarter). Tables are indexed by CK's 20-80 %
  * transition and the load on the measured rail; the other rail carries the same load.
+ * The cell's own clock tracks (CK0 and PULSE0 over its width) are driven with CK and PULSE,
+ * as a row's straps would be; the other six tracks are held at 0 V.
  * Capacitances: charge drawn from the pin over its rising ramp, divided by VDD (A and AB
  * over the input's evaluate ramp, PULSE over its rising edge, CK over its evaluate ramp
  * with both rails unloaded).
@@ -90,13 +92,13 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.00782578;
+      capacitance : 0.00983037;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.03866");
+          values ("0.0386727");
         }
         fall_power (scalar) {
           values ("0");
@@ -105,7 +107,7 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.0015221;
+      capacitance : 0.00152296;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -119,20 +121,20 @@ library (ucharge__tt_025C_3v30) {
         related_pin : "CK";
         timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-1.5332");
+          values ("-1.53809");
         }
       }
     }
     pin (AB) {
       direction : input;
-      capacitance : 0.00152716;
+      capacitance : 0.00152795;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-1.40625");
+          values ("-1.40137");
         }
       }
       timing () {
@@ -145,12 +147,12 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (PULSE) {
       direction : input;
-      capacitance : 0.00330753;
+      capacitance : 0.00472678;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         rise_power (scalar) {
-          values ("0.00017437");
+          values ("0.000196352");
         }
         fall_power (scalar) {
           values ("0");
@@ -167,14 +169,14 @@ library (ucharge__tt_025C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("0.799704, 1.09938", \
-            "0.838102, 1.17982");
+          values ("0.799954, 1.09954", \
+            "0.838382, 1.17999");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("2.26923, 2.09647", \
-            "2.92885, 2.7221");
+          values ("2.26914, 2.0965", \
+            "2.92874, 2.72212");
         }
       }
       timing () {
@@ -183,14 +185,14 @@ library (ucharge__tt_025C_3v30) {
         cell_fall (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("0.150933, 0.270645", \
-            "0.151679, 0.27258");
+          values ("0.151415, 0.27129", \
+            "0.15216, 0.273233");
         }
         fall_transition (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("8.76265, 8.79183", \
-            "9.36429, 9.39407");
+          values ("8.76226, 8.79209", \
+            "9.36393, 9.39431");
         }
       }
     }
@@ -204,14 +206,14 @@ library (ucharge__tt_025C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("0.786191, 1.0901", \
-            "0.822064, 1.16864");
+          values ("0.7867, 1.09049", \
+            "0.82261, 1.16906");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("2.26703, 2.0926", \
-            "2.92745, 2.71881");
+          values ("2.26644, 2.09221", \
+            "2.92679, 2.71837");
         }
       }
       timing () {
@@ -220,14 +222,14 @@ library (ucharge__tt_025C_3v30) {
         cell_fall (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("0.14631, 0.264208", \
-            "0.147023, 0.266053");
+          values ("0.14675, 0.264784", \
+            "0.147461, 0.266635");
         }
         fall_transition (ck_tran_load) {
           index_1 ("4.8, 6");
           index_2 ("0.005, 0.01");
-          values ("8.76369, 8.78838", \
-            "9.36519, 9.39101");
+          values ("8.76328, 8.7885", \
+            "9.36482, 9.39112");
         }
       }
     }

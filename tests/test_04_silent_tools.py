@@ -1,0 +1,109 @@
+"""A tool that did nothing is a failure: each tool wrapper of the suite, run with that tool
+replaced by a stand-in that prints nothing, writes nothing and exits 0 (first on PATH),
+must raise, saying why. Magic and netgen exit 0 whatever happens, so every wrapper decides
+from the report file the tool should have written."""
+import os
+import stat
+
+import pytest
+
+from ucharge import kit
+from ucharge.flow import corners, merge, route, sdc, sta
+from ucharge.flow.tools import FlowError
+from ucharge.signoff import drc, lvs, relaxed, xor
+from ucharge.sim import chain, session, verilog_match
+from ucharge.views import characterize, lefcheck
+
+CORNER = "tt_025C_3v30"
+SCHEMATIC = kit.ROOT / "views" / "spice" / "eel_buf.spice"
+
+
+def _inputs(d, cells):
+    """Files the wrappers are handed (the silent tool never reads them)."""
+    d.mkdir(parents=True, exist_ok=True)
+    for name in ("tech.lef", "cell.lef", "in.def", "block.v", "block.sdc", "block.spef"):
+        (d / name).write_text("")
+    return d
+
+
+def _cases(cells, d):
+    gds = cells["eel_buf"].gds
+    f = _inputs(d / "in", cells)
+    setup = chain.ChainSetup()
+    return {
+        "magic": [
+            ("magic_drc", lambda: drc.magic_drc(gds, "eel_buf", d / "m1"), drc.SignoffError, "Magic DRC"),
+            ("extract", lambda: lvs.extract(gds, "eel_buf", d / "m2"), drc.SignoffError, "extraction"),
+            ("merge", lambda: merge.merge([gds], f / "tech.lef", f / "in.def", "blk", d / "m3"),
+             FlowError, "wrote no report"),
+        ],
+        "klayout": [
+            ("klayout_drc", lambda: drc.klayout_drc(gds, "eel_buf", d / "k1"), drc.SignoffError, "KLayout DRC"),
+            ("relaxed", lambda: relaxed.run([gds], d / "k2"), relaxed.RelaxedError, "no report"),
+            ("xor", lambda: xor.run([gds], d / "k3"), xor.XorError, "no report"),
+        ],
+        "netgen": [
+            ("netgen", lambda: lvs.netgen(SCHEMATIC, "eel_buf", SCHEMATIC, "eel_buf", d / "n1"),
+             drc.SignoffError, "netgen"),
+        ],
+        "ngspice": [
+            ("session.run", lambda: session.run(CORNER, [chain.chain_bench(SCHEMATIC, setup)], [SCHEMATIC],
+                                                setup.tstop, setup.tstep, d / "s1"),
+             session.SimError, "printed nothing"),
+            ("characterize", lambda: characterize.characterize(CORNER, SCHEMATIC, d / "s2"),
+             session.SimError, "printed nothing"),
+        ],
+        "openroad": [
+            ("lef readback", lambda: lefcheck.readback(f / "tech.lef", [f / "cell.lef"], d / "o1"),
+             FlowError, "wrote no report"),
+            ("route", lambda: route.route(f / "tech.lef", [f / "cell.lef"], f / "in.def", d / "o2"),
+             FlowError, "wrote no report"),
+            ("rcx", lambda: sta.extract(f / "tech.lef", [f / "cell.lef"], f / "in.def", CORNER, d / "o3"),
+             FlowError, "wrote no report"),
+        ],
+        "sta": [
+            ("sta", lambda: sta.run(f / "block.v", "blk", f / "block.sdc", CORNER, d / "t1", f / "block.spef"),
+             FlowError, "wrote no report"),
+            ("sdc readback", lambda: sdc.readback(corners.liberty(CORNER), f / "block.v", "blk",
+                                                  f / "block.sdc", d / "t2"),
+             FlowError, "wrote no report"),
+        ],
+        "iverilog": [
+            ("verilog model", lambda: verilog_match.run_model(verilog_match.MODEL, setup, d / "i1"),
+             RuntimeError, "Icarus wrote no samples"),
+        ],
+    }
+
+
+STAND_INS = {"iverilog": ("iverilog", "vvp")}
+CASES = [(tool, name) for tool, names in {
+    "magic": ["magic_drc", "extract", "merge"], "klayout": ["klayout_drc", "relaxed", "xor"],
+    "netgen": ["netgen"], "ngspice": ["session.run", "characterize"],
+    "openroad": ["lef readback", "route", "rcx"], "sta": ["sta", "sdc readback"],
+    "iverilog": ["verilog model"]}.items() for name in names]
+
+
+@pytest.fixture
+def silent(rundir, monkeypatch):
+    """Put do-nothing stand-ins for `tools` first on PATH."""
+    def install(tool):
+        d = rundir / "silent_bin"
+        d.mkdir(exist_ok=True)
+        for name in STAND_INS.get(tool, (tool,)):
+            exe = d / name
+            exe.write_text("#!/bin/sh\nexit 0\n")
+            exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{d}{os.pathsep}{os.environ['PATH']}")
+    return install
+
+
+@pytest.mark.parametrize("tool,name", CASES, ids=[f"{t}-{n}" for t, n in CASES])
+def test_silent_tool_makes_the_wrapper_raise(cells, rundir, silent, tool, name):
+    label, call, error, why = next(c for c in _cases(cells, rundir)[tool] if c[0] == name)
+    silent(tool)
+    with pytest.raises(error, match=why):
+        call()
+
+
+def test_every_case_is_listed(cells, rundir):
+    assert sorted(CASES) == sorted((t, c[0]) for t, cs in _cases(cells, rundir).items() for c in cs)

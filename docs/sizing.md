@@ -68,8 +68,6 @@ exchanges and depends on the step: at the 12.5 ps used here it reads a few perce
 | ss_100C_3v30 | 0.5 | 0.42 | 0.42 | yes | 45.1 | 32.5 | 3.300 | 43.17 | 0.451 |
 | ss_100C_3v30 | 1.0 | 0.65 | 0.42 | off-row | 44.3 | 33.1 | 3.300 | 35.15 | 0.333 |
 | ss_100C_3v30 | 2.0 | 1.0 | 1.0 | off-row | 75.6 | 9.4 | 3.300 | 34.89 | 0.475 |
-
-Run time (s): tt_025C_3v30 129, ss_100C_3v30 128
 <!-- sweep: end -->
 
 ## What the sweep says

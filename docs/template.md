@@ -37,6 +37,21 @@ power clocks as fixed wiring and never routes them; the cell LEFs also carry the
 tracks as met2 OBS. The merged GDS holds both the cells' tracks and the DEF's copy, which
 coincide.
 
+**In simulation the tracks are ports, tied as a row ties them.** A lone cell's eight
+tracks touch nothing: extracted as they are, they are floating nodes (ngspice reports a
+singular matrix and only its transient-op fallback gets going). The extraction for
+simulation (`signoff.lvs.label_tracks`, then Magic with R and C) therefore labels each
+track, so the netlist has eight more ports, CK0..CK3 and PULSE0..PULSE3, and every bench
+must connect them (`sim.netlist.instance` refuses an unconnected port): the chain bench
+ties track CKk and PULSEk to the sources of phase k, exactly as a row's straps do; the
+single-cell benches (characterisation, the independent bench) drive the cell's own
+tracks (CK0, PULSE0) with its CK and PULSE and hold the other six at 0 V, a quiet
+neighbour as a Liberty table assumes. We chose ports over tying the tracks inside the
+extraction because a bench then says which source each track hangs on, and the same
+netlist serves both. The cell's share of its own tracks shows in the Liberty figures:
+C(CK) grows by about 2 fF (the track and its coupling to the quiet neighbours), C(PULSE)
+by about 1.4 fF. Cell LVS and the LEF use the unlabelled cell (the tracks are OBS).
+
 **CK is a clock to OpenSTA and a pre-drawn wire to the router**: the LEF pin CK is
 `USE CLOCK`; the nets CK0..CK3 exist only as special nets (never in the DEF's NETS, so
 neither router touches them); the SDC creates one clock per CKk port.
