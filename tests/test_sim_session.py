@@ -1,7 +1,7 @@
 """ngspice sessions fail loudly: a log with a floating node, a collapsed step, an error or
 an operating point that did not converge fails the run, and so does an empty log or a
 result file with no points or a value that is not finite. Measurements raise on an
-empty window."""
+empty window or one outside the waveform."""
 import numpy as np
 import pytest
 
@@ -53,7 +53,7 @@ def test_empty_window_raises():
     assert len(measure.window(t, v, 0.0, 0.25e-9)) == 4
     with pytest.raises(ValueError, match="empty"):
         measure.window(t, v, 0.5e-9, 0.5e-9)
-    with pytest.raises(ValueError, match="no sample"):
-        measure.window(t, v, 0.51e-9, 0.59e-9)
+    with pytest.raises(ValueError, match="empty"):
+        measure.window(t, v, 0.6e-9, 0.5e-9)
     with pytest.raises(ValueError, match="outside"):
         measure.window(t, v, 0.5e-9, 2e-9)

@@ -33,9 +33,9 @@ def window(t, v, t0: float, t1: float):
     """Samples of v inside [t0, t1], plus v interpolated at both ends."""
     if t0 < t[0] - 1e-15 or t1 > t[-1] + 1e-15:
         raise ValueError(f"window {t0:.4g}..{t1:.4g} s lies outside the waveform")
+    if not t1 > t0:
+        raise ValueError(f"window {t0:.4g}..{t1:.4g} s is empty")
     inside = (t > t0) & (t < t1)
-    if not t1 > t0 or not inside.any():
-        raise ValueError(f"window {t0:.4g}..{t1:.4g} s is empty or holds no sample")
     return np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
 
 
