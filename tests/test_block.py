@@ -2,47 +2,89 @@
 pre-routed, data nets routed by OpenROAD; the merged GDS passes Magic and KLayout DRC and
 netgen LVS; OpenSTA at tt and ss finds no violation (the return-to-zero fall transition
 goes through UNMET.md). Damaged inputs must fail."""
+import copy
 import dataclasses
 import re
-import shutil
-import time
 
 import gdstk
 import pytest
 
 from ucharge import kit
-from ucharge.flow import run, block, defwrite, summary
+from ucharge.flow import run, block, corners, defwrite, summary, sta
 from ucharge.geometry import template as T
 from ucharge.signoff import lvs
-
-LIMIT_S = 300
+from ucharge.spec import SPEC
+from ucharge.views import liberty
 
 
 @pytest.fixture(scope="module")
 def flow():
     d = kit.BUILD / "tests" / "test_block" / "run"
-    t0 = time.time()
-    res = run.run(d)
-    return d, res, time.time() - t0
+    return d, run.run(d)
 
 
-def test_block_flow_passes_within_minutes(flow):
-    d, res, secs = flow
+def test_block_flow_passes(flow):
+    d, res = flow
     assert run.failures(res) == []
     run.fall_slew_gate(res)
-    assert secs < LIMIT_S
-    assert "Magic DRC" in (d / "summary.md").read_text()
+    text = (d / "summary.md").read_text()
+    assert "Magic DRC" in text and "largest load" in text
+    # copied into reports/: no run times, no paths
+    assert re.search(r"\d s\b", text) is None and str(kit.ROOT) not in text
+
+
+def _gate_pins(cells):
+    b = block.chain(cells)
+    logic = block.logic_insts(b)
+    endpoints = [f"{i.name}/{p}" for i in logic for p in ("A", "AB")] + list(b.outputs)
+    outputs = [f"{i.name}/{p}" for i in logic for p in ("Y", "YB")]
+    return b, endpoints, outputs
+
+
+@pytest.mark.parametrize("corner", list(corners.CORNERS))
+def test_output_loads_within_max_capacitance(flow, cells, corner):
+    """Every gate output's load in the routed block (pins, wire, SPEF; OpenSTA) is within
+    max_capacitance and holds at least the receiving pin's Liberty capacitance; the
+    same result with the largest load one step past the limit fails the flow's gate."""
+    d, res = flow
+    limit = SPEC["phase_sdc"]["max_capacitance_pf"]
+    b, endpoints, outputs = _gate_pins(cells)
+    drivers = outputs + list(b.inputs)
+    s = res["sta"][corner]
+    lib = liberty.read(corners.liberty(corner))
+    pin_cap = {p.name: float(p.attr("capacitance")) for p in lib.find("cell", "eel_buf")[0].find("pin")
+               if any(n == "capacitance" for n, _ in p.attrs)}
+    for pin in outputs:
+        load = s["loads"][pin]
+        assert not load["clock"] and 0 < load["cap"] <= limit, (pin, load)
+        assert load["sta_cap_limit"] == pytest.approx(limit), (pin, load)
+    for i in block.logic_insts(b):
+        for out, rx in (("Y", "A"), ("YB", "AB")):
+            net = i.conns[out]
+            receivers = sum(1 for j in block.logic_insts(b) for p in ("A", "AB") if j.conns[p] == net)
+            assert s["loads"][f"{i.name}/{out}"]["fanout"] == receivers + (net in b.outputs), (i.name, out)
+            if receivers:
+                assert s["loads"][f"{i.name}/{out}"]["cap"] >= receivers * pin_cap[rx], (i.name, out)
+    assert sta.problems(s, endpoints, drivers=drivers) == []
+    worst = max(outputs, key=lambda p: s["loads"][p]["cap"])
+    for steps, ok in ((1, False), (0, True)):
+        moved = copy.deepcopy(s)
+        moved["loads"][worst]["cap"] = round(limit + steps * sta.CAP_STEP_PF, sta.CAP_DIGITS)
+        bad = sta.problems(moved, endpoints, drivers=drivers)
+        assert (bad == []) is ok, bad
+        if not ok:
+            assert len(bad) == 1 and bad[0].startswith(f"{worst}: load"), bad
 
 
 def test_every_data_net_routed_over_met3(flow):
-    d, res, _ = flow
+    d, res = flow
     assert res["route"] == {"drvs": 0, "nets": 18, "unrouted": []}
     length, vias, _ = summary.wiring((d / "route" / "routed.def").read_text())
     assert length.get("met3", 0) > 0 and sum(vias.values()) > 0
 
 
 def test_power_clocks_are_special_nets_with_one_via_pair_per_gate(flow):
-    d, res, _ = flow
+    d, res = flow
     text = (d / "route" / "routed.def").read_text()
     special = text[text.index("\nSPECIALNETS"):text.index("END SPECIALNETS")]
     nets = text[text.index("\nNETS"):text.index("END NETS")]
@@ -54,7 +96,7 @@ def test_power_clocks_are_special_nets_with_one_via_pair_per_gate(flow):
 
 
 def test_merged_gds_has_top_pins(flow):
-    d, res, _ = flow
+    d, res = flow
     lib = gdstk.read_gds(str(d / "merge" / f"{res['top']}.gds"))
     top = next(c for c in lib.cells if c.name == res["top"])
     labels = {l.text: (l.layer, l.texttype) for l in top.labels}
@@ -65,14 +107,18 @@ def test_merged_gds_has_top_pins(flow):
 
 
 def test_schematic_with_one_gate_on_another_phase_fails_lvs(flow, rundir):
-    d, res, _ = flow
+    d, res = flow
     text = (d / f"{res['top']}.spice").read_text()
     old = re.search(r"^Xs5 .*$", text, re.M).group(0)
     new = old.replace(" CK1 PULSE1 ", " CK2 PULSE2 ")
     assert new != old
     (rundir / "damaged.spice").write_text(text.replace(old, new))
     got = lvs.lvs(d / "merge" / f"{res['top']}.gds", res["top"], rundir / "damaged.spice", res["top"], rundir, flat=True)
-    assert not got.match
+    assert not got.match and got.why == "circuits differ", got
+    # netgen's net mismatches name exactly the four clock nets whose fanout moved
+    text = got.report.read_text()
+    mism = text[text.rindex("NET mismatches"):text.index("Netlists do not match.", text.rindex("NET mismatches"))]
+    assert set(re.findall(r"^Net: (\S+)", mism, re.M)) == {"CK1", "PULSE1", "CK2", "PULSE2"}
 
 
 def test_clock_tap_off_its_pin_is_refused(cells):

@@ -98,7 +98,7 @@ def test_time_tolerance_absolute_floor(tmp_path, delta_ps, ok):
     assert (liberty.compare_files(committed, regenerated) == []) is ok
 
 
-@pytest.mark.parametrize("factor,ok", [(1.011, False), (1.009, True)])
+@pytest.mark.parametrize("factor,ok", [(1.011, False), (0.989, False), (1.009, True), (0.991, True)])
 def test_other_figure_tolerance(tmp_path, factor, ok):
     text = TT.read_text()
     m = re.search(r"(pin \(A\) \{\s*direction : input;\s*capacitance : )([0-9.e-]+);", text)

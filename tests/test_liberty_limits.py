@@ -1,6 +1,7 @@
 """The committed Liberty figures against the limits of spec.yaml phase_sdc, through the
-unmet list: output transitions within max_transition, pin capacitances within
-max_capacitance."""
+unmet list: output transitions within max_transition. (max_capacitance limits output
+loads, not input pin capacitances: the routed block's loads are checked against it in
+tests/test_block.py.)"""
 import pytest
 
 from ucharge import unmet
@@ -29,11 +30,3 @@ def test_output_transition_within_max_transition(kind, key):
     unmet.gate(key, all(v <= limit for v in worst.values()),
                ", ".join(f"{c} {v:.2f} ns" for c, v in worst.items()))
 
-
-def test_pin_capacitance_within_max_capacitance():
-    limit = SPEC["phase_sdc"]["max_capacitance_pf"]
-    for c in CORNERS:
-        lib = liberty.read(ROOT / "views" / "lib" / f"ucharge__{c}.lib")
-        caps = [float(p.attr("capacitance")) for p in lib.find("cell", "eel_buf")[0].find("pin")
-                if any(n == "capacitance" for n, _ in p.attrs)]
-        assert caps and max(caps) <= limit, (c, caps)

@@ -63,3 +63,38 @@ def test_icarus_runs_model(tmp_path):
     assert len(got) == len(want)
     for (rail, t, v), (wrail, wt, wv) in zip(sorted(got), sorted(want)):
         assert (rail, v) == (wrail, wv) and abs(t - wt) <= 0.0005 + 1e-9, (rail, t, wt)
+
+
+def _table(text, pin, timing_type, kind):
+    """(variables, index_1, index_2, rows) of one eel_buf table, read from the Liberty text
+    with regular expressions alone (not through ucharge.views.liberty)."""
+    cell = text[text.index("cell (eel_buf)"):]
+    body = cell[cell.index(f"pin ({pin})"):]
+    body = body[:body.index("\n    pin (") if "\n    pin (" in body else len(body)]
+    arc = next(t for t in body.split("timing ()")[1:] if f"timing_type : {timing_type};" in t)
+    m = re.search(rf"{kind} \((\w+)\) \{{\s*index_1 \(\"([^\"]*)\"\);\s*index_2 \(\"([^\"]*)\"\);"
+                  rf"\s*values \(([^;]*)\);", arc)
+    tpl = re.search(rf"lu_table_template \({m.group(1)}\) \{{([^}}]*)\}}", text).group(1)
+    variables = re.findall(r"variable_\d : (\w+);", tpl)
+    floats = lambda s: [float(x) for x in s.split(",")]
+    rows = [floats(r) for r in re.findall(r'"([^"]*)"', m.group(4))]
+    return variables, floats(m.group(2)), floats(m.group(3)), rows
+
+
+def test_off_diagonal_entries_read_row_transition_column_load():
+    """arc_value at the two off-diagonal points of every CK -> Y/YB delay table equals the
+    table read here (row = index_1 = CK transition, column = index_2 = load); a transposed
+    lookup (row by load, column by transition) gives another number at each."""
+    text = verilog.LIB.read_text()
+    lib = liberty.read(verilog.LIB)
+    for pin in ("Y", "YB"):
+        for edge, timing_type in (("rise", "rising_edge"), ("fall", "falling_edge")):
+            kind = f"cell_{edge}"
+            variables, trans, loads, rows = _table(text, pin, timing_type, kind)
+            assert variables == ["input_net_transition", "total_output_net_capacitance"]
+            assert len(rows) == len(trans) == 2 and all(len(r) == len(loads) == 2 for r in rows)
+            for i, j in ((0, 1), (1, 0)):
+                got = verilog.arc_value(lib, "eel_buf", pin, timing_type, kind,
+                                        transition=trans[i], load=loads[j])
+                assert got == rows[i][j], (pin, kind, trans[i], loads[j])
+                assert rows[j][i] != got, (pin, kind, "transposed lookup gives the same number")

@@ -61,12 +61,13 @@ def run(rundir=RUNDIR) -> dict:
     res["lvs"] = lv.why
 
     endpoints = [f"{i.name}/{p}" for i in block.logic_insts(b) for p in ("A", "AB")] + list(b.outputs)
+    drivers = [f"{i.name}/{p}" for i in block.logic_insts(b) for p in ("Y", "YB")] + list(b.inputs)
     res["sta"] = {}
     for corner, c in corners.CORNERS.items():
         d = rundir / "sta" / corner
         spef, times[f"rcx_{corner}"] = sta.extract(tech, cell_lefs, routed, corner, d)
         s, times[f"sta_{corner}"] = sta.run(verilog, b.name, sdc_path, corner, d, spef)
-        s["problems"], s["rc"] = sta.problems(s, endpoints), c["rc"]
+        s["problems"], s["rc"] = sta.problems(s, endpoints, drivers=drivers), c["rc"]
         s["fall_slew"], s["fall_slew_ok"] = sta.worst_slew(s, "fall"), sta.fall_slew_ok(s)
         res["sta"][corner] = s
     (rundir / "summary.md").write_text(summary.markdown(res))

@@ -1,5 +1,6 @@
 """Routing figures from a routed DEF (wire length per layer, vias per type) and the short
-markdown summary of a block run for the lead's report."""
+markdown summary of a block run for the lead's report (committed: no run times, no paths;
+the step times stay in result.json)."""
 import re
 
 
@@ -41,6 +42,17 @@ def wiring(def_text: str):
     return length, vias, patches
 
 
+def _loads(s: dict) -> str:
+    """The largest driver-pin load and fanout of one STA corner (power clocks aside)."""
+    loads = {p: v for p, v in s.get("loads", {}).items() if not v["clock"]}
+    if not loads:
+        return "no driver loads"
+    cap = max(loads, key=lambda p: loads[p]["cap"])
+    fan = max(loads, key=lambda p: loads[p]["fanout"])
+    return (f"largest load {loads[cap]['cap'] * 1000:.2f} fF ({cap}), "
+            f"largest fanout {loads[fan]['fanout']} ({fan})")
+
+
 def markdown(res: dict) -> str:
     r = res
     length, vias, patches = r["wiring"]
@@ -63,9 +75,8 @@ def markdown(res: dict) -> str:
         setup = min(v[0] for v in s["endpoints"].values())
         hold = min(v[1] for v in s["endpoints"].values())
         out.append(f"| STA {corner} ({s['rc']} RC) | worst setup {setup:.3f} ns, worst hold {hold:.3f} ns, "
-                   f"{len(s['endpoints'])} endpoints; " +
+                   f"{len(s['endpoints'])} endpoints; " + _loads(s) + "; " +
                    ("no violation" if not s["problems"] else "; ".join(s["problems"])) +
                    f"; worst fall (return-to-zero) transition {s['fall_slew']:.2f} ns" +
                    ("" if s["fall_slew_ok"] else " > max_transition (UNMET.md eel_fall_transition)") + " |")
-    out.append(f"| run time | " + ", ".join(f"{k} {v:.1f} s" for k, v in r["times"].items()) + " |")
     return "\n".join(out) + "\n"
