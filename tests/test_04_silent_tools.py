@@ -42,9 +42,10 @@ def _cases(cells, d):
             ("relaxed", lambda: relaxed.run([gds], d / "k2"), relaxed.RelaxedError, "no report"),
             ("xor", lambda: xor.run([gds], d / "k3"), xor.XorError, "no report"),
         ],
-        "netgen": [
-            ("netgen", lambda: lvs.netgen(SCHEMATIC, "eel_buf", SCHEMATIC, "eel_buf", d / "n1"),
-             drc.SignoffError, "netgen"),
+        "netgen": [      # two files: with the real netgen these inputs match
+            ("netgen", lambda: lvs.netgen(lvs.schematic(["eel_buf"], "", f / "copy.spice"), "eel_buf",
+                                          SCHEMATIC, "eel_buf", d / "n1"),
+             drc.SignoffError, "netgen wrote no report"),
         ],
         "ngspice": [
             ("session.run", lambda: session.run(CORNER, [chain.chain_bench(SCHEMATIC, setup)], [SCHEMATIC],
@@ -103,6 +104,11 @@ def test_silent_tool_makes_the_wrapper_raise(cells, rundir, silent, tool, name):
     silent(tool)
     with pytest.raises(error, match=why):
         call()
+
+
+def test_netgen_case_matches_with_the_real_tool(rundir):
+    copy = lvs.schematic(["eel_buf"], "", rundir / "copy.spice")
+    assert lvs.netgen(copy, "eel_buf", SCHEMATIC, "eel_buf", rundir / "n").why == "match"
 
 
 def test_every_case_is_listed(cells, rundir):

@@ -7,7 +7,7 @@ import pytest
 from ucharge.cells.arrays import strip, abutment
 from ucharge.rules.table import RULES
 from ucharge.signoff.drc import (magic_drc, klayout_drc, read_magic_report, read_klayout_report,
-                                 gate, SignoffError)
+                                 magic_rules, klayout_rules, gate, SignoffError)
 from tests import damage
 
 CASES = Path(__file__).parent / "cases" / "signoff"
@@ -38,11 +38,14 @@ def _met1_gap_copy(cells, rundir, gap):
 
 
 def test_spacing_cut_below_kit_rule_caught_by_both_decks(cells, rundir):
+    # every error item names the kit's met1 spacing rule, and no other rule
     gds = _met1_gap_copy(cells, rundir, RULES["m1_space"].kit - 5)
-    assert magic_drc(gds, "strip_eel_buf", rundir / "magic") >= 1
-    assert "met1.2" in (rundir / "magic" / "magic_drc.rpt").read_text()
-    assert klayout_drc(gds, "strip_eel_buf", rundir / "klayout") >= 1
-    assert "m1.2" in (rundir / "klayout" / "klayout_drc.xml").read_text()
+    n = magic_drc(gds, "strip_eel_buf", rundir / "magic")
+    assert n >= 1
+    assert magic_rules(rundir / "magic" / "magic_drc.rpt") == {"met1.2": n}
+    n = klayout_drc(gds, "strip_eel_buf", rundir / "klayout")
+    assert n >= 1
+    assert klayout_rules(rundir / "klayout" / "klayout_drc.xml") == {"m1.2": n}
 
 
 def test_spacing_at_kit_rule_passes_both_decks(cells, rundir):
@@ -52,21 +55,40 @@ def test_spacing_at_kit_rule_passes_both_decks(cells, rundir):
 
 
 def test_one_error_fails_the_gate():
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="magic"):
         gate({"magic": read_magic_report(CASES / "magic_one_error.rpt")})
-    with pytest.raises(SignoffError):
+    assert magic_rules(CASES / "magic_one_error.rpt") == {"met1.2": 1}
+    with pytest.raises(SignoffError, match="klayout"):
         gate({"klayout": read_klayout_report(CASES / "klayout_one_error.xml")})
+    # the report declares m1.1, m1.2 and li.3; only its one item counts
+    assert klayout_rules(CASES / "klayout_one_error.xml") == {"m1.2": 1}
     gate({"magic": read_magic_report(CASES / "magic_clean.rpt"),
           "klayout": read_klayout_report(CASES / "klayout_clean.xml")})
+    assert magic_rules(CASES / "magic_clean.rpt") == {}
+    assert klayout_rules(CASES / "klayout_clean.xml") == {}
 
 
-def test_missing_report_or_fast_style_is_a_failure(tmp_path):
-    with pytest.raises(SignoffError):
-        read_magic_report(tmp_path / "none.rpt")
-    with pytest.raises(SignoffError):
-        read_klayout_report(tmp_path / "none.xml")
-    with pytest.raises(SignoffError):
-        read_magic_report(CASES / "magic_fast_style.rpt")
+def test_missing_report_or_fast_style_is_a_failure(rundir):
+    for read in (read_magic_report, magic_rules):
+        with pytest.raises(SignoffError, match="no Magic DRC report"):
+            read(rundir / "none.rpt")
+        with pytest.raises(SignoffError, match="full style"):
+            read(CASES / "magic_fast_style.rpt")
+    for read in (read_klayout_report, klayout_rules):
+        with pytest.raises(SignoffError, match="no KLayout DRC report"):
+            read(rundir / "none.xml")
+        with pytest.raises(SignoffError, match="no items section"):
+            read(CASES / "klayout_no_items.xml")
+
+
+def test_unreadable_or_uncounted_magic_items_are_a_failure(rundir):
+    bad = rundir / "bad.rpt"
+    bad.write_text("style drc(full)\ntotal 1\nerror: Metal1 spacing < 0.14um (met1.2)\n")
+    with pytest.raises(SignoffError, match="unreadable error item"):
+        magic_rules(bad)
+    bad.write_text("style drc(full)\ntotal 1\n")
+    with pytest.raises(SignoffError, match="total 1 but 0"):
+        read_magic_report(bad)
 
 
 def test_empty_or_missing_cell_is_a_failure(cells, rundir):

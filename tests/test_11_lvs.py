@@ -1,4 +1,5 @@
-"""LVS against the hand schematics (netgen, from its report); the tap test; damaged copies."""
+"""LVS against the hand schematics (netgen, from its report); the tap test; damaged copies,
+each failing for netgen's reason (tools that did nothing: tests/test_04_silent_tools.py)."""
 from pathlib import Path
 
 import pytest
@@ -6,7 +7,7 @@ import pytest
 from ucharge.cells import eel
 from ucharge.cells.arrays import strip
 from ucharge.rules.table import R
-from ucharge.signoff.drc import magic_drc, klayout_drc, gate
+from ucharge.signoff.drc import magic_drc, klayout_drc, gate, SignoffError
 from ucharge.signoff.lvs import lvs, schematic, read_report
 from tests import damage
 
@@ -18,24 +19,33 @@ Xt1 VGND VPWR tap
 .ends"""
 
 
-def _cell_lvs(gds, rundir, schem=None):
+def _cell_lvs(gds, rundir, schem=None, sub="lvs"):
     schem = schem or schematic(["eel_buf"], "", rundir / "eel_buf_sch.spice")
-    return lvs(gds, "eel_buf", schem, "eel_buf", rundir / "lvs")
+    return lvs(gds, "eel_buf", schem, "eel_buf", rundir / sub)
+
+
+def _fails(r, kind, netgen_says):
+    """Not a match, for netgen's reason `kind`, in netgen's words `netgen_says`."""
+    assert not r.match
+    assert r.why == kind, r.details
+    assert netgen_says in r.details, r.details
 
 
 def test_eel_buf_matches_schematic(cells, rundir):
     r = _cell_lvs(cells["eel_buf"].gds, rundir)
-    assert r.match, r.why
+    assert r.match and r.why == "match", r.details
+    assert "Final result: Circuits match uniquely." in r.details
 
 
 def test_tap_strip_bodies_reach_rails_only_through_taps(cells, rundir):
     sch = schematic(["eel_buf", "tap"], STRIP_TOP, rundir / "strip_sch.spice")
     ok = lvs(strip(cells, "eel_buf", rundir / "strip.gds"), "strip_eel_buf", sch, "strip_eel_buf",
              rundir / "with_taps", flat=True)
-    assert ok.match, ok.why
+    assert ok.match and ok.why == "match", ok.details
     bare = lvs(strip(cells, "eel_buf", rundir / "bare.gds", taps=False), "strip_eel_buf", sch,
                "strip_eel_buf", rundir / "no_taps", flat=True)
-    assert not bare.match
+    # the substrate is a net of its own (VSUBS), not VGND
+    _fails(bare, "circuits differ", "Netlists do not match.")
 
 
 def test_only_contact_removed_fails(cells, rundir):
@@ -43,7 +53,7 @@ def test_only_contact_removed_fails(cells, rundir):
     x, y = eel._xg(1), eel.YB_LEVEL + R("licon_size") // 2
     gds = damage.erase(cells["eel_buf"].gds, rundir / "cut.gds", "eel_buf", "licon1",
                        (x - 100, y - 100, x + 100, y + 100))
-    assert not _cell_lvs(gds, rundir).match
+    _fails(_cell_lvs(gds, rundir), "circuits differ", "Netlists do not match.")
 
 
 def test_one_of_a_doubled_pair_removed_is_harmless(cells, rundir):
@@ -51,7 +61,8 @@ def test_one_of_a_doubled_pair_removed_is_harmless(cells, rundir):
     x, y = eel._xg(0), eel.YA_LEVEL + R("licon_size") // 2
     gds = damage.erase(cells["eel_buf"].gds, rundir / "eel_buf.gds", "eel_buf", "licon1",
                        (x - 100, y - 100, x + 100, y + 100))
-    assert _cell_lvs(gds, rundir).match
+    r = _cell_lvs(gds, rundir)
+    assert r.match and r.why == "match", r.details
     c = dict(cells)
     c["eel_buf"] = type(cells["eel_buf"])(**{**cells["eel_buf"].__dict__, "gds": gds})
     s = strip(c, "eel_buf", rundir / "strip_eel_buf.gds")
@@ -61,7 +72,15 @@ def test_one_of_a_doubled_pair_removed_is_harmless(cells, rundir):
 
 def test_inputs_swapped_fails(cells, rundir):
     gds = damage.swap_labels(cells["eel_buf"].gds, rundir / "swap.gds", "eel_buf", "A", "AB")
-    assert not _cell_lvs(gds, rundir).match
+    _fails(_cell_lvs(gds, rundir), "circuits differ", "Final result: Netlists do not match.")
+
+
+def test_output_pin_renamed_fails_pin_matching(cells, rundir):
+    # Y's labels renamed Q: the devices and nets match, the pin lists do not
+    gds = damage.swap_labels(cells["eel_buf"].gds, rundir / "renamed.gds", "eel_buf", "Y", "Q")
+    r = _cell_lvs(gds, rundir)
+    _fails(r, "pin mismatch", "Final result: Top level cell failed pin matching.")
+    assert "Netlists match uniquely." in r.details
 
 
 def test_mnr1_drain_cut_fails(cells, rundir):
@@ -70,25 +89,36 @@ def test_mnr1_drain_cut_fails(cells, rundir):
     col_left = eel._xc(3) - R("licon_size") // 2
     gds = damage.erase(cells["eel_buf"].gds, rundir / "cut.gds", "eel_buf", "diff",
                        (gate_right + 10, eel.NY0 - 10, col_left - 10, eel.NY1 + 10))
-    assert not _cell_lvs(gds, rundir).match
+    _fails(_cell_lvs(gds, rundir), "circuits differ", "Final result: Netlists do not match.")
 
 
 def test_hvi_removed_fails_as_01v8(cells, rundir):
     gds = damage.drop_layer(cells["eel_buf"].gds, rundir / "nohvi.gds", "eel_buf", "hvi")
-    assert not _cell_lvs(gds, rundir).match
+    _fails(_cell_lvs(gds, rundir), "circuits differ", "Netlists do not match.")
     assert "01v8" in (rundir / "lvs" / "eel_buf.lvs.spice").read_text()
 
 
 def test_nsdm_removed_fails_device_vanishes(cells, rundir):
     gds = damage.drop_layer(cells["eel_buf"].gds, rundir / "nonsdm.gds", "eel_buf", "nsdm")
-    assert not _cell_lvs(gds, rundir).match
+    _fails(_cell_lvs(gds, rundir), "circuits differ", "Netlists do not match.")
     assert "nfet_g5v0d10v5" not in (rundir / "lvs" / "eel_buf.lvs.spice").read_text()
 
 
 def test_width_two_percent_off_fails_one_half_percent_passes(cells, rundir):
-    assert not _cell_lvs(cells["eel_buf"].gds, rundir, CASES / "eel_buf_mn1_w2pct.spice").match
-    assert _cell_lvs(cells["eel_buf"].gds, rundir, CASES / "eel_buf_mn1_w05pct.spice").match
+    # the kit's netgen setup allows 1 % on w and l
+    r = _cell_lvs(cells["eel_buf"].gds, rundir, CASES / "eel_buf_mn1_w2pct.spice", "w2pct")
+    _fails(r, "property errors", "Netlists match uniquely with property errors.")
+    assert "circuit2: 0.4284" in r.report.read_text()
+    r = _cell_lvs(cells["eel_buf"].gds, rundir, CASES / "eel_buf_mn1_w05pct.spice", "w05pct")
+    assert r.match and r.why == "match", r.details
 
 
-def test_missing_report_is_a_failure(tmp_path):
-    assert not read_report(tmp_path / "none.rpt").match
+def test_missing_empty_or_verdictless_report_is_a_failure(rundir):
+    with pytest.raises(SignoffError, match="netgen wrote no report"):
+        read_report(rundir / "none.rpt")
+    (rundir / "empty.rpt").write_text("")
+    with pytest.raises(SignoffError, match="empty"):
+        read_report(rundir / "empty.rpt")
+    # a real match report cut before netgen's final verdict
+    with pytest.raises(SignoffError, match="without a final verdict"):
+        read_report(CASES / "netgen_no_verdict.rpt")

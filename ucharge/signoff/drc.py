@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import xml.etree.ElementTree as ET
+from collections import Counter
 from pathlib import Path
 
 from ucharge import kit
@@ -33,6 +34,13 @@ def magic_drc(gds, top, rundir) -> int:
 
 
 def read_magic_report(report) -> int:
+    """Error count (items listed) of a Magic DRC report."""
+    return len(magic_items(report))
+
+
+def magic_items(report) -> list:
+    """(rule, box) of each error item of a Magic DRC report; the rule is the kit's Magic
+    rule id that ends the why text (e.g. met1.2), or the whole text when it names none."""
     report = Path(report)
     if not report.exists():
         raise SignoffError(f"no Magic DRC report {report}")
@@ -42,10 +50,21 @@ def read_magic_report(report) -> int:
     m = re.search(r"^total (\d+)$", text, re.M)
     if not m:
         raise SignoffError(f"no total in {report}")
-    listed = len(re.findall(r"^error: ", text, re.M))
-    if (listed == 0) != (int(m.group(1)) == 0):
-        raise SignoffError(f"{report}: total {m.group(1)} but {listed} error boxes listed")
-    return listed
+    items = []
+    for line in re.findall(r"^error: .*$", text, re.M):
+        e = re.fullmatch(r"error: (.+) at (-?[\d.]+ -?[\d.]+ -?[\d.]+ -?[\d.]+)", line)
+        if not e:
+            raise SignoffError(f"{report}: unreadable error item {line!r}")
+        rule = re.search(r"\(([^()]+)\)\s*$", e.group(1))
+        items.append((rule.group(1) if rule else e.group(1), e.group(2)))
+    if (len(items) == 0) != (int(m.group(1)) == 0):
+        raise SignoffError(f"{report}: total {m.group(1)} but {len(items)} error boxes listed")
+    return items
+
+
+def magic_rules(report) -> dict:
+    """{rule: error items} of a Magic DRC report."""
+    return dict(Counter(rule for rule, _ in magic_items(report)))
 
 
 def klayout_drc(gds, top, rundir) -> int:
@@ -67,6 +86,19 @@ def klayout_drc(gds, top, rundir) -> int:
 
 
 def read_klayout_report(report) -> int:
+    """Error count (items) of a KLayout DRC report."""
+    return len(klayout_report_items(report))
+
+
+def _category(path):
+    """A KLayout report category path ('m1.2', quoted because of its dot) as a rule name."""
+    q = re.fullmatch(r"'((?:[^'\\]|\\.)*)'", path)
+    return re.sub(r"\\(.)", r"\1", q.group(1)) if q else path
+
+
+def klayout_report_items(report) -> list:
+    """(rule, value) of each <item> of a KLayout DRC report. The report declares every
+    category of the deck, empty or not, so rules are read per item."""
     report = Path(report)
     if not report.exists():
         raise SignoffError(f"no KLayout DRC report {report}")
@@ -74,14 +106,23 @@ def read_klayout_report(report) -> int:
     items = root.find("items")
     if items is None:
         raise SignoffError(f"{report} has no items section")
-    return len(items.findall("item"))
+    out = []
+    for i in items.findall("item"):
+        cat = (i.findtext("category") or "").strip()
+        if not cat:
+            raise SignoffError(f"{report}: an item without a category")
+        out.append((_category(cat), (i.findtext("values/value") or "")[:80]))
+    return out
+
+
+def klayout_rules(report) -> dict:
+    """{rule: error items} of a KLayout DRC report."""
+    return dict(Counter(rule for rule, _ in klayout_report_items(report)))
 
 
 def klayout_items(rundir) -> list:
-    """(category, value) of each KLayout DRC item, for reports."""
-    root = ET.parse(Path(rundir) / "klayout_drc.xml").getroot()
-    return [(i.findtext("category"), (i.findtext("values/value") or "")[:80])
-            for i in root.find("items").findall("item")]
+    """(category, value) of each KLayout DRC item in rundir's report, for reports."""
+    return klayout_report_items(Path(rundir) / "klayout_drc.xml")
 
 
 def gate(counts: dict):

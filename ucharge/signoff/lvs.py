@@ -38,27 +38,55 @@ def schematic(cells, top_text, path) -> Path:
     return Path(path)
 
 
+KINDS = ("match", "property errors", "pin mismatch", "circuits differ")
+
+
 @dataclass
 class LvsResult:
     match: bool
     report: Path
-    why: str
+    why: str          # one of KINDS
+    details: str = ""  # netgen's verdict lines that say it
 
 
 def read_report(report) -> LvsResult:
+    """Verdict of a netgen report. Netgen exits 0 whatever happens, so a report that is
+    missing, empty or without netgen's final verdict raises SignoffError.
+
+    `why` is the first failure in netgen's order: the top cell's netlists do not match
+    ("circuits differ"), they match with property errors ("property errors"; netgen's
+    symmetry resolution by property value can then also fail pin matching), or the pins
+    do not match ("pin mismatch"). "match" is 'Circuits match uniquely.' in the final
+    verdict with no 'Property errors were found.'."""
     report = Path(report)
     if not report.exists():
-        return LvsResult(False, report, "no netgen report")
+        raise SignoffError(f"netgen wrote no report {report}")
     text = report.read_text()
-    final = text[text.rfind("Subcircuit summary"):] if "Subcircuit summary" in text else text
-    unique = "Circuits match uniquely." in final
-    prop = "Property errors were found." in text
-    why = "match" if unique and not prop else ("property errors" if prop else "circuits differ")
-    return LvsResult(unique and not prop, report, why)
+    if "\nFinal result: " not in text:
+        raise SignoffError(f"netgen report {report} is {'empty' if not text.strip() else 'without a final verdict'}")
+    # the top cell is compared last: its section runs from the last subcircuit summary
+    end = text.rfind("\nFinal result: ")
+    top, final = text[max(text.rfind("Subcircuit summary:"), 0):end], text[end + 1:]
+    said = [ln.strip() for ln in top.splitlines() if ln.startswith(("Netlists ", "Cell pin lists"))]
+    said += [ln.strip() for ln in final.splitlines() if ln.strip() not in ("", ".")]
+    details = "\n".join(dict.fromkeys(said))
+    verdict = final.splitlines()[0]
+    if "Netlists do not match." in top or "Subcell(s) failed matching." in final:
+        why = "circuits differ"
+    elif "property errors" in top or "Property errors were found." in final or "had property errors" in final:
+        why = "property errors"
+    elif "failed pin matching." in final or "port errors" in top or "port errors" in final:
+        why = "pin mismatch"
+    elif verdict == "Final result: Circuits match uniquely.":
+        why = "match"
+    else:
+        raise SignoffError(f"netgen verdict not understood in {report}: {verdict!r}")
+    return LvsResult(why == "match", report, why, details)
 
 
 def netgen(layout, layout_top, schem, schem_top, rundir) -> LvsResult:
     rundir = Path(rundir).resolve()
+    rundir.mkdir(parents=True, exist_ok=True)
     report = rundir / "netgen.rpt"
     if report.exists():
         report.unlink()
@@ -66,6 +94,8 @@ def netgen(layout, layout_top, schem, schem_top, rundir) -> LvsResult:
                           str(kit.netgen_setup()), str(report)], cwd=rundir,
                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (rundir / "netgen.out").write_text(res.stdout + res.stderr)
+    if res.returncode != 0 or not report.exists():
+        raise SignoffError(f"netgen wrote no report on {layout_top} (rc {res.returncode}); see {rundir}/netgen.out")
     return read_report(report)
 
 

@@ -14,6 +14,9 @@ from ucharge.signoff.lvs import lvs, schematic
 
 LOGIC = ["eel_buf"]
 STRIP_PORTS = {"eel_buf": "A AB CK PULSE Y YB"}
+# Without taps the bodies (substrate, n-well) are nets of their own, not VGND and VPWR: netgen's
+# top-cell comparison says "Netlists do not match."
+NO_TAP_KIND = "circuits differ"
 
 
 def strip_schematic(cell, path):
@@ -39,7 +42,7 @@ def sign_off(cell, cells, d):
     bare = strip(cells, cell, d / f"bare_{cell}.gds", taps=False)
     rec["no_tap_lvs"] = lvs(bare, f"strip_{cell}", ssch, f"strip_{cell}", d / "lvs_bare", flat=True).why
     rec["ok"] = (all(rec[k] == 0 for k in ("strip_magic", "strip_klayout", "array_magic", "array_klayout"))
-                 and rec["lvs"] == "match" and rec["tap_strip_lvs"] == "match" and rec["no_tap_lvs"] != "match")
+                 and rec["lvs"] == "match" and rec["tap_strip_lvs"] == "match" and rec["no_tap_lvs"] == NO_TAP_KIND)
     return rec
 
 
@@ -48,7 +51,7 @@ def table(recs):
              "|---|---|---|---|---|---|---|---|"]
     for r in recs:
         lines.append(f"| {r['cell']} | {r['sites']} | {r['area_um2']:.4f} | {r['strip_magic']}/{r['array_magic']} | "
-                     f"{r['strip_klayout']}/{r['array_klayout']} | {r['lvs']} | {r['tap_strip_lvs']} | {r['no_tap_lvs']} (must fail) |")
+                     f"{r['strip_klayout']}/{r['array_klayout']} | {r['lvs']} | {r['tap_strip_lvs']} | {r['no_tap_lvs']} (must be {NO_TAP_KIND}) |")
     return "\n".join(lines) + "\n"
 
 
