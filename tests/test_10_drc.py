@@ -92,7 +92,7 @@ def test_unreadable_or_uncounted_magic_items_are_a_failure(rundir):
 
 
 def test_empty_or_missing_cell_is_a_failure(cells, rundir):
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="cell no_such_cell not in"):
         magic_drc(cells["eel_buf"].gds, "no_such_cell", rundir / "magic")
-    with pytest.raises(SignoffError):
+    with pytest.raises(SignoffError, match="Unable to open file.*absent.gds"):
         klayout_drc(rundir / "absent.gds", "eel_buf", rundir / "klayout")

@@ -113,7 +113,7 @@ def test_unknown_layer_is_an_error(draw):
 
 def test_unreadable_input_fails():
     out = kit.run_dir("checks", "test_relaxed_missing")
-    with pytest.raises(relaxed.RelaxedError):
+    with pytest.raises(relaxed.RelaxedError, match="cannot read .*absent.gds"):
         relaxed.run([out / "absent.gds"], out)
 
 

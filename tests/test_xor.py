@@ -123,7 +123,7 @@ def test_library_cells_differ():
 
 def test_unreadable_input_fails():
     out = kit.run_dir("checks", "test_xor_missing")
-    with pytest.raises(xor.XorError):
+    with pytest.raises(xor.XorError, match="absent.gds.*cannot read"):
         xor.run([out / "absent.gds"], out)
 
 

@@ -16,6 +16,17 @@ class SignoffError(RuntimeError):
     pass
 
 
+def said(res) -> str:
+    """The tool's last error line (the Tcl scripts print '<script>: <message>'), or
+    'nothing' when it printed nothing: part of every failure message."""
+    for text in (res.stderr, res.stdout):
+        lines = [l.strip() for l in text.splitlines() if l.strip()]
+        errs = [l for l in lines if "error" in l.lower()] or lines
+        if errs:
+            return errs[-1]
+    return "nothing"
+
+
 def magic_drc(gds, top, rundir) -> int:
     """Error count of Magic drc(full) on `top` of `gds`; details in rundir/magic_drc.rpt."""
     rundir = Path(rundir)
@@ -29,7 +40,8 @@ def magic_drc(gds, top, rundir) -> int:
                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (rundir / "magic_drc.out").write_text(res.stdout + res.stderr)
     if res.returncode != 0 or not report.exists():
-        raise SignoffError(f"Magic DRC failed on {top} (rc {res.returncode}); see {rundir}/magic_drc.out")
+        raise SignoffError(f"Magic DRC failed on {top} (rc {res.returncode}, said {said(res)!r}); "
+                           f"see {rundir}/magic_drc.out")
     return read_magic_report(report)
 
 
@@ -81,7 +93,8 @@ def klayout_drc(gds, top, rundir) -> int:
     res = subprocess.run(cmd, cwd=rundir, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (rundir / "klayout_drc.out").write_text(res.stdout + res.stderr)
     if res.returncode != 0 or not report.exists():
-        raise SignoffError(f"KLayout DRC failed on {top} (rc {res.returncode}); see {rundir}/klayout_drc.out")
+        raise SignoffError(f"KLayout DRC failed on {top} (rc {res.returncode}, said {said(res)!r}); "
+                           f"see {rundir}/klayout_drc.out")
     return read_klayout_report(report)
 
 

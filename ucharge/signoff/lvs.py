@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ucharge import kit
-from ucharge.signoff.drc import SignoffError
+from ucharge.signoff.drc import SignoffError, said
 
 HERE = Path(__file__).parent
 SCHEMATICS = kit.ROOT / "views" / "spice"
@@ -27,7 +27,8 @@ def extract(gds, top, rundir, mode="lvs", style=None, flat=False) -> Path:
                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (rundir / f"extract_{mode}.out").write_text(res.stdout + res.stderr)
     if res.returncode != 0 or not out.exists() or f".subckt {top}" not in out.read_text():
-        raise SignoffError(f"Magic extraction of {top} failed (rc {res.returncode}); see {rundir}")
+        raise SignoffError(f"Magic extraction of {top} failed (rc {res.returncode}, said {said(res)!r}); "
+                           f"see {rundir}")
     return out
 
 
@@ -95,7 +96,8 @@ def netgen(layout, layout_top, schem, schem_top, rundir) -> LvsResult:
                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (rundir / "netgen.out").write_text(res.stdout + res.stderr)
     if res.returncode != 0 or not report.exists():
-        raise SignoffError(f"netgen wrote no report on {layout_top} (rc {res.returncode}); see {rundir}/netgen.out")
+        raise SignoffError(f"netgen wrote no report on {layout_top} (rc {res.returncode}, said {said(res)!r}); "
+                           f"see {rundir}/netgen.out")
     return read_report(report)
 
 

@@ -25,7 +25,13 @@
 def check(gds, report)
   DRC::DRCEngine.new.instance_eval do
     out = File.open(report, "w")
-    src = source(gds)
+    begin
+      src = source(gds)
+    rescue => e
+      out.puts "error\treason=cannot read #{gds}: #{e.message.lines.first.to_s.strip.tr("\t", " ")}"
+      out.close
+      next
+    end
     tops = []
     src.layout.each_top_cell { |ci| tops << ci }
     if tops.size != 1

@@ -65,7 +65,12 @@ out.puts "# kit=#{$kit} kit_cells=#{kit_cells.size} layers=#{$layers} orientatio
 count = 0
 File.readlines($list).map(&:strip).reject(&:empty?).each do |path|
   ly = RBA::Layout.new
-  ly.read(path)
+  begin
+    ly.read(path)
+  rescue => e
+    out.puts "error\tgds=#{path}\treason=cannot read: #{e.message.lines.first.to_s.strip.tr("\t", " ")}"
+    next
+  end
   tops = []
   ly.each_top_cell { |ci| tops << ly.cell(ci) }
   if tops.size != 1

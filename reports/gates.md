@@ -1,0 +1,32 @@
+# Gates
+
+Each gate of the suite, its limit, the cases just past the limit on each side (the
+outer one must fail, the inner one pass), the damaged copies it must catch, and the reason
+each is caught (what the test asserts). Hand-written beside the tests it names; every
+row is a test file under `tests/`.
+
+| gate (test) | limit | just past / just inside | damaged copies | caught because |
+|---|---|---|---|---|
+| spec copy (test_01_spec) | byte-identical to ../shared/spec/spec.yaml | - | missing shared copy | the assertion names the missing path |
+| rule table (test_02_rules) | every rule has kit and relaxed columns, relaxed >= kit, 5 nm grid | - | missing column, relaxed below kit, unknown layer, not a number, off grid | RuleTableError names the rule and the fault |
+| DRC, Magic drc(full) and KLayout deck (test_10_drc) | 0 error items on tap\|cell\|tap and the abutment array | met1 gap 5 nm under the kit rule fails, at the kit rule passes | one-error reports; missing report, fast style, no items section, malformed item | rule id per item: Magic `met1.2`, KLayout `m1.2`, and no other rule |
+| relaxed-rule report (test_relaxed) | nothing drawn below the relaxed column | each kind 5 nm under relaxed listed, at relaxed not listed | gate-flush extension; unknown layer; report that did not run every rule | listed under its rule with its value |
+| LVS, netgen (test_11_lvs) | "Circuits match uniquely." and no "Property errors were found." | MN1 width +2 % fails, +0.5 % passes | only contact removed, A/AB swapped, MNR1 drain cut, hvi removed (01v8), nsdm removed, Y renamed, strip without taps | netgen's kind: circuits differ (first four, strip), property errors (+2 %), pin mismatch (renamed) |
+| XOR against the kit (test_xor) | no library cell equal to a kit cell | one layer nicked still passes | renamed kit cell in four orientations, moved copy | flagged with the kit cell's name |
+| wait residual (test_sim_measure, test_sim_chain) | 50 mV | +51 / -51 mV fail, +49 / -49 mV pass | - | the stage, rail and value over the limit |
+| Verilog match (test_sim_verilog, test_sim_chain) | sign(Y-YB) with \|Y-YB\| >= VDD/2 at mid-hold | 1.7 V difference passes, 1.6 V fails | wrong bit in the model or the samples; model state not dual-rail | the (cycle, stage) of each mismatch |
+| ngspice run (test_sim_session) | no singular matrix, timestep too small, error or failed operating point | - | each such log line; empty log; result file with no points, NaN or misnamed columns | SimError quotes the line |
+| decks (test_sim_decks) | .lib section, .temp and supply of the corner | supply 3.2 / 3.4 V fail, 3.3 V passes | ss deck loading tt, ss deck at 25 C, clock above supply, no .lib | the differing condition |
+| extraction (test_sim_extract) | R and C in every pex netlist, ss capacitance > tt | - | - | counts and totals |
+| LEF (test_lef) | equals the regenerated view; pins on GDS pin shapes | one coordinate 5 nm off fails, unchanged copy passes | pin A moved by 5 nm and by a site | "differs from the regenerated view" and the pin named |
+| Liberty regeneration (test_liberty_regen, test_liberty) | time max(1 %, 0.5 ps), other 1 % | times x1.011 / x0.989 fail, x1.009 / x0.991 pass; 0.6 ps fails, 0.4 ps passes; capacitance +1.1 / -1.1 % fail, +0.9 / -0.9 % pass | delay halved, index changed, setup_falling, pin removed | the entry path |
+| independent bench (test_sim_independent, test_sim_arc_limit) | arcs max(5 %, 2 ps), constraints max(2 %, 2 ps), others max(5 %, 0.01 fF/fJ) | arc x1.051 / x0.949 fail, x1.049 / x0.951 pass; 2 ps floor +-2.1 ps fails, 1.9 ps passes | every entry of its type: factor 2 both ways, rise/fall swapped, sense swapped, min for max, setup/hold swapped, unknown entry | the finding names the entry; damages that change nothing beyond tolerance are listed in reports/independent.md |
+| SDC read-back (test_sdc) | every figure equals spec.yaml phase_sdc | each figure just off fails: 0.001 ns, 0.0002 pF, one fanout, a port delay on another clock | clock missing | the figure's name |
+| corner/RC pairs (test_sdc_corners) | equal to spec.yaml corners and rc | - | one pair off per kind, corner missing | the corner and key |
+| phase rule (test_phase) | every gate on CK(k) fed from CK(k-1) or an input declared for k-1 | - | gate on the wrong phase, input for the wrong phase, undeclared input, PULSE on another phase, undriven input, output for another phase | the instance, its pin and both phases |
+| routed block (test_block) | router, Magic and KLayout DRC 0, LVS match | - | schematic with one gate on another phase | circuits differ, net mismatches exactly CK1, PULSE1, CK2, PULSE2 |
+| STA (test_sta_gate, test_block) | slack >= 0, rise transition <= 8 ns, load <= 0.05 pF, fanout <= 4 | slack -0.001 ns fails, 0 passes; transition +0.001 ns fails; load +1e-6 pF fails, at the limit passes; fanout 5 fails, 4 passes | missing section, missing pin, untimed endpoint, OpenSTA limit looser than spec.yaml | the pin and figure; fall transition through UNMET.md |
+| tools that did nothing (test_04_silent_tools) | every wrapper raises | - | magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp replaced by a silent exit 0 | the wrapper's reason (no report, printed nothing, no samples) |
+| unknown kit (test_03_nokit) | every kit-dependent entry point | - | PDK=nokit, PDK_ROOT without sky130A | NoKit with the word nokit |
+| unmet list (test_00_unmet, test_12_area, test_liberty_limits) | a miss must be listed, a listed figure must still miss | - | unlisted miss, listed figure that now passes | UnmetError names the key |
+| stage runner (test_00_stages) | every stage has a test file, every file a stage | - | stage without a file, file in no stage | the stage or file named |
