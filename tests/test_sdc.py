@@ -58,5 +58,5 @@ def test_missing_clock_fails(chain, rundir):
 
 def test_missing_readback_report_is_a_failure(chain, rundir):
     from ucharge.flow.tools import FlowError
-    with pytest.raises(FlowError):
+    with pytest.raises(FlowError, match="exited 2, said 'sdc_readback.tcl: "):
         _readback(chain, rundir, "this is not sdc\n")

@@ -6,6 +6,8 @@ import subprocess
 import time
 from pathlib import Path
 
+from ucharge.signoff.drc import said
+
 HERE = Path(__file__).parent
 
 
@@ -26,9 +28,9 @@ def run(cmd, rundir, log, env, report, timeout=600):
                          capture_output=True, text=True, timeout=timeout)
     (rundir / log).write_text(res.stdout + res.stderr)
     if res.returncode != 0:
-        raise FlowError(f"{cmd[0]} exited {res.returncode}; see {rundir / log}")
+        raise FlowError(f"{cmd[0]} exited {res.returncode}, said {said(res)!r}; see {rundir / log}")
     if not report.exists():
-        raise FlowError(f"{cmd[0]} wrote no report {report}; see {rundir / log}")
+        raise FlowError(f"{cmd[0]} wrote no report {report}, said {said(res)!r}; see {rundir / log}")
     return time.time() - t0
 
 
