@@ -1,43 +1,111 @@
-"""Independent Liberty bench (ucharge/sim/independent.py): the committed Liberty files
-against an independent simulation of the extracted eel_buf; and the check itself: a copy
-of the committed file carrying the independent figures passes, and damaged versions of
-that copy (written under build/sim/tests/) must fail: a factor of 2, a swapped rise/fall,
-a swapped sense, a min taken for a max, an entry type the bench does not know."""
+"""Independent Liberty bench (ucharge/sim/independent*.py): the committed Liberty files
+against an independent simulation of the extracted eel_buf, the library-level entries
+against spec.yaml, the built GDS and the LEF; and the check itself: a calibrated copy
+passes, every damage of every entry is caught wherever it changes a value beyond the
+gate's tolerance and listed as invisible where it does not; unknown entries, a crossing
+that is not found, a search without a boundary and a failing ngspice run all raise or
+fail."""
+import ast
 import copy
+import importlib.util
+import re
+from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ucharge import kit
 from ucharge.sim import independent as ind
-from ucharge.sim.chain import extracted
-from ucharge.spec import CORNERS
+from ucharge.sim import independent_check as chk
+from ucharge.sim import independent_damage as dmg
+from ucharge.sim import independent_deck as deck
+from ucharge.sim import independent_measure as meas
+from ucharge.sim import independent_run as run
+from ucharge.spec import CORNERS, SPEC
 from ucharge.views import liberty
 
+FORBIDDEN = {"ucharge.sim.session", "ucharge.sim.stimulus", "ucharge.sim.netlist",
+             "ucharge.sim.chain", "ucharge.views.characterize"}
+ALLOWED = {"ucharge.spec", "ucharge.kit", "ucharge.views.liberty", "ucharge.signoff.lvs",
+           "ucharge.cells.library", "ucharge.views.lef", "ucharge.views.lefcheck", "ucharge.geometry.layers"}
+
 
 @pytest.fixture(scope="module")
-def sims():
-    rundir = kit.run_dir("sim", "tests", "independent")
-    return ind.simulate_corners(extracted(rundir), rundir)
+def netlists():
+    return ind.extracted(kit.run_dir("sim", "tests", "independent_extract"))
 
 
 @pytest.fixture(scope="module")
-def outdir():
-    return kit.run_dir("sim", "tests", "independent_damaged")
+def sims(netlists):
+    return ind.simulate_corners(netlists, kit.run_dir("sim", "tests", "independent"))
 
 
 def committed(corner):
     return liberty.read(ind.lib_path(corner))
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_one_ck_to_y_arc_resimulates_within_limit(sims, corner):
-    lib = committed(corner)
-    g = ind.timing_group(ind.cell(lib).find("pin", "Y")[0], "rising_edge")
-    vals, ts = ind.values(ind.sub(g, "cell_rise")), ind.time_unit(lib)
-    n = len(sims[corner]["index"][1])
-    lib_v, sim_v = vals[-1] * ts, sims[corner][("Y", "cell_rise", len(sims[corner]["index"][0]) - 1, n - 1)]
-    assert abs(lib_v - sim_v) <= max(ind.REL * sim_v, ind.ABS_S), (lib_v, sim_v)
+# ------------------------------------------------------------------ independence
 
+def _imports(path):
+    """Modules a file imports (`from package import module` names the module)."""
+    out = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            out |= {a.name for a in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            for a in node.names:
+                sub = f"{node.module}.{a.name}"
+                out.add(sub if importlib.util.find_spec(node.module).submodule_search_locations
+                        and importlib.util.find_spec(sub) else node.module)
+    return out
+
+
+def test_bench_shares_only_the_netlist_and_spec():
+    files = sorted((kit.ROOT / "ucharge" / "sim").glob("independent*.py"))
+    assert len(files) >= 2
+    mods = {f"ucharge.sim.{f.stem}" for f in files}
+    for f in files:
+        ours = {m for m in _imports(f) if m.startswith("ucharge")}
+        assert not ours & FORBIDDEN, f"{f.name} imports {ours & FORBIDDEN}"
+        assert ours <= ALLOWED | mods, f"{f.name} imports {ours - ALLOWED - mods}"
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_deck_states_the_corner_and_ties_every_port(netlists, corner):
+    text = ind.deck_text(corner, netlists[corner])
+    c = SPEC["corners"][corner]
+    lines = [l for l in text.splitlines() if l and not l.startswith("*")]
+    libs = [l.split() for l in lines if l.startswith(".lib ")]
+    assert len(libs) == 1 and libs[0][2] == c["models"]
+    assert libs[0][1] == str(kit.tech_file(SPEC["process"]["models"]))
+    assert [l for l in lines if l.startswith(".temp")] == [f".temp {c['temp_c']}"]
+    assert [l for l in lines if l.startswith("Vsupply")] == [f"Vsupply vpwr 0 {c['vdd_v']:g}"]
+    ports = deck.subckt_ports(netlists[corner])
+    cells = [l.split() for l in lines if l.startswith("X")]
+    assert len(cells) == 2 + 4 + len(deck.INPUTS) * (1 + 2 * deck.K)
+    for words in cells:
+        b, nodes = words[0][1:], dict(zip(ports, words[1:-1]))
+        assert words[-1] == "eel_buf" and len(words) == len(ports) + 2
+        assert nodes["CK0"] == nodes["CK"] == f"{b}_ck" and nodes["PULSE0"] == nodes["PULSE"] == f"{b}_pl"
+        assert all(nodes[f"{k}{j}"] == "0" for k in ("CK", "PULSE") for j in (1, 2, 3))
+        assert nodes["VPWR"] == nodes["VPB"] == "vpwr" and nodes["VGND"] == nodes["VNB"] == "0"
+
+
+def test_a_missing_kit_is_nokit(monkeypatch, rundir):
+    monkeypatch.setenv("PDK_ROOT", str(rundir))
+    with pytest.raises(kit.NoKit, match="nokit"):
+        ind.deck_text("tt_025C_3v30", rundir / "eel_buf.spice")
+
+
+def test_an_untied_track_is_refused(netlists, rundir):
+    text = Path(netlists["tt_025C_3v30"]).read_text()
+    bad = rundir / "eel_buf.spice"
+    bad.write_text(text.replace(" CK3", " CK3 CK4", 1))
+    with pytest.raises(ValueError, match="float"):
+        deck.benches(bad, 3.3, chk.committed_index("tt_025C_3v30"))
+
+
+# ------------------------------------------------------------------ the committed files
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_every_liberty_entry_matches(sims, corner):
@@ -45,180 +113,261 @@ def test_every_liberty_entry_matches(sims, corner):
     assert bad == [], f"{corner}: " + "; ".join(bad)
 
 
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_library_entries_and_every_cell_area_are_compared(sims, corner):
+    lib = committed(corner)
+    rows = ind.compare(lib, sims[corner])[0]
+    labels = {(r[0], r[5]) for r in rows}
+    for name in ("nom_process", "nom_temperature", "nom_voltage", "operating_conditions process",
+                 "operating_conditions temperature", "operating_conditions voltage",
+                 "voltage_map VPWR", "voltage_map VPB", "voltage_map VGND", "voltage_map VNB"):
+        assert any(e == f"library {name}" for e, _ in labels), name
+    cells = [c.name for c in lib.find("cell")]
+    assert set(cells) == {"eel_buf", "tap"}
+    for c in cells:
+        assert {(f"{c} area", "GDS boundary"), (f"{c} area", "LEF SIZE")} <= labels
+
+
 # ------------------------------------------------------------------ the check itself
 
-def pin(lib, name):
-    return ind.cell(lib).find("pin", name)[0]
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_calibrated_copy_passes(sims, corner):
+    lib = dmg.roundtrip(dmg.calibrated(committed(corner), sims[corner]))
+    assert ind.check(lib, sims[corner]) == []
 
 
-def set_values(tab, fn):
-    """Apply fn to the list of numbers of a table and store them back, row by row."""
-    rows = [[float(x) for x in part.strip('"').replace(",", " ").split()] for part in tab.attr("values")]
-    flat = fn([x for r in rows for x in r])
-    out, k = [], 0
-    for r in rows:
-        out.append(flat[k:k + len(r)])
-        k += len(r)
-    tab.attrs = [(n, tuple(liberty.quoted(r) for r in out) if n == "values" else v) for n, v in tab.attrs]
+def flat(lib) -> dict:
+    """{entry: number} of every number in the file, walked here apart from the bench."""
+    out = {}
+
+    def walk(g, here):
+        for n, v in g.attrs:
+            if n == "values":
+                rows = [[float(x) for x in r.strip('"').replace(",", " ").split()] for r in v]
+                indexed = any(a.startswith("index_") for a, _ in g.attrs)
+                for i, r in enumerate(rows):
+                    for j, x in enumerate(r):
+                        out[f"{here}[{i}][{j}]" if indexed else here] = x
+            elif n.startswith("index_"):
+                for i, x in enumerate(v[0].strip('"').replace(",", " ").split()):
+                    out[f"{here} {n}[{i}]"] = float(x)
+            elif n == "voltage_map":
+                out[f"{here} voltage_map {v[0]}"] = float(v[1])
+            elif isinstance(v, str) and re.fullmatch(r"[-+]?[\d.]+(e[-+]?\d+)?", v):
+                out[f"{here} {n}"] = float(v)
+        for s in g.groups:
+            if s.kind == "cell":
+                name = s.name
+            elif s.kind == "pin":
+                name = f"{here} {s.name}"
+            elif s.kind == "pg_pin":
+                name = f"{here} pg_pin {s.name}"
+            elif s.kind == "timing":
+                name = f"{here} {s.attr('timing_type')}"
+            else:
+                name = f"{here} {s.kind}"
+            walk(s, name)
+    walk(lib, "library")
+    return out
 
 
-def set_attr(g, name, value):
-    g.attrs = [(n, value if n == name else v) for n, v in g.attrs]
+def kind_of(entry):
+    return re.sub(r"(\[\d+\])+$", "", entry.split()[-1])
 
 
-def scale(path, factor):
-    def damage(lib):
-        pin_name, timing_type, table = path
-        if table == "capacitance":
-            p = pin(lib, pin_name)
-            set_attr(p, "capacitance", liberty.num(float(p.attr("capacitance")) * factor))
-        elif table == "rise_power":
-            set_values(ind.sub(pin(lib, pin_name).find("internal_power")[0], "rise_power"),
-                       lambda xs: [x * factor for x in xs])
-        else:
-            set_values(ind.sub(ind.timing_group(pin(lib, pin_name), timing_type), table),
-                       lambda xs: [x * factor for x in xs])
-    return damage
-
-
-def swap_tables(pin_name, a, b):
-    """Swap the numbers of two tables (a, b = (timing_type, table)) of one pin."""
-    def damage(lib):
-        ta = ind.sub(ind.timing_group(pin(lib, pin_name), a[0]), a[1])
-        tb = ind.sub(ind.timing_group(pin(lib, pin_name), b[0]), b[1])
-        va, vb = ind.values(ta), ind.values(tb)
-        set_values(ta, lambda _: vb)
-        set_values(tb, lambda _: va)
-    return damage
-
-
-def swap_setup_hold_widest(lib):
-    """Swap setup and hold values on the input (A or AB) where they differ most."""
-    def gap(name):
-        p = pin(lib, name)
-        return abs(ind.values(ind.sub(ind.timing_group(p, "setup_rising"), "rise_constraint"))[0]
-                   - ind.values(ind.sub(ind.timing_group(p, "hold_rising"), "fall_constraint"))[0])
-    name = max(("A", "AB"), key=gap)
-    swap_tables(name, ("setup_rising", "rise_constraint"), ("hold_rising", "fall_constraint"))(lib)
-
-
-def swap_power(pin_name):
-    def damage(lib):
-        ip = pin(lib, pin_name).find("internal_power")[0]
-        r, f = ind.sub(ip, "rise_power"), ind.sub(ip, "fall_power")
-        vr, vf = ind.values(r), ind.values(f)
-        set_values(r, lambda _: vf)
-        set_values(f, lambda _: vr)
-    return damage
-
-
-def swap_timing_type(pin_name, a, b):
-    def damage(lib):
-        ga, gb = ind.timing_group(pin(lib, pin_name), a), ind.timing_group(pin(lib, pin_name), b)
-        set_attr(ga, "timing_type", b)
-        set_attr(gb, "timing_type", a)
-    return damage
-
-
-def rename_timing_type(pin_name, a, b):
-    def damage(lib):
-        set_attr(ind.timing_group(pin(lib, pin_name), a), "timing_type", b)
-    return damage
-
-
-def table_min(pin_name, timing_type, table):
-    """Every point of a table replaced by the table's smallest value."""
-    def damage(lib):
-        set_values(ind.sub(ind.timing_group(pin(lib, pin_name), timing_type), table),
-                   lambda xs: [min(xs)] * len(xs))
-    return damage
-
-
-def constraint_extreme(pin_name, timing_type, table):
-    """The constraint search's other end: the earliest passing arrival (a min where the
-    latest is meant) for setup, the latest passing return for hold: +10 ns either way."""
-    def damage(lib):
-        set_values(ind.sub(ind.timing_group(pin(lib, pin_name), timing_type), table),
-                   lambda xs: [ind.Q / ind.time_unit(lib)] * len(xs))
-    return damage
-
-
-def calibrated(lib, sim):
-    """A copy of `lib` whose every figure is the independent one (in the file's units)."""
-    lib = copy.deepcopy(lib)
-    ts, cs = ind.time_unit(lib), ind.cap_unit(lib)
-    for name in ("CK", "A", "AB", "PULSE"):
-        set_attr(pin(lib, name), "capacitance", liberty.num(sim[("cap", name)] / cs))
-    for name in ("CK", "PULSE"):
-        ip = pin(lib, name).find("internal_power")[0]
-        set_values(ind.sub(ip, "rise_power"), lambda xs, n=name: [sim[("energy", n)] / cs])
-        set_values(ind.sub(ip, "fall_power"), lambda xs: [0.0])
-    for name in ("A", "AB"):
-        for tt, table, key in (("setup_rising", "rise_constraint", "setup"), ("hold_rising", "fall_constraint", "hold")):
-            set_values(ind.sub(ind.timing_group(pin(lib, name), tt), table), lambda xs, k=(name, key): [sim[k] / ts])
-    n = len(sim["index"][1])
-    for name in ("Y", "YB"):
-        for tt, tables in (("rising_edge", ("cell_rise", "rise_transition")), ("falling_edge", ("cell_fall", "fall_transition"))):
-            for table in tables:
-                set_values(ind.sub(ind.timing_group(pin(lib, name), tt), table),
-                           lambda xs, k=(name, table): [sim[(*k, i // n, i % n)] / ts for i in range(len(xs))])
-    return lib
+def named(finding, entry):
+    head = finding.split(": ", 1)[0]
+    words = entry.split()
+    return head in {entry, re.sub(r"(\[\d+\])+$", "", entry)} | {" ".join(words[:n]) for n in range(3, len(words))}
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_calibrated_copy_passes(sims, outdir, corner):
-    path = outdir / f"{corner}_calibrated.lib"
-    path.write_text(liberty.write(calibrated(committed(corner), sims[corner])))
-    assert ind.check(liberty.read(path), sims[corner]) == []
+def test_every_damage_caught_where_it_changes_a_value(sims, corner):
+    sim = sims[corner]
+    base = dmg.roundtrip(dmg.calibrated(committed(corner), sim))
+    before = flat(base)
+    listed = set(dmg.invisible(dmg.sweep(committed(corner), sim)))
+    caught = unseen = 0
+    for family, target, damage in dmg.damages(base):
+        bad = copy.deepcopy(base)
+        damage(bad)
+        bad = dmg.roundtrip(bad)
+        after, found = flat(bad), ind.check(bad, sim)
+        touched = {k for k in set(before) | set(after) if before.get(k) != after.get(k)}
+        changed = {k for k in touched if k not in before or k not in after
+                   or abs(after[k] - before[k]) > chk.file_tolerance(base, kind_of(k), before[k])}
+        for k in changed:
+            assert any(named(f, k) for f in found), f"{corner} {family} on {target}: {k} not caught"
+        for k in touched - changed:
+            assert not any(named(f, k) for f in found), f"{corner} {family}: {k} flagged within tolerance"
+            assert (family, target, k) in listed, f"{corner} {family} on {target}: {k} not listed"
+        if not touched:
+            assert (family, target, None) in listed
+        caught += bool(changed)
+        unseen += len(touched - changed) + (not touched)
+    assert len(listed) == unseen and caught > 100
 
 
-def add_entry(lib):
-    """An entry type the bench does not know (a leakage figure) must not pass unseen."""
-    ind.cell(lib).add("cell_leakage_power", "1.0")
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_damages_reach_every_entry_of_their_kind(corner):
+    lib = committed(corner)
+    targets = {}
+    for family, target, _ in dmg.damages(lib):
+        targets.setdefault(family, set()).add(target)
+    entries = {re.sub(r"(\[\d+\])+$", "", k) for k in flat(lib)}
+    tables = {e for e in entries if kind_of(e) in chk.ARC_TABLES}
+    constraints = {e for e in entries if kind_of(e) in chk.CONSTRAINT_TABLES}
+    assert entries == targets["x2"] == targets["x0.5"]
+    assert tables == targets["min for max"] and len(tables) == 8
+    assert constraints == targets["constraint other end"] and len(constraints) == 4
+    swaps = {f"eel_buf {p} {a} <-> eel_buf {p} {b}" for p in ("Y", "YB") for a, b in (
+        ("rising_edge cell_rise", "falling_edge cell_fall"),
+        ("rising_edge rise_transition", "falling_edge fall_transition"))}
+    swaps |= {f"eel_buf {p} internal_power rise_power <-> eel_buf {p} internal_power fall_power"
+              for p in ("CK", "PULSE")}
+    assert targets["rise/fall swapped"] == swaps
+    senses = {f"eel_buf {p} rising_edge <-> falling_edge" for p in ("Y", "YB")}
+    senses |= {f"eel_buf {p} {x}" for p in ("A", "AB") for x in (
+        "setup_rising <-> hold_rising", "setup_rising -> setup_falling", "hold_rising -> hold_falling")}
+    assert targets["sense swapped"] == senses
+    assert targets["setup/hold values swapped"] == {f"eel_buf {p} setup <-> hold" for p in ("A", "AB")}
 
 
-DAMAGES = {
-    "unknown_entry": (add_entry, "eel_buf:"),
-    # a factor of 2, each entry type
-    "cell_rise_half": (scale(("Y", "rising_edge", "cell_rise"), 0.5), "Y rising_edge cell_rise"),
-    "cell_rise_double": (scale(("YB", "rising_edge", "cell_rise"), 2), "YB rising_edge cell_rise"),
-    "cell_fall_double": (scale(("Y", "falling_edge", "cell_fall"), 2), "Y falling_edge cell_fall"),
-    "rise_transition_half": (scale(("YB", "rising_edge", "rise_transition"), 0.5), "YB rising_edge rise_transition"),
-    "fall_transition_double": (scale(("Y", "falling_edge", "fall_transition"), 2), "Y falling_edge fall_transition"),
-    "setup_double": (scale(("A", "setup_rising", "rise_constraint"), 2), "A setup_rising"),
-    "hold_half": (scale(("A", "hold_rising", "fall_constraint"), 0.5), "A hold_rising"),
-    "cap_ck_double": (scale(("CK", None, "capacitance"), 2), "CK capacitance"),
-    "cap_a_half": (scale(("A", None, "capacitance"), 0.5), "A capacitance"),
-    "cap_pulse_double": (scale(("PULSE", None, "capacitance"), 2), "PULSE capacitance"),
-    "energy_ck_half": (scale(("CK", None, "rise_power"), 0.5), "CK internal_power"),
-    # a swapped rise/fall
-    "swap_cell_rise_fall": (swap_tables("Y", ("rising_edge", "cell_rise"), ("falling_edge", "cell_fall")),
-                            "Y rising_edge cell_rise"),
-    "swap_transitions": (swap_tables("YB", ("rising_edge", "rise_transition"), ("falling_edge", "fall_transition")),
-                         "YB rising_edge rise_transition"),
-    "swap_setup_hold_values": (swap_setup_hold_widest, ("A setup_rising", "AB setup_rising")),
-    "swap_rise_fall_power": (swap_power("CK"), "CK internal_power"),
-    # a swapped sense
-    "swap_edge_sense": (swap_timing_type("Y", "rising_edge", "falling_edge"), "Y rising_edge"),
-    "setup_on_falling_edge": (rename_timing_type("A", "setup_rising", "setup_falling"), "A setup"),
-    "swap_setup_hold_type": (swap_timing_type("A", "setup_rising", "hold_rising"), "A setup"),
-    # a min taken for a max
-    "cell_rise_min": (table_min("Y", "rising_edge", "cell_rise"), "Y rising_edge cell_rise"),
-    "cell_fall_min": (table_min("YB", "falling_edge", "cell_fall"), "YB falling_edge cell_fall"),
-    "rise_transition_min": (table_min("Y", "rising_edge", "rise_transition"), "Y rising_edge rise_transition"),
-    "fall_transition_min": (table_min("YB", "falling_edge", "fall_transition"), "YB falling_edge fall_transition"),
-    "setup_earliest": (constraint_extreme("A", "setup_rising", "rise_constraint"), "A setup_rising"),
-    "hold_latest": (constraint_extreme("A", "hold_rising", "fall_constraint"), "A hold_rising"),
+def _plus(where, what):
+    def damage(lib):
+        g = lib
+        for kind, name in where:
+            g = [x for x in g.groups if x.kind == kind and (name is None or x.name == name)][0]
+        what(g)
+    return damage
+
+
+UNKNOWN = {
+    "library default_max_transition": _plus([], lambda g: g.add("default_max_transition", "1")),
+    "library wire_load": _plus([], lambda g: g.sub("wire_load", "small")),
+    "eel_buf cell_leakage_power": _plus([("cell", "eel_buf")], lambda g: g.add("cell_leakage_power", "1.0")),
+    "eel_buf A max_transition": _plus([("cell", "eel_buf"), ("pin", "A")], lambda g: g.add("max_transition", "1")),
+    "eel_buf Y rising_edge timing_sense": _plus([("cell", "eel_buf"), ("pin", "Y"), ("timing", None)],
+                                                lambda g: g.add("timing_sense", "positive_unate")),
+    "eel_buf Z": _plus([("cell", "eel_buf")], lambda g: g.sub("pin", "Z").add("direction", "output")),
+    "tap X": _plus([("cell", "tap")], lambda g: g.sub("pin", "X").add("direction", "input")),
+    "tap pg_pin VDDX": _plus([("cell", "tap")], lambda g: g.sub("pg_pin", "VDDX").add("pg_type", "primary_power")),
+    "foo": _plus([], lambda g: g.sub("cell", "foo").add("area", "1")),
+    "library time_unit": _plus([], lambda g: g.attrs.__setitem__(
+        [n for n, _ in g.attrs].index("time_unit"), ("time_unit", '"1ps"'))),
+    "library capacitive_load_unit": _plus([], lambda g: g.attrs.__setitem__(
+        [n for n, _ in g.attrs].index("capacitive_load_unit"), ("capacitive_load_unit", ("1", "ff")))),
+    "library voltage_unit": _plus([], lambda g: g.attrs.__setitem__(
+        [n for n, _ in g.attrs].index("voltage_unit"), ("voltage_unit", '"1mV"'))),
+    "library delay_model": _plus([], lambda g: g.attrs.__setitem__(
+        [n for n, _ in g.attrs].index("delay_model"), ("delay_model", "generic_cmos"))),
 }
 
 
-@pytest.mark.parametrize("name", sorted(DAMAGES))
+@pytest.mark.parametrize("name", sorted(UNKNOWN))
+def test_unknown_or_wrong_entries_are_findings(sims, name):
+    corner = "tt_025C_3v30"
+    lib = dmg.roundtrip(dmg.calibrated(committed(corner), sims[corner]))
+    UNKNOWN[name](lib)
+    found = ind.check(dmg.roundtrip(lib), sims[corner])
+    heads = {f.split(": ", 1)[0] for f in found}
+    if name.endswith("_unit"):
+        assert found, name                       # a unit moves every figure it scales
+    else:
+        assert name in heads, (name, found)
+
+
+# ------------------------------------------------------------------ measurement and runs
+
+def test_a_missing_crossing_raises():
+    t = np.linspace(0, deck.tstop_arcs(), 2000)
+    flat_w = {"time": t, **{f"v(b_{n})": np.zeros_like(t) for n in ("ck", "y", "yb")}}
+    with pytest.raises(meas.NoCrossing):
+        meas.arcs(flat_w, "b", 3.3)
+    with pytest.raises(meas.NoCrossing):
+        meas.must_cross(t, np.zeros_like(t), 1.0, 0, t[-1], True, "flat")
+    assert meas.crossing(t, np.zeros_like(t), 1.0, 0, t[-1], True) is None
+
+
+@pytest.mark.parametrize("kind,ok", [("setup", [True] * 4), ("setup", [False] * 4),
+                                     ("setup", [True, False, True, False]), ("setup", [False, False, True, True]),
+                                     ("hold", [True] * 4), ("hold", [True, True, False, False])])
+def test_a_search_without_one_boundary_raises(kind, ok):
+    with pytest.raises(meas.NoBoundary):
+        meas.narrow(kind, [-1, 0, 1, 2], ok, "test")
+
+
+def test_a_search_finds_its_boundary():
+    assert meas.narrow("setup", [-1, 0, 1, 2], [True, True, False, False], "t") == 1
+    assert meas.narrow("hold", [-1, 0, 1, 2], [False, True, True, True], "t") == 0
+
+
+@pytest.mark.parametrize("offset", [-deck.Q, -deck.Q / 3, 0.0, deck.Q / 2, deck.Q])
+@pytest.mark.parametrize("kind", ["setup", "hold", "ref"])
+def test_a_constraint_input_keeps_its_points(kind, offset):
+    pts = deck.constraint_input(3.3, kind, offset)
+    assert len(pts) == deck.PWL_POINTS and pts[0] == (0.0, 0.0)
+    assert all(b[0] > a[0] for a, b in zip(pts, pts[1:])) and max(v for _, v in pts) <= 3.3
+
+
+@pytest.mark.parametrize("line", ["Warning: singular matrix:  check node v1#branch",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+                                  "Error: no such vector nonexist",
+                                  "Warning: Dynamic gmin stepping failed",
+                                  "Warning: source stepping failed",
+                                  "Error: The operating point could not be simulated successfully."])
+def test_a_fatal_ngspice_line_is_a_problem(line):
+    assert run.problems("No. of Data Rows : 311\n" + line + "\n") == [line]
+
+
+def test_quiet_ngspice_lines_are_not_problems():
+    assert run.problems("Note: No compatibility mode selected!\nInitial Transient Solution\n"
+                        "No. of Data Rows : 311\nDoing analysis at TEMP = 25.000000\n") == []
+
+
+RC = "* rc\nV1 a 0 PWL(0 0 1n 1)\nR1 a b 1k\nC1 b 0 1p\n{extra}.end\n"
+
+
+def test_the_runner_reads_a_transient(rundir):
+    (rundir / "rc.cir").write_text(RC.format(extra=""))
+    with run.Ngspice(rundir / "rc.cir", rundir / "rc.log") as ng:
+        w = ng.tran(10e-12, 3e-9, rundir / "rc.txt", ["v(b)"])
+    # a 1 ns ramp into RC = 1 ns: e^-1 at 1 ns, then 1 - (1 - e^-1) e^-2 at 3 ns
+    assert abs(np.interp(3e-9, w["time"], w["v(b)"]) - (1 - (1 - np.exp(-1)) * np.exp(-2))) < 1e-3
+
+
+@pytest.mark.parametrize("extra,commands", [("V2 a 0 2\n", None), ("", ["wrdata x.txt v(nonexist)"]),
+                                            ("X1 a b nosuchcell\n", None)])
+def test_the_runner_fails_on_a_bad_run(rundir, extra, commands):
+    (rundir / "bad.cir").write_text(RC.format(extra=extra))
+    with pytest.raises(run.NgspiceError):
+        with run.Ngspice(rundir / "bad.cir", rundir / "bad.log") as ng:
+            if commands:
+                ng.send(["tran 10p 3n 0 10p"] + commands)
+            else:
+                ng.tran(10e-12, 3e-9, rundir / "bad.txt", ["v(b)"])
+
+
+def test_tolerances_come_from_spec():
+    assert chk.REL == SPEC["limits"]["arc_resim_rel"]
+    assert chk.ABS_S == SPEC["limits"]["arc_resim_abs_ps"] * 1e-12
+    assert chk.CONSTRAINT_REL < chk.REL
+    assert chk.tolerance("cell_rise", 1e-9) == pytest.approx(0.05e-9)
+    assert chk.tolerance("cell_fall", 10e-12) == pytest.approx(2e-12)
+    assert chk.tolerance("rise_constraint", -1.5e-9) == pytest.approx(0.03e-9)
+    assert chk.tolerance("fall_constraint", 50e-12) == pytest.approx(2e-12)
+    assert chk.tolerance("capacitance", 2e-15) == pytest.approx(0.1e-15)
+    assert chk.tolerance("capacitance", 0.1e-15) == pytest.approx(0.01e-15)
+    assert chk.tolerance("rise_power", 40e-15) == pytest.approx(2e-15)
+    assert chk.tolerance("fall_power", 0.0) == pytest.approx(0.01e-15)
+    assert chk.tolerance("nom_voltage", 3.3) == pytest.approx(3.3e-5)
+    assert chk.tolerance("voltage_map", 0.0) == 0.0
+
+
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_damaged_liberty_is_caught(sims, outdir, corner, name):
-    damage, where = DAMAGES[name]
-    bad_lib = calibrated(committed(corner), sims[corner])
-    damage(bad_lib)
-    path = outdir / f"{corner}_{name}.lib"
-    path.write_text(liberty.write(bad_lib))
-    after = [b for b in ind.check(liberty.read(path), sims[corner]) if b.startswith(where)]
-    assert after, f"{name} on {corner} not caught"
+def test_report_lists_the_invisible_damages(sims, corner):
+    sim = sims[corner]
+    recs = dmg.sweep(committed(corner), sim)
+    text = ind.report({corner: ind.compare(committed(corner), sim)}, {corner: recs})
+    for fam, target, entry in dmg.invisible(recs):
+        assert f"| {fam} | {corner} | {target} | {entry or 'no number changes'} |" in text

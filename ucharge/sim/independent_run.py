@@ -1,0 +1,106 @@
+"""Independent bench, part 2: its own ngspice runner. One ngspice process per corner in
+pipe mode: the deck (and so the models) is loaded once, then the bench sends transients,
+alters and wrdata commands and reads each result file itself. Every reply is appended to
+the corner's log and scanned; a singular matrix, a too-small time step, an error or a
+failed operating point (gmin or source stepping) fails the run."""
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FATAL = re.compile(r"singular matrix|timestep too small|\berror\b|stepping failed|"
+                   r"op(erating point)? failed|simulation\(s\) aborted|solution failed", re.I)
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def problems(text: str) -> list:
+    """Lines of an ngspice log that fail the run."""
+    return [line.strip() for line in text.splitlines() if FATAL.search(line)]
+
+
+class Ngspice:
+    """with Ngspice(deck, log) as ng: ng.send([...]); one process, one circuit."""
+
+    def __init__(self, deck: Path, log: Path):
+        self.deck, self.log_path, self.n = Path(deck).resolve(), Path(log), 0
+        self.log = open(self.log_path, "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", "-n"], cwd=self.deck.parent, text=True,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT, bufsize=1)
+        try:
+            self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                       f"source {self.deck.name}"])
+        except NgspiceError:
+            self.close()
+            raise
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+    def close(self):
+        if self.proc.poll() is None:
+            try:
+                self.proc.stdin.write("quit\n")
+                self.proc.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.proc.wait()
+        self.log.close()
+
+    def send(self, commands) -> str:
+        """Run commands; return ngspice's reply (also logged). Raises on a fatal line or
+        when ngspice ends before answering."""
+        self.n += 1
+        mark = f"@@reply{self.n}"
+        self.proc.stdin.write("".join(c + "\n" for c in commands) + f"echo {mark}\n")
+        self.proc.stdin.flush()
+        reply = []
+        while True:
+            line = self.proc.stdout.readline()
+            if not line:
+                self.log.write("".join(reply))
+                self.log.flush()
+                raise NgspiceError(f"ngspice ended during {commands[-1]!r}: see {self.log_path}")
+            if line.strip() == mark:
+                break
+            reply.append(line)
+        text = "".join(reply)
+        self.log.write(text)
+        self.log.flush()
+        bad = problems(text)
+        if bad:
+            raise NgspiceError(f"ngspice: {'; '.join(bad[:3])} (see {self.log_path})")
+        return text
+
+    def tran(self, step: float, stop: float, out: Path, vectors) -> dict:
+        """One transient (maximum step `step`), its `vectors` written to `out` and read."""
+        out = Path(out).resolve()
+        if out.exists():
+            out.unlink()
+        self.send([f"tran {step:.6g} {stop:.12g} 0 {step:.6g}", f"wrdata {out} " + " ".join(vectors)])
+        return read(out, vectors)
+
+
+def read(path: Path, vectors) -> dict:
+    """{vector: array, 'time': array} from a wrdata file (one time column, named columns)."""
+    if not Path(path).exists():
+        raise NgspiceError(f"ngspice wrote no {path}")
+    with open(path) as fh:
+        header = fh.readline().split()
+    if [h.lower() for h in header] != ["time"] + [v.lower() for v in vectors]:
+        raise NgspiceError(f"{path}: columns {header[:4]}... are not the requested vectors")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise NgspiceError(f"{path}: no usable simulation points")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise NgspiceError(f"{path}: time does not rise")
+    out = {"time": data[:, 0]}
+    out.update({v: data[:, k + 1] for k, v in enumerate(vectors)})
+    return out
