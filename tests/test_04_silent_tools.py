@@ -11,7 +11,7 @@ from ucharge import kit
 from ucharge.flow import corners, merge, route, sdc, sta
 from ucharge.flow.tools import FlowError
 from ucharge.signoff import drc, lvs, relaxed, xor
-from ucharge.sim import chain, session, verilog_match
+from ucharge.sim import chain, independent_run, session, verilog_match
 from ucharge.views import characterize, lefcheck
 
 CORNER = "tt_025C_3v30"
@@ -21,7 +21,7 @@ SCHEMATIC = kit.ROOT / "views" / "spice" / "eel_buf.spice"
 def _inputs(d, cells):
     """Files the wrappers are handed (the silent tool never reads them)."""
     d.mkdir(parents=True, exist_ok=True)
-    for name in ("tech.lef", "cell.lef", "in.def", "block.v", "block.sdc", "block.spef"):
+    for name in ("tech.lef", "cell.lef", "in.def", "block.v", "block.sdc", "block.spef", "deck.cir"):
         (d / name).write_text("")
     return d
 
@@ -53,6 +53,8 @@ def _cases(cells, d):
              session.SimError, "printed nothing"),
             ("characterize", lambda: characterize.characterize(CORNER, SCHEMATIC, d / "s2"),
              session.SimError, "printed nothing"),
+            ("independent", lambda: independent_run.Ngspice(f / "deck.cir", d / "s3.log"),
+             independent_run.NgspiceError, "ngspice ended"),
         ],
         "openroad": [
             ("lef readback", lambda: lefcheck.readback(f / "tech.lef", [f / "cell.lef"], d / "o1"),
@@ -79,7 +81,7 @@ def _cases(cells, d):
 STAND_INS = {"iverilog": ("iverilog", "vvp")}
 CASES = [(tool, name) for tool, names in {
     "magic": ["magic_drc", "extract", "merge"], "klayout": ["klayout_drc", "relaxed", "xor"],
-    "netgen": ["netgen"], "ngspice": ["session.run", "characterize"],
+    "netgen": ["netgen"], "ngspice": ["session.run", "characterize", "independent"],
     "openroad": ["lef readback", "route", "rcx"], "sta": ["sta", "sdc readback"],
     "iverilog": ["verilog model"]}.items() for name in names]
 
