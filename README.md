@@ -88,6 +88,34 @@ delay and both rails 0 after the fall delay; an invalid dual-rail input gives x.
 
 `reports/REPORT.md` collects the measured figures: DRC counts and LVS per cell, area,
 residual and settled level per stage, rail and corner, the Liberty arcs, the independent
-re-simulation, the routed block and the CI stage times. `UNMET.md` is the one list of
-figures not yet met; CI prints it, and each gate consults it by key (a miss that is not
-listed fails, and so does a listed figure that now passes).
+re-simulation, the routed block, and the table of gates (`reports/gates.md`: each gate,
+its limit, its just-past cases on both sides, its damaged copies and the reason each is
+caught). Committed reports carry no run times or absolute paths, so `make all` on a clean
+clone leaves `git status` clean; stage and tool times go to `build/stage_times.md` and
+the CI log. `UNMET.md` is the one list of figures not yet met; CI prints it, and each
+gate consults it by key (a miss that is not listed fails, and so does a listed figure
+that now passes).
+
+## How the gates decide
+
+Every verdict comes from the report file the tool wrote, never from its exit code alone:
+Magic and netgen exit 0 either way, so a missing, empty or verdict-less report raises,
+and every failure message quotes what the tool said. `tests/test_04_silent_tools.py`
+replaces each tool (magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp) by a
+stand-in that prints nothing and exits 0, and requires every wrapper to raise. An ngspice
+log with "singular matrix", "timestep too small", an error or a failed operating point
+fails the run, and so does a result file with no points or a value that is not finite;
+a measurement that finds no crossing raises. Negative tests assert their reason: the DRC
+rule id of each error item (Magic `met1.2`, KLayout `m1.2`), netgen's kind ("circuits
+differ", "property errors", "pin mismatch"), the instance and phase of a phase-rule
+violation. Every deck the project writes is checked against spec.yaml's corner (.lib
+section, .temp, supply). A missing or unknown kit (`PDK=nokit`) makes every kit-dependent
+entry point fail with the word nokit. The independent Liberty bench
+(`ucharge/sim/independent*.py`) writes its own deck, stimulus, ngspice runner and
+measurement and shares with characterisation only the extracted netlist and spec.yaml;
+it also checks the library-level entries and every cell's area, and each Liberty damage
+is applied to every entry of its type (the entries where a damage changes nothing beyond
+tolerance are listed in `reports/independent.md`). Extracted netlists for simulation
+carry the eight clock tracks as ports that every bench ties (docs/template.md), so no
+simulated node floats. Workers that run beside one another set
+`UCHARGE_BUILD` to a run folder of their own under build/.
