@@ -336,11 +336,12 @@ def test_the_runner_reads_a_transient(rundir):
     assert abs(np.interp(3e-9, w["time"], w["v(b)"]) - (1 - (1 - np.exp(-1)) * np.exp(-2))) < 1e-3
 
 
-@pytest.mark.parametrize("extra,commands", [("V2 a 0 2\n", None), ("", ["wrdata x.txt v(nonexist)"]),
-                                            ("X1 a b nosuchcell\n", None)])
-def test_the_runner_fails_on_a_bad_run(rundir, extra, commands):
+@pytest.mark.parametrize("extra,commands,why", [("V2 a 0 2\n", None, "singular matrix"),
+                                                ("", ["wrdata x.txt v(nonexist)"], "no such vector"),
+                                                ("X1 a b nosuchcell\n", None, "unknown subckt")])
+def test_the_runner_fails_on_a_bad_run(rundir, extra, commands, why):
     (rundir / "bad.cir").write_text(RC.format(extra=extra))
-    with pytest.raises(run.NgspiceError):
+    with pytest.raises(run.NgspiceError, match=why):
         with run.Ngspice(rundir / "bad.cir", rundir / "bad.log") as ng:
             if commands:
                 ng.send(["tran 10p 3n 0 10p"] + commands)
