@@ -64,3 +64,52 @@ def test_undriven_input_fails(netlist):
 def test_output_declared_for_another_phase_fails(netlist):
     bad = _check(netlist.replace("(* phase = 3 *) output Y;", "(* phase = 2 *) output Y;"))
     assert bad == ["output Y declared for phase 2: driven by ['s7']"]
+
+
+# A static driver timed for the phase: block input D (declared for phase 3) through two
+# static inverters into eel_in on CK0, then eel_buf on CK1. Pins as the cells' LEF views
+# give them (synthetic here, so the rule is tested apart from the library's LEF files).
+STATIC_PINS = {
+    "inv_3v3": {"A": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL")},
+    "eel_in": {"D": ("INPUT", "SIGNAL"), "CK": ("INPUT", "CLOCK"), "PULSE": ("INPUT", "SIGNAL"),
+               "Y": ("OUTPUT", "SIGNAL"), "YB": ("OUTPUT", "SIGNAL")},
+    "eel_buf": {"A": ("INPUT", "SIGNAL"), "AB": ("INPUT", "SIGNAL"), "CK": ("INPUT", "CLOCK"),
+                "PULSE": ("INPUT", "SIGNAL"), "Y": ("OUTPUT", "SIGNAL"), "YB": ("OUTPUT", "SIGNAL")},
+}
+STATIC = """module b (D, Y, YB, CK0, CK1, CK2, CK3, PULSE0, PULSE1, PULSE2, PULSE3);
+  (* phase = 3 *) input D;
+  (* phase = 1 *) output Y;
+  (* phase = 1 *) output YB;
+  input CK0; input CK1; input CK2; input CK3;
+  input PULSE0; input PULSE1; input PULSE2; input PULSE3;
+  wire dn; wire d; wire y0; wire yb0;
+  inv_3v3 u0 (.A(D), .Y(dn));
+  inv_3v3 u1 (.A(dn), .Y(d));
+  eel_in d0 (.D(d), .CK(CK0), .PULSE(PULSE0), .Y(y0), .YB(yb0));
+  eel_buf s1 (.A(y0), .AB(yb0), .CK(CK1), .PULSE(PULSE1), .Y(Y), .YB(YB));
+endmodule
+"""
+
+
+def _static(text):
+    return phase_rule.check(phase_rule.parse_verilog(text), STATIC_PINS)
+
+
+def test_static_driver_timed_for_the_phase_passes():
+    assert _static(STATIC) == []
+
+
+def test_static_driver_from_an_input_of_another_phase_fails():
+    bad = _static(STATIC.replace("(* phase = 3 *) input D;", "(* phase = 2 *) input D;"))
+    assert bad == ["d0.D on CK0: block input D declared for phase 2 through static u1, u0, needs 3"]
+
+
+def test_static_driver_fed_by_a_gate_on_another_phase_fails():
+    text = STATIC.replace("inv_3v3 u0 (.A(D), .Y(dn));", "inv_3v3 u0 (.A(Y), .Y(dn));")
+    bad = _static(text)
+    assert bad == ["d0.D on CK0: fed by s1 on CK1 through static u1, u0, needs CK3"]
+
+
+def test_static_loop_fails():
+    text = STATIC.replace("inv_3v3 u0 (.A(D), .Y(dn));", "inv_3v3 u0 (.A(d), .Y(dn));")
+    assert _static(text) == ["d0.D: static loop at u1 through static u1, u0"]

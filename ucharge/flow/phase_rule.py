@@ -1,8 +1,10 @@
 """Phase rule of a block of power-clocked cells, on its structural Verilog netlist.
 
 A gate on CK(k) must be fed only by gates on CK(k-1 mod 4), or by a block input declared
-for phase k-1 (`(* phase = k-1 *) input A;`), and its PULSE pin must be on PULSE(k).
-STA cannot see this: a value from the wrong phase is the return-to-zero level.
+for phase k-1 (`(* phase = k-1 *) input A;`), or by a static driver timed for that phase:
+a static cell (no clock pin) whose inputs, traced back through static cells, come only
+from such gates and inputs. Its PULSE pin must be on PULSE(k). STA cannot see this: a
+value from the wrong phase is the return-to-zero level.
 Pin directions and the clock pin come from the cells' LEF views.
 """
 import re
@@ -58,9 +60,12 @@ def check(mod: dict, pins: dict) -> list:
         if master not in pins:
             bad.append(f"{name}: unknown cell {master}")
             continue
+        for p, net in conns.items():
+            if pins[master].get(p, ("",))[0] == "OUTPUT":
+                drivers.setdefault(net, []).append(name)
         clocks = [p for p, (d, use) in pins[master].items() if use == "CLOCK"]
         if not clocks:
-            continue                                     # a static cell: not phase-checked here
+            continue                                     # a static cell: checked through its loads
         m = CLOCK.match(conns.get(clocks[0], ""))
         if not m or mod["ports"].get(m.group(0), ("",))[0] != "input":
             bad.append(f"{name}: {clocks[0]} is on {conns.get(clocks[0])!r}, not a CKk block input")
@@ -69,9 +74,24 @@ def check(mod: dict, pins: dict) -> list:
         phase[name] = k
         if PULSE_PIN in pins[master] and conns.get(PULSE_PIN) != f"PULSE{k}":
             bad.append(f"{name}: on CK{k} but {PULSE_PIN} on {conns.get(PULSE_PIN)!r}")
-        for p, net in conns.items():
-            if pins[master].get(p, ("",))[0] == "OUTPUT":
-                drivers.setdefault(net, []).append(name)
+    insts = {name: (master, conns) for master, name, conns in mod["insts"]}
+
+    def sources(net, seen=()):
+        """(kind, what, phase, via) of the block inputs and clocked gates behind `net`,
+        traced back through the static cells `via`; kind: input | gate | error."""
+        if net in mod["ports"] and mod["ports"][net][0] == "input":
+            return [("input", f"block input {net} declared for phase", mod["ports"][net][1], seen)]
+        src = drivers.get(net, [])
+        if len(src) != 1:
+            return [("error", f"net {net!r} has {len(src)} drivers", None, seen)]
+        if src[0] in phase:
+            return [("gate", src[0], phase[src[0]], seen)]
+        if src[0] in seen:
+            return [("error", f"static loop at {src[0]}", None, seen)]
+        master, conns = insts[src[0]]
+        ins = [n for p, n in sorted(conns.items()) if pins[master].get(p, ("",))[0] == "INPUT"]
+        return [s for n in ins for s in sources(n, seen + (src[0],))]
+
     for master, name, conns in mod["insts"]:
         if name not in phase:
             continue
@@ -79,18 +99,14 @@ def check(mod: dict, pins: dict) -> list:
         for p, (direction, use) in sorted(pins[master].items()):
             if direction != "INPUT" or use == "CLOCK" or p == PULSE_PIN:
                 continue
-            net = conns.get(p)
-            src = drivers.get(net, [])
-            if net in mod["ports"] and mod["ports"][net][0] == "input":
-                got = mod["ports"][net][1]
-                if got != want:
-                    bad.append(f"{name}.{p} on CK{phase[name]}: block input {net} declared for phase {got}, needs {want}")
-                continue
-            if len(src) != 1:
-                bad.append(f"{name}.{p}: net {net!r} has {len(src)} drivers")
-                continue
-            if src[0] in phase and phase[src[0]] != want:
-                bad.append(f"{name}.{p} on CK{phase[name]}: fed by {src[0]} on CK{phase[src[0]]}, needs CK{want}")
+            for kind, what, got, via in sources(conns.get(p)):
+                through = f" through static {', '.join(via)}" if via else ""
+                if kind == "error":
+                    bad.append(f"{name}.{p}: {what}{through}")
+                elif kind == "input" and got != want:
+                    bad.append(f"{name}.{p} on CK{phase[name]}: {what} {got}{through}, needs {want}")
+                elif kind == "gate" and got != want:
+                    bad.append(f"{name}.{p} on CK{phase[name]}: fed by {what} on CK{got}{through}, needs CK{want}")
     for port, (direction, k) in mod["ports"].items():
         if direction == "output" and k is not None:
             src = drivers.get(port, [])
