@@ -2,7 +2,7 @@
 import gdstk
 
 from ucharge.geometry.draw import STAMP
-from ucharge.geometry.layers import LAYERS, LABEL
+from ucharge.geometry.layers import LAYERS, LABEL, PIN
 
 
 def _open(src):
@@ -19,11 +19,11 @@ def _box(b):
     return gdstk.rectangle((b[0] / 1000, b[1] / 1000), (b[2] / 1000, b[3] / 1000))
 
 
-def erase(src, dst, cell, layer, box):
-    """Remove everything drawn on `layer` inside `box` (nm)."""
+def erase(src, dst, cell, layer, box, pin=False):
+    """Remove everything drawn on `layer` (its pin shapes with pin=True) inside `box` (nm)."""
     lib, cells = _open(src)
     c = cells[cell]
-    lay, dt = LAYERS[layer]
+    lay, dt = PIN[layer] if pin else LAYERS[layer]
     keep = [p for p in c.polygons if (p.layer, p.datatype) != (lay, dt)]
     mine = [p for p in c.polygons if (p.layer, p.datatype) == (lay, dt)]
     cut = gdstk.boolean(mine, [_box(box)], "not", layer=lay, datatype=dt)

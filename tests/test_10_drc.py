@@ -5,16 +5,16 @@ from pathlib import Path
 import pytest
 
 from ucharge.cells.arrays import strip, abutment
+from ucharge.cells.library import LOGIC, FILLS
 from ucharge.rules.table import RULES
 from ucharge.signoff.drc import (magic_drc, klayout_drc, read_magic_report, read_klayout_report,
                                  magic_rules, klayout_rules, gate, SignoffError)
 from tests import damage
 
 CASES = Path(__file__).parent / "cases" / "signoff"
-LOGIC = ["eel_buf"]
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", LOGIC + FILLS)
 @pytest.mark.parametrize("kind", ["strip", "array"])
 def test_cell_drc_clean(cells, rundir, cell, kind):
     make = strip if kind == "strip" else abutment
@@ -96,3 +96,22 @@ def test_empty_or_missing_cell_is_a_failure(cells, rundir):
         magic_drc(cells["eel_buf"].gds, "no_such_cell", rundir / "magic")
     with pytest.raises(SignoffError, match="Unable to open file.*absent.gds"):
         klayout_drc(rundir / "absent.gds", "eel_buf", rundir / "klayout")
+
+
+@pytest.mark.parametrize("gap, ok", [(RULES["li_space"].kit - 5, False), (RULES["li_space"].kit, True)])
+def test_inv_3v3_li1_spacing_at_and_below_kit_rule(cells, rundir, gap, ok):
+    """inv_3v3's A pin widened toward the Y strap until it stands `gap` nm from it."""
+    inv = cells["inv_3v3"]
+    a, y = inv.pins["A"].rects[0], inv.pins["Y"].rects[0]
+    box = (a[2], a[1], y[0] - gap, a[3])
+    one = damage.add(inv.gds, rundir / "inv_3v3.gds", "inv_3v3", "li1", box)
+    c = dict(cells)
+    c["inv_3v3"] = type(inv)(**{**inv.__dict__, "gds": one})
+    gds = strip(c, "inv_3v3", rundir / "strip_inv_3v3.gds")
+    n_magic = magic_drc(gds, "strip_inv_3v3", rundir / "magic")
+    n_klayout = klayout_drc(gds, "strip_inv_3v3", rundir / "klayout")
+    if ok:
+        gate({"magic": n_magic, "klayout": n_klayout})
+    else:
+        assert set(magic_rules(rundir / "magic" / "magic_drc.rpt")) == {"li.3"}
+        assert set(klayout_rules(rundir / "klayout" / "klayout_drc.xml")) == {"li.3"}

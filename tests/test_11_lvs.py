@@ -5,18 +5,17 @@ from pathlib import Path
 import pytest
 
 from ucharge.cells import eel
+from ucharge.geometry import template as T
 from ucharge.cells.arrays import strip
+from ucharge.cells.library import LOGIC, FILLS
 from ucharge.rules.table import R
 from ucharge.signoff.drc import magic_drc, klayout_drc, gate, SignoffError
+from ucharge.signoff import fillrow
 from ucharge.signoff.lvs import lvs, schematic, read_report
+from ucharge.signoff.run import strip_schematic
 from tests import damage
 
 CASES = Path(__file__).parent / "cases" / "lvs"
-STRIP_TOP = """.subckt strip_eel_buf A AB CK PULSE Y YB VGND VPWR
-Xt0 VGND VPWR tap
-Xb A AB CK PULSE Y YB VGND VGND VPWR VPWR eel_buf
-Xt1 VGND VPWR tap
-.ends"""
 
 
 def _cell_lvs(gds, rundir, schem=None, sub="lvs"):
@@ -31,19 +30,21 @@ def _fails(r, kind, netgen_says):
     assert netgen_says in r.details, r.details
 
 
-def test_eel_buf_matches_schematic(cells, rundir):
-    r = _cell_lvs(cells["eel_buf"].gds, rundir)
+@pytest.mark.parametrize("cell", LOGIC)
+def test_cell_matches_its_hand_schematic(cells, rundir, cell):
+    sch = schematic([cell], "", rundir / f"{cell}_sch.spice")
+    r = lvs(cells[cell].gds, cell, sch, cell, rundir / "lvs")
     assert r.match and r.why == "match", r.details
     assert "Final result: Circuits match uniquely." in r.details
 
 
-def test_tap_strip_bodies_reach_rails_only_through_taps(cells, rundir):
-    sch = schematic(["eel_buf", "tap"], STRIP_TOP, rundir / "strip_sch.spice")
-    ok = lvs(strip(cells, "eel_buf", rundir / "strip.gds"), "strip_eel_buf", sch, "strip_eel_buf",
-             rundir / "with_taps", flat=True)
+@pytest.mark.parametrize("cell", LOGIC)
+def test_tap_strip_bodies_reach_rails_only_through_taps(cells, rundir, cell):
+    sch = strip_schematic(cell, rundir / "strip_sch.spice")
+    top = f"strip_{cell}"
+    ok = lvs(strip(cells, cell, rundir / "strip.gds"), top, sch, top, rundir / "with_taps", flat=True)
     assert ok.match and ok.why == "match", ok.details
-    bare = lvs(strip(cells, "eel_buf", rundir / "bare.gds", taps=False), "strip_eel_buf", sch,
-               "strip_eel_buf", rundir / "no_taps", flat=True)
+    bare = lvs(strip(cells, cell, rundir / "bare.gds", taps=False), top, sch, top, rundir / "no_taps", flat=True)
     # the substrate is a net of its own (VSUBS), not VGND
     _fails(bare, "circuits differ", "Netlists do not match.")
 
@@ -122,3 +123,57 @@ def test_missing_empty_or_verdictless_report_is_a_failure(rundir):
     # a real match report cut before netgen's final verdict
     with pytest.raises(SignoffError, match="without a final verdict"):
         read_report(CASES / "netgen_no_verdict.rpt")
+
+
+def test_inv_3v3_output_contacts_removed_fails(cells, rundir):
+    """Y's n drain has its two licons (the only contacts of that terminal) removed."""
+    inv = cells["inv_3v3"]
+    y = inv.pins["Y"].rects[0]
+    gds = damage.erase(inv.gds, rundir / "cut.gds", "inv_3v3", "licon1", (y[0] + 70, y[1] + 70, y[2] + 10, 1305))
+    sch = schematic(["inv_3v3"], "", rundir / "inv_3v3_sch.spice")
+    _fails(lvs(gds, "inv_3v3", sch, "inv_3v3", rundir / "lvs"), "circuits differ", "Netlists do not match.")
+
+
+@pytest.mark.parametrize("cell", FILLS)
+def test_fill_row_has_the_strip_devices_and_whole_nets(cells, rundir, cell):
+    res = fillrow.check(cells, int(cell.split("_")[1]), rundir)
+    assert res["lvs"] == "match" and res["broken"] == [], res
+
+
+def _cut_fill(cells, rundir, boxes):
+    """fill_2 with 100 nm gaps cut through the shapes of `boxes` ({layer: box nm})."""
+    gds = cells["fill_2"].gds
+    for layer, box in boxes.items():
+        gds = damage.erase(gds, rundir / f"fill_2_{layer}.gds", "fill_2", layer, box)
+        gds = damage.erase(gds, rundir / f"fill_2_{layer}_pin.gds", "fill_2", layer, box, pin=True)
+    c = dict(cells)
+    c["fill_2"] = type(cells["fill_2"])(**{**cells["fill_2"].__dict__, "gds": gds})
+    return c
+
+
+def test_fill_with_a_track_cut_breaks_that_track(cells, rundir):
+    y = T.TRACK_Y["CK2"]
+    c = _cut_fill(cells, rundir, {"met2": (430, y - 90, 530, y + 90)})
+    assert fillrow.continuity(c, 2, rundir / "b") == ["CK2"]
+
+
+def test_fill_with_the_ground_rail_cut_breaks_vgnd(cells, rundir):
+    c = _cut_fill(cells, rundir, {"met1": (430, -240, 530, 240), "li1": (430, -240, 530, 240)})
+    assert fillrow.continuity(c, 2, rundir / "b") == ["VGND"]
+    r = fillrow.lvs_row(c, 2, rundir / "a")
+    _fails(r, "circuits differ", "Netlists do not match.")
+
+
+def test_ecrl_buf_inputs_swapped_fails(cells, rundir):
+    gds = damage.swap_labels(cells["ecrl_buf"].gds, rundir / "swap.gds", "ecrl_buf", "A", "AB")
+    sch = schematic(["ecrl_buf"], "", rundir / "ecrl_buf_sch.spice")
+    _fails(lvs(gds, "ecrl_buf", sch, "ecrl_buf", rundir / "lvs"), "circuits differ",
+           "Final result: Netlists do not match.")
+
+
+def test_eel_in_complement_net_cut_fails(cells, rundir):
+    """A piece of the li1 line from the inverter's drains to the AB gate contact cut."""
+    box = (3650, eel.YB_LEVEL - 50, 3800, eel.YB_LEVEL + R("licon_size") + 50)
+    gds = damage.erase(cells["eel_in"].gds, rundir / "cut.gds", "eel_in", "li1", box)
+    sch = schematic(["eel_in"], "", rundir / "eel_in_sch.spice")
+    _fails(lvs(gds, "eel_in", sch, "eel_in", rundir / "lvs"), "circuits differ", "Netlists do not match.")

@@ -9,9 +9,10 @@ from ucharge.geometry import template as T
 from ucharge.kit import BUILD
 from ucharge.rules.table import R
 from ucharge.spec import SPEC
+from ucharge.cells import library
 from ucharge.views import lef, lefcheck
 
-CELLS = ["eel_buf", "tap"]
+CELLS = list(library.CELLS)
 
 
 def _views(d):

@@ -98,9 +98,18 @@ def test_library_cells_list_nothing():
     from ucharge.cells.library import build
     out = kit.run_dir("checks", "test_relaxed_library")
     cells = build(out / "cells")
-    result = relaxed.run([c.gds for c in cells.values()], out)
+    result = relaxed.run(relaxed.library_subjects(cells, out / "cells"), out)
     listed = [relaxed.describe(f) for figures in result.values() for f in figures]
     assert len(result) == len(cells) and listed == []
+
+
+def test_one_site_fill_alone_lists_its_wells():
+    """Why fill_1 is read in its row: alone, its n-well and hvi are one site wide."""
+    from ucharge.cells.library import build
+    out = kit.run_dir("checks", "test_relaxed_fill_1")
+    cells = build(out / "cells")
+    figs = relaxed.run([cells["fill_1"].gds], out)[cells["fill_1"].gds]
+    assert sorted({f["rule"] for f in figs}) == ["hvi_width", "nwell_width"]
 
 
 def test_unknown_layer_is_an_error(draw):

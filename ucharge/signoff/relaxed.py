@@ -99,11 +99,25 @@ def describe(fig) -> str:
             f"{fig['value_um']:.3f} < {fig['relaxed_um']:.3f}{kit_note}")
 
 
+def library_subjects(cells, outdir) -> list:
+    """The GDS the report reads for each library cell: the cell alone, but a fill cell in
+    its row (tap|fill|tap). A one-site fill is narrower than nwell.1 and hvi.1 on its own
+    and meets them only merged with its neighbours' wells (any one-site fill does)."""
+    from ucharge.cells.arrays import strip
+    from ucharge.cells.library import KIND
+    return [strip(cells, n, Path(outdir) / f"strip_{n}.gds") if KIND[n] == "fill" else c.gds
+            for n, c in cells.items()]
+
+
 def main(argv=None) -> int:
     args = sys.argv[1:] if argv is None else argv
     outdir = kit.BUILD / "checks" / "relaxed"
-    from ucharge.cells.library import gds_args
-    paths = gds_args(args, kit.BUILD / "checks" / "cells")
+    from ucharge.cells.library import build
+    if args:
+        paths = [Path(a) for a in args]
+    else:
+        cells_dir = kit.BUILD / "checks" / "cells"
+        paths = library_subjects(build(cells_dir), cells_dir)
     start = time.time()
     result = run(paths, outdir)
     bad = 0

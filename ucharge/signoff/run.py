@@ -1,39 +1,61 @@
 """Sign off every cell of the library: DRC (both decks) between taps and on an abutment
-array, LVS against the hand schematic, the tap strip test. Writes build/.../signoff.json
-and reports/signoff.md; exits non-zero when any cell fails."""
+array; logic cells: LVS against the hand schematic and the tap strip test; fill cells:
+the fill-row test (signoff/fillrow.py). Writes build/.../signoff.json and
+reports/signoff.md; exits non-zero when any cell fails."""
 import json
 import sys
 from pathlib import Path
 
 from ucharge.kit import ROOT, BUILD, run_dir
-from ucharge.cells.library import build
+from ucharge.cells.library import build, LOGIC, FILLS
 from ucharge.cells.arrays import strip, abutment
 from ucharge.geometry import template as T
+from ucharge.signoff import fillrow
 from ucharge.signoff.drc import magic_drc, klayout_drc
-from ucharge.signoff.lvs import lvs, schematic
+from ucharge.signoff.lvs import lvs, schematic, SCHEMATICS
+from ucharge.sim.netlist import subckt_ports
 
-LOGIC = ["eel_buf"]
-STRIP_PORTS = {"eel_buf": "A AB CK PULSE Y YB"}
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 # Without taps the bodies (substrate, n-well) are nets of their own, not VGND and VPWR: netgen's
 # top-cell comparison says "Netlists do not match."
 NO_TAP_KIND = "circuits differ"
 
 
+def signal_ports(cell) -> list:
+    """The hand schematic's ports less the rails and bodies."""
+    return [p for p in subckt_ports(SCHEMATICS / f"{cell}.spice", cell) if p not in SUPPLIES]
+
+
 def strip_schematic(cell, path):
-    ports = STRIP_PORTS[cell]
+    """tap|cell|tap: the cell's bodies reach the rails only through the taps."""
+    ports = " ".join(signal_ports(cell))
+    nodes = " ".join({"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}.get(p, p)
+                     for p in subckt_ports(SCHEMATICS / f"{cell}.spice", cell))
     top = (f".subckt strip_{cell} {ports} VGND VPWR\nXt0 VGND VPWR tap\n"
-           f"Xc {ports} VGND VGND VPWR VPWR {cell}\nXt1 VGND VPWR tap\n.ends")
+           f"Xc {nodes} {cell}\nXt1 VGND VPWR tap\n.ends")
     return schematic([cell, "tap"], top, path)
 
 
-def sign_off(cell, cells, d):
-    rec = {"cell": cell, "sites": cells[cell].width // T.SITE_W,
-           "area_um2": cells[cell].width * cells[cell].height / 1e6}
+def drc_counts(cell, cells, d) -> dict:
+    rec = {}
     for kind, make in (("strip", strip), ("array", abutment)):
         top = f"{kind}_{cell}"
         gds = make(cells, cell, d / f"{top}.gds")
         rec[f"{kind}_magic"] = magic_drc(gds, top, d / top / "magic")
         rec[f"{kind}_klayout"] = klayout_drc(gds, top, d / top / "klayout")
+    return rec
+
+
+def sign_off(cell, cells, d):
+    rec = {"cell": cell, "sites": cells[cell].width // T.SITE_W,
+           "area_um2": cells[cell].width * cells[cell].height / 1e6, **drc_counts(cell, cells, d)}
+    drc_ok = all(rec[k] == 0 for k in ("strip_magic", "strip_klayout", "array_magic", "array_klayout"))
+    if cell in FILLS:
+        k = int(cell.split("_")[1])
+        row = fillrow.check(cells, k, d / "fillrow")
+        rec.update(lvs=f"row {row['lvs']}", tap_strip_lvs=f"broken nets {row['broken'] or 'none'}",
+                   no_tap_lvs="-", ok=drc_ok and row["ok"])
+        return rec
     sch = schematic([cell], "", d / f"{cell}_sch.spice")
     rec["lvs"] = lvs(cells[cell].gds, cell, sch, cell, d / "lvs").why
     ssch = strip_schematic(cell, d / f"strip_{cell}_sch.spice")
@@ -41,8 +63,8 @@ def sign_off(cell, cells, d):
                                d / "lvs_strip", flat=True).why
     bare = strip(cells, cell, d / f"bare_{cell}.gds", taps=False)
     rec["no_tap_lvs"] = lvs(bare, f"strip_{cell}", ssch, f"strip_{cell}", d / "lvs_bare", flat=True).why
-    rec["ok"] = (all(rec[k] == 0 for k in ("strip_magic", "strip_klayout", "array_magic", "array_klayout"))
-                 and rec["lvs"] == "match" and rec["tap_strip_lvs"] == "match" and rec["no_tap_lvs"] == NO_TAP_KIND)
+    rec["ok"] = (drc_ok and rec["lvs"] == "match" and rec["tap_strip_lvs"] == "match"
+                 and rec["no_tap_lvs"] == NO_TAP_KIND)
     return rec
 
 
@@ -50,8 +72,9 @@ def table(recs):
     lines = ["| cell | sites | area (um2) | Magic strip/array | KLayout strip/array | LVS | tap strip | without taps |",
              "|---|---|---|---|---|---|---|---|"]
     for r in recs:
+        no_tap = f"{r['no_tap_lvs']} (must be {NO_TAP_KIND})" if r["no_tap_lvs"] != "-" else "-"
         lines.append(f"| {r['cell']} | {r['sites']} | {r['area_um2']:.4f} | {r['strip_magic']}/{r['array_magic']} | "
-                     f"{r['strip_klayout']}/{r['array_klayout']} | {r['lvs']} | {r['tap_strip_lvs']} | {r['no_tap_lvs']} (must be {NO_TAP_KIND}) |")
+                     f"{r['strip_klayout']}/{r['array_klayout']} | {r['lvs']} | {r['tap_strip_lvs']} | {no_tap} |")
     return "\n".join(lines) + "\n"
 
 
@@ -59,12 +82,16 @@ def main(out):
     d = run_dir(*Path(out).resolve().relative_to(BUILD).parts)
     cells = build(d / "cells")
     recs = []
-    for c in LOGIC:
+    for c in LOGIC + FILLS:
         (d / c).mkdir()
         recs.append(sign_off(c, cells, d / c))
     (d / "signoff.json").write_text(json.dumps(recs, indent=1))
-    (ROOT / "reports" / "signoff.md").write_text("# Cell sign-off\n\nDRC error counts (Magic drc(full), kit KLayout deck with feol/beol/offgrid) "
-                                                 "on tap|cell|tap and on a 2-row abutment array; netgen LVS.\n\n" + table(recs))
+    (ROOT / "reports" / "signoff.md").write_text(
+        "# Cell sign-off\n\nDRC error counts (Magic drc(full), kit KLayout deck with feol/beol/offgrid) "
+        "on tap|cell|tap and on a 2-row abutment array; netgen LVS against the hand schematic and the "
+        "tap strip test. Fill cells (no logic): the row tap|fill_k|eel_buf|fill_k|tap against "
+        "tap|eel_buf|tap (LVS) and its rails and eight tracks one net each end to end "
+        "(ucharge/signoff/fillrow.py).\n\n" + table(recs))
     print(table(recs))
     return 0 if all(r["ok"] for r in recs) else 1
 
