@@ -1,5 +1,5 @@
 """Test structures from built cells: a row strip (tap|cell|tap) and an abutment array
-(cells abutted between taps, with a second row mirrored above)."""
+(cells abutted between taps in three rows, the middle one mirrored)."""
 from pathlib import Path
 
 import gdstk
@@ -64,5 +64,7 @@ def strip(cells, cell, path, taps=True):
 
 
 def abutment(cells, cell, path, n=3):
+    """Three rows: the middle one mirrored, sharing VPWR with the row below and VGND with
+    the row above, so that both top-bottom abutments are checked (taps over taps too)."""
     row = ["tap"] + [cell] * n + ["tap"]
-    return compose(cells, [row, row], f"array_{cell}", path)
+    return compose(cells, [row, row, row], f"array_{cell}", path)

@@ -32,7 +32,8 @@ def build() -> Cell:
     pbot = 200
     ptop = pbot + span + 2 * encl
     cv.rect("tap", cx - half_x, pbot, cx + half_x, ptop)
-    cv.rect("psdm", cx - half_x - imp, pbot - imp, cx + half_x + imp, ptop + imp)
+    # psdm down to the VGND edge: a tap mirrored below (rows share VGND) merges with it
+    cv.rect("psdm", cx - half_x - imp, 0, cx + half_x + imp, ptop + imp)
     licons(cv, cx, (pbot + ptop) // 2, n)
     cv.rect("li1", cx - R("licon_size") // 2, 0, cx + R("licon_size") // 2, ptop - encl + R("li_licon_encl_1d"))
     return Cell("tap", w, T.ROW_H, pins=pins, obs=obs, gds=None), cv
