@@ -1,7 +1,9 @@
-"""The routed block: an 8-stage eel_buf chain with taps, placed without gaps, power clocks
-pre-routed, data nets routed by OpenROAD; the merged GDS passes Magic and KLayout DRC and
-netgen LVS; OpenSTA at tt and ss finds no violation (the return-to-zero fall transition
-goes through UNMET.md). Damaged inputs must fail."""
+"""The routed block uses every cell: block input D through inv_3v3 into eel_in on CK0, then
+eel_buf and ecrl_buf stages over two rounds of the four phases, fill cells in gaps, taps
+at the ends and within 15 um; placed without gaps, power clocks pre-routed, data nets
+routed by OpenROAD; the merged GDS passes Magic and KLayout DRC and netgen LVS; OpenSTA
+at tt and ss (the static path into eel_in's D included) finds no violation (the
+return-to-zero fall transition goes through UNMET.md). Damaged inputs must fail."""
 import copy
 import dataclasses
 import re
@@ -10,7 +12,7 @@ import gdstk
 import pytest
 
 from ucharge import kit
-from ucharge.flow import run, block, corners, defwrite, summary, sta
+from ucharge.flow import run, block, corners, defwrite, phase_rule, summary, sta
 from ucharge.geometry import template as T
 from ucharge.signoff import lvs
 from ucharge.spec import SPEC
@@ -34,10 +36,9 @@ def test_block_flow_passes(flow):
 
 
 def _gate_pins(cells):
-    b = block.chain(cells)
-    logic = block.logic_insts(b)
-    endpoints = [f"{i.name}/{p}" for i in logic for p in ("A", "AB")] + list(b.outputs)
-    outputs = [f"{i.name}/{p}" for i in logic for p in ("Y", "YB")]
+    b = block.usecase(cells)
+    endpoints, drivers = run.timing_pins(b, phase_rule.cell_pins())
+    outputs = [d for d in drivers if "/" in d]
     return b, endpoints, outputs
 
 
@@ -52,19 +53,19 @@ def test_output_loads_within_max_capacitance(flow, cells, corner):
     drivers = outputs + list(b.inputs)
     s = res["sta"][corner]
     lib = liberty.read(corners.liberty(corner))
-    pin_cap = {p.name: float(p.attr("capacitance")) for p in lib.find("cell", "eel_buf")[0].find("pin")
-               if any(n == "capacitance" for n, _ in p.attrs)}
+    pin_cap = {(c.name, p.name): float(p.attr("capacitance")) for c in lib.find("cell")
+               for p in c.find("pin") if any(n == "capacitance" for n, _ in p.attrs)}
     for pin in outputs:
         load = s["loads"][pin]
         assert not load["clock"] and 0 < load["cap"] <= limit, (pin, load)
         assert load["sta_cap_limit"] == pytest.approx(limit), (pin, load)
-    for i in block.logic_insts(b):
-        for out, rx in (("Y", "A"), ("YB", "AB")):
-            net = i.conns[out]
-            receivers = sum(1 for j in block.logic_insts(b) for p in ("A", "AB") if j.conns[p] == net)
-            assert s["loads"][f"{i.name}/{out}"]["fanout"] == receivers + (net in b.outputs), (i.name, out)
-            if receivers:
-                assert s["loads"][f"{i.name}/{out}"]["cap"] >= receivers * pin_cap[rx], (i.name, out)
+    for pin in outputs:
+        name, out = pin.split("/")
+        net = next(i.conns[out] for i in b.insts if i.name == name)
+        receivers = [(j.master, p) for j in block.logic_insts(b) for p, n in j.conns.items()
+                     if n == net and not p.startswith(("CK", "PULSE")) and (j.name, p) != (name, out)]
+        assert s["loads"][pin]["fanout"] == len(receivers) + (net in b.outputs), pin
+        assert s["loads"][pin]["cap"] >= sum(pin_cap[r] for r in receivers), pin
     assert sta.problems(s, endpoints, drivers=drivers) == []
     worst = max(outputs, key=lambda p: s["loads"][p]["cap"])
     for steps, ok in ((1, False), (0, True)):
@@ -83,15 +84,17 @@ def test_every_data_net_routed_over_met3(flow):
     assert length.get("met3", 0) > 0 and sum(vias.values()) > 0
 
 
-def test_power_clocks_are_special_nets_with_one_via_pair_per_gate(flow):
+def test_power_clocks_are_special_nets_with_one_via_pair_per_gate(flow, cells):
     d, res = flow
     text = (d / "route" / "routed.def").read_text()
     special = text[text.index("\nSPECIALNETS"):text.index("END SPECIALNETS")]
     nets = text[text.index("\nNETS"):text.index("END NETS")]
+    b = block.usecase(cells)
     for k in range(4):
         for net in (f"CK{k}", f"PULSE{k}"):
+            gates = [i.name for i in b.insts if net in i.conns.values()]
             body = re.search(rf"^\s*- {net} (.*?);", special, re.S | re.M).group(1)
-            assert body.count("M1M2_PAIR") == 2, net          # stages k and k+4
+            assert body.count("M1M2_PAIR") == len(gates), (net, gates)   # one pair per gate
             assert re.search(rf"^\s*- {net} ", nets, re.M) is None, net
 
 
@@ -101,7 +104,7 @@ def test_merged_gds_has_top_pins(flow):
     top = next(c for c in lib.cells if c.name == res["top"])
     labels = {l.text: (l.layer, l.texttype) for l in top.labels}
     pins = {(p.layer, p.datatype) for p in top.polygons if p.datatype == 16}
-    for port in ["A", "AB", "Y", "YB"] + [f"CK{k}" for k in range(4)] + [f"PULSE{k}" for k in range(4)]:
+    for port in ["D", "Y", "YB"] + [f"CK{k}" for k in range(4)] + [f"PULSE{k}" for k in range(4)]:
         assert port in labels, port
         assert (labels[port][0], 16) in pins, port
 
@@ -115,10 +118,11 @@ def test_schematic_with_one_gate_on_another_phase_fails_lvs(flow, rundir):
     (rundir / "damaged.spice").write_text(text.replace(old, new))
     got = lvs.lvs(d / "merge" / f"{res['top']}.gds", res["top"], rundir / "damaged.spice", res["top"], rundir, flat=True)
     assert not got.match and got.why == "circuits differ", got
-    # netgen's net mismatches name exactly the four clock nets whose fanout moved
+    # netgen's net mismatches name the four clock nets whose fanout moved (and the data nets
+    # its matching could then no longer pair)
     text = got.report.read_text()
     mism = text[text.rindex("NET mismatches"):text.index("Netlists do not match.", text.rindex("NET mismatches"))]
-    assert set(re.findall(r"^Net: (\S+)", mism, re.M)) == {"CK1", "PULSE1", "CK2", "PULSE2"}
+    assert {"CK1", "PULSE1", "CK2", "PULSE2"} <= set(re.findall(r"Net: (\S+)", mism)), mism[:2000]
 
 
 def test_clock_tap_off_its_pin_is_refused(cells):
@@ -130,7 +134,8 @@ def test_clock_tap_off_its_pin_is_refused(cells):
 
 
 def test_block_is_gap_free(cells):
-    b = block.chain(cells)
+    b = block.usecase(cells)
+    assert {i.master for i in b.insts} == set(cells)          # every cell of the library
     x = 0
     for i in b.insts:
         assert i.x == x

@@ -64,6 +64,56 @@ def chain(cells: dict, stages: int = 8, tap_every: int = 2, name: str = "eel_cha
                  outputs={"Y": last, "YB": last})
 
 
+# The use-case block (issue 6): block input D through inv_3v3 into eel_in on CK0, then
+# eel_buf and ecrl_buf stages over the four phases, two rounds; fill cells in gaps and taps
+# at the row ends and at most TAP_SPAN_NM apart. A fill_1 never stands between two cells
+# that draw the n-strip hvntm band (their bands would be one site apart: hvntm.2).
+TAP_SPAN_NM = 15000
+USECASE_ROW = ["tap", "u0", "fill_2", "s0", "s1", "tap", "fill_1", "s2", "s3", "s4", "fill_4", "tap",
+               "s5", "s6", "s7", "tap"]
+USECASE_STAGES = ["eel_in", "eel_buf", "ecrl_buf", "eel_buf", "ecrl_buf", "eel_buf", "ecrl_buf", "eel_buf"]
+
+
+def usecase(cells: dict, name: str = "uc1_block") -> Block:
+    """The row USECASE_ROW: u0 = inv_3v3 (A = block input D), s0 = eel_in on CK0 fed by
+    u0, s1..s7 on CK1, CK2, ... alternating eel_buf and ecrl_buf; outputs Y/YB of s7."""
+    last = len(USECASE_STAGES) - 1
+    conns = {"u0": ("inv_3v3", {"A": "D", "Y": "dn"})}
+    for s, master in enumerate(USECASE_STAGES):
+        k = s % PHASES
+        y, yb = ("Y", "YB") if s == last else (f"y{s}", f"yb{s}")
+        c = {"CK": f"CK{k}", "Y": y, "YB": yb}
+        c.update({"D": "dn"} if s == 0 else {"A": f"y{s - 1}", "AB": f"yb{s - 1}"})
+        if master != "ecrl_buf":
+            c["PULSE"] = f"PULSE{k}"
+        conns[f"s{s}"] = (master, c)
+    insts, x, ntap, nfill = [], 0, 0, 0
+    for item in USECASE_ROW:
+        if item in conns:
+            master, c = conns[item]
+            insts.append(Inst(item, master, x, c))
+        else:
+            iname = f"tap{ntap}" if item == "tap" else f"fill{nfill}"
+            ntap, nfill = ntap + (item == "tap"), nfill + (item != "tap")
+            master = item
+            insts.append(Inst(iname, master, x))
+        x += cells[master].width
+    check_taps(insts, cells)
+    return Block(name, x, insts, inputs={"D": PHASES - 1}, outputs={"Y": last % PHASES, "YB": last % PHASES})
+
+
+def check_taps(insts, cells):
+    """Taps at both row ends and no cell edge farther than TAP_SPAN_NM from a tap."""
+    taps = [(i.x, i.x + cells[i.master].width) for i in insts if i.master == "tap"]
+    if insts[0].master != "tap" or insts[-1].master != "tap":
+        raise ValueError("a row starts and ends with a tap")
+    for i in insts:
+        x0, x1 = i.x, i.x + cells[i.master].width
+        near = min(min(abs(x0 - t1), abs(x1 - t0)) if x1 <= t0 or x0 >= t1 else 0 for t0, t1 in taps)
+        if near > TAP_SPAN_NM:
+            raise ValueError(f"{i.name} is {near} nm from the nearest tap (> {TAP_SPAN_NM})")
+
+
 def logic_insts(block):
     return [i for i in block.insts if i.conns]
 
@@ -71,7 +121,7 @@ def logic_insts(block):
 def verilog(block) -> str:
     """Structural Verilog of the logic cells (taps are physical only). Each data port
     carries its phase as an attribute: (* phase = k *)."""
-    out = [f"// {block.name}: {len(logic_insts(block))} power-clocked gates, written by ucharge.flow.block",
+    out = [f"// {block.name}: {len(logic_insts(block))} gates, written by ucharge.flow.block",
            f"module {block.name} ({', '.join(block.ports)});"]
     for p, k in block.inputs.items():
         out.append(f"  (* phase = {k} *) input {p};")

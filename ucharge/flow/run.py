@@ -38,15 +38,14 @@ def run(rundir=RUNDIR) -> dict:
     lef.write(cells, lefdir)
     tech, cell_lefs = lefdir / lef.TECH_NAME, [lefdir / f"{n}.lef" for n in sorted(cells)]
 
-    b = block.chain(cells)
+    b = block.usecase(cells)
     files = {"v": block.verilog(b), "spice": block.spice(b), "sdc": sdc.phase_sdc(b),
              "def": defwrite.write_def(b, cells)}
     for ext, text in files.items():
         (rundir / f"{b.name}.{ext}").write_text(text)
     verilog, sdc_path = rundir / f"{b.name}.v", rundir / f"{b.name}.sdc"
 
-    res = {"top": b.name, "stages": len(block.logic_insts(b)),
-           "taps": sum(1 for i in b.insts if i.master == "tap"),
+    res = {"top": b.name, "cells": {m: sum(1 for i in b.insts if i.master == m) for m in sorted(cells)},
            "width_um": b.width / 1000, "height_um": (T.ROW_H + 2 * defwrite.MARGIN) / 1000,
            "layers": f"{route.BOTTOM}-{route.TOP}", "times": times}
     res["phase"] = phase_rule.check(phase_rule.parse_verilog(files["v"]), cell_pins(lefdir))
@@ -60,8 +59,7 @@ def run(rundir=RUNDIR) -> dict:
     lv = _timed(times, "lvs", lvs.lvs, gds, b.name, rundir / f"{b.name}.spice", b.name, rundir / "lvs", flat=True)
     res["lvs"] = lv.why
 
-    endpoints = [f"{i.name}/{p}" for i in block.logic_insts(b) for p in ("A", "AB")] + list(b.outputs)
-    drivers = [f"{i.name}/{p}" for i in block.logic_insts(b) for p in ("Y", "YB")] + list(b.inputs)
+    endpoints, drivers = timing_pins(b, cell_pins(lefdir))
     res["sta"] = {}
     for corner, c in corners.CORNERS.items():
         d = rundir / "sta" / corner
@@ -73,6 +71,18 @@ def run(rundir=RUNDIR) -> dict:
     (rundir / "summary.md").write_text(summary.markdown(res))
     (rundir / "result.json").write_text(json.dumps(res, indent=1, default=str))
     return res
+
+
+def timing_pins(b, pins) -> tuple:
+    """(endpoints, drivers): the data inputs of the power-clocked gates (setup and hold to
+    their CK) and the block outputs; every gate output and block input (load limits)."""
+    clocked = {m for m, ps in pins.items() if any(use == "CLOCK" for _, use in ps.values())}
+    endpoints = [f"{i.name}/{p}" for i in block.logic_insts(b) if i.master in clocked
+                 for p, (d, use) in sorted(pins[i.master].items())
+                 if d == "INPUT" and use != "CLOCK" and p != phase_rule.PULSE_PIN] + list(b.outputs)
+    drivers = [f"{i.name}/{p}" for i in block.logic_insts(b)
+               for p, (d, _) in sorted(pins[i.master].items()) if d == "OUTPUT"] + list(b.inputs)
+    return endpoints, drivers
 
 
 def failures(res: dict) -> list:

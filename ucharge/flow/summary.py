@@ -57,8 +57,9 @@ def markdown(res: dict) -> str:
     r = res
     length, vias, patches = r["wiring"]
     out = [f"# Routed block {r['top']}", "",
-           f"{r['stages']} eel_buf stages (stage s on CK(s mod 4)/PULSE(s mod 4)), {r['taps']} taps, "
-           f"one row, {r['width_um']:.2f} x {r['height_um']:.2f} um die; scripted gap-free placement; "
+           "Cells: " + ", ".join(f"{n} {m}" for m, n in r["cells"].items() if n) + "; block input D "
+           "through inv_3v3 into eel_in on CK0, then eel_buf and ecrl_buf stages on CK1, CK2, ... (two "
+           f"rounds of the four phases); one row, {r['width_um']:.2f} x {r['height_um']:.2f} um die; scripted gap-free placement; "
            "power clocks and rails pre-routed as special nets; data nets routed by OpenROAD "
            f"(layers {r['layers']}).", "",
            "| figure | value |", "| --- | --- |",

@@ -1,0 +1,4 @@
+* fill_1: 1-site fill. Rails, the eight power-clock tracks, wells and implants only: no
+* devices, so the schematic is the two rails passing through.
+.subckt fill_1 VGND VPWR
+.ends fill_1
