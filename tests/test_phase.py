@@ -113,3 +113,27 @@ def test_static_driver_fed_by_a_gate_on_another_phase_fails():
 def test_static_loop_fails():
     text = STATIC.replace("inv_3v3 u0 (.A(D), .Y(dn));", "inv_3v3 u0 (.A(d), .Y(dn));")
     assert _static(text) == ["d0.D: static loop at u1 through static u1, u0"]
+
+
+@pytest.fixture
+def usecase(cells):
+    return block.verilog(block.usecase(cells))
+
+
+def test_usecase_block_with_its_static_driver_obeys_the_rule(usecase):
+    mod = phase_rule.parse_verilog(usecase)
+    assert ("inv_3v3", "u0", {"A": "D", "Y": "dn"}) in mod["insts"]
+    assert _check(usecase) == []
+
+
+def test_usecase_static_input_declared_for_another_phase_fails(usecase):
+    bad = _check(usecase.replace("(* phase = 3 *) input D;", "(* phase = 0 *) input D;"))
+    assert bad == ["s0.D on CK0: block input D declared for phase 0 through static u0, needs 3"]
+
+
+def test_usecase_gate_on_the_wrong_phase_fails(usecase):
+    line = next(l for l in usecase.splitlines() if " s5 " in l)
+    bad = _check(usecase.replace(line, line.replace("CK1", "CK2").replace("PULSE1", "PULSE2")))
+    assert sorted(bad) == sorted([
+        "s5.A on CK2: fed by s4 on CK0, needs CK1", "s5.AB on CK2: fed by s4 on CK0, needs CK1",
+        "s6.A on CK2: fed by s5 on CK2, needs CK1", "s6.AB on CK2: fed by s5 on CK2, needs CK1"])
