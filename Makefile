@@ -29,6 +29,7 @@ views: venv
 	$(PY) -m ucharge.views.lef --check
 	$(PY) -m ucharge.views.characterize --out $(BUILD)/views/lib --check
 	$(PY) -m ucharge.sim.independent
+	$(PY) -m ucharge.views.picture $(BUILD)/pictures
 
 block: venv
 	$(PY) -m ucharge.flow.block

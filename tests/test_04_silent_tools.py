@@ -12,7 +12,7 @@ from ucharge.flow import corners, merge, route, sdc, sta
 from ucharge.flow.tools import FlowError
 from ucharge.signoff import drc, lvs, relaxed, xor
 from ucharge.sim import chain, independent_run, session, verilog_match
-from ucharge.views import characterize, lefcheck
+from ucharge.views import characterize, lefcheck, picture
 
 CORNER = "tt_025C_3v30"
 SCHEMATIC = kit.ROOT / "views" / "spice" / "eel_buf.spice"
@@ -41,6 +41,7 @@ def _cases(cells, d):
             ("klayout_drc", lambda: drc.klayout_drc(gds, "eel_buf", d / "k1"), drc.SignoffError, "KLayout DRC"),
             ("relaxed", lambda: relaxed.run([gds], d / "k2"), relaxed.RelaxedError, "no report"),
             ("xor", lambda: xor.run([gds], d / "k3"), xor.XorError, "no report"),
+            ("picture", lambda: picture.render(gds, "eel_buf", d / "k4.png", 4.32), RuntimeError, "drew no"),
         ],
         "netgen": [      # two files: with the real netgen these inputs match
             ("netgen", lambda: lvs.netgen(lvs.schematic(["eel_buf"], "", f / "copy.spice"), "eel_buf",
@@ -80,7 +81,7 @@ def _cases(cells, d):
 
 STAND_INS = {"iverilog": ("iverilog", "vvp")}
 CASES = [(tool, name) for tool, names in {
-    "magic": ["magic_drc", "extract", "merge"], "klayout": ["klayout_drc", "relaxed", "xor"],
+    "magic": ["magic_drc", "extract", "merge"], "klayout": ["klayout_drc", "relaxed", "xor", "picture"],
     "netgen": ["netgen"], "ngspice": ["session.run", "characterize", "independent"],
     "openroad": ["lef readback", "route", "rcx"], "sta": ["sta", "sdc readback"],
     "iverilog": ["verilog model"]}.items() for name in names]

@@ -14,7 +14,7 @@ STAGES = [
     ("spec and rules", ("test_0",)),
     ("cells: DRC, LVS, relaxed rules, XOR", ("test_1", "test_xor", "test_relaxed")),
     ("simulation", ("test_sim",)),
-    ("views: LEF, Liberty, Verilog", ("test_lef", "test_liberty", "test_verilog", "test_independent")),
+    ("views: LEF, Liberty, Verilog", ("test_lef", "test_liberty", "test_verilog", "test_independent", "test_pictures")),
     ("block: SDC, phase rule, routed block", ("test_sdc", "test_phase", "test_sta", "test_block")),
 ]
 

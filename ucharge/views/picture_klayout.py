@@ -1,10 +1,19 @@
 # KLayout (klayout -zz -r): draw cell $top of $gds with the layer properties $lyp into
-# $png, $width pixels wide, height to scale; label text shown, no grid.
+# $png, $width pixels wide, height to scale; layers listed in $hide ("L/D,L/D") are not
+# drawn. Label text shown, no grid.
 import pya
 
 view = pya.LayoutView()
 view.load_layout(gds, False)
 view.load_layer_props(lyp)
+hidden = set(hide.split(",")) if hide else set()
+it = view.begin_layers()
+while not it.at_end():
+    lp = it.current()
+    if f"{lp.source_layer}/{lp.source_datatype}" in hidden:
+        lp.visible = False
+        view.set_layer_properties(it, lp)
+    it.next()
 view.max_hier()
 cv = view.cellview(0)
 cv.cell_name = top
