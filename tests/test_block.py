@@ -148,3 +148,21 @@ def test_no_kit_is_nokit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.NoKit, match="nokit"):
         run.run(tmp_path / "run")
+
+
+def test_row_rules_refuse_a_bad_row(cells):
+    b = block.usecase(cells)
+    insts = list(b.insts)
+    i = next(k for k, x in enumerate(insts) if x.master == "fill_1")
+    bad = insts[:i - 1] + [block.Inst("s9", "eel_buf", 0), insts[i], block.Inst("s10", "eel_buf", 0)] + insts[i + 2:]
+    with pytest.raises(ValueError, match="fill_1 between logic cells s9 and s10"):
+        block.check_row(bad, cells)
+    far = [insts[0]] + [block.Inst(f"x{k}", "eel_buf", insts[0].x + 960 + 4320 * k) for k in range(4)] + [insts[-1]]
+    far[-1] = block.Inst("tapz", "tap", 960 + 4 * 4320)
+    block.check_row(far, cells)                              # 17.3 um between taps: each cell within 15 um
+    far = [insts[0]] + [block.Inst(f"x{k}", "eel_buf", 960 + 4320 * k) for k in range(8)] + \
+        [block.Inst("tapz", "tap", 960 + 8 * 4320)]
+    with pytest.raises(ValueError, match="x3 is .* nm from the nearest tap"):
+        block.check_row(far, cells)
+    with pytest.raises(ValueError, match="starts and ends with a tap"):
+        block.check_row(far[1:], cells)

@@ -98,18 +98,25 @@ def usecase(cells: dict, name: str = "uc1_block") -> Block:
             master = item
             insts.append(Inst(iname, master, x))
         x += cells[master].width
-    check_taps(insts, cells)
+    check_row(insts, cells)
     return Block(name, x, insts, inputs={"D": PHASES - 1}, outputs={"Y": last % PHASES, "YB": last % PHASES})
 
 
-def check_taps(insts, cells):
-    """Taps at both row ends and no cell edge farther than TAP_SPAN_NM from a tap."""
+def check_row(insts, cells):
+    """Taps at both row ends, every cell wholly within TAP_SPAN_NM of a tap, and no
+    fill_1 between two logic cells (their n-strip hvntm bands would stand one site apart,
+    under hvntm.2's 0.7 um)."""
+    from ucharge.cells.library import LOGIC
+    for a, f, b in zip(insts, insts[1:], insts[2:]):
+        if f.master == "fill_1" and a.master in LOGIC and b.master in LOGIC:
+            raise ValueError(f"{f.name}: fill_1 between logic cells {a.name} and {b.name}")
     taps = [(i.x, i.x + cells[i.master].width) for i in insts if i.master == "tap"]
     if insts[0].master != "tap" or insts[-1].master != "tap":
         raise ValueError("a row starts and ends with a tap")
     for i in insts:
         x0, x1 = i.x, i.x + cells[i.master].width
-        near = min(min(abs(x0 - t1), abs(x1 - t0)) if x1 <= t0 or x0 >= t1 else 0 for t0, t1 in taps)
+        # the whole cell within reach of one tap: from the tap to the cell's far edge
+        near = min(t0 - x0 if t0 >= x1 else (x1 - t1 if t1 <= x0 else 0) for t0, t1 in taps)
         if near > TAP_SPAN_NM:
             raise ValueError(f"{i.name} is {near} nm from the nearest tap (> {TAP_SPAN_NM})")
 
