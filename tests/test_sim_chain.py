@@ -1,55 +1,176 @@
-"""Use case 1 chain in ngspice, both corners in parallel (one process each): residual
-gate, Verilog match, swing, on the Magic-extracted netlist (R and C) of each corner."""
+"""Use case 1 chains in ngspice on the Magic-extracted netlists (R and C) of each corner,
+every chain of a corner in one process, both corners in parallel: the wait residual where
+gated (EEL outputs, eel_in's included), the ECRL swing gate and its reported residual, the
+Verilog match of every chain, full swing and data."""
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from ucharge import kit
-from ucharge.sim import chain, measure, session, verilog_match
+from ucharge.sim import chain, chain_report, chains, measure, session, verilog_match
 from ucharge.spec import CORNERS
 
 SETUP = chain.ChainSetup()
+CASES = Path(__file__).parent / "cases" / "sim"
+CHAINS = chains.CHAINS
+GATED = [n for n, ch in CHAINS.items() if ch.residual_gate]
+CLOCKED = [n for n, ch in CHAINS.items() if ch.clocked]
 
 
 @pytest.fixture(scope="module")
-def waves():
+def sim():
+    """Every chain whose cells have an extracted netlist, in one run; the others carry the
+    reason they have none."""
     rundir = kit.run_dir("sim", "tests", "chain")
-    files, _ = chain.run(chain.extracted(rundir), rundir, SETUP)
-    return {c: files[c] for c in CORNERS}
+    nets, errors = chain_report.netlists(CHAINS.values(), rundir, {}, False)
+    runnable = [ch for ch in CHAINS.values() if not any(c in errors for c in ch.cells)]
+    waves = {}
+    if runnable:
+        files, _ = chains.run(runnable, nets, rundir, SETUP)
+        waves = {c: session.read_wrdata(files[c]) for c in CORNERS}
+    return {"waves": waves, "errors": errors, "runnable": {ch.name for ch in runnable}}
+
+
+def wave(sim, name, corner):
+    if name not in sim["runnable"]:
+        pytest.fail(f"{name} chain not simulated: "
+                    + "; ".join(e for c, e in sim["errors"].items() if c in CHAINS[name].cells))
+    return sim["waves"][corner]
 
 
 @pytest.fixture(scope="module")
-def model():
-    rundir = kit.run_dir("sim", "tests", "chain_model")
-    return verilog_match.read_model(verilog_match.run_model(verilog_match.MODEL, SETUP, rundir))
+def models():
+    """{chain: Icarus samples of the committed models}, or the error that stopped them."""
+    out = {}
+    for name, ch in CHAINS.items():
+        try:
+            out[name] = chains.model(ch, SETUP, kit.run_dir("sim", "tests", "chain_model", name),
+                                     verilog_match.MODELS)
+        except (OSError, RuntimeError) as err:
+            out[name] = err
+    return out
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_wait_residual_within_limit(waves, corner):
-    bad = measure.check_residual_file(waves[corner], SETUP)
-    assert bad == [], f"{corner}: residual above {measure.LIMIT_MV} mV at (stage, rail, mV) {bad}"
+@pytest.mark.parametrize("name", GATED)
+def test_wait_residual_within_limit(sim, name, corner):
+    bad = measure.residual_failures(measure.residual(wave(sim, name, corner), SETUP, CHAINS[name].prefix))
+    assert bad == [], f"{name} {corner}: residual above {measure.LIMIT_MV} mV at (stage, rail, mV) {bad}"
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_matches_verilog_model(waves, model, corner):
-    bad = verilog_match.compare(session.read_wrdata(waves[corner]), model, SETUP)
-    assert bad == [], f"{corner}: (cycle, stage, spice, model, Y-YB) {bad[:8]}"
+def test_ecrl_swing_within_limit_and_residual_reported(sim, corner):
+    w, p = wave(sim, "ecrl", corner), CHAINS["ecrl"].prefix
+    high, low = measure.high_level(w, SETUP, p), measure.low_level(w, SETUP, p)
+    rails = {(k, r) for k in range(SETUP.stages) for r in measure.RAILS}
+    assert set(high) == set(low) == rails
+    bad = measure.swing_failures(high, low, SETUP.clk.vdd)
+    assert bad == [], f"ecrl {corner}: outside the swing limits at (stage, rail, side, V) {bad}"
+    res = measure.residual(w, SETUP, p)           # reported, not gated
+    assert set(res) == rails and all(np.isfinite(v) for v in res.values())
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
-def test_full_swing_and_data(waves, corner):
-    wave = session.read_wrdata(waves[corner])
-    high = measure.high_level(wave, SETUP)
+@pytest.mark.parametrize("name", list(CHAINS))
+def test_matches_verilog_model(sim, models, name, corner):
+    w = wave(sim, name, corner)
+    if isinstance(models[name], Exception):
+        pytest.fail(f"{name}: no model samples: {models[name]}")
+    bad = chains.match(CHAINS[name], w, models[name], SETUP)
+    assert bad == [], f"{name} {corner}: (cycle, stage, spice, model, Y-YB) {bad[:8]}"
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("name", CLOCKED)
+def test_full_swing_and_data(sim, name, corner):
+    w, p = wave(sim, name, corner), CHAINS[name].prefix
+    high = measure.high_level(w, SETUP, p)
     assert set(high) == {(k, r) for k in range(SETUP.stages) for r in measure.RAILS}
     assert min(high.values()) >= 0.95 * SETUP.clk.vdd
-    logic = verilog_match.spice_logic(wave, SETUP)
+    logic = verilog_match.spice_logic(w, SETUP, p)
     bits = SETUP.bits()
     assert all(logic[(c, k)][0] == bits[c] for c, k in logic)
     # adiabatic: well under the C V^2 a static gate spends on its switched load
-    assert 0 < measure.energy(wave, SETUP) < 0.5 * SETUP.load_f * SETUP.clk.vdd ** 2
+    assert 0 < measure.energy(w, SETUP, p) < 0.5 * SETUP.load_f * SETUP.clk.vdd ** 2
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_static_chain_levels_and_data(sim, corner):
+    w, p = wave(sim, "static", corner), CHAINS["static"].prefix
+    logic = verilog_match.static_logic(w, SETUP, p)
+    bits = SETUP.bits()
+    assert all(logic[(c, k)][0] == bits[c] ^ (k % 2 == 0) for c, k in logic)
+    for k, (hi, lo) in measure.static_levels(w, SETUP, p).items():
+        assert hi >= 0.95 * SETUP.clk.vdd and lo <= 0.05 * SETUP.clk.vdd, (k, hi, lo)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_deck_of_every_chain_states_its_corner(corner):
+    from ucharge.sim import deckcheck
+    per = {c: chains.schematic(c) for ch in CHAINS.values() for c in ch.cells}
+    text = session.deck_text(corner, [chains.bench(ch, per, SETUP) for ch in CHAINS.values()],
+                             list(per.values()), SETUP.tstop, SETUP.tstep, kit.BUILD / "unused.txt")
+    assert deckcheck.check(text, corner) == []
+    assert {f"V{ch.prefix}pwr" for ch in CHAINS.values()} <= {l.split()[0] for l in text.splitlines() if l}
 
 
 def test_chain_says_nokit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    nets = {"eel_buf": {k: chain.SCHEMATIC for k in CORNERS}}
     for step in (lambda: chain.run(chain.SCHEMATIC, tmp_path / "run", SETUP),
+                 lambda: chains.run([CHAINS["eel"]], nets, tmp_path / "run2", SETUP),
                  lambda: chain.extracted(tmp_path / "x")):
         with pytest.raises(kit.NoKit, match="nokit"):
             step()
+
+
+def test_cell_without_layout_says_so(tmp_path):
+    with pytest.raises(LookupError, match="no_such_cell: not in the cell library"):
+        chains.extracted(tmp_path, "no_such_cell")
+
+
+def test_swing_limits_are_stated():
+    assert (measure.SWING_HIGH_MIN, measure.SWING_LOW_MAX) == (0.95, 0.05)
+
+
+@pytest.mark.parametrize("name, want", [("swing_high_3134.txt", [(2, "Y", "high", 3.134)]),
+                                        ("swing_low_166.txt", [(2, "YB", "low", 0.166)])])
+def test_swing_just_past_limit_fails(name, want):
+    """One millivolt past each side (0.95 VDD = 3.135 V high, 0.05 VDD = 0.165 V low)."""
+    bad = measure.check_swing_file(CASES / name, SETUP)
+    assert [(k, r, side) for k, r, side, _ in bad] == [w[:3] for w in want]
+    assert bad[0][3] == pytest.approx(want[0][3], abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["swing_high_3136.txt", "swing_low_164.txt", "ideal.txt"])
+def test_swing_just_inside_limit_passes(name):
+    assert measure.check_swing_file(CASES / name, SETUP) == []
+
+
+def test_swing_levels_of_the_cases():
+    from ucharge.sim.session import read_wrdata
+    wave = read_wrdata(CASES / "swing_low_164.txt")
+    low = measure.low_level(wave, SETUP)
+    assert low[(2, "YB")] == pytest.approx(0.164) and max(v for (k, _), v in low.items() if k != 2) < 1e-9
+    assert measure.high_level(read_wrdata(CASES / "swing_high_3136.txt"), SETUP)[(2, "Y")] == pytest.approx(3.136)
+
+
+@pytest.mark.parametrize("name, offset", [("eel_in", -0.25 / 2), ("static", 0.0)])
+def test_static_data_changes_where_stated(name, offset):
+    """D's 50% points: eel_in's in the middle of CK0's wait quarter (before the cycle whose
+    bit it carries), the static chain's at the start of each cycle; edges EDGE_S."""
+    clk, bits = SETUP.clk, SETUP.bits()
+    bench = chains.bench(CHAINS[name], {c: chains.schematic(c) for c in CHAINS[name].cells}, SETUP)
+    line = next(l for l in bench.lines if l.startswith(f"V{CHAINS[name].prefix}d "))
+    vals = [float(x) for x in line[line.index("PWL(") + 4:-1].split()]
+    t, v = np.array(vals[0::2]), np.array(vals[1::2])
+    assert v[0] == clk.vdd * bits[0]
+    for c in range(1, SETUP.cycles):
+        at = c * clk.period + offset * clk.period
+        if name == "eel_in":
+            w0, w1 = clk.wait(0, c - 1)
+            assert w0 < at < w1 and at == pytest.approx((w0 + w1) / 2)
+        for dt, want in ((-0.6 * chains.EDGE_S, bits[c - 1]), (0.6 * chains.EDGE_S, bits[c]),
+                         (0.0, (bits[c - 1] + bits[c]) / 2)):
+            assert np.interp(at + dt, t, v) == pytest.approx(clk.vdd * want, abs=1e-9), (c, dt)

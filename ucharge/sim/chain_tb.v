@@ -1,4 +1,7 @@
 // Four-stage eel_buf chain for the Verilog match (ucharge/sim/verilog_match.py).
+// -DCHAIN_ECRL: four ecrl_buf (no PULSE) on the same source. -DCHAIN_EEL_IN: eel_in on
+// CK0 fed by a static level D that takes bit c at c*T - T/8 (the middle of CK0's wait
+// quarter; bit 0 from the start), then eel_buf on CK1..CK3.
 // Digital power clocks at their 50% points: CKi rises at c*T + i*T/4 + T/8 and falls at
 // c*T + i*T/4 + 5T/8. PULSEi is high over the 50% points of its edges inside CKi's wait
 // quarter. The dual-rail source on the phase before CK0 carries bit c from
@@ -9,19 +12,30 @@
 `timescale 1ps/1ps
 module chain_tb;
   reg bits [0:4095];
-  reg a, ab;
+  reg a, ab, d;
   reg [3:0] ck, pl;
   wire [3:0] y, yb;
   integer cycles, period, fd, pon, poff;
   reg [1023:0] bitsfile, outfile;
 
+`ifdef CHAIN_ECRL
+  ecrl_buf s0 (.A(a),     .AB(ab),    .CK(ck[0]), .Y(y[0]), .YB(yb[0]));
+  ecrl_buf s1 (.A(y[0]),  .AB(yb[0]), .CK(ck[1]), .Y(y[1]), .YB(yb[1]));
+  ecrl_buf s2 (.A(y[1]),  .AB(yb[1]), .CK(ck[2]), .Y(y[2]), .YB(yb[2]));
+  ecrl_buf s3 (.A(y[2]),  .AB(yb[2]), .CK(ck[3]), .Y(y[3]), .YB(yb[3]));
+`else
+`ifdef CHAIN_EEL_IN
+  eel_in  s0 (.D(d),                  .CK(ck[0]), .PULSE(pl[0]), .Y(y[0]), .YB(yb[0]));
+`else
   eel_buf s0 (.A(a),     .AB(ab),    .CK(ck[0]), .PULSE(pl[0]), .Y(y[0]), .YB(yb[0]));
+`endif
   eel_buf s1 (.A(y[0]),  .AB(yb[0]), .CK(ck[1]), .PULSE(pl[1]), .Y(y[1]), .YB(yb[1]));
   eel_buf s2 (.A(y[1]),  .AB(yb[1]), .CK(ck[2]), .PULSE(pl[2]), .Y(y[2]), .YB(yb[2]));
   eel_buf s3 (.A(y[2]),  .AB(yb[2]), .CK(ck[3]), .PULSE(pl[3]), .Y(y[3]), .YB(yb[3]));
+`endif
 
   initial begin
-    a = 0; ab = 0; ck = 0; pl = 0;
+    a = 0; ab = 0; d = 0; ck = 0; pl = 0;
     if (!$value$plusargs("bits=%s", bitsfile)) $fatal(1, "no +bits=");
     if (!$value$plusargs("out=%s", outfile)) $fatal(1, "no +out=");
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no +cycles=");
@@ -69,6 +83,16 @@ module chain_tb;
     for (c = 0; c < cycles; c = c + 1) begin
       till(c * period - q / 2);  a = bits[c]; ab = !bits[c];
       till(c * period + 3 * q / 2);  a = 0; ab = 0;
+    end
+  end
+
+  initial begin : level
+    integer c, q;
+    #0;
+    q = period / 4;
+    d = bits[0];
+    for (c = 1; c < cycles; c = c + 1) begin
+      till(c * period - q / 2);  d = bits[c];
     end
   end
 

@@ -3,7 +3,8 @@
 - residual: max |V| over the last 10% of every measured wait quarter (PULSE has fallen);
 - settled: max |V| over every measured PULSE-high plateau;
 - high level: min, over the middle half of every measured hold quarter, of the rail
-  that is high there (the swing the rail reaches);
+  that is high there (the swing the rail reaches); low level: max of the other rail
+  there (the swing gate of the reduced-swing ECRL chain checks both);
 - energy: net integral of V*I of the CK sources (and, apart, the PULSE sources) over
   each stage's measured cycles, divided by cycles and stages.
 
@@ -75,17 +76,67 @@ def settled(wave: dict, setup, prefix: str = "ch") -> dict:
     return out
 
 
+def _hold_windows(wave: dict, setup, prefix: str, stage: int):
+    """(rail that is high, its window, the other rail's window) over the middle half of
+    every measured hold quarter of `stage`."""
+    t, clk = wave["time"], setup.clk
+    y, yb = rail(wave, prefix, stage, "Y"), rail(wave, prefix, stage, "YB")
+    for c in measured_cycles(setup):
+        h0, h1 = clk.hold(stage % 4, c)
+        a, b = h0 + clk.quarter / 4, h1 - clk.quarter / 4
+        wy, wyb = window(t, y, a, b), window(t, yb, a, b)
+        yield ("Y", wy, wyb) if wy.mean() >= wyb.mean() else ("YB", wyb, wy)
+
+
 def high_level(wave: dict, setup, prefix: str = "ch") -> dict:
     """{(stage, rail): min level of that rail over the hold quarters where it is high}."""
+    out = {}
+    for k in range(setup.stages):
+        for r, whi, _ in _hold_windows(wave, setup, prefix, k):
+            out[(k, r)] = min(out.get((k, r), np.inf), float(whi.min()))
+    return out
+
+
+def low_level(wave: dict, setup, prefix: str = "ch") -> dict:
+    """{(stage, rail): max level of that rail over the hold quarters where it is low}."""
+    out = {}
+    for k in range(setup.stages):
+        for hi, _, wlo in _hold_windows(wave, setup, prefix, k):
+            lo = "YB" if hi == "Y" else "Y"
+            out[(k, lo)] = max(out.get((k, lo), -np.inf), float(wlo.max()))
+    return out
+
+
+# Swing gate of the reduced-swing (ECRL) chain, as fractions of VDD over the middle half of
+# every measured hold quarter: the high rail at least SWING_HIGH_MIN, the low one at most
+# SWING_LOW_MAX.
+SWING_HIGH_MIN = 0.95
+SWING_LOW_MAX = 0.05
+
+
+def swing_failures(high: dict, low: dict, vdd: float,
+                   high_min: float = SWING_HIGH_MIN, low_max: float = SWING_LOW_MAX) -> list:
+    """[(stage, rail, 'high'|'low', V)] of every rail level outside the swing limits."""
+    bad = [(k, r, "high", v) for (k, r), v in sorted(high.items()) if v < high_min * vdd]
+    bad += [(k, r, "low", v) for (k, r), v in sorted(low.items()) if v > low_max * vdd]
+    return sorted(bad)
+
+
+def check_swing_file(path, setup, prefix: str = "ch") -> list:
+    """The swing gate on a waveform file (a missing file raises); [] means pass."""
+    wave = read_wrdata(path)
+    return swing_failures(high_level(wave, setup, prefix), low_level(wave, setup, prefix), setup.clk.vdd)
+
+
+def static_levels(wave: dict, setup, prefix: str) -> dict:
+    """{stage: (lowest high, highest low)} of a static chain's outputs v(p_yk) at the
+    middle of every measured cycle (None where the output never took that level)."""
     t, clk, out = wave["time"], setup.clk, {}
     for k in range(setup.stages):
-        y, yb = rail(wave, prefix, k, "Y"), rail(wave, prefix, k, "YB")
-        for c in measured_cycles(setup):
-            h0, h1 = clk.hold(k % 4, c)
-            a, b = h0 + clk.quarter / 4, h1 - clk.quarter / 4
-            wy, wyb = window(t, y, a, b), window(t, yb, a, b)
-            r, lvl = ("Y", wy.min()) if wy.mean() >= wyb.mean() else ("YB", wyb.min())
-            out[(k, r)] = min(out.get((k, r), np.inf), float(lvl))
+        v = [float(np.interp((c + 0.5) * clk.period, t, column(wave, f"v({prefix}_y{k})")))
+             for c in measured_cycles(setup)]
+        hi, lo = [x for x in v if x >= clk.vdd / 2], [x for x in v if x < clk.vdd / 2]
+        out[k] = (min(hi) if hi else None, max(lo) if lo else None)
     return out
 
 

@@ -115,6 +115,16 @@ def data_points(clk: Clocking, bits, rail: int):
     return clean(pts)
 
 
+def level_points(clk: Clocking, bits, offset_s: float, edge_s: float):
+    """A static CMOS level carrying bits[c] from c*T + offset_s on (bits[0] from t = 0):
+    each change is a linear edge of edge_s centred on its time (its 50% point)."""
+    pts = [(0.0, clk.vdd * bits[0])]
+    for c in range(1, len(bits)):
+        t, v0, v1 = c * clk.period + offset_s, clk.vdd * bits[c - 1], clk.vdd * bits[c]
+        pts += [(t - edge_s / 2, v0), (t + edge_s / 2, v1)]
+    return clean(pts)
+
+
 def pwl_line(name: str, plus: str, minus: str, points) -> str:
     body = " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
     return f"{name} {plus} {minus} PWL({body})"

@@ -11,7 +11,6 @@ module eel_buf_tb;
   integer f, k;
   reg [1:0] data [0:4];
   eel_buf dut (.A(a), .AB(ab), .CK(ck), .PULSE(p), .Y(y), .YB(yb));
-  tap t0 ();
 
   always @(y) if ($realtime > 0) $fdisplay(f, "change %0.4f Y %b", $realtime, y);
   always @(yb) if ($realtime > 0) $fdisplay(f, "change %0.4f YB %b", $realtime, yb);

@@ -1,0 +1,9 @@
+// fill_2: filler 2 sites wide (rails, clock tracks, wells); power pins only, no logic.
+`timescale 1ns/1ps
+module fill_2 (
+`ifdef USE_POWER_PINS
+  inout VPWR,
+  inout VGND
+`endif
+);
+endmodule

@@ -1,38 +1,139 @@
-# Four-stage eel_buf chain
+# Four-stage chains
 
-Netlist: `tt_025C_3v30: build/sim/chain/extract/tt_025C_3v30/eel_buf.pex.spice, ss_100C_3v30: build/sim/chain/extract/ss_100C_3v30/eel_buf.pex.spice`. 25 MHz trapezoidal power clocks at 3.3 V, PRBS7 (x^7+x^6+1, seed 0x5B, msb first) from an ideal dual-rail source on the phase before CK0, 10 fF on every output rail, 4 warm-up and 16 measured cycles. Written by `python -m ucharge.sim.chain --extracted`.
+25 MHz trapezoidal power clocks at 3.3 V, PRBS7 (x^7+x^6+1, seed 0x5B, msb first), 10 fF on every output rail, 4 warm-up and 16 measured cycles; every chain of a corner in one ngspice process. The EEL and ECRL chains are fed by an ideal dual-rail source on the phase before CK0, the eel_in chain by a static level that changes in the middle of CK0's wait quarter (0.1 ns edges), the static chain by a static level that changes at the start of every cycle (the same edges; its supply VPWR is the 3.3 V DC source). Written by `python -m ucharge.sim.chain`.
+
+Netlists:
+
+- eel_buf: Magic-extracted from source with R and C (tt_025C_3v30: ngspice(), ss_100C_3v30: ngspice(hrhc))
+- ecrl_buf: Magic-extracted from source with R and C (tt_025C_3v30: ngspice(), ss_100C_3v30: ngspice(hrhc))
+- eel_in: Magic-extracted from source with R and C (tt_025C_3v30: ngspice(), ss_100C_3v30: ngspice(hrhc))
+- inv_3v3: Magic-extracted from source with R and C (tt_025C_3v30: ngspice(), ss_100C_3v30: ngspice(hrhc))
+
+## EEL chain: four eel_buf
 
 Residual: max |V| over the last 10% of every measured wait quarter (gate <= 50 mV). Settled: max |V| while PULSE is high (from the plateau's start, so it also shows how fast MNR empties the rail). High level: min over the middle half of every hold quarter of the rail that is high.
 
 | corner | stage | rail | residual mV | settled mV | high level V | gate |
 |---|---|---|---|---|---|---|
-| tt_025C_3v30 | 0 | Y | 41.31 | 25.79 | 3.300 | pass |
-| tt_025C_3v30 | 0 | YB | 41.41 | 23.67 | 3.300 | pass |
-| tt_025C_3v30 | 1 | Y | 41.36 | 25.10 | 3.300 | pass |
-| tt_025C_3v30 | 1 | YB | 41.47 | 23.01 | 3.300 | pass |
-| tt_025C_3v30 | 2 | Y | 41.39 | 25.11 | 3.300 | pass |
-| tt_025C_3v30 | 2 | YB | 41.51 | 23.03 | 3.300 | pass |
-| tt_025C_3v30 | 3 | Y | 42.41 | 18.75 | 3.300 | pass |
-| tt_025C_3v30 | 3 | YB | 42.65 | 17.26 | 3.300 | pass |
-| ss_100C_3v30 | 0 | Y | 47.81 | 91.09 | 3.300 | pass |
-| ss_100C_3v30 | 0 | YB | 47.68 | 83.61 | 3.300 | pass |
-| ss_100C_3v30 | 1 | Y | 47.88 | 89.97 | 3.300 | pass |
-| ss_100C_3v30 | 1 | YB | 47.77 | 82.64 | 3.300 | pass |
-| ss_100C_3v30 | 2 | Y | 47.89 | 89.97 | 3.300 | pass |
-| ss_100C_3v30 | 2 | YB | 47.77 | 82.66 | 3.300 | pass |
-| ss_100C_3v30 | 3 | Y | 48.82 | 66.83 | 3.300 | pass |
-| ss_100C_3v30 | 3 | YB | 48.94 | 60.82 | 3.300 | pass |
+| tt_025C_3v30 | 0 | Y | 40.31 | 25.68 | 3.300 | pass |
+| tt_025C_3v30 | 0 | YB | 40.70 | 23.55 | 3.300 | pass |
+| tt_025C_3v30 | 1 | Y | 41.70 | 25.32 | 3.300 | pass |
+| tt_025C_3v30 | 1 | YB | 41.87 | 23.26 | 3.300 | pass |
+| tt_025C_3v30 | 2 | Y | 42.04 | 25.39 | 3.300 | pass |
+| tt_025C_3v30 | 2 | YB | 42.16 | 23.34 | 3.300 | pass |
+| tt_025C_3v30 | 3 | Y | 42.32 | 18.79 | 3.300 | pass |
+| tt_025C_3v30 | 3 | YB | 42.51 | 17.28 | 3.300 | pass |
+| ss_100C_3v30 | 0 | Y | 45.67 | 90.84 | 3.300 | pass |
+| ss_100C_3v30 | 0 | YB | 46.08 | 83.34 | 3.300 | pass |
+| ss_100C_3v30 | 1 | Y | 47.92 | 90.95 | 3.300 | pass |
+| ss_100C_3v30 | 1 | YB | 47.97 | 83.81 | 3.300 | pass |
+| ss_100C_3v30 | 2 | Y | 48.46 | 91.26 | 3.300 | pass |
+| ss_100C_3v30 | 2 | YB | 48.37 | 84.10 | 3.300 | pass |
+| ss_100C_3v30 | 3 | Y | 48.29 | 67.17 | 3.300 | pass |
+| ss_100C_3v30 | 3 | YB | 48.35 | 61.06 | 3.300 | pass |
 
 Swing: the lowest high level. CK energy: net V*I of the CK sources over the measured cycles, per cycle and stage (the PULSE energy needs a finer step than this bench's; see the independent Liberty bench).
 
-| corner | swing V | of VDD | CK energy fJ/cycle/stage | run s |
-|---|---|---|---|---|
-| tt_025C_3v30 | 3.300 | 100.0% | 43.11 | 26 |
-| ss_100C_3v30 | 3.300 | 100.0% | 48.12 | 27 |
+| corner | swing V | of VDD | CK energy fJ/cycle/stage |
+|---|---|---|---|
+| tt_025C_3v30 | 3.300 | 100.0% | 39.88 |
+| ss_100C_3v30 | 3.300 | 100.0% | 44.40 |
 
 Verilog match (logic value sign(Y-YB), valid if |Y-YB| >= VDD/2, at the middle of every hold quarter of every measured cycle, vs Icarus on `views/verilog/eel_buf.v`):
 
 - tt_025C_3v30: match
 - ss_100C_3v30: match
 
-Verdict: PASS
+## ECRL chain: four ecrl_buf
+
+Residual: max |V| over the last 10% of every measured wait quarter (reported, not gated). High level: min over the middle half of every hold quarter of the rail that is high; low level: max of the rail that is low there.
+
+Swing gate (reduced swing): high level >= 0.95 VDD (3.135 V) and low level <= 0.05 VDD (0.165 V) on every stage and rail.
+
+| corner | stage | rail | residual mV | high level V | low level mV | gate |
+|---|---|---|---|---|---|---|
+| tt_025C_3v30 | 0 | Y | 998.07 | 3.300 | 1.89 | pass |
+| tt_025C_3v30 | 0 | YB | 996.60 | 3.300 | 2.55 | pass |
+| tt_025C_3v30 | 1 | Y | 1206.75 | 3.300 | 1.60 | pass |
+| tt_025C_3v30 | 1 | YB | 1204.13 | 3.300 | 2.10 | pass |
+| tt_025C_3v30 | 2 | Y | 1206.29 | 3.300 | 1.91 | pass |
+| tt_025C_3v30 | 2 | YB | 1205.16 | 3.300 | 2.30 | pass |
+| tt_025C_3v30 | 3 | Y | 1206.06 | 3.300 | -0.40 | pass |
+| tt_025C_3v30 | 3 | YB | 1202.46 | 3.300 | -0.41 | pass |
+| ss_100C_3v30 | 0 | Y | 961.23 | 3.300 | 2.06 | pass |
+| ss_100C_3v30 | 0 | YB | 959.61 | 3.300 | 3.21 | pass |
+| ss_100C_3v30 | 1 | Y | 1156.52 | 3.300 | 1.89 | pass |
+| ss_100C_3v30 | 1 | YB | 1154.10 | 3.300 | 2.70 | pass |
+| ss_100C_3v30 | 2 | Y | 1157.31 | 3.300 | 2.27 | pass |
+| ss_100C_3v30 | 2 | YB | 1156.69 | 3.300 | 2.88 | pass |
+| ss_100C_3v30 | 3 | Y | 1155.38 | 3.300 | -0.87 | pass |
+| ss_100C_3v30 | 3 | YB | 1153.23 | 3.300 | -0.90 | pass |
+
+Swing: the lowest high level, and the highest low level. CK energy: net V*I of the CK sources over the measured cycles, per cycle and stage.
+
+| corner | swing V | of VDD | low level mV | CK energy fJ/cycle/stage |
+|---|---|---|---|---|
+| tt_025C_3v30 | 3.300 | 100.0% | 2.55 | 42.57 |
+| ss_100C_3v30 | 3.300 | 100.0% | 3.21 | 46.34 |
+
+Verilog match (logic value sign(Y-YB), valid if |Y-YB| >= VDD/2, at the middle of every hold quarter of every measured cycle, vs Icarus on `views/verilog/ecrl_buf.v`):
+
+- tt_025C_3v30: NOT RUN (no Verilog model views/verilog/ecrl_buf.v)
+- ss_100C_3v30: NOT RUN (no Verilog model views/verilog/ecrl_buf.v)
+
+## eel_in chain: eel_in, then three eel_buf
+
+Residual: max |V| over the last 10% of every measured wait quarter (gate <= 50 mV). Settled: max |V| while PULSE is high (from the plateau's start, so it also shows how fast MNR empties the rail). High level: min over the middle half of every hold quarter of the rail that is high.
+
+| corner | stage | rail | residual mV | settled mV | high level V | gate |
+|---|---|---|---|---|---|---|
+| tt_025C_3v30 | 0 | Y | 39.45 | 33.95 | 3.300 | pass |
+| tt_025C_3v30 | 0 | YB | 39.59 | 44.63 | 3.300 | pass |
+| tt_025C_3v30 | 1 | Y | 41.68 | 25.56 | 3.300 | pass |
+| tt_025C_3v30 | 1 | YB | 41.78 | 23.50 | 3.300 | pass |
+| tt_025C_3v30 | 2 | Y | 42.04 | 25.40 | 3.300 | pass |
+| tt_025C_3v30 | 2 | YB | 42.16 | 23.35 | 3.300 | pass |
+| tt_025C_3v30 | 3 | Y | 42.32 | 18.79 | 3.300 | pass |
+| tt_025C_3v30 | 3 | YB | 42.51 | 17.28 | 3.300 | pass |
+| ss_100C_3v30 | 0 | Y | 44.29 | 127.68 | 3.300 | pass |
+| ss_100C_3v30 | 0 | YB | 44.82 | 121.47 | 3.300 | pass |
+| ss_100C_3v30 | 1 | Y | 47.89 | 92.13 | 3.300 | pass |
+| ss_100C_3v30 | 1 | YB | 47.85 | 85.02 | 3.300 | pass |
+| ss_100C_3v30 | 2 | Y | 48.46 | 91.31 | 3.300 | pass |
+| ss_100C_3v30 | 2 | YB | 48.37 | 84.16 | 3.300 | pass |
+| ss_100C_3v30 | 3 | Y | 48.29 | 67.17 | 3.300 | pass |
+| ss_100C_3v30 | 3 | YB | 48.35 | 61.06 | 3.300 | pass |
+
+Swing: the lowest high level. CK energy: net V*I of the CK sources over the measured cycles, per cycle and stage (the PULSE energy needs a finer step than this bench's; see the independent Liberty bench).
+
+| corner | swing V | of VDD | CK energy fJ/cycle/stage |
+|---|---|---|---|
+| tt_025C_3v30 | 3.300 | 100.0% | 40.32 |
+| ss_100C_3v30 | 3.300 | 100.0% | 44.70 |
+
+Verilog match (logic value sign(Y-YB), valid if |Y-YB| >= VDD/2, at the middle of every hold quarter of every measured cycle, vs Icarus on `views/verilog/eel_in.v`, `views/verilog/eel_buf.v`):
+
+- tt_025C_3v30: NOT RUN (no Verilog model views/verilog/eel_in.v)
+- ss_100C_3v30: NOT RUN (no Verilog model views/verilog/eel_in.v)
+
+## Static chain: four inv_3v3
+
+Levels of every output at the middle of every measured cycle: the lowest high and the highest low level.
+
+| corner | stage | high level V | low level mV |
+|---|---|---|---|
+| tt_025C_3v30 | 0 | 3.300 | 0.00 |
+| tt_025C_3v30 | 1 | 3.300 | 0.00 |
+| tt_025C_3v30 | 2 | 3.300 | 0.00 |
+| tt_025C_3v30 | 3 | 3.300 | 0.00 |
+| ss_100C_3v30 | 0 | 3.300 | 0.00 |
+| ss_100C_3v30 | 1 | 3.300 | 0.00 |
+| ss_100C_3v30 | 2 | 3.300 | 0.00 |
+| ss_100C_3v30 | 3 | 3.300 | 0.00 |
+
+Verilog match (logic value of Y, valid if |Y - VDD/2| >= VDD/4, at the middle of every measured cycle, vs Icarus on `views/verilog/inv_3v3.v`):
+
+- tt_025C_3v30: NOT RUN (no Verilog model views/verilog/inv_3v3.v)
+- ss_100C_3v30: NOT RUN (no Verilog model views/verilog/inv_3v3.v)
+
+Verdict: FAIL
