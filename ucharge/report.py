@@ -2,6 +2,7 @@
 arcs, the routed block and the table of gates, gathered from the main job's outputs. It
 carries no run times or absolute paths, so a rerun leaves it byte-identical (stage and tool
 times go to build/ and the CI log)."""
+import re
 import shutil
 import sys
 
@@ -48,6 +49,7 @@ def section(title, path, note="") -> str:
         return f"## {title}\n\nnot produced: {path.relative_to(ROOT)} is missing.\n"
     body = path.read_text()
     body = body.split("\n", 1)[1] if body.startswith("# ") else body
+    body = re.sub(r"^(#+) ", r"#\1 ", body, flags=re.M)      # its sections under this one
     return f"## {title}\n\n{note}{body.strip()}\n"
 
 

@@ -63,6 +63,46 @@ drops a via1 pair onto the track of the cell's phase. In a routed block the trac
 via pairs are also pre-routed special nets, so the router treats them as fixed; CK is a
 clock to OpenSTA (LEF USE CLOCK). See `docs/template.md`.
 
+## Cells
+
+| cell | kind | sites | area (um2) | devices (W/L um) | pins |
+|---|---|---|---|---|---|
+| tap | well and substrate ties | 2 | 3.9072 | none (n+ tie to VPWR, p+ tie to VGND) | VGND VPWR |
+| fill_1 | fill | 1 | 1.9536 | none | VGND VPWR |
+| fill_2 | fill | 2 | 3.9072 | none | VGND VPWR |
+| fill_4 | fill | 4 | 7.8144 | none | VGND VPWR |
+| eel_buf | EEL, power-clocked | 9 | 17.5824 | MP1/MP2 p 1.0/0.5; MN1/MN2, MNR1/MNR2 n 0.42/0.5 | A AB CK PULSE Y YB |
+| ecrl_buf | ECRL, power-clocked | 6 | 11.7216 | MP1/MP2 p 1.0/0.5; MN1/MN2 n 0.42/0.5 | A AB CK Y YB |
+| eel_in | input driver, power-clocked | 11 | 21.4896 | eel_buf's six; inverter p 1.0/0.5, n 0.42/0.5 | D CK PULSE Y YB |
+| inv_3v3 | static CMOS on VPWR | 4 | 7.8144 | p 1.0/0.5, n 0.42/0.5 | A Y |
+
+Every cell also has the VGND/VPWR met1 rails, the eight met2 clock tracks and the body pins
+VPB (n-well) and VNB (substrate) where it has devices; the tap ties the bodies to the rails.
+The table is checked against the built cells (`tests/test_13_readme.py`).
+
+- `ecrl_buf` is eel_buf without MNR1/MNR2 and PULSE, device for device. Six sites, not
+  fewer: the n-well ends at the cell edge, so the three-column p strip keeps 0.36 um
+  (diff/tap.17) from both edges. It is reduced-swing: in hold its high rail stays at or
+  above 0.95 VDD and its low rail at or below 0.05 VDD (gated, every stage and rail, tt and
+  ss); in wait its rails float near |Vtp| (about 1.0 to 1.2 V), reported, not gated.
+- `eel_in` turns a static 3.3 V level D into a dual-rail EEL output: eel_buf's core with
+  A = D and AB made by a static inverter inside the cell (on VPWR/VGND). D must be stable
+  around the rise of its CK (setup and hold of D in the Liberty file). Eleven sites (the aim
+  was at most 12); D crosses the core on poly under the PULSE bar.
+- `inv_3v3` is the static reference, PMOS and NMOS as eel_buf's MP and MN. Four sites, not
+  the three aimed at: the p diffusion keeps 0.36 um from the n-well edge on both sides.
+- `fill_1/2/4` continue rails, tracks, wells and implants. Alone, fill_1's n-well and hvi
+  are one site wide (under nwell.1 and hvi.1), so its relaxed-rule report is read in its
+  row (tap|fill_1|tap); and a fill_1 must not stand between two logic cells, whose n-strip
+  hvntm bands would then be one site apart (hvntm.2): use fill_2 or move a neighbour
+  (the block's row check refuses it).
+
+![eel_buf](docs/img/eel_buf.png) ![eel_in](docs/img/eel_in.png)
+
+`make all` draws every cell into `build/pictures/` with KLayout and the kit's layer colours
+(implants, hvi, the boundary and the met2 clock tracks hidden); the two above are copied to
+`docs/img/` and a test re-renders them.
+
 ## eel_buf
 
 Nine sites (4.32 x 4.07 um). PMOS MP1/MP2 1.0/0.5 um, NMOS MN1/MN2 and MNR1/MNR2
