@@ -1,40 +1,93 @@
 /*
  * ucharge library, corner ss_100C_3v30: ss models, 3.3 V, 100 C.
  * Characterised by ucharge.views.characterize (ngspice) on
- * the Magic-extracted eel_buf (max RC, R and C).
- * Units: ns, pF, V, mA, pW; internal_power values are energy per cycle in pJ (pF x V^2).
- * eel_buf is a register clocked by its power clock CK: rising_edge arcs CK -> Y/YB (output
- * becomes valid; CK 50 % to output 50 %; rise_transition 20-80 %), falling_edge arcs (return
- * to zero: the rail follows CK down in recover and PULSE finishes the fall in wait, so
- * fall_transition 80-20 % spans into the wait quarter). Tables are indexed by CK's 20-80 %
- * transition and the load on the measured rail; the other rail carries the same load.
- * The cell's own clock tracks (CK0 and PULSE0 over its width) are driven with CK and PULSE,
- * as a row's straps would be; the other six tracks are held at 0 V.
+ *   eel_buf: the Magic-extracted eel_buf (max RC, R and C)
+ *   ecrl_buf: the Magic-extracted ecrl_buf (max RC, R and C)
+ *   eel_in: the Magic-extracted eel_in (max RC, R and C)
+ *   inv_3v3: the Magic-extracted inv_3v3 (max RC, R and C)
+ * Units: ns, pF, V, mA, pW; internal_power values are energy in pJ (pF x V^2).
+ * Power-clocked cells (eel_buf, ecrl_buf, eel_in) are registers clocked by their power
+ * clock CK: rising_edge arcs CK -> Y/YB (output becomes valid; CK 50 % to output 50 % of
+ * VDD; rise_transition 20-80 % of VDD), falling_edge arcs (return to zero in recover;
+ * cell_fall CK 50 % to output 50 % of VDD). fall_transition: eel_buf and eel_in 80-20 % of
+ * VDD (the rail follows CK down in recover and PULSE finishes the fall in wait, so it spans
+ * into the wait quarter); ecrl_buf is reduced-swing: its high rail follows CK down only to
+ * about |Vtp| and floats there through wait (no PULSE), so its fall_transition runs from
+ * 80 % to 20 % of the rail's own excursion, from VDD down to the rail's level at the end of
+ * the recover quarter (that level plus 0.8 and 0.2 x (VDD - level)).
+ * Tables are indexed by CK's 20-80 % transition and the load on the measured rail; the
+ * other rail carries the same load. CK is a trapezoid of period 40 ns (four equal
+ * quarters, ramps centred in the evaluate and recover quarters); PULSE sits in the wait
+ * quarter (spec guard and edge fractions).
+ * The cell's own clock tracks (CK0, and PULSE0 where the cell has PULSE, over its width)
+ * are driven with CK and PULSE, as a row's straps would be; the other tracks are at 0 V.
  * Capacitances: charge drawn from the pin over its rising ramp, divided by VDD (A and AB
- * over the input's evaluate ramp, PULSE over its rising edge, CK over its evaluate ramp
- * with both rails unloaded).
+ * over the input's evaluate ramp, D over the wait quarter that holds its rising edge,
+ * PULSE over its rising edge, CK over its evaluate ramp with both rails unloaded).
  * Energy: net integral of V*I of the CK (PULSE) source over whole cycles (charge returned
- * counts back), per cycle, CK ramp 10 ns, 0.01 pF per rail,
- * period 40 ns; given as rise_power on CK (PULSE), fall_power 0. It is the mean over
- * the four data pairs (this cycle, next cycle) 00, 01, 10, 11, i.e. the mean for random
- * data, with the next data evaluating on the input during the wait quarter as in a
- * pipeline: CK's energy depends on which rail rises, PULSE's (a small net of large charge
- * exchanges) on the pair. A cycle runs from CK's evaluate start to the end of its wait.
- * Setup and hold of a dual-rail return-to-zero input (A, AB) to the power clock CK,
- * each input characterised on its own (the other rail at 0 V; A drives Y, AB drives YB).
- * The input is a previous-phase output: one rail rises (data arrives), holds, and falls
- * (returns to zero), ramping over a full quarter (10 ns); CK ramps over
- * 10 ns, each rail carries 0.01 pF. An output is correct when the
- * winning rail crosses 50 % no later than 10 % past its delay with the input a
- * quarter early (a nominal bench, cycle 0) and reaches 90 % of VDD by the middle of the hold
- * quarter, while the losing rail stays below 10 % of VDD from the start of evaluate to the
- * middle of hold.
- * setup_rising (rise_constraint): the latest rising-rail 50 % arrival, before CK's rising
- * 50 %, that still gives a correct output (negative: the input may arrive after CK's 50 %).
- * hold_rising (fall_constraint): the earliest 50 % return to zero of that rail, after CK's
- * rising 50 %, that still gives a correct output (negative: it may fall before).
- * Each is one bisection of 12 steps over +-10 ns; the last passing point
- * is given.
+ * counts back), per cycle, CK ramp 10 ns, 0.01 pF per rail;
+ * given as rise_power on CK (PULSE), fall_power 0. It is the mean over the four data pairs
+ * (this cycle, next cycle) 00, 01, 10, 11, i.e. the mean for random data, with the next
+ * data arriving during the wait quarter as in a pipeline. A cycle runs from CK's evaluate
+ * start to the end of its wait.
+ * eel_in's inverter (D -> AB of the core) is the cell's one path from VPWR: its energy is
+ * internal_power of D, per D edge: the VPWR source's energy over a whole cycle whose wait
+ * quarter holds one D edge (rise_power for D rising, fall_power for D falling; mean of two
+ * edges each; a cycle without a D edge draws none). rise_power is negative: D's gate charge
+ * into the n-well and the junction charge of the falling inverter output return through
+ * VPWR, and are drawn again on the falling edge; rise_power + fall_power is the energy of
+ * one D cycle. Its leakage: VDD x VPWR current with CK and PULSE at 0 V (the wait state)
+ * and D tied to VDD (when D) or 0 V (when !D), mean from 1 ns to the end of the
+ * transient; cell_leakage_power is the mean of the two (the other cells draw nothing from
+ * VPWR but their n-well's junction leakage, not given).
+ * Setup and hold to CK's rising 50 %. Dual-rail return-to-zero inputs (eel_buf, ecrl_buf:
+ * A wins Y, AB wins YB), each characterised on its own (the other rail at 0 V): the input
+ * is a previous-phase output that rises, holds and returns to zero, ramping over a full
+ * quarter (10 ns), its time the 50 % point. setup_rising rise_constraint: the latest
+ * arrival (rise), before CK's 50 %, that still gives a correct output; hold_rising
+ * fall_constraint: the earliest return to zero after CK's 50 % that still does (negative
+ * values: after, before CK's 50 %). ecrl_buf has no reset before its first cycle: its
+ * benches start with both rails at 0 V (.ic), so its setup and hold exclude discharging a
+ * previous winner left near |Vtp| on the losing rail (with one there, the input must come
+ * early enough to take that rail below 10 % of VDD by the start of evaluate).
+ * eel_in's D is a static 3.3 V level that changes in CK's wait quarter, with a linear
+ * 0.1 ns (0-100 %) edge, its time the 50 % point; nominally at the middle of the
+ * wait quarter. setup_rising: the latest D edge before CK's 50 % that still gives a correct
+ * output, rise_constraint for D rising (Y must win), fall_constraint for D falling (YB
+ * must win). hold_rising: the earliest D edge after CK's 50 % (D leaving the value it had)
+ * that still keeps a correct output, rise_constraint for D rising (leaving 0: YB must
+ * win), fall_constraint for D falling (leaving 1: Y must win).
+ * A correct output: the winning rail crosses 50 % no later than 10 % past its
+ * delay with the input a quarter early (a nominal bench, cycle 0) and reaches 90 % of VDD
+ * by the middle of the hold quarter, while the losing rail stays below 10 % of VDD from
+ * the start of evaluate to the middle of hold. CK transition 6 ns,
+ * 0.01 pF per rail. Each constraint is one bisection of 12 steps over
+ * +-10 ns; the last passing point is given.
+ * ecrl_buf's rails stop at 0.926 V (Y), 0.929 V (YB) at the end of recover (nominal point).
+ * inv_3v3 (static CMOS inverter, Y = !A) by ucharge.views.char_static: VPWR and VPB on one
+ * 3.3 V source, VGND and VNB at 0 V, the eight clock tracks of an extracted cell at 0 V;
+ * A driven by ideal linear ramps, Y loaded by a capacitor (the load index; the cell's own
+ * output capacitance is not in it). Delay: A 50 % to Y 50 %; transitions 20-80 %; tables
+ * indexed by A's 20-80 % transition and the load; cell_rise is Y rising (A falling).
+ * Each edge has a slot from 0.5 ns before its ramp to 0.5 ns before the next
+ * ramp (10 ns apart), Y settled within 0.1 % of VDD at both ends.
+ * Capacitance of A: the charge into A over the slot (Miller charge included) divided by
+ * VDD, mean over every edge of every load: rise_capacitance (A rising), fall_capacitance
+ * (A falling), capacitance their mean.
+ * Internal power of A (pJ per A edge; 1-D tables indexed by A's transition, at a load of
+ * 0.01 pF): the energy from VPWR over the slot less the leakage power of the states
+ * before and after A's 50 % point; for A falling (Y rising) also less C_load x VDD^2, the
+ * charge the load takes from VPWR. Over a rise and a fall, rise_power + fall_power plus
+ * 2 x 1/2 C_load VDD^2 (the switching energy STA adds per toggle of Y) is what VPWR gives.
+ * rise_power (A rising, Y falling) is negative for fast edges: the PMOS channel and
+ * overlap charge flows back into VPWR as the PMOS turns off, and VPWR gives it again on
+ * the next fall.
+ * Leakage: VDD x VPWR current (pW, VPB's included) of an inverter whose A is tied to VGND
+ * (when !A) or to VPWR (when A) through the whole transient, mean from 1 ns to its
+ * end; cell_leakage_power is the mean of the two states.
+ * max_capacitance: the load at which Y's slower 20-80 % transition reaches sdc
+ * max_transition (0.75 ns) with A at that transition (the interface block's limit).
+ * tap and fill cells: area only (from the built cell's box).
  */
 library (ucharge__ss_100C_3v30) {
   delay_model : table_lookup;
@@ -60,6 +113,7 @@ library (ucharge__ss_100C_3v30) {
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
+  default_fanout_load : 1;
   default_operating_conditions : ss_100C_3v30;
   operating_conditions (ss_100C_3v30) {
     process : 1;
@@ -69,8 +123,18 @@ library (ucharge__ss_100C_3v30) {
   lu_table_template (ck_tran_load) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("4.8, 6");
-    index_2 ("0.005, 0.01");
+    index_1 ("4.8, 6, 7.5");
+    index_2 ("0.005, 0.01, 0.02");
+  }
+  lu_table_template (inv_tran_load) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
+    index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
+  }
+  power_lut_template (inv_tran) {
+    variable_1 : input_transition_time;
+    index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
   }
   cell (eel_buf) {
     area : 17.5824;
@@ -92,13 +156,13 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.0123506;
+      capacitance : 0.0123511;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0427594");
+          values ("0.0427668");
         }
         fall_power (scalar) {
           values ("0");
@@ -107,7 +171,7 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00171871;
+      capacitance : 0.00171874;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -121,13 +185,13 @@ library (ucharge__ss_100C_3v30) {
         related_pin : "CK";
         timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-1.24512");
+          values ("-1.25");
         }
       }
     }
     pin (AB) {
       direction : input;
-      capacitance : 0.00173182;
+      capacitance : 0.00173184;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -141,7 +205,7 @@ library (ucharge__ss_100C_3v30) {
         related_pin : "CK";
         timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-1.18652");
+          values ("-1.19141");
         }
       }
     }
@@ -152,7 +216,7 @@ library (ucharge__ss_100C_3v30) {
       related_ground_pin : VGND;
       internal_power () {
         rise_power (scalar) {
-          values ("0.000257712");
+          values ("0.000257729");
         }
         fall_power (scalar) {
           values ("0");
@@ -167,32 +231,36 @@ library (ucharge__ss_100C_3v30) {
         related_pin : "CK";
         timing_type : rising_edge;
         cell_rise (ck_tran_load) {
-          index_1 ("4.8, 6");
-          index_2 ("0.005, 0.01");
-          values ("0.911807, 1.23652", \
-            "0.954783, 1.32383");
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.911804, 1.23652, 1.72962", \
+            "0.954778, 1.32383, 1.88314", \
+            "0.983134, 1.40245, 2.03774");
         }
         rise_transition (ck_tran_load) {
-          index_1 ("4.8, 6");
-          index_2 ("0.005, 0.01");
-          values ("2.2781, 2.10509", \
-            "2.94717, 2.73342");
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("2.27813, 2.10512, 1.96775", \
+            "2.94719, 2.73343, 2.49713", \
+            "3.80409, 3.54781, 3.22168");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : falling_edge;
         cell_fall (ck_tran_load) {
-          index_1 ("4.8, 6");
-          index_2 ("0.005, 0.01");
-          values ("0.206109, 0.351526", \
-            "0.207643, 0.354509");
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.206105, 0.351522, 0.654561", \
+            "0.207639, 0.354506, 0.661004", \
+            "0.209128, 0.357263, 0.667646");
         }
         fall_transition (ck_tran_load) {
-          index_1 ("4.8, 6");
-          index_2 ("0.005, 0.01");
-          values ("8.77451, 8.78495", \
-            "9.37556, 9.38774");
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("8.77451, 8.78496, 8.8187", \
+            "9.37557, 9.38775, 9.42017", \
+            "10.1282, 10.1423, 10.1734");
         }
       }
     }
@@ -204,38 +272,507 @@ library (ucharge__ss_100C_3v30) {
         related_pin : "CK";
         timing_type : rising_edge;
         cell_rise (ck_tran_load) {
-          index_1 ("4.8, 6");
-          index_2 ("0.005, 0.01");
-          values ("0.895064, 1.22499", \
-            "0.934812, 1.30985");
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.895064, 1.22499, 1.72261", \
+            "0.934811, 1.30985, 1.87444", \
+            "0.959479, 1.38559, 2.02704");
         }
         rise_transition (ck_tran_load) {
-          index_1 ("4.8, 6");
-          index_2 ("0.005, 0.01");
-          values ("2.2742, 2.09832", \
-            "2.94437, 2.72793");
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("2.27422, 2.09834, 1.95644", \
+            "2.94437, 2.72793, 2.48718", \
+            "3.80259, 3.54333, 3.21359");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : falling_edge;
         cell_fall (ck_tran_load) {
-          index_1 ("4.8, 6");
-          index_2 ("0.005, 0.01");
-          values ("0.199257, 0.342403", \
-            "0.200736, 0.345247");
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.199251, 0.342398, 0.642503", \
+            "0.200731, 0.345243, 0.648835", \
+            "0.202175, 0.347864, 0.655314");
         }
         fall_transition (ck_tran_load) {
-          index_1 ("4.8, 6");
-          index_2 ("0.005, 0.01");
-          values ("8.77686, 8.78178", \
-            "9.37797, 9.38488");
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("8.77686, 8.78179, 8.81582", \
+            "9.37798, 9.38489, 9.41783", \
+            "10.1308, 10.1402, 10.1719");
+        }
+      }
+    }
+  }
+  cell (ecrl_buf) {
+    area : 11.7216;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+    }
+    pin (CK) {
+      direction : input;
+      capacitance : 0.00961324;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock : true;
+      internal_power () {
+        rise_power (scalar) {
+          values ("0.0802849");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00166464;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-1.13281");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) {
+          values ("-1.44043");
+        }
+      }
+    }
+    pin (AB) {
+      direction : input;
+      capacitance : 0.00167359;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-1.15723");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        fall_constraint (scalar) {
+          values ("-1.51367");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("1.03613, 1.43612, 1.91334", \
+            "1.09065, 1.54398, 2.08437", \
+            "1.13168, 1.64557, 2.25762");
+        }
+        rise_transition (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("1.99402, 1.73221, 1.68291", \
+            "2.62336, 2.30337, 2.14834", \
+            "3.43373, 3.0554, 2.80867");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : falling_edge;
+        cell_fall (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.195528, 0.342785, 0.648275", \
+            "0.196762, 0.345513, 0.654403", \
+            "0.197943, 0.348024, 0.660762");
+        }
+        fall_transition (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("3.78202, 3.77954, 3.67127", \
+            "4.67535, 4.62381, 4.44781", \
+            "5.73007, 5.62952, 5.38757");
+        }
+      }
+    }
+    pin (YB) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("1.0227, 1.42672, 1.91117", \
+            "1.0757, 1.5337, 2.08206", \
+            "1.11509, 1.63439, 2.2551");
+        }
+        rise_transition (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("2.00415, 1.73663, 1.67685", \
+            "2.6349, 2.30892, 2.14196", \
+            "3.44673, 3.06153, 2.80219");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : falling_edge;
+        cell_fall (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.193151, 0.340033, 0.644651", \
+            "0.194338, 0.342753, 0.650788", \
+            "0.195464, 0.345255, 0.657141");
+        }
+        fall_transition (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("3.78406, 3.77168, 3.66616", \
+            "4.6788, 4.61604, 4.4434", \
+            "5.73314, 5.62089, 5.38313");
+        }
+      }
+    }
+  }
+  cell (eel_in) {
+    area : 21.4896;
+    cell_leakage_power : 127.218;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+    }
+    leakage_power () {
+      when : "D";
+      value : 57.6551;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "!D";
+      value : 196.781;
+      related_pg_pin : VPWR;
+    }
+    pin (CK) {
+      direction : input;
+      capacitance : 0.0126854;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      clock : true;
+      internal_power () {
+        rise_power (scalar) {
+          values ("0.0447213");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      capacitance : 0.00674167;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.439453");
+        }
+        fall_constraint (scalar) {
+          values ("0.541992");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("9.92188");
+        }
+        fall_constraint (scalar) {
+          values ("9.84375");
+        }
+      }
+      internal_power () {
+        rise_power (scalar) {
+          values ("-0.00944894");
+        }
+        fall_power (scalar) {
+          values ("0.0431409");
+        }
+      }
+    }
+    pin (PULSE) {
+      direction : input;
+      capacitance : 0.00647291;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      internal_power () {
+        rise_power (scalar) {
+          values ("0.000794669");
+        }
+        fall_power (scalar) {
+          values ("0");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.901923, 1.22893, 1.72417", \
+            "0.943524, 1.31516, 1.87692", \
+            "0.970332, 1.39254, 2.03063");
+        }
+        rise_transition (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("2.28328, 2.10804, 1.96756", \
+            "2.95343, 2.73743, 2.4981", \
+            "3.81157, 3.55281, 3.22394");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : falling_edge;
+        cell_fall (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.32368, 0.486301, 0.809225", \
+            "0.328282, 0.493189, 0.817251", \
+            "0.332574, 0.499974, 0.826933");
+        }
+        fall_transition (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("8.87373, 8.88753, 8.8864", \
+            "9.47258, 9.48672, 9.48526", \
+            "10.2214, 10.2361, 10.2348");
+        }
+      }
+    }
+    pin (YB) {
+      direction : output;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      timing () {
+        related_pin : "CK";
+        timing_type : rising_edge;
+        cell_rise (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.891717, 1.22238, 1.72071", \
+            "0.931017, 1.30687, 1.87227", \
+            "0.95515, 1.38222, 2.02456");
+        }
+        rise_transition (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("2.27646, 2.09984, 1.95688", \
+            "2.94704, 2.72985, 2.48809", \
+            "3.80572, 3.54562, 3.21499");
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : falling_edge;
+        cell_fall (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("0.318783, 0.481489, 0.804238", \
+            "0.323228, 0.488231, 0.81219", \
+            "0.32737, 0.494862, 0.821761");
+        }
+        fall_transition (ck_tran_load) {
+          index_1 ("4.8, 6, 7.5");
+          index_2 ("0.005, 0.01, 0.02");
+          values ("8.87177, 8.88616, 8.88584", \
+            "9.47106, 9.4857, 9.48497", \
+            "10.2204, 10.2355, 10.2349");
+        }
+      }
+    }
+  }
+  cell (inv_3v3) {
+    area : 7.8144;
+    cell_leakage_power : 83.7005;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+    pg_pin (VPB) {
+      voltage_name : VPB;
+      pg_type : nwell;
+    }
+    pg_pin (VNB) {
+      voltage_name : VNB;
+      pg_type : pwell;
+    }
+    leakage_power () {
+      when : "A";
+      value : 13.7669;
+      related_pg_pin : VPWR;
+    }
+    leakage_power () {
+      when : "!A";
+      value : 153.634;
+      related_pg_pin : VPWR;
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00423291;
+      rise_capacitance : 0.00423096;
+      fall_capacitance : 0.00423487;
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      internal_power () {
+        related_pg_pin : VPWR;
+        rise_power (inv_tran) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
+          values ("-0.00663082, -0.0071187, -0.00729943, -0.00582069, -0.000403171, 0.00897038");
+        }
+        fall_power (inv_tran) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
+          values ("0.0401862, 0.0397725, 0.0397835, 0.0416364, 0.0475394, 0.0572817");
+        }
+      }
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VPWR;
+      related_ground_pin : VGND;
+      max_capacitance : 0.0315904;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (inv_tran_load) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ("0.0721682, 0.0949041, 0.139073, 0.210907, 0.352985, 0.635868, 0.91839", \
+            "0.0882662, 0.110261, 0.153939, 0.225849, 0.368207, 0.651347, 0.933976", \
+            "0.110091, 0.140109, 0.186872, 0.257967, 0.399941, 0.683036, 0.965702", \
+            "0.140576, 0.178889, 0.241936, 0.325636, 0.466381, 0.748233, 1.03045", \
+            "0.179932, 0.228845, 0.307895, 0.415022, 0.585184, 0.866247, 1.14684", \
+            "0.218412, 0.277898, 0.373406, 0.500649, 0.705436, 1.02203, 1.30047");
+        }
+        rise_transition (inv_tran_load) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ("0.0571449, 0.0886006, 0.151533, 0.256535, 0.466559, 0.886697, 1.30687", \
+            "0.0650064, 0.0912697, 0.151462, 0.256506, 0.466569, 0.886718, 1.30687", \
+            "0.0916588, 0.114029, 0.16377, 0.258669, 0.466558, 0.886715, 1.30687", \
+            "0.124909, 0.157378, 0.211015, 0.291547, 0.475817, 0.886711, 1.30686", \
+            "0.178506, 0.21618, 0.281399, 0.37392, 0.536582, 0.904848, 1.30769", \
+            "0.240412, 0.2856, 0.359116, 0.464183, 0.640972, 0.976075, 1.34608");
+        }
+        cell_fall (inv_tran_load) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ("0.0757636, 0.100172, 0.146887, 0.222737, 0.372552, 0.670721, 0.968482", \
+            "0.0886211, 0.112306, 0.158876, 0.234944, 0.385146, 0.683648, 0.981551", \
+            "0.105688, 0.136905, 0.186293, 0.261677, 0.411671, 0.710248, 1.00823", \
+            "0.125731, 0.165471, 0.231262, 0.319354, 0.468041, 0.76537, 1.06293", \
+            "0.146759, 0.197087, 0.279057, 0.390891, 0.570236, 0.866407, 1.16212", \
+            "0.162302, 0.222869, 0.321115, 0.453183, 0.667401, 1.00206, 1.29451");
+        }
+        fall_transition (inv_tran_load) {
+          index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
+          index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
+          values ("0.0535745, 0.0838567, 0.144444, 0.245587, 0.44793, 0.852688, 1.25747", \
+            "0.0600444, 0.0858475, 0.144472, 0.245612, 0.447927, 0.852677, 1.25746", \
+            "0.0850101, 0.107919, 0.155723, 0.247415, 0.447927, 0.852689, 1.25747", \
+            "0.121998, 0.152717, 0.204544, 0.280684, 0.457168, 0.852668, 1.25746", \
+            "0.179197, 0.216338, 0.278894, 0.367316, 0.520899, 0.871843, 1.25848", \
+            "0.244273, 0.289768, 0.362139, 0.463361, 0.633209, 0.947204, 1.29955");
         }
       }
     }
   }
   cell (tap) {
     area : 3.9072;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+  }
+  cell (fill_1) {
+    area : 1.9536;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+  }
+  cell (fill_2) {
+    area : 3.9072;
+    pg_pin (VPWR) {
+      voltage_name : VPWR;
+      pg_type : primary_power;
+    }
+    pg_pin (VGND) {
+      voltage_name : VGND;
+      pg_type : primary_ground;
+    }
+  }
+  cell (fill_4) {
+    area : 7.8144;
     pg_pin (VPWR) {
       voltage_name : VPWR;
       pg_type : primary_power;

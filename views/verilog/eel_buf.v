@@ -7,9 +7,9 @@
 `timescale 1ns/1ps
 module eel_buf(input A, input AB, input CK, input PULSE, output Y, output YB);
   localparam real RISE_Y = 1.17999;
-  localparam real FALL_Y = 0.273233;
+  localparam real FALL_Y = 0.273231;
   localparam real RISE_YB = 1.16906;
-  localparam real FALL_YB = 0.266635;
+  localparam real FALL_YB = 0.266633;
   reg y = 1'b0;
   reg yb = 1'b0;
   wire valid = (A ^ AB) === 1'b1;
