@@ -114,7 +114,7 @@ def test_halved_delay_fails(tmp_path):
 
 def test_structure_changes_fail(tmp_path):
     text = TT.read_text()
-    assert _check(tmp_path, text.replace('index_2 ("0.005, 0.01")', 'index_2 ("0.005, 0.02")', 1))
+    assert _check(tmp_path, text.replace('index_2 ("0.005, 0.01, 0.02")', 'index_2 ("0.005, 0.01, 0.03")', 1))
     assert _check(tmp_path, text.replace("setup_rising;", "setup_falling;", 1))
     no_yb = re.sub(r"    pin \(YB\) \{.*?\n    \}\n", "", text, flags=re.S)
     assert "pin (YB)" not in no_yb and _check(tmp_path, no_yb)

@@ -1,32 +1,42 @@
 """The committed Liberty figures against the limits of spec.yaml phase_sdc, through the
-unmet list: output transitions within max_transition. (max_capacitance limits output
-loads, not input pin capacitances: the routed block's loads are checked against it in
-tests/test_block.py.)"""
+unmet list: every cell's output transitions within max_transition. The return-to-zero
+fall of the EEL outputs (eel_buf, eel_in) is one figure, `eel_fall_transition`.
+(max_capacitance limits output loads, not input pin capacitances: the routed block's
+loads are checked against it in tests/test_block.py.)"""
 import pytest
 
 from ucharge import unmet
+from ucharge.cells.library import LOGIC
 from ucharge.kit import ROOT
 from ucharge.spec import SPEC, CORNERS
 from ucharge.views import liberty
 from ucharge.views.liberty import _numbers
 
+EEL_RETURN = ("eel_buf", "eel_in")
 
-def _tables(corner, kind):
+
+def _tables(corner, cell, kind):
     lib = liberty.read(ROOT / "views" / "lib" / f"ucharge__{corner}.lib")
     vals = []
-    for pin in lib.find("cell", "eel_buf")[0].find("pin"):
+    for pin in lib.find("cell", cell)[0].find("pin"):
         for t in pin.find("timing"):
             for tab in t.find(kind):
                 vals += _numbers(tab.attr("values"))
-    assert vals, f"no {kind} in {corner}"
+    assert vals, f"no {kind} of {cell} in {corner}"
     return vals
 
 
-@pytest.mark.parametrize("kind, key", [("rise_transition", "eel_rise_transition"),
-                                       ("fall_transition", "eel_fall_transition")])
-def test_output_transition_within_max_transition(kind, key):
-    limit = SPEC["phase_sdc"]["max_transition_ns"]
-    worst = {c: max(_tables(c, kind)) for c in CORNERS}
-    unmet.gate(key, all(v <= limit for v in worst.values()),
-               ", ".join(f"{c} {v:.2f} ns" for c, v in worst.items()))
+def _key(cell, kind):
+    return "eel_fall_transition" if cell in EEL_RETURN and kind == "fall_transition" else f"{cell}_{kind}"
 
+
+FIGURES = sorted({_key(c, k) for c in LOGIC for k in ("rise_transition", "fall_transition")})
+
+
+@pytest.mark.parametrize("key", FIGURES)
+def test_output_transition_within_max_transition(key):
+    limit = SPEC["phase_sdc"]["max_transition_ns"]
+    parts = [(c, k) for c in LOGIC for k in ("rise_transition", "fall_transition") if _key(c, k) == key]
+    worst = {(cell, corner): max(_tables(corner, cell, kind)) for cell, kind in parts for corner in CORNERS}
+    unmet.gate(key, all(v <= limit for v in worst.values()),
+               ", ".join(f"{cell} {corner} {v:.2f} ns" for (cell, corner), v in worst.items()))

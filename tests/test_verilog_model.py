@@ -182,7 +182,7 @@ def _table(text, cell, pin, timing_type, kind):
 
 
 def test_off_diagonal_entries_read_row_transition_column_load():
-    """arc_value at the two off-diagonal points of every CK -> Y/YB delay table equals the
+    """arc_value at every off-diagonal point of every CK -> Y/YB delay table equals the
     table read here (row = index_1 = CK transition, column = index_2 = load); a transposed
     lookup (row by load, column by transition) gives another number at each."""
     text = verilog.LIB.read_text()
@@ -192,8 +192,9 @@ def test_off_diagonal_entries_read_row_transition_column_load():
             kind = f"cell_{edge}"
             variables, trans, loads, rows = _table(text, "eel_buf", pin, timing_type, kind)
             assert variables == ["input_net_transition", "total_output_net_capacitance"]
-            assert len(rows) == len(trans) == 2 and all(len(r) == len(loads) == 2 for r in rows)
-            for i, j in ((0, 1), (1, 0)):
+            n = len(trans)
+            assert len(rows) == n == len(loads) >= 2 and all(len(r) == n for r in rows)
+            for i, j in [(i, j) for i in range(n) for j in range(n) if i != j]:
                 got = verilog.arc_value(lib, "eel_buf", pin, timing_type, kind,
                                         transition=trans[i], load=loads[j])
                 assert got == rows[i][j], (pin, kind, trans[i], loads[j])
