@@ -58,7 +58,7 @@ def test_output_loads_within_max_capacitance(flow, cells, corner):
     for pin in outputs:
         load = s["loads"][pin]
         assert not load["clock"] and 0 < load["cap"] <= limit, (pin, load)
-        assert load["sta_cap_limit"] == pytest.approx(limit), (pin, load)
+        assert 0 < load["sta_cap_limit"] <= limit + 1e-9, (pin, load)   # a cell's own limit may be tighter
     for pin in outputs:
         name, out = pin.split("/")
         net = next(i.conns[out] for i in b.insts if i.name == name)
