@@ -15,32 +15,39 @@ REPORTS = ROOT / "reports"
 
 
 def liberty_table() -> str:
-    """The eel_buf arcs of each committed Liberty file at the nominal point (6 ns, 0.010 pF)."""
-    lines = ["| corner | arc | delay (ns) | transition (ns) |", "|---|---|---|---|"]
-    extra = ["| corner | pin | figure | value |", "|---|---|---|---|"]
+    """Every cell's arcs in each committed Liberty file (ranges over the table) and its
+    other figures (constraints, capacitances, energy per cycle, leakage)."""
+    lines = ["| corner | cell | arc | delay (ns) | transition (ns) |", "|---|---|---|---|---|"]
+    extra = ["| corner | cell | pin | figure | value |", "|---|---|---|---|---|"]
     for corner in CORNERS:
         lib = liberty.read(ROOT / "views" / "lib" / f"ucharge__{corner}.lib")
-        cell = lib.find("cell", "eel_buf")[0]
-        for pin in cell.find("pin"):
-            for t in pin.find("timing"):
-                kind = t.attr("timing_type")
-                if kind in ("rising_edge", "falling_edge"):
-                    d = "cell_rise" if kind == "rising_edge" else "cell_fall"
-                    s = "rise_transition" if kind == "rising_edge" else "fall_transition"
-                    dv = _numbers(t.find(d)[0].attr("values"))
-                    sv = _numbers(t.find(s)[0].attr("values"))
-                    lines.append(f"| {corner} | CK -> {pin.name} {kind} | {min(dv):.3f} - {max(dv):.3f} | "
-                                 f"{min(sv):.2f} - {max(sv):.2f} |")
-                else:
+        for cell in lib.find("cell"):
+            for pin in cell.find("pin"):
+                for t in pin.find("timing"):
+                    kind = t.attr("timing_type") if any(n == "timing_type" for n, _ in t.attrs) else "combinational"
+                    src = t.attr("related_pin").strip('"')
+                    for edge in ("rise", "fall"):
+                        d, s = t.find(f"cell_{edge}"), t.find(f"{edge}_transition")
+                        if d and s and kind in ("rising_edge", "falling_edge", "combinational"):
+                            if kind != "combinational" and (edge == "rise") != (kind == "rising_edge"):
+                                continue
+                            dv, sv = _numbers(d[0].attr("values")), _numbers(s[0].attr("values"))
+                            lines.append(f"| {corner} | {cell.name} | {src} -> {pin.name} {kind} {edge} | "
+                                         f"{min(dv):.3f} - {max(dv):.3f} | {min(sv):.3f} - {max(sv):.3f} |")
                     for tab in t.groups:
-                        extra.append(f"| {corner} | {pin.name} | {kind} {tab.kind} | "
-                                     f"{', '.join(f'{v:.3f}' for v in _numbers(tab.attr('values')))} ns |")
-            if any(n == "capacitance" for n, _ in pin.attrs):
-                extra.append(f"| {corner} | {pin.name} | capacitance | {float(pin.attr('capacitance')) * 1000:.2f} fF |")
-            for pw in pin.find("internal_power"):
-                for tab in pw.find("rise_power"):
-                    extra.append(f"| {corner} | {pin.name} | energy per cycle | "
-                                 f"{max(_numbers(tab.attr('values'))) * 1000:.3g} fJ |")
+                        if tab.kind in ("rise_constraint", "fall_constraint"):
+                            extra.append(f"| {corner} | {cell.name} | {pin.name} | {kind} {tab.kind} | "
+                                         f"{', '.join(f'{v:.3f}' for v in _numbers(tab.attr('values')))} ns |")
+                if any(n == "capacitance" for n, _ in pin.attrs):
+                    extra.append(f"| {corner} | {cell.name} | {pin.name} | capacitance | "
+                                 f"{float(pin.attr('capacitance')) * 1000:.2f} fF |")
+                for pw in pin.find("internal_power"):
+                    for tab in pw.groups:
+                        vals = _numbers(tab.attr("values"))
+                        extra.append(f"| {corner} | {cell.name} | {pin.name} | {tab.kind} (energy) | "
+                                     f"{min(vals) * 1000:.3g} - {max(vals) * 1000:.3g} fJ |")
+            if any(n == "cell_leakage_power" for n, _ in cell.attrs):
+                extra.append(f"| {corner} | {cell.name} | - | cell_leakage_power | {float(cell.attr('cell_leakage_power')):.3g} pW |")
     return "\n".join(lines) + "\n\n" + "\n".join(extra) + "\n"
 
 
@@ -57,8 +64,9 @@ def main() -> int:
     block = BUILD / "flow" / "block" / "summary.md"
     if block.exists():
         shutil.copy(block, REPORTS / "block.md")
-    (REPORTS / "liberty.md").write_text("# Liberty arcs of eel_buf\n\nFrom views/lib (tables indexed by "
-                                        "CK transition and load; ranges over the table).\n\n" + liberty_table())
+    (REPORTS / "liberty.md").write_text("# Liberty arcs of every cell\n\nFrom views/lib (power-clocked "
+                                        "cells: tables indexed by CK transition and load; inv_3v3: input "
+                                        "transition and load; ranges over the table).\n\n" + liberty_table())
     parts = ["# ucharge-macro report\n",
              "Produced by `make all`; the figures not yet met are in UNMET.md.\n",
              section("Cell sign-off", REPORTS / "signoff.md"),
