@@ -23,12 +23,20 @@ A missing or unknown kit makes every kit-dependent test fail with `nokit`.
 `make all` leaves each cell's GDS in `build/cells/<cell>.gds` (GDS is never committed).
 
 `make all` runs, in order: `cells` (GDS from source), `signoff` (Magic and KLayout DRC of
-each cell between taps and in an abutment array, netgen LVS, the tap strip test, the
-relaxed-rule report, the kit XOR), `sim` (the four-stage chain on the Magic-extracted
-netlist at tt and ss: wait residual, settled level, swing, Verilog match), `views` (LEF
-equality, Liberty regeneration within tolerance, the independent re-simulation), `block`
-(the routed eight-stage block: DRC, LVS, phase rule, STA) and `report`
-(`reports/REPORT.md`). Each step exits non-zero when its gate fails.
+each cell between taps and in a three-row abutment array, netgen LVS and the tap strip
+test of each logic cell, the fill-row test of each fill cell, the relaxed-rule report,
+the kit XOR), `sim` (four-stage EEL, ECRL, eel_in and static chains on the Magic-extracted
+netlists at tt and ss: wait residual, settled level, swing, Verilog match), `views` (LEF
+equality, Liberty regeneration within tolerance, the independent re-simulation, the cell
+pictures), `block` (the routed block of every cell: DRC, LVS, phase rule, STA) and
+`report` (`reports/REPORT.md`). Each step exits non-zero when its gate fails.
+
+The routed block (`ucharge/flow/block.py`, `reports/block.md`) is one row: a block input
+D through inv_3v3 into eel_in on CK0, then eel_buf and ecrl_buf stages alternating over
+two rounds of the four phases, fill_2, fill_1 and fill_4 in gaps, and taps at the ends and
+within 15 um of every cell. OpenSTA times the static path into eel_in's D against CK0
+with the phase SDC; the phase rule accepts a static driver whose inputs, traced back
+through static cells, are timed for the phase.
 
 ## Layout of the repository
 
@@ -116,13 +124,18 @@ The n strip has one contact per terminal (a 0.42 um strip has no room for two); 
 cross-coupled gate contacts have one each (no room between the strips); every other
 terminal has two or more.
 
-## Verilog model
+## Verilog models
 
-`views/verilog/eel_buf.v` is clocked by CK like the Liberty file: after the rise delay
-that follows CK's rising 50% point the outputs take the dual-rail input (Y = A, YB = AB);
-after the fall delay that follows CK's falling 50% point both rails return to 0
-(return-to-zero). Outside hold the model therefore shows the new value after the rise
-delay and both rails 0 after the fall delay; an invalid dual-rail input gives x.
+`views/verilog/<cell>.v`, every delay read from the tt Liberty file (power-clocked cells
+at CK transition 6.0 ns and 10 fF, inv_3v3 at input transition 0.1 ns and 10 fF). The
+power-clocked cells are clocked by CK like their Liberty arcs: after the rise delay that
+follows CK's rising 50 % point the outputs take the input (eel_buf and ecrl_buf: Y = A,
+YB = AB, x for an invalid dual-rail input; eel_in: Y = D, YB = !D); after the fall delay
+that follows CK's falling 50 % point both rails return to 0. Outside hold the models show
+the new value after the rise delay and both rails 0 after the fall delay; for ecrl_buf
+that 0 stands for a rail left floating near |Vtp| (about 1 V), which reads as a logic 0.
+inv_3v3 is combinational (Y = !A with its rise and fall delays); tap and fill cells have
+power pins only.
 
 ## Figures and the unmet list
 
