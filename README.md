@@ -44,10 +44,10 @@ through static cells, are timed for the phase.
 |---|---|
 | `ucharge/rules/` | design-rule table (`rules.yaml`: kit minimum and relaxed columns, each naming its Magic/KLayout rule) and its loader |
 | `ucharge/geometry/` | layers, the row template (`template.py`), gdstk drawing in integer nm |
-| `ucharge/cells/` | one generator per cell family (`eel.py`, `tap.py`), test structures (`arrays.py`) |
-| `ucharge/signoff/` | Magic DRC, KLayout DRC, extraction and netgen LVS (Tcl beside Python), relaxed-rule report, kit XOR |
-| `ucharge/sim/` | ngspice sessions (one process per corner), power-clock stimulus, chain bench, measurements, Verilog match, sizing |
-| `ucharge/views/` | Liberty characterisation and writer, Verilog model, LEF writer |
+| `ucharge/cells/` | the cell list with kinds (`library.py`), one generator per cell family (`eel.py`: eel_buf, ecrl_buf, eel_in; `static.py`: inv_3v3; `tap.py`; `fill.py`), test structures (`arrays.py`) |
+| `ucharge/signoff/` | Magic DRC, KLayout DRC, extraction and netgen LVS (Tcl beside Python), the fill-row test, relaxed-rule report, kit XOR |
+| `ucharge/sim/` | ngspice sessions (one process per corner), power-clock stimulus, the chains of every cell kind, measurements, Verilog match, deck check, sizing, the independent Liberty bench (`independent*.py`) |
+| `ucharge/views/` | Liberty characterisation (`char_clocked.py`, `char_static.py`) and writer, Verilog models, LEF writer, cell pictures |
 | `ucharge/flow/` | SDC, phase rule, the routed block (OpenROAD) |
 | `views/lef`, `views/lib`, `views/verilog`, `views/spice` | committed views; `views/spice` holds the hand-written schematics |
 | `tests/` | pytest, ordered rules -> cells -> simulation -> views -> block; `tests/cases/` inputs the project writes |
