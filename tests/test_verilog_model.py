@@ -94,7 +94,7 @@ def test_changed_liberty_changes_model(tmp_path):
     rise = model_delays(MODELS / "eel_buf.v")["RISE_Y"]
     changed = tmp_path / "changed.lib"
     changed.write_text(text.replace(liberty.num(rise), liberty.num(rise * 2)))
-    (tmp_path / "model.v").write_text(verilog.eel_buf(changed))
+    (tmp_path / "model.v").write_text(verilog.clocked("eel_buf", changed))
     assert model_delays(tmp_path / "model.v")["RISE_Y"] == float(liberty.num(rise * 2))
 
 

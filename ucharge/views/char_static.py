@@ -332,31 +332,7 @@ def cell(L, figs, area_um2):
 
 def library(corner):
     """A library group with the units and thresholds of characterize.library."""
-    c = CORNERS[corner]
-    L = lib.Group("library", f"ucharge_static__{corner}")
-    for name, value in [("delay_model", "table_lookup"), ("time_unit", '"1ns"'),
-                        ("voltage_unit", '"1V"'), ("current_unit", '"1mA"'),
-                        ("leakage_power_unit", '"1pW"'), ("pulling_resistance_unit", '"1kohm"')]:
-        L.add(name, value)
-    L.add("capacitive_load_unit", ("1", "pf"))
-    for name in ("VPWR", "VPB"):
-        L.add("voltage_map", (name, lib.num(c["vdd_v"])))
-    for name in ("VGND", "VNB"):
-        L.add("voltage_map", (name, "0"))
-    for name, value in [("nom_process", 1), ("nom_temperature", c["temp_c"]),
-                        ("nom_voltage", c["vdd_v"])]:
-        L.add(name, lib.num(value))
-    for edge in ("rise", "fall"):
-        L.add(f"input_threshold_pct_{edge}", "50")
-        L.add(f"output_threshold_pct_{edge}", "50")
-        L.add(f"slew_lower_threshold_pct_{edge}", "20")
-        L.add(f"slew_upper_threshold_pct_{edge}", "80")
-    L.add("slew_derate_from_library", "1")
-    L.add("default_operating_conditions", corner)
-    oc = L.sub("operating_conditions", corner)
-    oc.add("process", "1").add("temperature", lib.num(c["temp_c"]))
-    oc.add("voltage", lib.num(c["vdd_v"]))
-    return L
+    return lib.library_head(f"ucharge_static__{corner}", corner, CORNERS[corner])
 
 
 def layout_area():

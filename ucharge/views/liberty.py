@@ -51,6 +51,35 @@ def quoted(values) -> str:
     return '"' + ", ".join(num(v) for v in values) + '"'
 
 
+def library_head(name: str, corner: str, c: dict) -> Group:
+    """A library group with the project's units, thresholds, voltage map and operating
+    conditions of corner `corner` (`c`: its spec.yaml entry)."""
+    L = Group("library", name)
+    for attr, value in [("delay_model", "table_lookup"), ("time_unit", '"1ns"'),
+                        ("voltage_unit", '"1V"'), ("current_unit", '"1mA"'),
+                        ("leakage_power_unit", '"1pW"'), ("pulling_resistance_unit", '"1kohm"')]:
+        L.add(attr, value)
+    L.add("capacitive_load_unit", ("1", "pf"))
+    for pin in ("VPWR", "VPB"):
+        L.add("voltage_map", (pin, num(c["vdd_v"])))
+    for pin in ("VGND", "VNB"):
+        L.add("voltage_map", (pin, "0"))
+    for attr, value in [("nom_process", 1), ("nom_temperature", c["temp_c"]), ("nom_voltage", c["vdd_v"])]:
+        L.add(attr, num(value))
+    for edge in ("rise", "fall"):
+        L.add(f"input_threshold_pct_{edge}", "50")
+        L.add(f"output_threshold_pct_{edge}", "50")
+        L.add(f"slew_lower_threshold_pct_{edge}", "20")
+        L.add(f"slew_upper_threshold_pct_{edge}", "80")
+    L.add("slew_derate_from_library", "1")
+    L.add("default_fanout_load", "1")      # OpenSTA's fanout check sums fanout_load
+    L.add("default_operating_conditions", corner)
+    oc = L.sub("operating_conditions", corner)
+    oc.add("process", "1").add("temperature", num(c["temp_c"]))
+    oc.add("voltage", num(c["vdd_v"]))
+    return L
+
+
 def table(parent: Group, kind: str, template: str, rows, index_1=None, index_2=None):
     """A lookup table: rows is a list of lists (index_1 by index_2), or one number."""
     g = parent.sub(kind, template)
