@@ -97,7 +97,7 @@ CLOCKED = {
     "ecrl_buf": ("ECRL dual-rail buffer (reduced swing, no PULSE)", "take A and AB",
                  "input A, input AB, input CK", *DUAL_RAIL,
                  "are 0 after\n// the fall delay: the rail that was high is left near |Vtp| in wait, a logic 0."),
-    "eel_in": ("input driver, a static level D into an EEL stage", "Y takes D and YB takes !D",
+    "eel_in": ("input driver, a static level D into an EEL stage", "take D (Y) and !D (YB)",
                "input D, input CK, input PULSE", "(both x if D is not 0 or 1)",
                "(D === 1'b0) || (D === 1'b1)", "D", "!D",
                "return to 0\n// after the fall delay. PULSE (the wait-quarter reset) is "
