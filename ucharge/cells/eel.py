@@ -101,17 +101,6 @@ def _cross_couple(cv, pins, gy_x, gyb_x, yb_x, y_x, n_yb, n_y, p_yb, p_y):
     return yb_strap, y_strap
 
 
-def _body_pins(cv, pins, width):
-    """Body pins: n-well (VPB) and p-substrate (VNB), joined to the rails by tap cells."""
-    nw = (0, T.NWELL_Y, width, T.ROW_H)
-    cv.pin("nwell", "VPB", nw)
-    pins["VPB"] = Pin("VPB", "nwell", [nw], "INOUT", "POWER")
-    sub = (0, 0, width, T.NWELL_Y - 500)
-    cv.rect("pwell", *sub, pin=True)
-    cv.label("pwell", "VNB", width // 2, 300)
-    pins["VNB"] = Pin("VNB", "pwell", [sub], "INOUT", "GROUND")
-
-
 @dataclass(frozen=True)
 class Plan:
     """What sets an EEL cell of the shared floor plan apart."""
@@ -238,7 +227,7 @@ def _eel(plan: Plan):
     if plan.inverter:
         _inverter(cv, ncols, in_boxes[1], width)
 
-    _body_pins(cv, pins, width)
+    row.body_pins(cv, pins, width)
     cell = Cell(plan.name, width, T.ROW_H, pins=pins, obs=obs)
     cell.clock_taps = {"CK": ck_tap, "PULSE": pu_x}
     return cell, cv
@@ -357,7 +346,7 @@ def ecrl_buf():
     cv.pin("met1", "CK", ck)
     pins["CK"] = Pin("CK", "met1", [ck], "INPUT", "CLOCK")
 
-    _body_pins(cv, pins, width)
+    row.body_pins(cv, pins, width)
     cell = Cell("ecrl_buf", width, T.ROW_H, pins=pins, obs=obs)
     cell.clock_taps = {"CK": c}
     return cell, cv

@@ -37,3 +37,15 @@ def wells(cv, width, tap=False):
         cv.rect("nsdm", 0, 0, width, T.NWELL_Y)
         cv.rect("psdm", 0, T.NWELL_Y, width, T.ROW_H)
     cv.rect("prbndry", 0, 0, width, T.ROW_H)
+
+
+def body_pins(cv, pins, width):
+    """Body pins of a logic cell: n-well (VPB) and p-substrate (VNB), joined to the rails
+    by tap cells."""
+    nw = (0, T.NWELL_Y, width, T.ROW_H)
+    cv.pin("nwell", "VPB", nw)
+    pins["VPB"] = Pin("VPB", "nwell", [nw], "INOUT", "POWER")
+    sub = (0, 0, width, T.NWELL_Y - 500)
+    cv.rect("pwell", *sub, pin=True)
+    cv.label("pwell", "VNB", width // 2, 300)
+    pins["VNB"] = Pin("VNB", "pwell", [sub], "INOUT", "GROUND")

@@ -101,14 +101,7 @@ def inv(name, wp, wn):
     cv.pin("li1", "Y", y)
     pins["Y"] = Pin("Y", "li1", [y], "OUTPUT")
 
-    # body pins: n-well (VPB) and substrate (VNB), joined to the rails by tap cells
-    nw = (0, T.NWELL_Y, width, T.ROW_H)
-    cv.pin("nwell", "VPB", nw)
-    pins["VPB"] = Pin("VPB", "nwell", [nw], "INOUT", "POWER")
-    sub = (0, 0, width, T.NWELL_Y - 500)
-    cv.rect("pwell", *sub, pin=True)
-    cv.label("pwell", "VNB", width // 2, 300)
-    pins["VNB"] = Pin("VNB", "pwell", [sub], "INOUT", "GROUND")
+    row.body_pins(cv, pins, width)
     return Cell(name, width, T.ROW_H, pins=pins, obs=obs), cv
 
 
