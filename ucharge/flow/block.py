@@ -121,6 +121,57 @@ def check_row(insts, cells):
             raise ValueError(f"{i.name} is {near} nm from the nearest tap (> {TAP_SPAN_NM})")
 
 
+# The use case 1 energy chains (issue 7), one row each as a designer tiles them: a driver,
+# four counted stages on CK0..CK3 and a dummy load on CK0, abutted between two taps (every
+# cell stays within TAP_SPAN_NM of one; no fill is needed). Stage outputs are internal nets:
+# the driver's yd/ybd, stage s's y<s>/yb<s> (s = 4 the dummy's, driving nothing).
+ENERGY_KINDS = {"eel": ("eel_in", "eel_buf"), "ecrl": ("eel_in", "ecrl_buf"), "static": ("inv_3v3", "inv_3v3")}
+ENERGY_STAGES = 4
+
+
+def energy_chain(cells: dict, kind: str) -> Block:
+    """tap | drv | s0 .. s3 | s4 (dummy) | tap. Power-clocked (eel, ecrl): drv = eel_in on
+    CK3 (D a block input declared for phase 2), s on CK(s mod 4). static: six inv_3v3,
+    drv's A = D. No block outputs: the dummy's outputs end the chain."""
+    first, rest = ENERGY_KINDS[kind]
+    dual = kind != "static"
+    conns = {"drv": (first, {"D" if dual else "A": "D", "Y": "yd", **({"YB": "ybd"} if dual else {})})}
+    for s in range(ENERGY_STAGES + 1):
+        a = "yd" if s == 0 else f"y{s - 1}"
+        c = {"A": a, "Y": f"y{s}"}
+        if dual:
+            k = s % PHASES
+            c.update({"AB": "yb" + a[1:], "YB": f"yb{s}", "CK": f"CK{k}"})
+            if rest != "ecrl_buf":
+                c["PULSE"] = f"PULSE{k}"
+        conns[f"s{s}"] = (rest, c)
+    if dual:
+        conns["drv"][1].update({"CK": f"CK{PHASES - 1}", "PULSE": f"PULSE{PHASES - 1}"})
+    insts, x = [Inst("tap0", "tap", 0)], cells["tap"].width
+    for name, (master, c) in conns.items():
+        insts.append(Inst(name, master, x, c))
+        x += cells[master].width
+    insts.append(Inst("tap1", "tap", x))
+    x += cells["tap"].width
+    check_row(insts, cells)
+    return Block(f"uc1_{kind}_chain", x, insts, inputs={"D": PHASES - 2}, outputs={})
+
+
+def routable(block) -> Block:
+    """The block as the router gets it: a net on one cell pin and no block port (the
+    dummy stage's outputs) has nothing to route and is left out of the DEF's NETS; the
+    netlists (Verilog, SPICE) keep it."""
+    import dataclasses
+    pins = {}
+    for i in block.insts:
+        for n in i.conns.values():
+            pins[n] = pins.get(n, 0) + 1
+    alone = {n for n, c in pins.items() if c == 1} - set(block.ports)
+    insts = [dataclasses.replace(i, conns={p: n for p, n in i.conns.items() if n not in alone})
+             for i in block.insts]
+    return dataclasses.replace(block, insts=insts)
+
+
 def logic_insts(block):
     return [i for i in block.insts if i.conns]
 

@@ -26,7 +26,10 @@ def _timed(times, key, fn, *args, **kw):
     return out
 
 
-def run(rundir=RUNDIR) -> dict:
+def run(rundir=RUNDIR, make=block.usecase) -> dict:
+    """The flow on the block `make(cells)` builds (default: the use-case block). A block
+    with no timing endpoint (no power-clocked gate, no block output: a static chain)
+    skips OpenRCX and OpenSTA; its result has no STA corners."""
     rundir = Path(rundir)
     kit.kit_dir()                                     # nokit before any work
     if rundir.exists():
@@ -38,9 +41,9 @@ def run(rundir=RUNDIR) -> dict:
     lef.write(cells, lefdir)
     tech, cell_lefs = lefdir / lef.TECH_NAME, [lefdir / f"{n}.lef" for n in sorted(cells)]
 
-    b = block.usecase(cells)
+    b = make(cells)
     files = {"v": block.verilog(b), "spice": block.spice(b), "sdc": sdc.phase_sdc(b),
-             "def": defwrite.write_def(b, cells)}
+             "def": defwrite.write_def(block.routable(b), cells)}
     for ext, text in files.items():
         (rundir / f"{b.name}.{ext}").write_text(text)
     verilog, sdc_path = rundir / f"{b.name}.v", rundir / f"{b.name}.sdc"
@@ -61,7 +64,7 @@ def run(rundir=RUNDIR) -> dict:
 
     endpoints, drivers = timing_pins(b, cell_pins(lefdir))
     res["sta"] = {}
-    for corner, c in corners.CORNERS.items():
+    for corner, c in (corners.CORNERS.items() if endpoints else ()):
         d = rundir / "sta" / corner
         spef, times[f"rcx_{corner}"] = sta.extract(tech, cell_lefs, routed, corner, d)
         s, times[f"sta_{corner}"] = sta.run(verilog, b.name, sdc_path, corner, d, spef)

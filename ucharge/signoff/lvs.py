@@ -139,3 +139,47 @@ def extract_cell(cell, corner, rundir) -> Path:
     style = SPEC["rc"][SPEC["corners"][corner]["rc"]]["magic_style"]
     gds = label_tracks(cells[cell].gds, cell, rundir / f"{cell}_{corner}_tracks.gds")
     return extract(gds, cell, rundir / corner, "pex", style=style)
+
+
+def flat_block(gds, top, dst, ports=()) -> Path:
+    """A flat copy of routed block `top` for a whole-block extraction: every instance
+    flattened into the top cell, the cells' own labels dropped (Magic would take each cell
+    pin, A, Y, CK, VPB, ..., as a name and a port of the flat cell), the top's labels (its
+    pins) kept, and one pin shape and label added per `ports` entry (net, layer, (x0, y0,
+    x1, y1) in nm), so that an internal net becomes a port of the netlist too."""
+    import gdstk
+    from ucharge.geometry.draw import STAMP
+    from ucharge.geometry.layers import PIN, LABEL
+    lib = gdstk.read_gds(str(gds))
+    cell = next((c for c in lib.cells if c.name == top), None)
+    if cell is None:
+        raise SignoffError(f"no cell {top} in {gds}")
+    keep = [gdstk.Label(lb.text, lb.origin, layer=lb.layer, texttype=lb.texttype) for lb in cell.labels]
+    cell.flatten()
+    cell.remove(*cell.labels)
+    cell.add(*keep)
+    names = {lb.text for lb in keep}
+    for net, layer, (x0, y0, x1, y1) in ports:
+        if net in names:
+            raise SignoffError(f"{top}: port {net} is labelled twice")
+        names.add(net)
+        cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
+                                 layer=PIN[layer][0], datatype=PIN[layer][1]))
+        cell.add(gdstk.Label(net, (round((x0 + x1) / 2 / 5) * 5 / 1000, round((y0 + y1) / 2 / 5) * 5 / 1000),
+                             layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+    out = gdstk.Library(top, unit=lib.unit, precision=lib.precision)
+    out.add(cell)
+    out.write_gds(str(dst), timestamp=STAMP)
+    return Path(dst)
+
+
+def extract_block(gds, top, corner, rundir, ports=()) -> Path:
+    """Magic-extracted netlist with R and C of a whole routed block at `corner`'s RC
+    (spec.yaml corners -> rc -> magic_style), flat (flat_block): the clock tracks, the via
+    drops and the routed wires are in it. Ports: the block's pins and `ports`."""
+    from ucharge.spec import SPEC
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    style = SPEC["rc"][SPEC["corners"][corner]["rc"]]["magic_style"]
+    flat = flat_block(gds, top, rundir / f"{top}_flat.gds", ports)
+    return extract(flat, top, rundir / corner, "pex", style=style)
