@@ -1,6 +1,7 @@
 """Independent bench, part 2: its own ngspice runner. One ngspice process per corner in
-pipe mode: the deck (and so the models) is loaded once, then the bench sends transients,
-alters and wrdata commands and reads each result file itself. Every reply is appended to
+pipe mode: each deck (one circuit, its models) is loaded once, the next deck becoming the
+current circuit; the bench sends transients, alters and wrdata commands and reads each
+result file itself. Every reply is appended to
 the corner's log and scanned; a singular matrix, a too-small time step, an error or a
 failed operating point (gmin or source stepping) fails the run."""
 import re
@@ -37,6 +38,11 @@ class Ngspice:
         except NgspiceError:
             self.close()
             raise
+
+    def load(self, deck: Path):
+        """Load another deck; its circuit becomes the current one."""
+        self.deck = Path(deck).resolve()
+        self.send([f"source {self.deck}"])
 
     def __enter__(self):
         return self
