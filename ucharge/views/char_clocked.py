@@ -27,7 +27,11 @@ TE = Q                         # CK evaluate start of cycle 0 (reset PULSE in [0
 CYCLES = 3
 TSTOP = TE + CYCLES * T
 DATA = [1, 0, 1, 1]            # the last bit only evaluates in the last wait
-EDATA = [1 - d for d in DATA]  # energy bench; its cycle 0 is also YB's reference
+EDATA = [1 - d for d in DATA]  # complement bench; its cycle 0 is also YB's reference
+# Energy benches: cycles 1 and 2 of these four hold the eight (previous, this, next) data
+# triples once each, so their mean is the energy for random data. An ECRL rail left near
+# |Vtp| by the previous cycle makes its energy depend on the previous bit too.
+ENERGY_DATA = ([0, 0, 0, 1], [0, 1, 0, 1], [0, 1, 1, 1], [1, 1, 0, 0])
 TSTEP = 10e-12                 # main transient's max step (energy integrals)
 # Max step of the bisection's short transients: at tt every constraint lands within two
 # bisection steps (10 ps) of 10 ps trials, in 40 % of their time.
@@ -44,7 +48,6 @@ BISECT_STEPS = 12              # over a 2q range: q / 2**11 = 4.9 ps resolution
 PUSHOUT = 0.10                 # allowed growth of the CK -> output delay
 LOW, HIGH = 0.1 * VDD, 0.9 * VDD
 D_EDGE = 0.1e-9                # eel_in's D: 0-100 % edge of the static level
-LEAK_FROM = 1e-9               # leakage: mean VPWR current from here to the end
 
 
 @dataclass(frozen=True)
@@ -276,9 +279,16 @@ def benches(spice, kind):
            for i, r in enumerate(RAMPS) for j, c in enumerate(LOADS)]
     out.append(table_bench(spice, kind, f"{kind.code}n0", NOMINAL[0], 0.0, currents=True))
     out.append(table_bench(spice, kind, f"{kind.code}e", NOMINAL[0], NOMINAL[1], EDATA, True))
+    out += [table_bench(spice, kind, f"{kind.code}w{k}", NOMINAL[0], NOMINAL[1], bits, True)
+            for k, bits in enumerate(ENERGY_DATA)]
     if kind.static_in:
         out += [leakage_bench(spice, kind, level) for level in (0, 1)]
     return out + [constraint_bench(spice, kind, c) for c in constraints(kind)]
+
+
+def leak_probes(kind) -> list:
+    """Supply currents characterize reads at its small-gmin operating point."""
+    return [f"i(v{kind.code}q{level}_vpb)" for level in (0, 1)] if kind.static_in else []
 
 
 def leakage_bench(spice, kind, level):
@@ -452,17 +462,18 @@ def measure(kind, r, bisect):
     t, b = r["time"], nominal_name(kind)
     benches = ((b, DATA), (f"{c}e", EDATA))
     cyc = (TE + T, TE + 3 * T)
+    energy_benches = [(f"{c}w{k}", bits) for k, bits in enumerate(ENERGY_DATA)]
+    for x, bits in energy_benches:
+        check_logic(r, x, bits)
     for key, src in (("e_ck", "ck"), ("e_pulse", "p")) if kind.pulse else (("e_ck", "ck"),):
         figs[key] = -sum(integral(t, r[f"v({x}_{src})"] * r[f"i(v{x}_{src})"], *cyc,
                                   stimulus_corners(kind, NOMINAL[0], data))
-                         for x, data in benches) / 4     # mean over 4 cycles, 2 benches
+                         for x, data in energy_benches) / (2 * len(energy_benches))   # 8 triples
     if kind.static_in:
         k = 2                                            # D rises before cycle 2
         figs["cap"]["D"] = -integral(t, r[f"i(v{b}_d)"], d_edge(k) - Q / 2, d_edge(k) + Q / 2) / VDD
         figs["e_d"] = d_energy(r, kind, benches)
-        w = (LEAK_FROM, float(t[-1]))
-        figs["leak"] = {level: -VDD * integral(t, r[f"i(v{c}q{level}_vpb)"], *w) / (w[1] - w[0])
-                        for level in (0, 1)}
+        figs["leak"] = {level: -VDD * float(r[f"op i(v{c}q{level}_vpb)"]) for level in (0, 1)}
     else:
         figs["cap"]["A"] = -integral(t, r[f"i(v{b}_a)"], TE + 2 * T - Q, TE + 2 * T) / VDD
         figs["cap"]["AB"] = -integral(t, r[f"i(v{b}_ab)"], TE + T - Q, TE + T) / VDD

@@ -53,7 +53,8 @@ TSTOP_S = T_FIRST + N_EDGES * SLOT - 0.5e-9  # the last slot as long as the othe
 TSTEP_S = 10e-12
 GUARD = 0.5e-9                 # quiet time before a ramp where a slot starts
 SETTLED = 1e-3                 # at every slot's end, Y within 0.1 % of VDD of its rail
-LEAK_FROM = 1e-9               # leakage: mean over [LEAK_FROM, TSTOP_S]
+LEAK_FROM = 1e-9               # leakage: mean over [LEAK_FROM, TSTOP_S] (stand-alone check)
+LEAK_PROBES = ("i(vivq0_p)", "i(vivq1_p)")    # characterize reads them at an operating point
 assert any(abs(x - MAX_TR) < 1e-15 for x in TRANS_S)    # max_capacitance reads that row
 
 
@@ -182,8 +183,10 @@ def measure(wave: dict, loads=None) -> dict:
         y = window(t, _col(wave, f"v({b}_y)"), LEAK_FROM, TSTOP_S)
         if np.max(np.abs(y - VDD * (1 - level))) > SETTLED * VDD:
             raise RuntimeError(f"bench {b}: Y is not !A (A = {level})")
-        i = _col(wave, f"i(v{b}_p)")
-        figs[f"leak_a{level}"] = -VDD * integral(t, i, LEAK_FROM, TSTOP_S) / (TSTOP_S - LEAK_FROM)
+        op = f"op i(v{b}_p)"          # characterize's operating point at a small gmin
+        i = wave[op] if op in wave else _col(wave, f"i(v{b}_p)")
+        figs[f"leak_a{level}"] = (-VDD * float(i) if op in wave else
+                                  -VDD * integral(t, i, LEAK_FROM, TSTOP_S) / (TSTOP_S - LEAK_FROM))
     leak = (figs["leak_a0"], figs["leak_a1"])
     charges = {True: [], False: []}
     for col, j in enumerate(js):
@@ -268,8 +271,9 @@ rise_power (A rising, Y falling) is negative for fast edges: the PMOS channel an
 overlap charge flows back into VPWR as the PMOS turns off, and VPWR gives it again on
 the next fall.
 Leakage: VDD x VPWR current (pW, VPB's included) of an inverter whose A is tied to VGND
-(when !A) or to VPWR (when A) through the whole transient, mean from {LEAK_FROM * 1e9:g} ns to its
-end; cell_leakage_power is the mean of the two states.
+(when !A) or to VPWR (when A), at an operating point solved with gmin 1e-18 S and abstol
+1e-20 A (ngspice's default gmin of 1e-12 S alone passes 3.3 pA at 3.3 V, more than the
+models' leakage); cell_leakage_power is the mean of the two states.
 max_capacitance: the load at which Y's slower 20-80 % transition reaches sdc
 max_transition ({MAX_TR * 1e9:g} ns) with A at that transition (the interface block's limit)."""
 

@@ -60,6 +60,9 @@ def benches(netlists: dict):
     return bs, cons
 
 
+LEAKAGE_PROBES = set(char_static.LEAK_PROBES) | {p for k in cc.KINDS.values() for p in cc.leak_probes(k)}
+
+
 def _chunks(probes):
     return [probes[k:k + WRDATA_CHUNK] for k in range(0, len(probes), WRDATA_CHUNK)]
 
@@ -78,7 +81,21 @@ def control(netlists: dict, bs, cons):
     lines += ["destroy all", "setplot const"]
     if cons:
         lines += cc.bisect_control(cons, "bisect.txt")
-    return lines, [f"main{k}.txt" for k in range(len(chunks))] + (["bisect.txt"] if cons else [])
+    # leakage last: an operating point with ngspice's junction conductance (gmin, 1e-12 S
+    # by default: 3.3 pA at 3.3 V, more than the models' own leakage) and abstol far below
+    # the currents read
+    leaks = leakage_vectors(bs)
+    if leaks:
+        lines += ["option gmin=1e-18", "option abstol=1e-20", "op"]
+        lines += [f"let lk{k} = {v}" for k, v in enumerate(leaks)]
+        lines.append("echo " + " ".join(f"$&lk{k}" for k in range(len(leaks))) + " > leak.txt")
+    return lines, ([f"main{k}.txt" for k in range(len(chunks))] + (["bisect.txt"] if cons else [])
+                   + (["leak.txt"] if leaks else []))
+
+
+def leakage_vectors(bs) -> list:
+    """The supply currents of the leakage benches (cells tied in a static state)."""
+    return [p for b in bs for p in b.probes if p in LEAKAGE_PROBES]
 
 
 def deck(corner, netlists):
@@ -99,9 +116,16 @@ def characterize(corner, netlists, rundir):
     files = session.run_script(corner, bs, list(dict.fromkeys(netlists.values())), lines,
                                rundir, outputs)
     r = {}
-    for name in outputs[:-1] if cons else outputs:
-        r.update(session.read_wrdata(files[name]))
+    for name in outputs:
+        if name.startswith("main"):
+            r.update(session.read_wrdata(files[name]))
     bisect = [float(w) for w in files["bisect.txt"].read_text().split()] if cons else []
+    if "leak.txt" in files:
+        values = [float(w) for w in files["leak.txt"].read_text().split()]
+        leaks = leakage_vectors(bs)
+        if len(values) != len(leaks):
+            raise session.SimError(f"leak.txt: {len(values)} values for {len(leaks)} currents")
+        r.update({f"op {v}": x for v, x in zip(leaks, values)})
     figs, n = {}, 0
     for cell in netlists:
         if cell in cc.KINDS:
@@ -141,10 +165,11 @@ over the input's evaluate ramp, D over the wait quarter that holds its rising ed
 PULSE over its rising edge, CK over its evaluate ramp with both rails unloaded).
 Energy: net integral of V*I of the CK (PULSE) source over whole cycles (charge returned
 counts back), per cycle, CK ramp {cc.NOMINAL[0] * 1e9:g} ns, {cc.NOMINAL[1] * 1e12:g} pF per rail;
-given as rise_power on CK (PULSE), fall_power 0. It is the mean over the four data pairs
-(this cycle, next cycle) 00, 01, 10, 11, i.e. the mean for random data, with the next
-data arriving during the wait quarter as in a pipeline. A cycle runs from CK's evaluate
-start to the end of its wait.
+given as rise_power on CK (PULSE), fall_power 0. It is the mean over the eight data
+triples (previous cycle, this cycle, next cycle), once each, i.e. the mean for random
+data, with the next data arriving during the wait quarter as in a pipeline (ecrl_buf's
+energy depends on the previous bit: a rail left near |Vtp| starts the next evaluate
+there). A cycle runs from CK's evaluate start to the end of its wait.
 eel_in's inverter (D -> AB of the core) is the cell's one path from VPWR: its energy is
 internal_power of D, per D edge: the VPWR source's energy over a whole cycle whose wait
 quarter holds one D edge (rise_power for D rising, fall_power for D falling; mean of two
@@ -152,8 +177,8 @@ edges each; a cycle without a D edge draws none). rise_power is negative: D's ga
 into the n-well and the junction charge of the falling inverter output return through
 VPWR, and are drawn again on the falling edge; rise_power + fall_power is the energy of
 one D cycle. Its leakage: VDD x VPWR current with CK and PULSE at 0 V (the wait state)
-and D tied to VDD (when D) or 0 V (when !D), mean from {cc.LEAK_FROM * 1e9:g} ns to the end of the
-transient; cell_leakage_power is the mean of the two (the other cells draw nothing from
+and D tied to VDD (when D) or 0 V (when !D), at an operating point solved with gmin
+1e-18 S and abstol 1e-20 A (as inv_3v3's); cell_leakage_power is the mean of the two (the other cells draw nothing from
 VPWR but their n-well's junction leakage, not given).
 Setup and hold to CK's rising 50 %. Dual-rail return-to-zero inputs (eel_buf, ecrl_buf:
 A wins Y, AB wins YB), each characterised on its own (the other rail at 0 V): the input

@@ -26,10 +26,11 @@
  * PULSE over its rising edge, CK over its evaluate ramp with both rails unloaded).
  * Energy: net integral of V*I of the CK (PULSE) source over whole cycles (charge returned
  * counts back), per cycle, CK ramp 10 ns, 0.01 pF per rail;
- * given as rise_power on CK (PULSE), fall_power 0. It is the mean over the four data pairs
- * (this cycle, next cycle) 00, 01, 10, 11, i.e. the mean for random data, with the next
- * data arriving during the wait quarter as in a pipeline. A cycle runs from CK's evaluate
- * start to the end of its wait.
+ * given as rise_power on CK (PULSE), fall_power 0. It is the mean over the eight data
+ * triples (previous cycle, this cycle, next cycle), once each, i.e. the mean for random
+ * data, with the next data arriving during the wait quarter as in a pipeline (ecrl_buf's
+ * energy depends on the previous bit: a rail left near |Vtp| starts the next evaluate
+ * there). A cycle runs from CK's evaluate start to the end of its wait.
  * eel_in's inverter (D -> AB of the core) is the cell's one path from VPWR: its energy is
  * internal_power of D, per D edge: the VPWR source's energy over a whole cycle whose wait
  * quarter holds one D edge (rise_power for D rising, fall_power for D falling; mean of two
@@ -37,8 +38,8 @@
  * into the n-well and the junction charge of the falling inverter output return through
  * VPWR, and are drawn again on the falling edge; rise_power + fall_power is the energy of
  * one D cycle. Its leakage: VDD x VPWR current with CK and PULSE at 0 V (the wait state)
- * and D tied to VDD (when D) or 0 V (when !D), mean from 1 ns to the end of the
- * transient; cell_leakage_power is the mean of the two (the other cells draw nothing from
+ * and D tied to VDD (when D) or 0 V (when !D), at an operating point solved with gmin
+ * 1e-18 S and abstol 1e-20 A (as inv_3v3's); cell_leakage_power is the mean of the two (the other cells draw nothing from
  * VPWR but their n-well's junction leakage, not given).
  * Setup and hold to CK's rising 50 %. Dual-rail return-to-zero inputs (eel_buf, ecrl_buf:
  * A wins Y, AB wins YB), each characterised on its own (the other rail at 0 V): the input
@@ -83,8 +84,9 @@
  * overlap charge flows back into VPWR as the PMOS turns off, and VPWR gives it again on
  * the next fall.
  * Leakage: VDD x VPWR current (pW, VPB's included) of an inverter whose A is tied to VGND
- * (when !A) or to VPWR (when A) through the whole transient, mean from 1 ns to its
- * end; cell_leakage_power is the mean of the two states.
+ * (when !A) or to VPWR (when A), at an operating point solved with gmin 1e-18 S and abstol
+ * 1e-20 A (ngspice's default gmin of 1e-12 S alone passes 3.3 pA at 3.3 V, more than the
+ * models' leakage); cell_leakage_power is the mean of the two states.
  * max_capacitance: the load at which Y's slower 20-80 % transition reaches sdc
  * max_transition (0.75 ns) with A at that transition (the interface block's limit).
  * tap and fill cells: area only (from the built cell's box).
@@ -332,7 +334,7 @@ library (ucharge__ss_100C_3v30) {
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0802849");
+          values ("0.0459955");
         }
         fall_power (scalar) {
           values ("0");
@@ -464,7 +466,7 @@ library (ucharge__ss_100C_3v30) {
   }
   cell (eel_in) {
     area : 21.4896;
-    cell_leakage_power : 127.218;
+    cell_leakage_power : 72.8006;
     pg_pin (VPWR) {
       voltage_name : VPWR;
       pg_type : primary_power;
@@ -483,12 +485,12 @@ library (ucharge__ss_100C_3v30) {
     }
     leakage_power () {
       when : "D";
-      value : 57.6551;
+      value : 3.23785;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!D";
-      value : 196.781;
+      value : 142.363;
       related_pg_pin : VPWR;
     }
     pin (CK) {
@@ -639,7 +641,7 @@ library (ucharge__ss_100C_3v30) {
   }
   cell (inv_3v3) {
     area : 7.8144;
-    cell_leakage_power : 83.7005;
+    cell_leakage_power : 72.8105;
     pg_pin (VPWR) {
       voltage_name : VPWR;
       pg_type : primary_power;
@@ -658,12 +660,12 @@ library (ucharge__ss_100C_3v30) {
     }
     leakage_power () {
       when : "A";
-      value : 13.7669;
+      value : 2.87725;
       related_pg_pin : VPWR;
     }
     leakage_power () {
       when : "!A";
-      value : 153.634;
+      value : 142.744;
       related_pg_pin : VPWR;
     }
     pin (A) {
@@ -677,11 +679,11 @@ library (ucharge__ss_100C_3v30) {
         related_pg_pin : VPWR;
         rise_power (inv_tran) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
-          values ("-0.00663082, -0.0071187, -0.00729943, -0.00582069, -0.000403171, 0.00897038");
+          values ("-0.00663071, -0.00711859, -0.00729932, -0.00582058, -0.000403062, 0.00897049");
         }
         fall_power (inv_tran) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
-          values ("0.0401862, 0.0397725, 0.0397835, 0.0416364, 0.0475394, 0.0572817");
+          values ("0.0401863, 0.0397727, 0.0397837, 0.0416365, 0.0475395, 0.0572818");
         }
       }
     }
