@@ -6,7 +6,7 @@ Entries not re-simulated: none.
 
 ## tt_025C_3v30
 
-`views/lib/ucharge__tt_025C_3v30.lib`: 7 DIFFERENCES
+`views/lib/ucharge__tt_025C_3v30.lib`: every entry within tolerance
 
 Table indices: 233 points (the templates and every table), each the simulated one.
 
@@ -121,7 +121,7 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | ecrl_buf area | 11.72 | 11.72 | GDS boundary | um2 | ok |
 | ecrl_buf area | 11.72 | 11.72 | LEF SIZE | um2 | ok |
 | ecrl_buf CK capacitance | 8.571 | 8.699 | independent | fF | ok |
-| ecrl_buf CK internal_power rise_power | 84.94 | 47.27 | independent | fJ | DIFFERS |
+| ecrl_buf CK internal_power rise_power | 47.28 | 47.27 | independent | fJ | ok |
 | ecrl_buf CK internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | ecrl_buf A capacitance | 1.539 | 1.539 | independent | fF | ok |
 | ecrl_buf A setup_rising rise_constraint | -1.44 | -1.443 | independent | ns | ok |
@@ -288,9 +288,9 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | eel_in YB falling_edge fall_transition[2][0] | 10.2 | 10.2 | independent | ns | ok |
 | eel_in YB falling_edge fall_transition[2][1] | 10.22 | 10.22 | independent | ns | ok |
 | eel_in YB falling_edge fall_transition[2][2] | 10.23 | 10.23 | independent | ns | ok |
-| eel_in leakage_power D value | 52.74 | 0.02694 | independent | pW | DIFFERS |
-| eel_in leakage_power !D value | 64.51 | 11.8 | independent | pW | DIFFERS |
-| eel_in cell_leakage_power | 58.63 | 5.915 | independent | pW | DIFFERS |
+| eel_in leakage_power D value | 0.02688 | 0.02694 | independent | pW | ok |
+| eel_in leakage_power !D value | 11.8 | 11.8 | independent | pW | ok |
+| eel_in cell_leakage_power | 5.915 | 5.915 | independent | pW | ok |
 | inv_3v3 area | 7.814 | 7.814 | GDS boundary | um2 | ok |
 | inv_3v3 area | 7.814 | 7.814 | LEF SIZE | um2 | ok |
 | inv_3v3 A capacitance | 3.843 | 3.843 | independent | fF | ok |
@@ -477,9 +477,9 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | inv_3v3 Y combinational fall_transition[5][4] | 0.5365 | 0.5364 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[5][5] | 0.768 | 0.768 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[5][6] | 1.009 | 1.009 | independent | ns | ok |
-| inv_3v3 leakage_power A value | 10.92 | 0.02635 | independent | pW | DIFFERS |
-| inv_3v3 leakage_power !A value | 22.69 | 11.8 | independent | pW | DIFFERS |
-| inv_3v3 cell_leakage_power | 16.8 | 5.914 | independent | pW | DIFFERS |
+| inv_3v3 leakage_power A value | 0.02647 | 0.02635 | independent | pW | ok |
+| inv_3v3 leakage_power !A value | 11.8 | 11.8 | independent | pW | ok |
+| inv_3v3 cell_leakage_power | 5.914 | 5.914 | independent | pW | ok |
 | tap area | 3.907 | 3.907 | GDS boundary | um2 | ok |
 | tap area | 3.907 | 3.907 | LEF SIZE | um2 | ok |
 | fill_1 area | 1.954 | 1.954 | GDS boundary | um2 | ok |
@@ -489,13 +489,6 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | fill_4 area | 7.814 | 7.814 | GDS boundary | um2 | ok |
 | fill_4 area | 7.814 | 7.814 | LEF SIZE | um2 | ok |
 
-- ecrl_buf CK internal_power rise_power: Liberty 84.9438 fJ, independent 47.2749 fJ (tolerance 2.36)
-- eel_in leakage_power D value: Liberty 52.7385 pW, independent 0.026937 pW (tolerance 0.01)
-- eel_in leakage_power !D value: Liberty 64.5144 pW, independent 11.8027 pW (tolerance 0.59)
-- eel_in cell_leakage_power: Liberty 58.6265 pW, independent 5.91483 pW (tolerance 0.296)
-- inv_3v3 leakage_power A value: Liberty 10.9164 pW, independent 0.0263503 pW (tolerance 0.01)
-- inv_3v3 leakage_power !A value: Liberty 22.6926 pW, independent 11.8026 pW (tolerance 0.59)
-- inv_3v3 cell_leakage_power: Liberty 16.8045 pW, independent 5.91449 pW (tolerance 0.296)
 
 Stated in the file's header text:
 
@@ -506,7 +499,7 @@ Stated in the file's header text:
 
 ## ss_100C_3v30
 
-`views/lib/ucharge__ss_100C_3v30.lib`: 7 DIFFERENCES
+`views/lib/ucharge__ss_100C_3v30.lib`: every entry within tolerance
 
 Table indices: 233 points (the templates and every table), each the simulated one.
 
@@ -621,7 +614,7 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | ecrl_buf area | 11.72 | 11.72 | GDS boundary | um2 | ok |
 | ecrl_buf area | 11.72 | 11.72 | LEF SIZE | um2 | ok |
 | ecrl_buf CK capacitance | 9.613 | 9.742 | independent | fF | ok |
-| ecrl_buf CK internal_power rise_power | 80.28 | 45.99 | independent | fJ | DIFFERS |
+| ecrl_buf CK internal_power rise_power | 46 | 45.99 | independent | fJ | ok |
 | ecrl_buf CK internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | ecrl_buf A capacitance | 1.665 | 1.665 | independent | fF | ok |
 | ecrl_buf A setup_rising rise_constraint | -1.133 | -1.134 | independent | ns | ok |
@@ -788,9 +781,9 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | eel_in YB falling_edge fall_transition[2][0] | 10.22 | 10.22 | independent | ns | ok |
 | eel_in YB falling_edge fall_transition[2][1] | 10.24 | 10.24 | independent | ns | ok |
 | eel_in YB falling_edge fall_transition[2][2] | 10.23 | 10.23 | independent | ns | ok |
-| eel_in leakage_power D value | 57.66 | 3.238 | independent | pW | DIFFERS |
-| eel_in leakage_power !D value | 196.8 | 142.4 | independent | pW | DIFFERS |
-| eel_in cell_leakage_power | 127.2 | 72.8 | independent | pW | DIFFERS |
+| eel_in leakage_power D value | 3.238 | 3.238 | independent | pW | ok |
+| eel_in leakage_power !D value | 142.4 | 142.4 | independent | pW | ok |
+| eel_in cell_leakage_power | 72.8 | 72.8 | independent | pW | ok |
 | inv_3v3 area | 7.814 | 7.814 | GDS boundary | um2 | ok |
 | inv_3v3 area | 7.814 | 7.814 | LEF SIZE | um2 | ok |
 | inv_3v3 A capacitance | 4.233 | 4.233 | independent | fF | ok |
@@ -800,7 +793,7 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | inv_3v3 A internal_power rise_power[1] | -7.119 | -7.139 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[2] | -7.299 | -7.305 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[3] | -5.821 | -5.821 | independent | fJ | ok |
-| inv_3v3 A internal_power rise_power[4] | -0.4032 | -0.4062 | independent | fJ | ok |
+| inv_3v3 A internal_power rise_power[4] | -0.4031 | -0.4062 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[5] | 8.97 | 8.969 | independent | fJ | ok |
 | inv_3v3 A internal_power fall_power[0] | 40.19 | 40.16 | independent | fJ | ok |
 | inv_3v3 A internal_power fall_power[1] | 39.77 | 39.75 | independent | fJ | ok |
@@ -977,9 +970,9 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | inv_3v3 Y combinational fall_transition[5][4] | 0.6332 | 0.6331 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[5][5] | 0.9472 | 0.9472 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[5][6] | 1.3 | 1.3 | independent | ns | ok |
-| inv_3v3 leakage_power A value | 13.77 | 2.877 | independent | pW | DIFFERS |
-| inv_3v3 leakage_power !A value | 153.6 | 142.7 | independent | pW | DIFFERS |
-| inv_3v3 cell_leakage_power | 83.7 | 72.81 | independent | pW | DIFFERS |
+| inv_3v3 leakage_power A value | 2.877 | 2.877 | independent | pW | ok |
+| inv_3v3 leakage_power !A value | 142.7 | 142.7 | independent | pW | ok |
+| inv_3v3 cell_leakage_power | 72.81 | 72.81 | independent | pW | ok |
 | tap area | 3.907 | 3.907 | GDS boundary | um2 | ok |
 | tap area | 3.907 | 3.907 | LEF SIZE | um2 | ok |
 | fill_1 area | 1.954 | 1.954 | GDS boundary | um2 | ok |
@@ -989,13 +982,6 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | fill_4 area | 7.814 | 7.814 | GDS boundary | um2 | ok |
 | fill_4 area | 7.814 | 7.814 | LEF SIZE | um2 | ok |
 
-- ecrl_buf CK internal_power rise_power: Liberty 80.2849 fJ, independent 45.9939 fJ (tolerance 2.3)
-- eel_in leakage_power D value: Liberty 57.6551 pW, independent 3.23783 pW (tolerance 0.162)
-- eel_in leakage_power !D value: Liberty 196.781 pW, independent 142.363 pW (tolerance 7.12)
-- eel_in cell_leakage_power: Liberty 127.218 pW, independent 72.8006 pW (tolerance 3.64)
-- inv_3v3 leakage_power A value: Liberty 13.7669 pW, independent 2.8771 pW (tolerance 0.144)
-- inv_3v3 leakage_power !A value: Liberty 153.634 pW, independent 142.744 pW (tolerance 7.14)
-- inv_3v3 cell_leakage_power: Liberty 83.7005 pW, independent 72.8105 pW (tolerance 3.64)
 
 Stated in the file's header text:
 
