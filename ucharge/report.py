@@ -51,10 +51,20 @@ def liberty_table() -> str:
     return "\n".join(lines) + "\n\n" + "\n".join(extra) + "\n"
 
 
-def section(title, path, note="") -> str:
+def _verdicts(body: str) -> str:
+    """The independent report's opening and its verdict per file (the entry tables stay in
+    reports/independent.md)."""
+    lines = body.splitlines()
+    head = lines[:next(k for k, l in enumerate(lines) if l.startswith("## "))]
+    verdicts = [l for l in lines if l.startswith("`views/lib/")]
+    return "\n".join(head + verdicts + ["", "Every entry: reports/independent.md."]) + "\n"
+
+
+def section(title, path, note="", keep=None) -> str:
     if not path.exists():
         return f"## {title}\n\nnot produced: {path.relative_to(ROOT)} is missing.\n"
     body = path.read_text()
+    body = keep(body) if keep else body
     body = body.split("\n", 1)[1] if body.startswith("# ") else body
     body = re.sub(r"^(#+) ", r"#\1 ", body, flags=re.M)      # its sections under this one
     return f"## {title}\n\n{note}{body.strip()}\n"
@@ -72,7 +82,7 @@ def main() -> int:
              section("Cell sign-off", REPORTS / "signoff.md"),
              section("Four-stage chain after extraction", REPORTS / "chain.md"),
              section("Liberty", REPORTS / "liberty.md"),
-             section("Independent re-simulation", REPORTS / "independent.md"),
+             section("Independent re-simulation", REPORTS / "independent.md", keep=_verdicts),
              section("Routed block", REPORTS / "block.md"),
              section("Gates", REPORTS / "gates.md")]
     (REPORTS / "REPORT.md").write_text("\n".join(parts))

@@ -88,7 +88,7 @@ def main(out):
     (d / "signoff.json").write_text(json.dumps(recs, indent=1))
     (ROOT / "reports" / "signoff.md").write_text(
         "# Cell sign-off\n\nDRC error counts (Magic drc(full), kit KLayout deck with feol/beol/offgrid) "
-        "on tap|cell|tap and on a 2-row abutment array; netgen LVS against the hand schematic and the "
+        "on tap|cell|tap and on a 3-row abutment array; netgen LVS against the hand schematic and the "
         "tap strip test. Fill cells (no logic): the row tap|fill_k|eel_buf|fill_k|tap against "
         "tap|eel_buf|tap (LVS) and its rails and eight tracks one net each end to end "
         "(ucharge/signoff/fillrow.py).\n\n" + table(recs))

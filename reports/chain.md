@@ -78,8 +78,8 @@ Swing: the lowest high level, and the highest low level. CK energy: net V*I of t
 
 Verilog match (logic value sign(Y-YB), valid if |Y-YB| >= VDD/2, at the middle of every hold quarter of every measured cycle, vs Icarus on `views/verilog/ecrl_buf.v`):
 
-- tt_025C_3v30: NOT RUN (no Verilog model views/verilog/ecrl_buf.v)
-- ss_100C_3v30: NOT RUN (no Verilog model views/verilog/ecrl_buf.v)
+- tt_025C_3v30: match
+- ss_100C_3v30: match
 
 ## eel_in chain: eel_in, then three eel_buf
 
@@ -113,8 +113,8 @@ Swing: the lowest high level. CK energy: net V*I of the CK sources over the meas
 
 Verilog match (logic value sign(Y-YB), valid if |Y-YB| >= VDD/2, at the middle of every hold quarter of every measured cycle, vs Icarus on `views/verilog/eel_in.v`, `views/verilog/eel_buf.v`):
 
-- tt_025C_3v30: NOT RUN (no Verilog model views/verilog/eel_in.v)
-- ss_100C_3v30: NOT RUN (no Verilog model views/verilog/eel_in.v)
+- tt_025C_3v30: match
+- ss_100C_3v30: match
 
 ## Static chain: four inv_3v3
 
@@ -133,7 +133,7 @@ Levels of every output at the middle of every measured cycle: the lowest high an
 
 Verilog match (logic value of Y, valid if |Y - VDD/2| >= VDD/4, at the middle of every measured cycle, vs Icarus on `views/verilog/inv_3v3.v`):
 
-- tt_025C_3v30: NOT RUN (no Verilog model views/verilog/inv_3v3.v)
-- ss_100C_3v30: NOT RUN (no Verilog model views/verilog/inv_3v3.v)
+- tt_025C_3v30: match
+- ss_100C_3v30: match
 
-Verdict: FAIL
+Verdict: PASS
