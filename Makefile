@@ -4,9 +4,9 @@ VENV   := .venv
 PY     := PYTHONPATH=$(CURDIR) $(VENV)/bin/python
 BUILD  := build
 
-.PHONY: all test venv cells signoff views sim block report clean
+.PHONY: all test venv cells signoff views sim block energy report clean
 
-all: venv cells signoff sim views block report
+all: venv cells signoff sim views block energy report
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -33,6 +33,10 @@ views: venv
 
 block: venv
 	$(PY) -m ucharge.flow.block
+
+energy: venv
+	$(PY) -m ucharge.sim.energy_bench
+	$(PY) -m ucharge.sim.energy_check
 
 report: venv
 	$(PY) -m ucharge.report

@@ -60,6 +60,13 @@ def _verdicts(body: str) -> str:
     return "\n".join(head + verdicts + ["", "Every entry: reports/independent.md."]) + "\n"
 
 
+def _head(body: str) -> str:
+    """A report's opening paragraphs, up to its first table (the rest stays in its file)."""
+    lines = body.splitlines()
+    end = next((k for k, l in enumerate(lines) if l.startswith("|")), len(lines))
+    return "\n".join(lines[:end]) + "\n"
+
+
 def section(title, path, note="", keep=None) -> str:
     if not path.exists():
         return f"## {title}\n\nnot produced: {path.relative_to(ROOT)} is missing.\n"
@@ -84,6 +91,8 @@ def main() -> int:
              section("Liberty", REPORTS / "liberty.md"),
              section("Independent re-simulation", REPORTS / "independent.md", keep=_verdicts),
              section("Routed block", REPORTS / "block.md"),
+             section("Use case 1 energy", REPORTS / "energy.md"),
+             section("Independent energy check", REPORTS / "energy_check.md", keep=_head),
              section("Gates", REPORTS / "gates.md")]
     (REPORTS / "REPORT.md").write_text("\n".join(parts))
     print((REPORTS / "REPORT.md").read_text())

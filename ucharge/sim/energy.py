@@ -54,3 +54,39 @@ def per_stage(total_j: float, cycles: int, cells: int) -> float:
     if cycles <= 0 or cells <= 0:
         raise ValueError(f"{cycles} cycles, {cells} cells")
     return total_j / (cycles * cells)
+
+
+def at_corners(t, t0: float, t1: float, corners) -> tuple:
+    """(times of the window as integral() takes them, mask of the steps that start at a
+    stimulus corner). A corner is matched to a sample within 1e-9 of its time (wrdata's
+    nine digits)."""
+    tt, _ = _window(t, t, t0, t1)
+    c = np.asarray(sorted(x for x in corners if t0 <= x < t1), dtype=float)
+    start = np.zeros(len(tt) - 1, dtype=bool)
+    if len(c):
+        k = np.clip(np.searchsorted(tt, c), 0, len(tt) - 1)
+        for kk in (k, np.maximum(k - 1, 0)):
+            hit = (np.abs(tt[kk] - c) <= 1e-9 * np.maximum(np.abs(c), 1e-12)) & (kk < len(start))
+            start[kk[hit]] = True
+    return tt, start
+
+
+def integral_corners(t, y, t0: float, t1: float, corners) -> float:
+    """integral() for a current whose slope or value jumps at stimulus corners (PWL
+    breakpoints, which ngspice hits exactly): the sample at a corner is the value just
+    before the jump, so the step that starts there is integrated with its end value
+    (plain trapezoids there err by half a step times the jump)."""
+    tt, start = at_corners(t, t0, t1, corners)
+    _, yy = _window(t, y, t0, t1)
+    seg = np.where(start, yy[1:], (yy[1:] + yy[:-1]) / 2)
+    return float(np.sum(seg * np.diff(tt)))
+
+
+def delivered_corners(t, v, i, t0, t1, corners) -> float:
+    """delivered() with the corner rule of integral_corners (J)."""
+    return integral_corners(t, -v * i, t0, t1, corners)
+
+
+def charge_out_windows(t, i, windows) -> float:
+    """charge_out() summed over windows [(t0, t1)] (C)."""
+    return sum(charge_out(t, i, a, b) for a, b in windows)

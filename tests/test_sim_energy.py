@@ -1,0 +1,306 @@
+"""Use case 1 energy bench (issue 7) on the routed, extracted EEL, ECRL and static rows at
+tt and ss: the CSV's columns and rows and the committed copy current; every row matches
+its Verilog models; the acceptance residual and the spec's targets through UNMET.md; the
+physical cross-checks (PULSE square energy against the PULSE nets' capacitance, static
+energy against C x VDD^2 of its nodes, EEL clock energy lower at 250 kHz), each catching
+a figure off by a factor of 2; half the time step moves no figure by 1 %; the decks state
+their corner; a rerun draws the same pictures. The bench runs once for the module."""
+import copy
+import csv
+import io
+
+import numpy as np
+import pytest
+
+from ucharge import kit, unmet
+from ucharge.sim import deckcheck, energy, energy_bench as E, energy_plots, energy_report as R
+from ucharge.sim.session import SimError, check_log
+from ucharge.spec import CORNERS, SPEC
+
+LIMIT_BYTES = 150 * 1024
+
+
+@pytest.fixture(scope="module")
+def res():
+    return E.run(kit.BUILD / "tests" / "test_sim_energy" / "run")
+
+
+# ---------------------------------------------------------------- CSV
+
+def test_csv_columns_and_rows(res):
+    text = R.csv_text(res)
+    assert text.splitlines()[0] == ",".join(E.COLUMNS) == \
+        "chain,corner,freq_hz,e_clock_fj,e_pulse_fj,e_pulse_square_fj,e_dc_fj,e_driver_fj,residual_mv,func_errors"
+    rows = R.read_csv(text)
+    want = {(k, c, float(f)) for k in E.SWEEP_KINDS for c in CORNERS for f in SPEC["energy_bench"]["sweep_hz"]}
+    want |= {("ecrl", c, float(f)) for c in CORNERS for f in SPEC["power_clock"]["frequencies_hz"]}
+    got = [(r["chain"], r["corner"], float(r["freq_hz"])) for r in rows]
+    assert sorted(got) == sorted(want) and len(got) == len(set(got))
+    for r in rows:
+        static = r["chain"] == "static"
+        for col in ("e_clock_fj", "e_pulse_fj", "e_pulse_square_fj", "e_driver_fj", "residual_mv"):
+            assert (r[col] == "") is static, (r, col)
+        assert float(r["e_dc_fj"]) > 0 and int(r["func_errors"]) >= 0
+        if not static:
+            assert float(r["e_clock_fj"]) > 0 and float(r["e_pulse_square_fj"]) > float(r["e_pulse_fj"])
+
+
+def test_committed_csv_is_current(res):
+    """reports/energy.csv holds the rows this run gives (within 1 %)."""
+    old, new = R.read_csv(R.CSV.read_text()), R.read_csv(R.csv_text(res))
+    assert [list(r) for r in old[:1]] == [E.COLUMNS]
+    def keys(rows):
+        return [(r["chain"], r["corner"], r["freq_hz"]) for r in rows]
+    assert keys(old) == keys(new)
+    for a, b in zip(old, new):
+        for col in E.COLUMNS[3:]:
+            if a[col] == "" or b[col] == "":
+                assert a[col] == b[col], (a, col)
+            else:
+                assert float(a[col]) == pytest.approx(float(b[col]), rel=0.01, abs=0.01), (a, col, b[col])
+
+
+def test_per_stage_is_row_total_over_cycles_and_cells(res):
+    """Every row has six cells on its sources; the figures are the source totals per cycle
+    over six (the markdown says so)."""
+    for kind, x in res.blocks.items():
+        assert len(E.blockdef.logic_insts(x.block)) == 6
+    r = res.row("eel", "tt_025C_3v30", 25e6)
+    s = r.figs["sources"]
+    assert r.figs["e_clock"] == pytest.approx(sum(s[f"CK{k}"] for k in range(4)) / 6)
+    assert r.figs["e_pulse_square"] == pytest.approx(3.3 * sum(s[f"PULSE{k} charge"] for k in range(4)) / 6)
+    assert "divided by the cycles and by the cells on those sources" in R.markdown(res)
+
+
+# ---------------------------------------------------------------- gates
+
+def test_every_row_matches_its_verilog_models(res):
+    assert [(r.kind, r.corner, r.freq_hz, r.func[:2]) for r in res.rows.values() if r.func] == []
+    assert all(len(res.row(k, c, f).func) == 0 for k in E.KINDS for c in CORNERS for f in E.FREQS)
+
+
+@pytest.mark.parametrize("key", ["eel_chain_wait_residual", "eel_in_row_wait_residual", "residual_fmax_hz",
+                                 "energy_ratio_eel_adiabatic_to_static", "energy_ratio_eel_to_static"])
+def test_gates_through_the_unmet_list(res, key):
+    (passed, measured), = [(p, m) for k, p, m in E.checks(res) if k == key]
+    unmet.gate(key, passed, measured)
+
+
+def test_nothing_fails(res):
+    assert E.failures(res) == []
+    assert R.check_failures(res) == []
+
+
+def _fake(residual_mv=40.0, driver_mv=40.0, ratio=0.5):
+    """Results whose every row has the given figures (static e_dc 1)."""
+    rows = {}
+    for c in CORNERS:
+        for f in E.SWEEP:
+            for kind in E.KINDS:
+                figs = {"e_dc": 1.0, "e_clock": ratio, "e_pulse": 0.0, "e_pulse_square": 0.0, "sources": {}}
+                r = E.Row(kind, c, f, figs)
+                if kind != "static":
+                    r.residual = {(s, rail): residual_mv / 1e3 for s in range(4) for rail in ("Y", "YB")}
+                    r.residual.update({("d", rail): driver_mv / 1e3 for rail in ("Y", "YB")})
+                rows[(kind, c, f)] = r
+    return E.Results(rows, {}, {}, {}, [], {})
+
+
+def _passed(res, key):
+    return next(p for k, p, _ in E.checks(res) if k == key)
+
+
+@pytest.mark.parametrize("mv, ok", [(E.LIMIT_MV, True), (E.LIMIT_MV + 0.01, False)])
+def test_residual_limit_just_past(mv, ok):
+    res = _fake(residual_mv=mv, driver_mv=mv)
+    assert _passed(res, "eel_chain_wait_residual") is ok
+    assert _passed(res, "eel_in_row_wait_residual") is ok
+    assert E.residual_fmax(res, "tt_025C_3v30") == (max(E.SWEEP) if ok else None)
+
+
+def test_residual_fmax_is_the_highest_frequency_up_to_which_all_pass():
+    res = _fake()
+    res.row("eel", "ss_100C_3v30", 50e6).residual[(2, "Y")] = 0.0501
+    res.row("eel", "ss_100C_3v30", 100e6).residual[(2, "Y")] = 0.0501
+    assert E.residual_fmax(res, "ss_100C_3v30") == 25e6 and E.residual_fmax(res, "tt_025C_3v30") == 100e6
+    assert not _passed(res, "residual_fmax_hz")
+    res.row("eel", "ss_100C_3v30", 50e6).residual[(2, "Y")] = 0.05
+    assert E.residual_fmax(res, "ss_100C_3v30") == 50e6 and _passed(res, "residual_fmax_hz")
+    res.row("eel", "tt_025C_3v30", 250e3).residual[(0, "YB")] = 0.0501      # the lowest misses: none
+    assert E.residual_fmax(res, "tt_025C_3v30") is None
+
+
+@pytest.mark.parametrize("key", ["energy_ratio_eel_adiabatic_to_static", "energy_ratio_eel_to_static"])
+def test_ratio_targets_just_past(key):
+    low = min(float(v) for v in E.TARGETS[key].values())
+    assert _passed(_fake(ratio=low), key)
+    assert not _passed(_fake(ratio=low * 1.001), key)
+
+
+def test_a_listed_target_that_passes_fails():
+    text = ("| key | figure | limit | measured | where |\n|---|---|---|---|---|\n"
+            "| `residual_fmax_hz` | x | y | z | w |\n")
+    with pytest.raises(unmet.UnmetError, match="remove its row"):
+        unmet.gate("residual_fmax_hz", True, "100 MHz", text)
+    with pytest.raises(unmet.UnmetError, match="not on UNMET.md"):
+        unmet.gate("energy_ratio_eel_to_static", False, "3.2", text)
+
+
+def test_crossovers():
+    f = [1.0, 10.0, 100.0]
+    assert E.crossovers(f, [1, 2, 3], [2, 2, 2]) == [10.0]
+    x, = E.crossovers(f, [1, 1, 4], [2, 2, 2])
+    assert x == pytest.approx(10 ** (1 + 1 / 3))
+    assert E.crossovers(f, [3, 4, 5], [2, 2, 2]) == [] and E.crossovers(f, [1, 1, 1], [2, 2, 2]) == []
+
+
+# ---------------------------------------------------------------- physical cross-checks
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_static_energy_is_c_vdd2_of_its_nodes(res, corner):
+    for f in E.FREQS:
+        s = R.static_check(res, corner, f)
+        assert abs(s["rel"]) <= R.CROSS_TOL, s
+        assert s["cv2"] < s["measured"]                  # C x VDD^2 alone misses the inverters' own charge
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("kind", ["eel", "ecrl"])
+def test_pulse_square_is_vdd2_c_of_the_pulse_nets(res, corner, kind):
+    for f in E.FREQS:
+        p = R.pulse_check(res, kind, corner, f)
+        assert abs(p["rel"]) <= R.CROSS_TOL, p
+        s = p["split"]
+        assert s["total"] == pytest.approx(s["pins"] + s["tracks"]) == pytest.approx(s["wiring"] + s["gates"])
+        assert 0 < s["gates"] < s["pins"] and 0 < s["tracks"] < s["wiring"]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_eel_clock_energy_lower_at_250khz(res, corner):
+    assert res.row("eel", corner, 250e3).figs["e_clock"] < res.row("eel", corner, 25e6).figs["e_clock"]
+
+
+def _damaged(res, kind, corner, freq, **scale):
+    bad = copy.copy(res)
+    bad.rows = dict(res.rows)
+    r = copy.deepcopy(res.rows[(kind, corner, float(freq))])
+    for k, x in scale.items():
+        r.figs[k] *= x
+    bad.rows[(kind, corner, float(freq))] = r
+    return bad
+
+
+@pytest.mark.parametrize("kind, key, x", [("eel", "e_pulse_square", 2.0), ("eel", "e_pulse_square", 0.5),
+                                          ("ecrl", "e_pulse_square", 2.0), ("static", "e_dc", 2.0),
+                                          ("static", "e_dc", 0.5)])
+def test_a_factor_of_two_is_caught(res, kind, key, x):
+    assert R.check_failures(_damaged(res, kind, "ss_100C_3v30", 25e6, **{key: x})) != []
+
+
+def test_swapped_frequencies_are_caught(res):
+    bad = copy.copy(res)
+    bad.rows = dict(res.rows)
+    for c in CORNERS:
+        a, b = res.rows[("eel", c, 25e6)], res.rows[("eel", c, 250e3)]
+        bad.rows[("eel", c, 25e6)], bad.rows[("eel", c, 250e3)] = b, a
+    assert any("not below" in m for m in R.check_failures(bad))
+
+
+# ---------------------------------------------------------------- measurement, step, decks
+
+def test_half_the_step_moves_no_figure_by_one_percent(res):
+    changes = R.step_changes(res)
+    assert {(k, f) for k, f, *_ in changes} == {(k, f) for k in E.KINDS for f in E.FREQS}
+    assert len(changes) >= 2 * (6 + 6 + 1)
+    assert [c for c in changes if c[-1] >= R.STEP_TOL] == []
+
+
+def test_corner_rule_integrates_a_jump_at_a_breakpoint():
+    """A source ramping a capacitor from t = 1 ns: ngspice's sample at the corner is the
+    current before the jump. Plain trapezoids lose half a step of it; the rule does not."""
+    c, s, h = 10e-15, 1e9, 1e-11
+    t = np.arange(0, 3e-9 + h / 2, h)
+    v = np.clip((t - 1e-9) * s, 0, None)
+    i = -np.where(t > 1e-9 + h / 2, c * s, 0.0)                # sample at 1 ns: before the jump
+    exact = c * s * s * (2e-9) ** 2 / 2
+    assert energy.delivered_corners(t, v, i, 0, 3e-9, [1e-9]) == pytest.approx(exact, rel=1e-3)
+    assert energy.delivered(t, v, i, 0, 3e-9) == pytest.approx(exact, rel=1e-3)  # v = 0 there: no error
+    assert energy.integral_corners(t, -i, 0, 3e-9, [1e-9]) == pytest.approx(c * s * 2e-9, rel=1e-6)
+    assert energy.integral(t, -i, 0, 3e-9) == pytest.approx(c * s * (2e-9 - h / 2), rel=1e-6)
+
+
+def test_square_charge_is_counted_while_the_pull_up_drives():
+    st = E.setup(25e6)
+    w = E.pulse_high_windows(st, 1)
+    assert len(w) == st.measured
+    q = st.clk.quarter
+    a, b = w[0]
+    assert a == pytest.approx(st.clk.wait(1, st.warmup)[0] + 0.1 * q) and b - a == pytest.approx(0.7 * q)
+    t = np.linspace(0, st.tstop, 200001)
+    i = -np.sin(2 * np.pi * t / st.clk.period * 37)            # out and back, all cycle long
+    assert energy.charge_out_windows(t, i, w) < energy.charge_out(t, i, *E.source_window(st, 1))
+
+
+def test_d_keeps_its_waveform_with_its_breakpoints():
+    for kind in ("eel", "static"):
+        st = E.setup(250e3)
+        fine = E.d_points(kind, st)
+        plain = E.stimulus.level_points(st.clk, st.bits(), E.d_offset(kind, st.clk), E.EDGE_S)
+        tf, vf = np.array(fine).T
+        tp, vp = np.array(plain).T
+        assert np.all(np.diff(tf) > 0) and len(tf) > len(tp)
+        assert np.allclose(np.interp(tf, tp, vp), vf)
+        assert set(np.round(tp * 1e15)) <= set(np.round(tf * 1e15))
+    line = E.pwl_line("Vx", "a", "0", [(0.0, 0.0), (8.05e-5 - 5e-11, 0.0), (8.05e-5 + 5e-11, 3.3)])
+    assert "8.049995e-05" in line and "8.050005e-05" in line                # 100 ps kept at 80 us
+
+
+def test_decks_state_their_corner_and_logs_are_clean(res):
+    seen = 0
+    for job in res.jobs:
+        for deck in job.decks():
+            assert deckcheck.check(deck.read_text(), job.corner) == [], deck
+            seen += 1
+        check_log(job.decks()[0].with_suffix(".log"))
+    assert seen == sum(len(j.groups) for j in res.jobs) and {j.corner for j in res.jobs} == set(CORNERS)
+    acc = [j for j in res.jobs if j.name.startswith("acceptance")]
+    assert sorted(j.corner for j in acc) == sorted(CORNERS)
+    assert all({st.freq_hz for st, _ in j.groups} == set(E.FREQS) and
+               {k for _, bs in j.groups for k, _ in bs} == set(E.KINDS) | {"driver"} for j in acc)
+
+
+def test_a_bad_log_fails(rundir):
+    log = rundir / "x.log"
+    log.write_text("Warning: singular matrix:  check node x\n")
+    with pytest.raises(SimError, match="singular matrix"):
+        check_log(log)
+
+
+# ---------------------------------------------------------------- pictures, nokit
+
+def test_pictures_redraw_the_same_and_the_committed_one_is_current(res, rundir):
+    a = energy_plots.draw(res, rundir / "a", rundir / "a_doc.png")
+    b = energy_plots.draw(res, rundir / "b", rundir / "b_doc.png")
+    assert [p.read_bytes() for p in a] == [p.read_bytes() for p in b]
+    assert energy_plots.DOC.read_bytes() == a[-1].read_bytes()
+    assert 0 < energy_plots.DOC.stat().st_size < LIMIT_BYTES
+
+
+@pytest.mark.parametrize("how", ["unknown", "missing"])
+def test_no_kit_is_nokit(monkeypatch, rundir, how):
+    if how == "unknown":
+        monkeypatch.setenv("PDK", "nokit")
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(rundir / "empty"))
+    with pytest.raises(kit.NoKit, match="nokit"):
+        E.run(rundir / "run")
+
+
+def test_markdown_states_what_the_issue_asks(res):
+    text = R.markdown(res)
+    for words in ("Sizing", "PRBS7", "Loads", "Netlists", "EEL adiabatic (clock + PULSE, both net)",
+                  "EEL with PULSE as driven (clock + PULSE square)", "ECRL (clock + PULSE, both net)",
+                  "Residual fmax at tt", "Residual fmax at ss", "Crossover", "pins (Liberty)", "tracks' wiring"):
+        assert words in text, words
+    assert str(kit.ROOT) not in text and str(kit.BUILD) not in text
+    assert list(csv.reader(io.StringIO(R.csv_text(res))))[0] == E.COLUMNS

@@ -1,0 +1,286 @@
+"""Independent energy check (ucharge/sim/energy_check*.py, issue 7 item 4): a bench written
+apart from the energy bench re-measures every column of reports/energy.csv at 25 MHz at
+both corners within max(3 %, floor); damaged copies of the CSV (a figure doubled, clock
+and PULSE swapped, gross for net, a stage count off by one, tt reported as ss) are each
+caught by a finding that names the entry. The bench itself: independence of its imports,
+its PRBS7, stimulus, deck and measurements, a failing ngspice run."""
+import ast
+import importlib.util
+import re
+
+import numpy as np
+import pytest
+
+from ucharge import kit
+from ucharge.sim import deckcheck
+from ucharge.sim import energy_check as ec
+from ucharge.sim import energy_check_compare as cmp
+from ucharge.sim.independent_run import Ngspice, NgspiceError
+from ucharge.spec import CORNERS, SPEC
+
+FORBIDDEN = {"ucharge.sim.energy", "ucharge.sim.energy_bench", "ucharge.sim.session", "ucharge.sim.stimulus",
+             "ucharge.sim.netlist", "ucharge.sim.chains", "ucharge.sim.chain", "ucharge.sim.measure"}
+ALLOWED = {"ucharge.kit", "ucharge.spec", "ucharge.sim.independent_run", "ucharge.flow.energy_blocks",
+           "ucharge.signoff.lvs"}
+TT, SS = list(CORNERS)
+
+
+@pytest.fixture(scope="module")
+def netlists():
+    return ec.extracted(kit.run_dir("sim", "tests", "energy_check_extract"))
+
+
+@pytest.fixture(scope="module")
+def sims(netlists):
+    return ec.simulate_corners(netlists, kit.run_dir("sim", "tests", "energy_check"))
+
+
+# ------------------------------------------------------------------ independence
+
+def _imports(path):
+    out = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Import):
+            out |= {a.name for a in node.names}
+        elif isinstance(node, ast.ImportFrom):
+            for a in node.names:
+                sub = f"{node.module}.{a.name}"
+                out.add(sub if importlib.util.find_spec(node.module).submodule_search_locations
+                        and importlib.util.find_spec(sub) else node.module)
+    return out
+
+
+def test_bench_shares_only_the_netlists_and_spec():
+    files = sorted((kit.ROOT / "ucharge" / "sim").glob("energy_check*.py"))
+    assert len(files) >= 2
+    mods = {f"ucharge.sim.{f.stem}" for f in files}
+    for f in files:
+        ours = {m for m in _imports(f) if m.startswith("ucharge")}
+        assert not ours & FORBIDDEN, f"{f.name} imports {ours & FORBIDDEN}"
+        assert ours <= ALLOWED | mods, f"{f.name} imports {ours - ALLOWED - mods}"
+
+
+# ------------------------------------------------------------------ stimulus
+
+def test_prbs7_reads_the_spec():
+    data = SPEC["energy_bench"]["data"]
+    assert (data["polynomial"], data["seed"], data["bit_order"]) == ("x^7+x^6+1", 0x5B, "msb_first")
+    b = ec.prbs7(127 + 20)
+    assert b[:7] == [1, 0, 1, 1, 0, 1, 1]                     # 0x5B, msb first
+    assert b[7:14] == [1, 1, 0, 1, 1, 0, 0]                   # by hand: b[i] = b[i-7] ^ b[i-6]
+    assert all(b[i] == b[i - 7] ^ b[i - 6] for i in range(7, len(b)))
+    assert b[127:] == b[:20]                                  # maximal length
+    states = {tuple(b[i:i + 7]) for i in range(127)}
+    assert len(states) == 127 and (0,) * 7 not in states
+
+
+def _v(points, t):
+    ts, vs = zip(*points)
+    return float(np.interp(t, ts, vs))
+
+
+@pytest.mark.parametrize("k", range(4))
+def test_clock_and_pulse_quarters(k):
+    fr, vdd = ec.frame(), 3.3
+    T, Q = fr["T"], fr["Q"]
+    ck, pl = ec.clock(k, vdd, fr), ec.pulse(k, vdd, fr)
+    g, e = SPEC["power_clock"]["pulse"]["guard_frac"], SPEC["power_clock"]["pulse"]["edge_frac"]
+    for c in range(fr["cycles"]):
+        s = c * T + k * Q
+        assert [_v(ck, s + x * Q) for x in (0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5)] == \
+            pytest.approx([0, vdd / 2, vdd, vdd, vdd, vdd / 2, 0, 0])
+        w = s + 3 * Q
+        assert [_v(pl, w + x * Q) for x in (0, g, g + e / 2, g + e, 0.5, 1 - g - e, 1 - g - e / 2, 1 - g, 1)] == \
+            pytest.approx([0, 0, vdd / 2, vdd, vdd, vdd, vdd / 2, 0, 0])
+        assert max(_v(pl, s + x * Q) for x in np.linspace(0, 3, 61)) == 0   # PULSE only in wait
+
+
+@pytest.mark.parametrize("kind", ec.CHAINS)
+def test_d_carries_the_bits(kind):
+    fr, vdd = ec.frame(), 3.3
+    bits = ec.prbs7(fr["cycles"] + 1)
+    d = ec.data(kind, bits, vdd, fr)
+    T, Q = fr["T"], fr["Q"]
+    for c in range(fr["cycles"]):
+        t = c * T + (2.5 * Q if ec.DUAL[kind] else 0) + ec.D_EDGE
+        assert _v(d, t) == bits[c] * vdd and _v(d, t + T - 2 * ec.D_EDGE) == bits[c] * vdd
+
+
+# ------------------------------------------------------------------ deck
+
+def test_a_missing_kit_is_nokit(monkeypatch, rundir):
+    monkeypatch.setenv("PDK_ROOT", str(rundir))
+    with pytest.raises(kit.NoKit, match="nokit"):
+        ec.deck(TT, {k: (rundir / "x.spice", "x") for k in ec.CHAINS} | {"driver": rundir / "x.spice"})
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_deck_states_the_corner_and_ties_every_port(netlists, corner):
+    text, probes = ec.deck(corner, netlists[corner])
+    assert deckcheck.check(text, corner) == []
+    lines = [l for l in text.splitlines() if l and not l.startswith("*")]
+    c = SPEC["corners"][corner]
+    assert [l.split()[2] for l in lines if l.startswith(".lib ")] == [c["models"]]
+    assert [l for l in lines if l.startswith(".temp")] == [f".temp {c['temp_c']}"]
+    inst = {l.split()[0]: l.split() for l in lines if l.startswith("X")}
+    assert sorted(inst) == ["Xdrv", "Xecrl", "Xeel", "Xstatic"]
+    for kind in ec.CHAINS:
+        path, top = netlists[corner][kind]
+        nodes = dict(zip(ec.ports(path, top), inst[f"X{kind}"][1:-1]))
+        assert nodes["VGND"] == "0" and nodes["VPWR"] == f"{kind}_pwr" and nodes["D"] == f"{kind}_d"
+        for k in range(4):
+            want = ("0", "0") if kind == "static" else (f"{kind}_ck{k}", f"{kind}_pl{k}")
+            assert (nodes[f"CK{k}"], nodes[f"PULSE{k}"]) == want
+        loaded = {l.split()[1] for l in lines if l.startswith(f"C{kind}_") and l.split()[3] == "1e-14"}
+        rails = {f"{kind}_{r}" for name, _, rs in ec.groups(kind) if name != "d" for r in rs}
+        assert loaded == rails and len(rails) == (ec.STAGES + 1) * (2 if ec.DUAL[kind] else 1)
+    drv = dict(zip(ec.ports(netlists[corner]["driver"], "eel_in"), inst["Xdrv"][1:-1]))
+    assert drv["CK"] == drv["CK3"] == "drv_ck" and drv["PULSE"] == drv["PULSE3"] == "drv_pl"
+    assert all(drv[t] == "0" for t in ec.TRACKS if t[-1] != "3")
+    assert drv["VPWR"] == drv["VPB"] == "drv_pwr" and drv["VGND"] == drv["VNB"] == "0"
+
+
+def test_an_untied_port_is_refused(netlists, rundir):
+    path, top = netlists[TT]["eel"]
+    bad = rundir / "eel.spice"
+    bad.write_text(path.read_text().replace(" VPWR ", " VPWR extra ", 1))
+    with pytest.raises(ValueError, match="extra"):
+        ec.deck(TT, dict(netlists[TT], eel=(bad, top)))
+
+
+@pytest.mark.parametrize("extra,why", [("C2 b 0 1p\nC3 a b 1p\n", "singular matrix"),     # b floats
+                                       ("V2 a 0 2\n", "singular matrix")])
+def test_a_failing_ngspice_run_raises(rundir, extra, why):
+    deck = rundir / "bad.cir"
+    deck.write_text("* bad\nV1 a 0 1\nR1 a 0 1k\n" + extra + ".end\n")
+    with pytest.raises(NgspiceError, match=why):
+        with Ngspice(deck, rundir / "bad.log") as ng:
+            ng.tran(1e-9, 1e-8, rundir / "bad.txt", ["v(a)"])
+
+
+# ------------------------------------------------------------------ measurement
+
+def _wave(fr, fn, vecs):
+    t = np.linspace(0, fr["tstop"], 200001)
+    return {"time": t, **{v: fn(v, t) for v in vecs}}
+
+
+def test_window_and_function_and_residual_on_a_made_wave():
+    fr, vdd = ec.frame(), 3.3
+    T, Q = fr["T"], fr["Q"]
+    bits = ec.prbs7(fr["cycles"] + 1)
+    w = _wave(fr, lambda v, t: 2.0 * t, ["v(x)"])
+    assert ec.window(w, "v(x)", *ec.span(fr, 3)) == pytest.approx(2.0 * (fr["t1"] - fr["t0"]))
+    assert ec.span(fr, 3) == pytest.approx((fr["t0"] + 3 * Q, fr["t1"] + 3 * Q))
+
+    def ideal(v, t, bad=None):
+        s = int(re.search(r"(\d)\)$", v).group(1))
+        out = np.zeros_like(t)
+        for c, tm in ec.mid_holds(s, fr):
+            want = bits[c] if "yb" not in v else 1 - bits[c]
+            if bad == (s, c):
+                want = 1 - want
+            out[np.abs(t - tm) < Q / 4] = want * vdd
+        return out
+    vecs = [f"v(eel_{r}{s})" for s in range(ec.STAGES) for r in ("y", "yb")]
+    assert ec.func_errors(_wave(fr, ideal, vecs), "eel", bits, vdd, fr) == ([], ec.STAGES * ec.MEASURED)
+    c0 = ec.mid_holds(2, fr)[3][0]
+    errs, _ = ec.func_errors(_wave(fr, lambda v, t: ideal(v, t, (2, c0)), vecs), "eel", bits, vdd, fr)
+    assert errs == [(2, c0)]
+    weak = _wave(fr, lambda v, t: ideal(v, t) * (0.45 if v == "v(eel_y1)" else 1), vecs)
+    errs, _ = ec.func_errors(weak, "eel", bits, vdd, fr)
+    assert {s for s, _ in errs} == {1} and len(errs) == sum(bits[c] for c, _ in ec.mid_holds(1, fr))
+
+    # residual: 30 mV in the last 10 % of one measured wait of stage 1, 2 V just before it
+    a = ec.measured_waits(1, fr)[5]
+
+    def res(v, t):
+        out = np.zeros_like(t)
+        if v == "v(eel_yb1)":
+            out[(t > a + 0.5 * Q) & (t < a + 0.85 * Q)] = 2.0
+            out[(t > a + 0.95 * Q) & (t < a + 0.97 * Q)] = -0.03
+        return out
+    rails = [f"v(eel_{r})" for _, _, rs in ec.groups("eel") for r in rs]
+    r = ec.residuals(_wave(fr, res, rails), "eel", fr)
+    assert r[1] == pytest.approx(0.03) and all(v == 0 for k, v in r.items() if k != 1)
+
+
+# ------------------------------------------------------------------ the bench and the comparison
+
+def test_bench_figures_are_sound(sims):
+    for corner, s in sims.items():
+        for kind in ec.CHAINS:
+            r = s[kind]
+            assert r["func_errors"] == 0 and r["_samples"] == ec.STAGES * ec.MEASURED, (corner, kind, r["_errors"])
+            for col, g in r["_gross"].items():
+                assert g >= r[col] - 1e-9, (corner, kind, col)
+            if ec.DUAL[kind]:
+                assert r["e_clock_fj"] > 0 and r["_pulse_square_whole"] > r["e_pulse_square_fj"] > 0
+                assert r["residual_mv"] == max(r["_residual"][s] for s in range(ec.STAGES))
+            else:
+                assert all(r[c] is None for c in ("e_clock_fj", "e_pulse_fj", "e_pulse_square_fj", "e_driver_fj",
+                                                  "residual_mv"))
+
+
+def test_own_csv_passes_and_every_damage_is_caught(sims):
+    ref = cmp.reference(sims)
+    text = cmp.write(ref)
+    table, bad = cmp.parse(text)
+    assert bad == []
+    rows, findings = cmp.compare(table, ref)
+    assert findings == [] and len(rows) == len(ref) * len(cmp.FIGURES)
+    recs = cmp.sweep(table, ref, sims)
+    assert cmp.missed(recs) == []
+    for fam in cmp.FAMILIES:
+        for corner in ([SS] if fam == "tt reported as ss" else CORNERS):
+            mine = [r for r in recs if r[0] == fam and corner in r[1]]
+            assert mine and any(cmp.status(r[3], r[4]) == "caught" for r in mine), (fam, corner)
+    # what no damage can show: a zero error count doubled, and static CMOS's gross supply
+    # energy (it returns almost nothing to VPWR)
+    for fam, target, e in cmp.invisible(recs):
+        assert e.endswith("func_errors") or (fam == "gross for net" and e.startswith("static ")), (fam, e)
+    # every net figure of the power-clocked rows differs from its gross one
+    assert {r[1] for r in recs if r[0] == "gross for net" and cmp.status(r[3], r[4]) == "caught"} >= \
+        {cmp.entry((k, c, float(ec.FREQ)), col) for k in ("eel", "ecrl") for c in CORNERS
+         for col in ("e_clock_fj", "e_pulse_fj", "e_driver_fj")}
+
+
+@pytest.mark.parametrize("damage,why", [
+    (lambda t: t.replace("chain,corner", "chain,corners"), "columns"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("eel,ss")) + "\n", "row missing"),
+    (lambda t: t + [l for l in t.splitlines() if l.startswith("ecrl,tt")][0] + "\n", "row repeated"),
+    (lambda t: re.sub(r"^(static,tt[^,]*,[^,]*),,", r"\1,1.0,", t, flags=re.M), "independent empty"),
+    (lambda t: re.sub(r"^(eel,tt[^,]*,[^,]*),[^,]*,", r"\1,,", t, flags=re.M), "energy.csv empty"),
+    (lambda t: re.sub(r"^(eel,tt.*),0$", r"\1,1", t, flags=re.M), "func_errors"),
+])
+def test_a_malformed_csv_is_caught(sims, damage, why):
+    ref = cmp.reference(sims)
+    table, bad = cmp.parse(damage(cmp.write(ref)))
+    findings = bad + cmp.compare(table, ref)[1]
+    assert any(why in f for f in findings), findings
+
+
+# ------------------------------------------------------------------ the energy bench's CSV
+
+def test_energy_csv_within_tolerance_and_its_damages_caught(sims):
+    assert ec.CSV.exists(), "reports/energy.csv is missing: nothing to check (not a pass)"
+    source, rows, findings, recs = ec.check(sims, ec.CSV.read_text())
+    assert findings == [], "\n".join(findings)
+    assert cmp.missed(recs) == []
+    for fam in cmp.FAMILIES:
+        assert any(r[0] == fam and cmp.status(r[3], r[4]) == "caught" for r in recs), fam
+
+
+def test_committed_report_lists_every_comparison():
+    assert ec.CSV.exists(), "reports/energy.csv is missing"
+    text = ec.REPORT.read_text()
+    table, bad = cmp.parse(ec.CSV.read_text())
+    assert bad == []
+    assert "Checked: `reports/energy.csv`. Every entry within tolerance." in text
+    assert "MISSED" not in text and str(kit.ROOT) not in text
+    for (chain, corner, f), vals in table.items():
+        if f != float(ec.FREQ):
+            continue
+        for col, v in vals.items():
+            row = [l for l in text.splitlines() if l.startswith(f"| {chain} | {corner} | {col} | ")]
+            assert len(row) == 1 and row[0].split(" | ")[3] == cmp._f(v), (chain, corner, col)

@@ -28,7 +28,8 @@ test of each logic cell, the fill-row test of each fill cell, the relaxed-rule r
 the kit XOR), `sim` (four-stage EEL, ECRL, eel_in and static chains on the Magic-extracted
 netlists at tt and ss: wait residual, settled level, swing, Verilog match), `views` (LEF
 equality, Liberty regeneration within tolerance, the independent re-simulation, the cell
-pictures), `block` (the routed block of every cell: DRC, LVS, phase rule, STA) and
+pictures), `block` (the routed block of every cell: DRC, LVS, phase rule, STA), `energy`
+(use case 1: the three routed chains' energy bench and its independent check) and
 `report` (`reports/REPORT.md`). Each step exits non-zero when its gate fails.
 
 The routed block (`ucharge/flow/block.py`, `reports/block.md`) is one row: a block input
@@ -136,6 +137,59 @@ the new value after the rise delay and both rails 0 after the fall delay; for ec
 that 0 stands for a rail left floating near |Vtp| (about 1 V), which reads as a logic 0.
 inv_3v3 is combinational (Y = !A with its rise and fall delays); tap and fill cells have
 power pins only.
+
+## Use case 1: the four-stage EEL chain and its energy
+
+**Tiling.** A chain is one row, cells abutted without gaps between two taps (so the eight
+met2 tracks join into straps): `tap | eel_in | eel_buf x 4 | eel_buf | tap`. eel_in turns
+the static input D into dual rail on CK3/PULSE3; stage s (s = 0..3) is an eel_buf on
+CK(s mod 4)/PULSE(s mod 4) fed by the stage before; the fifth eel_buf (CK0) is the last
+stage's load. Change D in the middle of CK3's wait quarter; stage s holds the bit D had one
+cycle earlier in its hold quarter. `ucharge.flow.block.energy_chain(cells, "eel")` describes
+the row (`"ecrl"`: ecrl_buf stages; `"static"`: six inv_3v3) and
+`python -m ucharge.flow.energy_blocks` places, routes, signs off (DRC, LVS, phase rule,
+STA) and extracts all three rows whole (flat, R and C, per corner).
+
+**Running the bench.** `make energy` (part of `make all`), or
+
+    PYTHONPATH=. .venv/bin/python -m ucharge.sim.energy_bench
+
+routes and extracts the three rows, then drives each extracted row with the spec's
+trapezoid CK0..3 and PULSE0..3, VPWR at 3.3 V, PRBS7 on D with 100 ps edges and 10 fF on
+every counted output rail, 4 warm-up and 16 measured cycles, at tt and ss, at 25 MHz and
+250 kHz (and the EEL and static rows over the `sweep_hz` frequencies). A row's sources are
+shared by its six cells, so each figure is the row's total per cycle divided by six
+(reports/energy.md says how each is counted). It writes `reports/energy.csv` (one row per
+chain, corner and frequency), `reports/energy.md` (sizings, data, loads, netlists, every
+ratio, per-source figures, residual per stage, the crossovers, the physical cross-checks,
+the time-step check) and draws into `build/report/`: one measured cycle of the EEL row,
+the ECRL rails beside EEL's, energy and residual against frequency. The test is
+`tests/test_sim_energy.py`.
+
+![energy per stage and cycle against frequency](docs/img/energy_vs_frequency.png)
+
+**The result, honestly.** Per stage and cycle against the static inv_3v3 chain (same
+widths, loads and data), routed and extracted:
+
+| corner, frequency | EEL adiabatic (CK + PULSE net) | EEL with PULSE from a CMOS square driver | ECRL |
+|---|---|---|---|
+| tt, 25 MHz | 0.98 | 3.76 | 0.86 |
+| tt, 250 kHz | 0.44 | 3.20 | 0.75 |
+| ss, 25 MHz | 1.08 | 4.46 | 0.96 |
+| ss, 250 kHz | 0.42 | 3.75 | 0.45 |
+
+- EEL wins only with every clock, PULSE included, driven adiabatically, and only below
+  about 26 MHz (tt) or 18 MHz (ss): at 250 kHz it takes 0.44 of the static energy, the
+  target is 0.40.
+- With PULSE driven square, EEL loses at every frequency, by 3 to 4.5 times: a stage's
+  share of the PULSE nets is about 11 fF at tt (its pin, and four cells' length of track,
+  since every phase's track runs the whole row), charged to VDD every cycle and never
+  recovered: about 129 fJ against the static stage's 45 fJ. A library PULSE driver that
+  recovers that charge is the next release's job.
+- The 50 mV wait residual holds at tt 25 MHz (44.8 mV) and 250 kHz, but not at ss 25 MHz
+  (60.3 mV on stage 2, whose output wire the router ran under its own PULSE track), and
+  eel_in's lightly loaded rails in the row reach 91-102 mV at 25 MHz. These misses and the
+  targets are rows of UNMET.md.
 
 ## Figures and the unmet list
 
