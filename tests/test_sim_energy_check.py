@@ -4,13 +4,12 @@ both corners within max(3 %, floor); damaged copies of the CSV (a figure doubled
 and PULSE swapped, gross for net, a stage count off by one, tt reported as ss) are each
 caught by a finding that names the entry. The bench itself: independence of its imports,
 its PRBS7, stimulus, deck and measurements, a failing ngspice run."""
-import ast
-import importlib.util
 import re
 
 import numpy as np
 import pytest
 
+from tests.imports import imports
 from ucharge import kit
 from ucharge.sim import deckcheck
 from ucharge.sim import energy_check as ec
@@ -37,25 +36,12 @@ def sims(netlists):
 
 # ------------------------------------------------------------------ independence
 
-def _imports(path):
-    out = set()
-    for node in ast.walk(ast.parse(path.read_text())):
-        if isinstance(node, ast.Import):
-            out |= {a.name for a in node.names}
-        elif isinstance(node, ast.ImportFrom):
-            for a in node.names:
-                sub = f"{node.module}.{a.name}"
-                out.add(sub if importlib.util.find_spec(node.module).submodule_search_locations
-                        and importlib.util.find_spec(sub) else node.module)
-    return out
-
-
 def test_bench_shares_only_the_netlists_and_spec():
     files = sorted((kit.ROOT / "ucharge" / "sim").glob("energy_check*.py"))
     assert len(files) >= 2
     mods = {f"ucharge.sim.{f.stem}" for f in files}
     for f in files:
-        ours = {m for m in _imports(f) if m.startswith("ucharge")}
+        ours = {m for m in imports(f) if m.startswith("ucharge")}
         assert not ours & FORBIDDEN, f"{f.name} imports {ours & FORBIDDEN}"
         assert ours <= ALLOWED | mods, f"{f.name} imports {ours - ALLOWED - mods}"
 

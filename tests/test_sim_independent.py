@@ -6,15 +6,14 @@ wherever it changes a value beyond the gate's tolerance and listed as invisible 
 does not; every cell entry is re-simulated (none listed as not); unknown entries, a
 crossing that is not found, a search without a boundary and a failing ngspice run all
 raise or fail."""
-import ast
 import copy
-import importlib.util
 import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests.imports import imports
 from ucharge import kit
 from ucharge.sim import deckcheck
 from ucharge.sim import independent as ind
@@ -50,26 +49,12 @@ def committed(corner):
 
 # ------------------------------------------------------------------ independence
 
-def _imports(path):
-    """Modules a file imports (`from package import module` names the module)."""
-    out = set()
-    for node in ast.walk(ast.parse(path.read_text())):
-        if isinstance(node, ast.Import):
-            out |= {a.name for a in node.names}
-        elif isinstance(node, ast.ImportFrom):
-            for a in node.names:
-                sub = f"{node.module}.{a.name}"
-                out.add(sub if importlib.util.find_spec(node.module).submodule_search_locations
-                        and importlib.util.find_spec(sub) else node.module)
-    return out
-
-
 def test_bench_shares_only_the_netlist_and_spec():
     files = sorted((kit.ROOT / "ucharge" / "sim").glob("independent*.py"))
     assert len(files) >= 2
     mods = {f"ucharge.sim.{f.stem}" for f in files}
     for f in files:
-        ours = {m for m in _imports(f) if m.startswith("ucharge")}
+        ours = {m for m in imports(f) if m.startswith("ucharge")}
         assert not ours & FORBIDDEN, f"{f.name} imports {ours & FORBIDDEN}"
         assert ours <= ALLOWED | mods, f"{f.name} imports {ours - ALLOWED - mods}"
 
