@@ -8,6 +8,7 @@ their corner; a rerun draws the same pictures. The bench runs once for the modul
 import copy
 import csv
 import io
+import re
 
 import numpy as np
 import pytest
@@ -161,7 +162,7 @@ def test_static_energy_is_c_vdd2_of_its_nodes(res, corner):
     for f in E.FREQS:
         s = R.static_check(res, corner, f)
         assert abs(s["rel"]) <= R.CROSS_TOL, s
-        assert s["cv2"] < s["measured"]                  # C x VDD^2 alone misses the inverters' own charge
+        assert s["cv2"] < s["whole"] < s["measured"]     # C x VDD^2 alone misses the inverters' own charge
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -255,18 +256,37 @@ def test_d_keeps_its_waveform_with_its_breakpoints():
     assert "8.049995e-05" in line and "8.050005e-05" in line                # 100 ps kept at 80 us
 
 
-def test_decks_state_their_corner_and_logs_are_clean(res):
-    seen = 0
+def test_each_process_loads_the_models_once_and_runs_every_frequency_on_one_circuit(res):
+    """One deck per job: one .lib (its corner's), no second circuit (source, remcirc,
+    reset), one transient per frequency, every PWL source altered before each later one;
+    clean logs."""
     for job in res.jobs:
-        for deck in job.decks():
-            assert deckcheck.check(deck.read_text(), job.corner) == [], deck
-            seen += 1
-        check_log(job.decks()[0].with_suffix(".log"))
-    assert seen == sum(len(j.groups) for j in res.jobs) and {j.corner for j in res.jobs} == set(CORNERS)
+        text = job.deck().read_text()
+        assert deckcheck.check(text, job.corner) == [], job.name
+        head, control = text.split("\n.control\n")
+        assert len(re.findall(r"^\.lib ", head, re.M)) == 1
+        assert re.findall(r"^\s*(source|remcirc|reset|mc_source|load)\b", control, re.M) == []
+        assert len(re.findall(r"^tran ", control, re.M)) == len(job.groups)
+        sources = sorted(n.lower() for _, bs in job.groups[1:] for _, b in bs for n in b.sources)
+        assert sorted(re.findall(r"^alter @(\S+)\[pwl\] = pwl_new$", control, re.M)) == sources
+        check_log(job.deck().with_suffix(".log"))
+    assert {j.corner for j in res.jobs} == set(CORNERS)
     acc = [j for j in res.jobs if j.name.startswith("acceptance")]
     assert sorted(j.corner for j in acc) == sorted(CORNERS)
-    assert all({st.freq_hz for st, _ in j.groups} == set(E.FREQS) and
+    assert all([st.freq_hz for st, _ in j.groups] == E.FREQS and
                {k for _, bs in j.groups for k, _ in bs} == set(E.KINDS) | {"driver"} for j in acc)
+
+
+def test_a_run_whose_sources_kept_the_last_waveform_fails(res):
+    """As if ngspice had ignored the alter: the 250 kHz run read against the 25 MHz
+    waveforms."""
+    job = next(j for j in res.jobs if j.name.startswith("acceptance"))
+    bad = copy.copy(job)
+    (st0, b0), (st1, _) = job.groups
+    bad.groups = [(st0, b0), (st1, b0)]
+    with pytest.raises(SimError, match="sources off their waveform"):
+        bad.wave(st1.freq_hz)
+    job.wave(st1.freq_hz)
 
 
 def test_a_bad_log_fails(rundir):

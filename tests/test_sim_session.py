@@ -57,3 +57,33 @@ def test_empty_window_raises():
         measure.window(t, v, 0.6e-9, 0.5e-9)
     with pytest.raises(ValueError, match="outside"):
         measure.window(t, v, 0.5e-9, 2e-9)
+
+
+# ---------------------------------------------------------------- alter, one circuit
+
+def _alter_run(tmp_path, control_for):
+    """A resistor on PWL source V1 (4 points) runs once, then with the 1501-point waveform
+    `control_for(points)` gives it; returns (second run's wave, the points)."""
+    pts = [(0.0, 0.0)] + [((i + 1) * 1e-9, 3.3 * ((i // 2) % 2)) for i in range(1500)]
+    control = ["set wr_singlescale", "set wr_vecnames", "tran 10p 4n", "wrdata one.txt v(a)", "destroy all",
+               *control_for(pts), f"tran 50p {pts[-1][0]:.6g} 0 50p", "wrdata two.txt v(a)", "quit"]
+    deck = tmp_path / "alter.cir"
+    deck.write_text("* alter\nV1 a 0 PWL(0 0 1n 1 2n 1 3n 0)\nR1 a 0 1k\n.control\nset num_threads=1\n"
+                    + "\n".join(control) + "\n.endc\n.end\n")
+    session._ngspice(deck, tmp_path / "alter.log")
+    return session.read_wrdata(tmp_path / "two.txt"), pts
+
+
+def test_alter_gives_a_long_pwl_source_its_new_waveform(tmp_path):
+    wave, pts = _alter_run(tmp_path, lambda p: session.alter_pwl("V1", p))
+    assert wave["time"][-1] == pytest.approx(pts[-1][0])
+    assert session.source_errors(wave, {"V1": ("a", pts)}, 1e-3) == []
+
+
+def test_an_ignored_alter_is_caught(tmp_path):
+    """ngspice ignores an inline list this long and keeps the old waveform, saying nothing:
+    the run's samples against the intended waveform find it."""
+    inline = lambda p: ["alter @v1[pwl] = [ " + " ".join(f"{x:.12g}" for tv in p for x in tv) + " ]"]
+    wave, pts = _alter_run(tmp_path, inline)
+    (name, worst), = session.source_errors(wave, {"V1": ("a", pts)}, 0.05)
+    assert name == "V1" and worst > 1.0

@@ -19,7 +19,9 @@ Sessions (Job): per corner one ngspice process runs the acceptance benches (the 
 rows and eel_in alone at 25 MHz, then at 250 kHz) and one more the sweep (EEL and static
 rows and eel_in alone at the other sweep_hz frequencies); with the step check, one process
 per acceptance frequency at tt repeats them at half the step. Each process is single-
-threaded and runs one circuit per frequency; at most four run at a time.
+threaded and loads one circuit, so the models once; its transients, one per frequency,
+run on that circuit, every PWL source altered to the next frequency's waveform between
+them. At most four processes run at a time.
 """
 import sys
 import time
@@ -97,8 +99,15 @@ def tag(freq_hz: float) -> str:
     return f"{freq_hz:g}"
 
 
-def prefix(kind: str, freq_hz: float) -> str:
-    return f"{kind[:2]}{tag(freq_hz)}"
+def prefix(kind: str) -> str:
+    """A bench's node prefix, the same at every frequency (one circuit runs them all)."""
+    return kind[:2]
+
+
+def pwl_source(srcs: dict, name: str, node: str, points) -> str:
+    """The PWL line of source `name` on `node` (to 0), recorded in `srcs` for alter."""
+    srcs[name] = (node, points)
+    return pwl_line(name, node, "0", points)
 
 
 # ---------------------------------------------------------------- benches
@@ -116,10 +125,10 @@ def loaded_nets(b) -> list:
 
 def block_bench(kind: str, netlist, b, st: ChainSetup, p: str) -> Bench:
     """Block `b` (flat extracted `netlist`) with its sources and loads; nodes p_<net>."""
-    clk, clocked = st.clk, kind != "static"
+    clk, clocked, srcs = st.clk, kind != "static", {}
     nodes = {"VGND": "0", "VPWR": f"{p}_vpwr", "D": f"{p}_d"}
     lines = [f"V{p}pwr {p}_vpwr 0 {clk.vdd}",
-             pwl_line(f"V{p}d", f"{p}_d", "0", d_points(kind, st))]
+             pwl_source(srcs, f"V{p}d", f"{p}_d", d_points(kind, st))]
     probes = [f"v({p}_d)", f"v({p}_vpwr)", f"i(v{p}pwr)"]
     for k in range(blockdef.PHASES):
         if clocked:
@@ -127,8 +136,8 @@ def block_bench(kind: str, netlist, b, st: ChainSetup, p: str) -> Bench:
             nodes[f"CK{k}"], nodes[f"PULSE{k}"] = ck, pl
             # one cycle more than measured: every neighbour keeps running until the last
             # measured cycle of CK3 ends (its wait sees the next stage evaluate, as before)
-            lines.append(pwl_line(f"V{p}ck{k}", ck, "0", stimulus.ck_points(clk, k, st.cycles + 1)))
-            lines.append(pwl_line(f"V{p}pl{k}", pl, "0", stimulus.pulse_points(clk, k, st.cycles + 1)))
+            lines.append(pwl_source(srcs, f"V{p}ck{k}", ck, stimulus.ck_points(clk, k, st.cycles + 1)))
+            lines.append(pwl_source(srcs, f"V{p}pl{k}", pl, stimulus.pulse_points(clk, k, st.cycles + 1)))
             probes += [f"v({ck})", f"i(v{p}ck{k})", f"v({pl})", f"i(v{p}pl{k})"]
         else:
             nodes[f"CK{k}"] = nodes[f"PULSE{k}"] = "0"
@@ -137,25 +146,25 @@ def block_bench(kind: str, netlist, b, st: ChainSetup, p: str) -> Bench:
         probes.append(f"v({p}_{n})")
     lines.insert(0, instance(netlist, b.name, f"{p}blk", nodes))
     lines += [f"C{p}{n} {p}_{n} 0 {st.load_f:.6g}" for n in loaded_nets(b)]
-    return Bench(f"{kind} {tag(st.freq_hz)}", lines, probes)
+    return Bench(kind, lines, probes, srcs)
 
 
 def driver_bench(netlist, st: ChainSetup, p: str) -> Bench:
     """eel_in alone (one-cell extraction) on its own CK3, PULSE3 and VPWR, 10 fF per rail,
     D as in the power-clocked rows."""
-    clk, k = st.clk, DRIVER_PHASE
+    clk, k, srcs = st.clk, DRIVER_PHASE, {}
     ck, pl = f"{p}_ck", f"{p}_pl"
     lines = [f"V{p}pwr {p}_vpwr 0 {clk.vdd}",
-             pwl_line(f"V{p}d", f"{p}_d", "0", d_points(DRIVER, st)),
-             pwl_line(f"V{p}ck", ck, "0", stimulus.ck_points(clk, k, st.cycles)),
-             pwl_line(f"V{p}pl", pl, "0", stimulus.pulse_points(clk, k, st.cycles)),
+             pwl_source(srcs, f"V{p}d", f"{p}_d", d_points(DRIVER, st)),
+             pwl_source(srcs, f"V{p}ck", ck, stimulus.ck_points(clk, k, st.cycles)),
+             pwl_source(srcs, f"V{p}pl", pl, stimulus.pulse_points(clk, k, st.cycles)),
              instance(netlist, DRIVER, f"{p}c", {
                  "D": f"{p}_d", "CK": ck, "PULSE": pl, "Y": f"{p}_y", "YB": f"{p}_yb", "VGND": "0",
                  "VNB": "0", "VPB": f"{p}_vpwr", "VPWR": f"{p}_vpwr", **tracks({k: ck}, {k: pl})}),
              f"C{p}y {p}_y 0 {st.load_f:.6g}", f"C{p}yb {p}_yb 0 {st.load_f:.6g}"]
     probes = [f"v({p}_vpwr)", f"i(v{p}pwr)", f"v({ck})", f"i(v{p}ck)", f"v({pl})", f"i(v{p}pl)",
-              f"v({p}_y)", f"v({p}_yb)"]
-    return Bench(f"{DRIVER} {tag(st.freq_hz)}", lines, probes)
+              f"v({p}_y)", f"v({p}_yb)", f"v({p}_d)"]
+    return Bench(DRIVER, lines, probes, srcs)
 
 
 # ---------------------------------------------------------------- measurement windows
@@ -267,16 +276,18 @@ def residuals(wave: dict, st: ChainSetup, p: str, b) -> dict:
 # ---------------------------------------------------------------- sessions
 
 WRDATA_CHUNK = 40
+SOURCE_TOL_V = 0.05                               # a run's source samples against their waveform
 
 
 @dataclass
 class Job:
-    """One single-threaded ngspice process of one corner running one transient per
-    frequency. Each frequency's benches are a circuit of their own (a deck with the
-    corner's .lib, .temp and netlists): the first is the process's deck, each later one
-    is read by `source` from the control block when the one before has been written out.
-    (Benches of several frequencies in one circuit would cost every time step of each
-    transient the Newton iterations of all of them: about three times the run time.)"""
+    """One single-threaded ngspice process of one corner: one circuit, the corner's models
+    loaded once, and one transient per frequency. The circuit is the benches of the first
+    frequency; before each later transient every PWL source takes that frequency's
+    waveform by alter (session.alter_pwl), and the transient has its own step and stop.
+    Every group holds the same benches, line for line but for their PWL sources. Each
+    run's source samples are checked against that frequency's waveforms (wave), so an
+    alter that ngspice ignored fails."""
     corner: str
     name: str
     groups: list                                   # [(ChainSetup, [(key, Bench)])]
@@ -285,16 +296,23 @@ class Job:
     files: dict = field(default_factory=dict)      # freq -> [wrdata files]
     seconds: float = 0.0
 
-    def deck(self, n: int) -> str:
-        return f"{self.name}_{tag(self.groups[n][0].freq_hz)}.cir"
+    def __post_init__(self):
+        def fixed(benches):
+            return [(k, b.name, [ln for ln in b.lines if " PWL(" not in ln], b.probes, sorted(b.sources))
+                    for k, b in benches]
+        first = fixed(self.groups[0][1])
+        for st, benches in self.groups[1:]:
+            if fixed(benches) != first:
+                raise ValueError(f"{self.name}: the benches at {hz(st.freq_hz)} are not the circuit's")
 
     def control(self) -> tuple:
-        lines, outs = ["set wr_singlescale", "set wr_vecnames"], {}
+        lines, outs = ["set wr_singlescale", "set wr_vecnames", "option numdgt=9", f"option method={self.method}"], {}
         for n, (st, benches) in enumerate(self.groups):
             if n:
-                lines += ["destroy all", "remcirc", f"source {self.deck(n)}"]
-            lines += ["option numdgt=9", f"option method={self.method}",
-                      f"tran {st.tstep:.6g} {st.tstop:.9g} 0 {st.tstep:.6g}"]
+                lines.append("destroy all")
+                lines += [ln for _, b in benches for name, (_, pts) in b.sources.items()
+                          for ln in session.alter_pwl(name, pts)]
+            lines.append(f"tran {st.tstep:.6g} {st.tstop:.9g} 0 {st.tstep:.6g}")
             probes = [pr for _, bch in benches for pr in bch.probes]
             names = [f"{self.name}_{tag(st.freq_hz)}_{k // WRDATA_CHUNK}.txt"
                      for k in range(0, len(probes), WRDATA_CHUNK)]
@@ -309,10 +327,6 @@ class Job:
         rundir = (Path(rundir) / self.name).resolve()
         if rundir.exists():
             shutil.rmtree(rundir)
-        rundir.mkdir(parents=True)
-        for n, (st, benches) in enumerate(self.groups[1:], start=1):
-            head = session.deck_text(self.corner, [b for _, b in benches], self.includes, 1.0, 1.0, Path("unused"))
-            (rundir / self.deck(n)).write_text(head.split("\n.control\n")[0] + "\n.end\n")
         lines, outs = self.control()
         files = session.run_script(self.corner, [b for _, b in self.groups[0][1]], self.includes, lines, rundir,
                                    [f for fs in outs.values() for f in fs])
@@ -320,15 +334,19 @@ class Job:
         self.seconds = time.time() - t0
         return self
 
-    def decks(self) -> list:
-        """The decks the job wrote (after run)."""
-        d = Path(self.files[self.groups[0][0].freq_hz][0]).parent
-        return [d / f"{self.corner}.cir"] + [d / self.deck(n) for n in range(1, len(self.groups))]
+    def deck(self) -> Path:
+        """The deck the job wrote (after run): the circuit and every transient."""
+        return Path(self.files[self.groups[0][0].freq_hz][0]).parent / f"{self.corner}.cir"
 
     def wave(self, freq_hz: float) -> dict:
+        """The run at `freq_hz`; SimError if a source left that frequency's waveform."""
         out = {}
         for f in self.files[freq_hz]:
             out.update(session.read_wrdata(f))
+        benches = next(bs for st, bs in self.groups if st.freq_hz == freq_hz)
+        bad = session.source_errors(out, {n: s for _, b in benches for n, s in b.sources.items()}, SOURCE_TOL_V)
+        if bad:
+            raise session.SimError(f"{self.name} at {hz(freq_hz)}: sources off their waveform (V): {bad}")
         return out
 
 
@@ -426,8 +444,8 @@ def make_jobs(blocks, cells, corners=tuple(CORNERS), step_check: bool = True) ->
     step_check, one process per acceptance frequency at STEP_CORNER with half the step."""
     def group(corner, f, kinds, steps=STEPS_PER_QUARTER):
         st = setup(f, steps)
-        bs = [(k, block_bench(k, blocks[k].netlists[corner], blocks[k].block, st, prefix(k, f))) for k in kinds]
-        bs.append(("driver", driver_bench(cells[corner][DRIVER], st, prefix("driver", f))))
+        bs = [(k, block_bench(k, blocks[k].netlists[corner], blocks[k].block, st, prefix(k))) for k in kinds]
+        bs.append(("driver", driver_bench(cells[corner][DRIVER], st, prefix("driver"))))
         return st, bs
 
     def includes(corner, kinds):
@@ -460,11 +478,11 @@ def evaluate(jobs, blocks, cells, rundir) -> Results:
     for job in jobs:
         for st, benches in job.groups:
             wave = job.wave(st.freq_hz)
-            drv = driver_figures(wave, st, prefix("driver", st.freq_hz))
+            drv = driver_figures(wave, st, prefix("driver"))
             for key, _ in benches:
                 if key == "driver":
                     continue
-                x, p = blocks[key], prefix(key, st.freq_hz)
+                x, p = blocks[key], prefix(key)
                 n_cells = len(blockdef.logic_insts(x.block))
                 row = Row(key, job.corner, st.freq_hz, row_figures(key, wave, st, p, n_cells))
                 if key != "static":

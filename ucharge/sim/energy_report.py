@@ -73,7 +73,8 @@ def static_check(res, corner, freq) -> dict:
                                     st.load_f * 1e15, st.bits(), cycles, VDD)
     div = st.measured * len(blockdef.logic_insts(x.block))
     got = res.row("static", corner, freq).figs["e_dc"]
-    return {"cv2": e["cv2"] / div, "internal": e["internal"] / div, "expected": e["total"] / div,
+    whole = sum((n["c"] + n["own"]) * 1e-15 * VDD ** 2 * n["rises"] for n in e["nodes"].values())
+    return {"cv2": e["cv2"] / div, "whole": whole / div, "internal": e["internal"] / div, "expected": e["total"] / div,
             "measured": got, "rel": got / (e["total"] / div) - 1, "nodes": e["nodes"],
             "internal_per_edge": e["internal_per_edge"]}
 
@@ -146,9 +147,11 @@ def markdown(res) -> str:
           f"VPWR sources, D as in the rows, {st0.load_f * 1e15:.0f} fF on each rail; "
           "e_driver = CK + PULSE (both net) + VPWR per cycle.",
           "- Sessions: per corner one single-threaded ngspice process runs the acceptance benches (the three rows "
-          "and eel_in alone at 25 MHz, then at 250 kHz: one circuit and one transient per frequency, the second "
-          "circuit read by `source` in the same process); one more per corner runs the sweep (EEL and static rows, "
-          f"eel_in alone) at {', '.join(E.hz(f) for f in E.SWEEP if f not in E.FREQS)}; the step check runs "
+          "and eel_in alone at 25 MHz, then at 250 kHz): one circuit, so the models are loaded once, and one "
+          "transient per frequency, every PWL source set to the next frequency's waveform by `alter` between "
+          "them and each run's source samples checked against it; one more per corner runs the sweep (EEL and "
+          f"static rows, eel_in alone) the same way at {', '.join(E.hz(f) for f in E.SWEEP if f not in E.FREQS)}; "
+          "the step check runs "
           f"at {short(E.STEP_CORNER)} in one process per acceptance frequency. Gear integration (the "
           f"trapezoidal rule rings in the sources' currents after D's edges); maximum step a quarter / "
           f"{E.STEPS_PER_QUARTER}; D's edges carry a breakpoint every {E.EDGE_S / E.D_PIECES * 1e12:.2f} ps "
@@ -297,15 +300,21 @@ def markdown(res) -> str:
     for c in corners:
         for f in E.FREQS:
             s = static_check(res, c, f)
-            rows.append([short(c), E.hz(f), fj(s["cv2"]), fj(s["internal"]), fj(s["expected"]), fj(s["measured"]),
+            rows.append([short(c), E.hz(f), fj(s["whole"]), f"{(s['measured'] / s['whole'] - 1) * 100:+.1f} %",
+                         fj(s["cv2"]), fj(s["internal"]), fj(s["expected"]), fj(s["measured"]),
                          f"{s['rel'] * 100:+.1f} %"])
     s = static_check(res, corners[0], E.FREQS[0])
     L += ["Static chain against C x VDD^2 x rising edges of its switched nodes (C: the extracted net, the "
           "bench's load, the gate part of the inverter it drives, less the driving inverter's own Y wiring), "
           "plus each inverter's Liberty internal energy per input edge (its own output charge and crowbar; "
           f"{fj(s['internal_per_edge']['rise'], 3)} fJ A rising, {fj(s['internal_per_edge']['fall'], 3)} fJ A "
-          f"falling at 0.1 ns at {short(corners[0])}), per stage and cycle. Tolerance {CROSS_TOL:.0%}.", ""]
-    L += table(["corner", "frequency", "C x VDD^2", "internal", "expected", "e_dc", "off"], rows) + [""]
+          f"falling at 0.1 ns at {short(corners[0])}), per stage and cycle. Tolerance {CROSS_TOL:.0%}. "
+          "C x VDD^2 of the whole nets alone (the driving inverter's Y wiring kept in) leaves out each "
+          "inverter's drain junctions, its gate-drain overlap and its crowbar, which the extracted netlist "
+          "holds as devices, not capacitors: e_dc is above it by more than the tolerance, so the gate counts "
+          "the Liberty internal energy instead of the driver's own wiring.", ""]
+    L += table(["corner", "frequency", "C x VDD^2, whole nets", "e_dc over it", "C x VDD^2 less own Y wiring",
+                "internal", "expected", "e_dc", "off"], rows) + [""]
     L += ["Nodes at " + short(corners[0]) + " (fF): " + "; ".join(
         f"{n} {v['c']:.2f} x {v['rises']} rises" for n, v in s["nodes"].items()) + ".", ""]
     rows = [[short(c), fj(res.row("eel", c, E.FREQS[1]).figs["e_clock"]),

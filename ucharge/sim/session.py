@@ -40,6 +40,37 @@ class Bench:
     name: str
     lines: list
     probes: list = field(default_factory=list)   # e.g. "v(b1_y)", "i(vck0)"
+    sources: dict = field(default_factory=dict)  # PWL source name -> (node, [(t, v)]), for alter_pwl
+
+
+ALTER_CHUNK = 200      # numbers per compose line: compose refuses a list of about a thousand
+
+
+def alter_pwl(source: str, points) -> list:
+    """Control lines that give PWL source `source` the waveform `points` [(t, v)] in the
+    circuit already loaded (no re-parse, so the models stay loaded). alter takes the new
+    list as a vector built in slices: an inline list of more than a few thousand
+    characters is ignored without a word."""
+    nums = [f"{x:.12g}" for t, v in points for x in (t, v)]
+    lines = [f"let pwl_new = vector({len(nums)})"]
+    for k in range(0, len(nums), ALTER_CHUNK):
+        part = nums[k:k + ALTER_CHUNK]
+        lines += [f"compose pwl_part values {' '.join(part)}", f"let pwl_new[{k}:{k + len(part) - 1}] = pwl_part"]
+    return lines + [f"alter @{source.lower()}[pwl] = pwl_new"]
+
+
+def source_errors(wave: dict, sources: dict, tol_v: float) -> list:
+    """[(source, worst |V - waveform|)] of the PWL sources {name: (node, points)} whose
+    node `wave` holds, where a run's samples leave the waveform by more than tol_v."""
+    bad = []
+    for name, (node, points) in sources.items():
+        key = f"v({node})"
+        if key in wave:
+            t, v = np.array(points).T
+            worst = float(np.max(np.abs(np.interp(wave["time"], t, v) - wave[key])))
+            if worst > tol_v:
+                bad.append((name, worst))
+    return bad
 
 
 def deck_text(corner: str, benches, includes, tstop_s: float, tstep_s: float, out: Path) -> str:

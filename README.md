@@ -159,7 +159,11 @@ trapezoid CK0..3 and PULSE0..3, VPWR at 3.3 V, PRBS7 on D with 100 ps edges and 
 every counted output rail, 4 warm-up and 16 measured cycles, at tt and ss, at 25 MHz and
 250 kHz (and the EEL and static rows over the `sweep_hz` frequencies). A row's sources are
 shared by its six cells, so each figure is the row's total per cycle divided by six
-(reports/energy.md says how each is counted). It writes `reports/energy.csv` (one row per
+(reports/energy.md says how each is counted). Per corner one single-threaded ngspice
+process loads the models once and runs the acceptance benches as one circuit, one
+transient per frequency, every PWL source altered to the next frequency's waveform in
+between (and checked against it in the results); a second process per corner runs the
+sweep the same way. It writes `reports/energy.csv` (one row per
 chain, corner and frequency), `reports/energy.md` (sizings, data, loads, netlists, every
 ratio, per-source figures, residual per stage, the crossovers, the physical cross-checks,
 the time-step check) and draws into `build/report/`: one measured cycle of the EEL row,

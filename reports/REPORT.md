@@ -322,7 +322,7 @@ Written by `python -m ucharge.sim.energy_bench` (`make all`, step `energy`); SPE
   - static tt: `energy/blocks/static/pex/tt_025C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 56.5 fF)
   - static ss: `energy/blocks/static/pex/ss_100C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 69.4 fF)
 - eel_in alone (`e_driver_fj`): its one-cell extraction with R and C on its own CK3, PULSE3 and VPWR sources, D as in the rows, 10 fF on each rail; e_driver = CK + PULSE (both net) + VPWR per cycle.
-- Sessions: per corner one single-threaded ngspice process runs the acceptance benches (the three rows and eel_in alone at 25 MHz, then at 250 kHz: one circuit and one transient per frequency, the second circuit read by `source` in the same process); one more per corner runs the sweep (EEL and static rows, eel_in alone) at 2.5 MHz, 50 MHz, 100 MHz; the step check runs at tt in one process per acceptance frequency. Gear integration (the trapezoidal rule rings in the sources' currents after D's edges); maximum step a quarter / 400; D's edges carry a breakpoint every 6.25 ps through the edge and 3 edge lengths after it (the same waveform).
+- Sessions: per corner one single-threaded ngspice process runs the acceptance benches (the three rows and eel_in alone at 25 MHz, then at 250 kHz): one circuit, so the models are loaded once, and one transient per frequency, every PWL source set to the next frequency's waveform by `alter` between them and each run's source samples checked against it; one more per corner runs the sweep (EEL and static rows, eel_in alone) the same way at 2.5 MHz, 50 MHz, 100 MHz; the step check runs at tt in one process per acceptance frequency. Gear integration (the trapezoidal rule rings in the sources' currents after D's edges); maximum step a quarter / 400; D's edges carry a breakpoint every 6.25 ps through the edge and 3 edge lengths after it (the same waveform).
 
 ### How the energies are counted
 
@@ -347,7 +347,7 @@ In a routed row every cell of phase k hangs on the one CK(k) and PULSE(k) track,
 | eel | ss | 2.5 MHz | 21.91 | 4.64 | 166.01 | 220.66 | 1.87 | 36.42 | 31.8 | 0 |
 | eel | ss | 25 MHz | 46.55 | 5.02 | 166.05 | 220.65 | 1.86 | 56.63 | 60.3 | 0 |
 | eel | ss | 50 MHz | 66.38 | 5.28 | 166.10 | 220.59 | 1.86 | 72.34 | 75.7 | 0 |
-| eel | ss | 100 MHz | 99.47 | 5.72 | 166.18 | 220.55 | 1.86 | 98.44 | 90.7 | 0 |
+| eel | ss | 100 MHz | 99.47 | 5.72 | 166.17 | 220.55 | 1.86 | 98.44 | 90.7 | 0 |
 | ecrl | tt | 250 kHz | 31.39 | 2.84 | 77.82 | 104.79 | 1.90 | 30.70 | 1033.5 | 0 |
 | ecrl | tt | 25 MHz | 35.54 | 2.91 | 77.81 | 104.68 | 1.79 | 51.94 | 1207.0 | 0 |
 | ecrl | ss | 250 kHz | 18.62 | 3.37 | 101.13 | 134.35 | 2.12 | 31.11 | 949.3 | 0 |
@@ -357,7 +357,7 @@ In a routed row every cell of phase k hangs on the one CK(k) and PULSE(k) track,
 | static | tt | 25 MHz |  |  |  |  | 44.96 |  |  | 0 |
 | static | tt | 50 MHz |  |  |  |  | 44.93 |  |  | 0 |
 | static | tt | 100 MHz |  |  |  |  | 44.93 |  |  | 0 |
-| static | ss | 250 kHz |  |  |  |  | 48.62 |  |  | 0 |
+| static | ss | 250 kHz |  |  |  |  | 48.57 |  |  | 0 |
 | static | ss | 2.5 MHz |  |  |  |  | 48.32 |  |  | 0 |
 | static | ss | 25 MHz |  |  |  |  | 47.66 |  |  | 0 |
 | static | ss | 50 MHz |  |  |  |  | 47.64 |  |  | 0 |
@@ -403,8 +403,8 @@ Energy per stage and cycle over the sweep (fJ):
 | tt | 2.5 MHz | 21.51 | 25.24 | 150.55 | 45.38 | 25.2 | 60.4 |
 | tt | 25 MHz | 39.99 | 44.00 | 169.07 | 44.96 | 44.8 | 91.2 |
 | tt | 50 MHz | 54.27 | 58.48 | 183.36 | 44.93 | 57.1 | 110.3 |
-| tt | 100 MHz | 78.17 | 82.68 | 207.32 | 44.93 | 70.7 | 138.0 |
-| ss | 250 kHz | 16.08 | 20.63 | 182.11 | 48.62 | 21.6 | 44.2 |
+| tt | 100 MHz | 78.17 | 82.68 | 207.31 | 44.93 | 70.7 | 138.0 |
+| ss | 250 kHz | 16.08 | 20.63 | 182.11 | 48.57 | 21.6 | 44.2 |
 | ss | 2.5 MHz | 21.91 | 26.54 | 187.92 | 48.32 | 31.8 | 61.7 |
 | ss | 25 MHz | 46.55 | 51.57 | 212.60 | 47.66 | 60.3 | 101.8 |
 | ss | 50 MHz | 66.38 | 71.66 | 232.48 | 47.64 | 75.7 | 126.7 |
@@ -475,14 +475,14 @@ PULSE square energy against the capacitance the PULSE sources charge (fF, whole 
 | ecrl | tt | 1 | 5.21 | 35.93 | 41.14 | 39.73 | 1.42 | 74.68 | 77.81 | +4.2 % |
 | ecrl | ss | 1 | 6.47 | 47.09 | 53.56 | 52.17 | 1.39 | 97.22 | 101.13 | +4.0 % |
 
-Static chain against C x VDD^2 x rising edges of its switched nodes (C: the extracted net, the bench's load, the gate part of the inverter it drives, less the driving inverter's own Y wiring), plus each inverter's Liberty internal energy per input edge (its own output charge and crowbar; -6.900 fJ A rising, 35.949 fJ A falling at 0.1 ns at tt), per stage and cycle. Tolerance 10%.
+Static chain against C x VDD^2 x rising edges of its switched nodes (C: the extracted net, the bench's load, the gate part of the inverter it drives, less the driving inverter's own Y wiring), plus each inverter's Liberty internal energy per input edge (its own output charge and crowbar; -6.900 fJ A rising, 35.949 fJ A falling at 0.1 ns at tt), per stage and cycle. Tolerance 10%. C x VDD^2 of the whole nets alone (the driving inverter's Y wiring kept in) leaves out each inverter's drain junctions, its gate-drain overlap and its crowbar, which the extracted netlist holds as devices, not capacitors: e_dc is above it by more than the tolerance, so the gate counts the Liberty internal energy instead of the driver's own wiring.
 
-| corner | frequency | C x VDD^2 | internal | expected | e_dc | off |
-|---|---|---|---|---|---|---|
-| tt | 25 MHz | 36.23 | 8.17 | 44.40 | 44.96 | +1.3 % |
-| tt | 250 kHz | 36.23 | 8.17 | 44.40 | 45.45 | +2.4 % |
-| ss | 25 MHz | 37.82 | 9.18 | 47.00 | 47.66 | +1.4 % |
-| ss | 250 kHz | 37.82 | 9.18 | 47.00 | 48.62 | +3.4 % |
+| corner | frequency | C x VDD^2, whole nets | e_dc over it | C x VDD^2 less own Y wiring | internal | expected | e_dc | off |
+|---|---|---|---|---|---|---|---|---|
+| tt | 25 MHz | 38.62 | +16.4 % | 36.23 | 8.17 | 44.40 | 44.96 | +1.3 % |
+| tt | 250 kHz | 38.62 | +17.7 % | 36.23 | 8.17 | 44.40 | 45.45 | +2.4 % |
+| ss | 25 MHz | 40.81 | +16.8 % | 37.82 | 9.18 | 47.00 | 47.66 | +1.4 % |
+| ss | 250 kHz | 40.81 | +19.0 % | 37.82 | 9.18 | 47.00 | 48.57 | +3.3 % |
 
 Nodes at tt (fF): yd 4.32 x 5 rises; y0 14.33 x 4 rises; y1 14.33 x 5 rises; y2 14.32 x 4 rises; y3 14.28 x 5 rises; y4 10.03 x 4 rises.
 
@@ -523,7 +523,7 @@ Every CSV figure at tt with half the maximum step (a quarter / 800) in a process
 | eel | 25 MHz | e_dc_fj | 1.710 | 1.709 | 0.02 % |
 | eel | 25 MHz | e_driver_fj | 51.942 | 51.962 | 0.04 % |
 | eel | 25 MHz | residual_mv | 44.790 | 44.807 | 0.04 % |
-| static | 250 kHz | e_dc_fj | 45.448 | 45.439 | 0.02 % |
+| static | 250 kHz | e_dc_fj | 45.446 | 45.439 | 0.02 % |
 | static | 25 MHz | e_dc_fj | 44.964 | 44.934 | 0.07 % |
 
 ### Pictures
