@@ -298,12 +298,54 @@ def test_a_bad_log_fails(rundir):
 
 # ---------------------------------------------------------------- pictures, nokit
 
+def test_committed_sweep_curves_are_current(res):
+    """reports/energy_sweep.csv, which docs/img's picture is drawn from, holds this run's
+    curves (within 1 %) at every corner and sweep frequency."""
+    assert R.sweep_differences(R.SWEEP_CSV.read_text(), R.sweep_curves(res)) == []
+
+
+def _bent(text, corner, column, factor):
+    """The sweep CSV with `column` of `corner`'s first row times `factor`."""
+    rows = R.read_csv(text)
+    r = next(r for r in rows if r["corner"] == corner)
+    r[column] = f"{float(r[column]) * factor:.3f}"
+    out = io.StringIO()
+    w = csv.DictWriter(out, R.SWEEP_COLUMNS, lineterminator="\n")
+    w.writeheader()
+    w.writerows(rows)
+    return out.getvalue()
+
+
+@pytest.mark.parametrize("damage", ["doubled", "two percent", "frequency dropped", "corner dropped"])
+def test_a_damaged_sweep_csv_is_caught(res, damage):
+    curves = R.sweep_curves(res)
+    text = R.sweep_csv_text(curves)
+    if damage == "frequency dropped":
+        lines = text.splitlines()
+        with pytest.raises(ValueError, match="not over the sweep"):
+            R.read_sweep("\n".join(lines[:2] + lines[3:]) + "\n")
+        return
+    if damage == "corner dropped":
+        bad = "".join(l + "\n" for l in text.splitlines() if not l.startswith("ss_"))
+        assert R.sweep_differences(bad, curves) == ["ss_100C_3v30: not committed"]
+        return
+    factor = 2 if damage == "doubled" else 1.02
+    diffs = R.sweep_differences(_bent(text, "tt_025C_3v30", "e_static_fj", factor), curves)
+    assert len(diffs) == 1 and diffs[0].startswith("tt_025C_3v30 static 250 kHz: committed"), diffs
+    assert R.sweep_differences(text, curves) == []
+
+
 def test_pictures_redraw_the_same_and_the_committed_one_is_current(res, rundir):
+    """A run's pictures redraw to the same bytes; the committed one is the drawing of the
+    committed curves, and a change to those curves changes it."""
     a = energy_plots.draw(res, rundir / "a", rundir / "a_doc.png")
     b = energy_plots.draw(res, rundir / "b", rundir / "b_doc.png")
     assert [p.read_bytes() for p in a] == [p.read_bytes() for p in b]
     assert energy_plots.DOC.read_bytes() == a[-1].read_bytes()
     assert 0 < energy_plots.DOC.stat().st_size < LIMIT_BYTES
+    bent = R.read_sweep(_bent(R.SWEEP_CSV.read_text(), "tt_025C_3v30", "e_clock_fj", 1.2))
+    c = energy_plots.energy_vs_frequency(bent, rundir / "bent.png")
+    assert c.read_bytes() != energy_plots.DOC.read_bytes()
 
 
 @pytest.mark.parametrize("how", ["unknown", "missing"])

@@ -612,14 +612,15 @@ def failures(res: Results, text=None) -> list:
 
 
 def main(argv=None) -> int:
-    """Run everything, write reports/energy.csv and energy.md and the pictures; exit 1 when
-    a gate fails (a Verilog mismatch, a miss not on UNMET.md or a listed figure met, a
-    cross-check or the time-step check)."""
+    """Run everything, write reports/energy.csv, energy_sweep.csv and energy.md and the
+    pictures; exit 1 when a gate fails (a Verilog mismatch, a miss not on UNMET.md or a
+    listed figure met, a cross-check or the time-step check)."""
     from ucharge.sim import energy_plots, energy_report as R
     t0 = time.time()
     res = run(RUNDIR)
     R.CSV.write_text(R.csv_text(res))
     R.MD.write_text(R.markdown(res))
+    R.SWEEP_CSV.write_text(R.sweep_csv_text(R.sweep_curves(res)))
     pics = energy_plots.draw(res)
     bad = failures(res) + R.check_failures(res)
     print(R.csv_text(res))

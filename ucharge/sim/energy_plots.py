@@ -1,7 +1,9 @@
 """Pictures of the use case 1 energy bench (matplotlib, Agg): one measured cycle of the
 EEL row at tt 25 MHz, the ECRL row's rails beside EEL's, energy per stage and cycle
 against frequency (with the crossovers), residual against frequency. PNGs carry no
-software tag or time, at a fixed size and DPI, so a rerun writes the same bytes."""
+software tag or time, at a fixed size and DPI, so a rerun writes the same bytes. The
+committed copy in docs/img is drawn from the committed curves (reports/energy_sweep.csv),
+not from a run's unrounded figures, whose last digits differ from machine to machine."""
 from pathlib import Path
 
 import matplotlib
@@ -13,6 +15,7 @@ import numpy as np  # noqa: E402
 from ucharge import kit  # noqa: E402
 from ucharge.flow import block as blockdef  # noqa: E402
 from ucharge.sim import energy_bench as E  # noqa: E402
+from ucharge.sim import energy_report as R  # noqa: E402
 from ucharge.spec import CORNERS  # noqa: E402
 
 OUT = kit.BUILD / "report"
@@ -108,20 +111,21 @@ def ecrl_vs_eel(res, path) -> Path:
     return save(fig, path)
 
 
-def energy_vs_frequency(res, path) -> Path:
+def energy_vs_frequency(curves, path) -> Path:
+    """curves: {corner: {curve: [J over SWEEP]}} as energy_report.sweep_curves gives."""
     freqs = sorted(E.SWEEP)
     fig, ax = plt.subplots(figsize=(8, 5))
     colours = {"clock": "tab:blue", "driven": "tab:red", "static": "black"}
     names = {"clock": "EEL clock only", "driven": "EEL clock + PULSE square", "static": "static inv_3v3"}
-    for corner in [c for c in CORNERS if any(k[1] == c for k in res.rows)]:
+    for corner, cs in curves.items():
         s = corner.split("_")[0]
+        static = np.array(cs["static"]) * 1e15
         for name in ("clock", "driven", "static"):
-            y = np.array(E.curve(res, name, corner)) * 1e15
-            ax.plot(freqs, y, STYLE.get(corner, ":"), marker="o", ms=3, color=colours[name],
-                    label=f"{names[name]}, {s}")
+            ax.plot(freqs, np.array(cs[name]) * 1e15, STYLE.get(corner, ":"), marker="o", ms=3,
+                    color=colours[name], label=f"{names[name]}, {s}")
         for name in ("clock", "driven"):
-            for x in E.crossover(res, name, corner):
-                yv = float(np.interp(np.log10(x), np.log10(freqs), np.array(E.curve(res, "static", corner)) * 1e15))
+            for x in E.crossovers(freqs, cs[name], cs["static"]):
+                yv = float(np.interp(np.log10(x), np.log10(freqs), static))
                 ax.plot([x], [yv], marker="x", ms=10, mew=2, color=colours[name])
                 ax.annotate(f"{E.hz(x)} ({s})", (x, yv), textcoords="offset points", fontsize=8,
                             xytext=(8, 8) if corner != TT else (8, -16))
@@ -157,11 +161,13 @@ def residual_vs_frequency(res, path) -> Path:
     return save(fig, path)
 
 
-def draw(res, out=OUT, doc=DOC) -> list:
+def draw(res, out=OUT, doc=DOC, sweep_csv=R.SWEEP_CSV) -> list:
+    """The run's pictures into `out`, and the docs/img copy `doc` from the curves in
+    `sweep_csv` (written from this run by energy_bench.main before it draws)."""
     out = Path(out)
     paths = [eel_cycle(res, out / "eel_cycle.png"), ecrl_vs_eel(res, out / "ecrl_vs_eel.png"),
-             energy_vs_frequency(res, out / "energy_vs_frequency.png"),
+             energy_vs_frequency(R.sweep_curves(res), out / "energy_vs_frequency.png"),
              residual_vs_frequency(res, out / "residual_vs_frequency.png")]
     if doc:
-        paths.append(energy_vs_frequency(res, doc))
+        paths.append(energy_vs_frequency(R.read_sweep(Path(sweep_csv).read_text()), doc))
     return paths

@@ -14,6 +14,9 @@ from ucharge.spec import CORNERS, SPEC, VDD
 
 CSV = kit.ROOT / "reports" / "energy.csv"
 MD = kit.ROOT / "reports" / "energy.md"
+SWEEP_CSV = kit.ROOT / "reports" / "energy_sweep.csv"   # the curves docs/img's picture is drawn from
+SWEEP_CURVES = ("clock", "adiabatic", "driven", "static")
+SWEEP_COLUMNS = ["corner", "freq_hz"] + [f"e_{c}_fj" for c in SWEEP_CURVES]
 CROSS_TOL = 0.10                                  # the physical cross-checks, relative
 STEP_TOL = 0.01                                   # half the step moves a figure by less
 
@@ -50,6 +53,51 @@ def csv_text(res) -> str:
 
 def read_csv(text: str) -> list:
     return list(csv.DictReader(io.StringIO(text)))
+
+
+def sweep_curves(res) -> dict:
+    """{corner: {curve: [J per stage and cycle over SWEEP]}} of the EEL curves and static."""
+    corners = [c for c in CORNERS if any(k[1] == c for k in res.rows)]
+    return {c: {name: E.curve(res, name, c) for name in SWEEP_CURVES} for c in corners}
+
+
+def sweep_csv_text(curves) -> str:
+    out = io.StringIO()
+    w = csv.writer(out, lineterminator="\n")
+    w.writerow(SWEEP_COLUMNS)
+    for corner, cs in curves.items():
+        for i, f in enumerate(sorted(E.SWEEP)):
+            w.writerow([corner, f"{f:.0f}"] + [fj(cs[name][i], 3) for name in SWEEP_CURVES])
+    return out.getvalue()
+
+
+def read_sweep(text: str) -> dict:
+    """The curves of sweep_csv_text back, in J, over SWEEP in its order."""
+    curves = {}
+    for r in read_csv(text):
+        cs = curves.setdefault(r["corner"], {name: [] for name in SWEEP_CURVES})
+        for name in SWEEP_CURVES:
+            cs[name].append((float(r["freq_hz"]), float(r[f"e_{name}_fj"]) * 1e-15))
+    freqs = sorted(E.SWEEP)
+    for cs in curves.values():
+        for name, pts in cs.items():
+            if [f for f, _ in pts] != freqs:
+                raise ValueError(f"{SWEEP_CSV.name}: {name} not over the sweep {freqs}")
+            cs[name] = [e for _, e in pts]
+    return curves
+
+
+def sweep_differences(text: str, curves: dict, rel=0.01) -> list:
+    """Where the committed sweep curves (`text`) leave a run's `curves` by more than `rel`:
+    ["corner curve f: committed x fJ, run y fJ"]; a corner missing or extra counts."""
+    old = read_sweep(text)
+    out = [f"{c}: {'not committed' if c not in old else 'not in the run'}" for c in set(old) ^ set(curves)]
+    for c in [c for c in curves if c in old]:
+        for name in SWEEP_CURVES:
+            for f, a, b in zip(sorted(E.SWEEP), old[c][name], curves[c][name]):
+                if abs(a - b) > rel * abs(b):
+                    out.append(f"{c} {name} {E.hz(f)}: committed {fj(a, 3)} fJ, run {fj(b, 3)} fJ")
+    return sorted(out)
 
 
 # ---------------------------------------------------------------- cross-checks
@@ -334,7 +382,8 @@ def markdown(res) -> str:
     L += ["## Pictures", "",
           "`make all` draws into build/report/: `eel_cycle.png` (one measured cycle of the EEL row at tt 25 MHz: "
           "CK0..3, PULSE0..3, Y/YB of every stage, the 50 mV band in wait), `ecrl_vs_eel.png` (the ECRL row's "
-          "rails beside EEL's), `energy_vs_frequency.png` (also docs/img/), `residual_vs_frequency.png`.", ""]
+          "rails beside EEL's), `energy_vs_frequency.png` (also docs/img/, drawn from the sweep's curves as "
+          "committed in `reports/energy_sweep.csv`), `residual_vs_frequency.png`.", ""]
     return "\n".join(L)
 
 

@@ -166,8 +166,11 @@ between (and checked against it in the results); a second process per corner run
 sweep the same way. It writes `reports/energy.csv` (one row per
 chain, corner and frequency), `reports/energy.md` (sizings, data, loads, netlists, every
 ratio, per-source figures, residual per stage, the crossovers, the physical cross-checks,
-the time-step check) and draws into `build/report/`: one measured cycle of the EEL row,
-the ECRL rails beside EEL's, energy and residual against frequency. The test is
+the time-step check), `reports/energy_sweep.csv` (the energy curves over the sweep) and
+draws into `build/report/`: one measured cycle of the EEL row, the ECRL rails beside EEL's,
+energy and residual against frequency. The picture below is drawn from the committed
+`energy_sweep.csv`, which the test holds within 1 % of a fresh run (a run's last digits
+differ from machine to machine; the picture must not). The test is
 `tests/test_sim_energy.py`.
 
 ![energy per stage and cycle against frequency](docs/img/energy_vs_frequency.png)

@@ -226,4 +226,4 @@ Every CSV figure at tt with half the maximum step (a quarter / 800) in a process
 
 ## Pictures
 
-`make all` draws into build/report/: `eel_cycle.png` (one measured cycle of the EEL row at tt 25 MHz: CK0..3, PULSE0..3, Y/YB of every stage, the 50 mV band in wait), `ecrl_vs_eel.png` (the ECRL row's rails beside EEL's), `energy_vs_frequency.png` (also docs/img/), `residual_vs_frequency.png`.
+`make all` draws into build/report/: `eel_cycle.png` (one measured cycle of the EEL row at tt 25 MHz: CK0..3, PULSE0..3, Y/YB of every stage, the 50 mV band in wait), `ecrl_vs_eel.png` (the ECRL row's rails beside EEL's), `energy_vs_frequency.png` (also docs/img/, drawn from the sweep's curves as committed in `reports/energy_sweep.csv`), `residual_vs_frequency.png`.
