@@ -27,5 +27,29 @@ def test_listed_figure_that_passes_must_leave():
 
 
 def test_project_list_parses():
-    for key, row in unmet.rows().items():
+    figures = unmet.tables()["figure"]
+    for key, row in figures.items():
         assert row["limit"] and row["measured"] and row["where"], key
+
+
+TWO = TEXT + """
+| key | deliverable | SPEC.md | missing |
+|---|---|---|---|
+| `eel_and2` | cell | Use case 2 | not drawn |
+"""
+
+
+def test_both_tables_parse_by_their_headers():
+    t = unmet.tables(TWO)
+    assert list(t) == ["figure", "deliverable"]
+    assert t["deliverable"]["eel_and2"]["missing"] == "not drawn"
+    assert sorted(unmet.rows(TWO)) == ["eel_and2", "eel_fall_transition"]
+
+
+def test_malformed_or_twice_listed_row_fails():
+    with pytest.raises(unmet.UnmetError, match="malformed"):
+        unmet.tables(TWO + "| `eel_or2` | cell | Use case 2 |\n")
+    with pytest.raises(unmet.UnmetError, match="malformed"):
+        unmet.tables(TWO + "| eel_or2 | cell | Use case 2 | not drawn |\n")
+    with pytest.raises(unmet.UnmetError, match="listed twice"):
+        unmet.tables(TWO + "| `eel_fall_transition` | cell | Use case 2 | not drawn |\n")

@@ -70,14 +70,15 @@ def test_clock_and_pulse_quarters(k):
     fr, vdd = ec.frame(), 3.3
     T, Q = fr["T"], fr["Q"]
     ck, pl = ec.clock(k, vdd, fr), ec.pulse(k, vdd, fr)
-    g, e = SPEC["power_clock"]["pulse"]["guard_frac"], SPEC["power_clock"]["pulse"]["edge_frac"]
+    p = SPEC["power_clock"]["pulse"]
+    g, r, f = p["guard_frac"], p["rise_frac"], p["fall_frac"]
     for c in range(fr["cycles"]):
         s = c * T + k * Q
         assert [_v(ck, s + x * Q) for x in (0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5)] == \
             pytest.approx([0, vdd / 2, vdd, vdd, vdd, vdd / 2, 0, 0])
         w = s + 3 * Q
-        assert [_v(pl, w + x * Q) for x in (0, g, g + e / 2, g + e, 0.5, 1 - g - e, 1 - g - e / 2, 1 - g, 1)] == \
-            pytest.approx([0, 0, vdd / 2, vdd, vdd, vdd, vdd / 2, 0, 0])
+        assert [_v(pl, w + x * Q) for x in (0, g, g + r / 2, g + r, 1 - g - f, 1 - g - f / 2, 1 - g, 1)] == \
+            pytest.approx([0, 0, vdd / 2, vdd, vdd, vdd / 2, 0, 0])
         assert max(_v(pl, s + x * Q) for x in np.linspace(0, 3, 61)) == 0   # PULSE only in wait
 
 

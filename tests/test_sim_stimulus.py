@@ -69,12 +69,25 @@ def test_pulse_inside_wait_quarter():
         t = np.linspace(0, 4 * CLK.period, 40001)
         assert np.max(wave(pl, t) * wave(ck, t)) == 0                  # never together
         w0, w1 = CLK.wait(ph, 2)
-        assert wave(pl, w0 + 0.1 * q - 1e-13) == 0
-        assert abs(wave(pl, w0 + 0.15 * q) - CLK.vdd / 2) < 1e-9
-        assert wave(pl, w0 + 0.2 * q) == CLK.vdd and wave(pl, w0 + 0.8 * q) == CLK.vdd
-        assert abs(wave(pl, w0 + 0.85 * q) - CLK.vdd / 2) < 1e-9
-        assert abs(wave(pl, w0 + 0.9 * q)) < 1e-9 and wave(pl, w1) == 0
-        assert CLK.pulse_high(ph, 2) == (w0 + 0.2 * q, w0 + 0.8 * q)
+        g, r, f = (SPEC["power_clock"]["pulse"][k] for k in ("guard_frac", "rise_frac", "fall_frac"))
+        assert wave(pl, w0 + g * q - 1e-13) == 0
+        assert abs(wave(pl, w0 + (g + r / 2) * q) - CLK.vdd / 2) < 1e-9
+        assert wave(pl, w0 + (g + r) * q) == CLK.vdd and wave(pl, w0 + (1 - g - f) * q) == CLK.vdd
+        assert abs(wave(pl, w0 + (1 - g - f / 4) * q) - CLK.vdd / 4) < 1e-9     # linear fall
+        assert abs(wave(pl, w0 + (1 - g - f / 2) * q) - CLK.vdd / 2) < 1e-9
+        assert abs(wave(pl, w0 + (1 - g) * q)) < 1e-9 and wave(pl, w1) == 0
+        assert CLK.pulse_high(ph, 2) == pytest.approx((w0 + (g + r) * q, w0 + (1 - g - f) * q), abs=1e-18)
+        assert CLK.pulse_50_fracs == pytest.approx((g + r / 2, 1 - g - f / 2))
+        assert CLK.pulse_fallen(ph, 2) == pytest.approx(w1 - g * q, abs=1e-18)
+
+
+def test_pulse_shape_is_the_specs():
+    # SPEC.md "Power clock and PULSE": guard, rise, plateau, slow fall, guard; the
+    # residual window (the last 10 % of the wait) sees PULSE at 0 V
+    p = SPEC["power_clock"]["pulse"]
+    assert (p["guard_frac"], p["rise_frac"], p["fall_frac"]) == (0.10, 0.10, 0.40)
+    assert (CLK.guard, CLK.rise, CLK.fall) == (0.10, 0.10, 0.40)
+    assert p["guard_frac"] >= 0.10 and p["fall_frac"] > p["rise_frac"]
 
 
 def test_data_source_follows_phase_before_ck0():

@@ -190,7 +190,7 @@ def pulse_high_windows(st: ChainSetup, phase: int) -> list:
     clk, out = st.clk, []
     for c in range(st.warmup, st.warmup + st.measured):
         w0, w1 = clk.wait(phase, c)
-        out.append((w0 + clk.guard * clk.quarter, w1 - (clk.guard + clk.edge) * clk.quarter))
+        out.append((w0 + clk.guard * clk.quarter, w1 - (clk.guard + clk.fall) * clk.quarter))
     return out
 
 

@@ -11,8 +11,8 @@ ngspice (a B source of -V*I, or of max(-I, 0) for charge out, into 1 F), the wav
 only gives each integral at the window's ends.
 
 Frame (period T, quarter Q = T/4): CK(k) evaluates over [cT + kQ, cT + kQ + Q] (a full-
-quarter linear ramp), holds, recovers, waits; PULSE(k) fills CK(k)'s wait quarter (guard
-and edge fractions of spec.yaml). The power-clocked chains take bit c on D at cT + 2.5Q
+quarter linear ramp), holds, recovers, waits; PULSE(k) fills CK(k)'s wait quarter (guard,
+rise and fall fractions of spec.yaml). The power-clocked chains take bit c on D at cT + 2.5Q
 (CK3's wait, 100 ps edge): eel_in (CK3) evaluates it over [cT + 3Q, (c+1)T], stage s over
 [(c+1)T + sQ, ...], so stage s shows bit c at mid-hold (c+1)T + sQ + 1.5Q. The static chain
 takes bit c at cT (100 ps edge from cT); stage s (y<s>, after s + 2 inverters) shows bit
@@ -41,7 +41,7 @@ STAGES = BENCH["stages"]                  # counted stages s0..s(STAGES-1); s(ST
 CELLS = STAGES + 2                        # cells on a chain's sources: driver, counted, dummy
 WARMUP, MEASURED = BENCH["warmup_cycles"], BENCH["measured_cycles"]
 LOAD = BENCH["load_ff_per_output"] * 1e-15
-GUARD, EDGE = PC["pulse"]["guard_frac"], PC["pulse"]["edge_frac"]
+GUARD, RISE, FALL = PC["pulse"]["guard_frac"], PC["pulse"]["rise_frac"], PC["pulse"]["fall_frac"]
 D_EDGE = 100e-12                          # D's edges, every chain (issue 7)
 STEP = 10e-12                             # maximum time step (5 ps: no energy moves 0.03 fJ)
 TAIL = 0.10                               # residual: the last 10 % of a wait quarter
@@ -114,8 +114,8 @@ def pulse(k: int, vdd: float, fr: dict) -> list:
     Q = fr["Q"]
     pts = [(0.0, 0.0)]
     for w in waits(k, fr):
-        pts += [(w + GUARD * Q, 0.0), (w + (GUARD + EDGE) * Q, vdd),
-                (w + (1 - GUARD - EDGE) * Q, vdd), (w + (1 - GUARD) * Q, 0.0)]
+        pts += [(w + GUARD * Q, 0.0), (w + (GUARD + RISE) * Q, vdd),
+                (w + (1 - GUARD - FALL) * Q, vdd), (w + (1 - GUARD) * Q, 0.0)]
     return _strict(pts)
 
 
@@ -316,7 +316,7 @@ def high_charge(w, kind: str, fr: dict) -> float:
     Q, tot = fr["Q"], 0.0
     for k in range(4):
         for a in measured_waits(k, fr):
-            tot += window(w, f"v({kind}_qpl{k})", a + GUARD * Q, a + (1 - GUARD - EDGE) * Q)
+            tot += window(w, f"v({kind}_qpl{k})", a + GUARD * Q, a + (1 - GUARD - FALL) * Q)
     return tot
 
 

@@ -25,7 +25,7 @@ def events(b, st, offset_s: float) -> list:
         out.append((ps(c * clk.period + offset_s), 1, f"d = 1'b{bits[c]};"))
     clocked = "YB" in b.insts[1].conns
     if clocked:
-        pon = clk.guard + clk.edge / 2
+        pon, poff = clk.pulse_50_fracs
         for k in range(blockdef.PHASES):
             for c in range(st.cycles):
                 out += [(ps(clk.ck_rise50(k, c)), 1, f"ck[{k}] = 1'b1;"),
@@ -34,7 +34,7 @@ def events(b, st, offset_s: float) -> list:
                 w0, _ = clk.wait(k, c)
                 if w0 >= 0:
                     out += [(ps(w0 + pon * clk.quarter), 1, f"pl[{k}] = 1'b1;"),
-                            (ps(w0 + (1 - pon) * clk.quarter), 1, f"pl[{k}] = 1'b0;")]
+                            (ps(w0 + poff * clk.quarter), 1, f"pl[{k}] = 1'b0;")]
     r = eb.roles(b)
     for c in range(st.warmup, st.warmup + st.measured):
         for s, nets in enumerate(r["counted"]):

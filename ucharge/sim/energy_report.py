@@ -182,7 +182,9 @@ def markdown(res) -> str:
           f"- Loads: {st0.load_f * 1e15:.0f} fF from every counted output rail (y0..y3, yb0..yb3) and the dummy's "
           "(y4, yb4) to VGND; the driver's rails (yd, ybd) carry only stage 0's inputs and their wire.",
           "- Sources: CK0..3 trapezoids of equal quarters (evaluate, hold, recover, wait), CK(k+1) a quarter "
-          "after CK(k); PULSE(k) in CK(k)'s wait quarter (10 % guard, 10 % edges); VPWR 3.3 V DC. The static "
+          "after CK(k); PULSE(k) in CK(k)'s wait quarter ("
+          + ", ".join(f"{SPEC['power_clock']['pulse'][k + '_frac']:.0%} {k}" for k in ("guard", "rise", "fall"))
+          + " of a quarter, then low to the quarter's end); VPWR 3.3 V DC. The static "
           "row's eight tracks are tied to 0 V.",
           "- Netlists: each routed block's merged GDS extracted whole by Magic, flat, with R and C at the "
           "corner's extract style (flow.energy_blocks; no floating node, every clock pin on its track):"]

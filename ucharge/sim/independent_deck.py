@@ -13,7 +13,7 @@ each input state) with a minimum conductance below the leakage it measures.
 
 Clocked frame: period T (phase_sdc), quarter Q = T/4. CK cycle c evaluates over [S(c),
 S(c) + Q], S(c) = Q + c*T, then holds, recovers and waits; its ramps are centred on their
-quarters. PULSE fills each wait quarter (guard and edge fractions of spec.yaml). A dual-rail
+quarters. PULSE fills each wait quarter (guard, rise and fall fractions of spec.yaml). A dual-rail
 input is a previous-phase output: cycle c's rail rises over [S(c) - Q, S(c)], holds and
 recovers one quarter before CK does. eel_in's D takes cycle c's bit at the middle of the
 wait quarter before it. Levels: the corner's VDD.
@@ -28,7 +28,8 @@ from ucharge.spec import SPEC
 T = SPEC["phase_sdc"]["period_ns"] * 1e-9
 Q = T / 4
 GUARD = SPEC["power_clock"]["pulse"]["guard_frac"]
-EDGE = SPEC["power_clock"]["pulse"]["edge_frac"]
+RISE = SPEC["power_clock"]["pulse"]["rise_frac"]
+FALL = SPEC["power_clock"]["pulse"]["fall_frac"]
 NOMINAL_RAMP = SPEC["phase_sdc"]["clock_transition_ns"] * 1e-9 / 0.6   # 20-80 % of a ramp
 NOMINAL_LOAD = SPEC["energy_bench"]["load_ff_per_output"] * 1e-15      # on each rail
 BITS = (1, 0, 0, 1, 1, 0)        # cycle c carries BITS[c]; 0 warms up, 1-4 are measured
@@ -116,8 +117,8 @@ def pulse(vdd: float, cycles) -> list:
     pts = [(0.0, 0.0)]
     for c in cycles:
         w = start(c) - Q
-        pts += [(w + GUARD * Q, 0.0), (w + (GUARD + EDGE) * Q, vdd),
-                (w + (1 - GUARD - EDGE) * Q, vdd), (w + (1 - GUARD) * Q, 0.0)]
+        pts += [(w + GUARD * Q, 0.0), (w + (GUARD + RISE) * Q, vdd),
+                (w + (1 - GUARD - FALL) * Q, vdd), (w + (1 - GUARD) * Q, 0.0)]
     return _strict(pts)
 
 

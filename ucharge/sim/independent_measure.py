@@ -20,7 +20,7 @@ is not found raises: no NaN reaches a min or max.
 """
 import numpy as np
 
-from ucharge.sim.independent_deck import (BITS, EDGE, FIRST, GUARD, LEAD, LEAK_PINS, MAX_TRANSITION,
+from ucharge.sim.independent_deck import (BITS, FIRST, GUARD, RISE, LEAD, LEAK_PINS, MAX_TRANSITION,
                                           MAXCAP_LOADS, MEASURED, MID_HOLD, NOMINAL_LOAD, Q, SLOT,
                                           T50, TOGGLE, bench_name, start)
 
@@ -123,7 +123,7 @@ def nominal(w, cell: str, vdd: float, pulsed: bool, dual: bool) -> dict:
             raise NoCrossing(f"{nom}: no rising D edge in a measured cycle")
         out[(cell, "cap", "D")] = max(qs) / vdd
     if pulsed:
-        edge = [(start(c) - Q + GUARD * Q, start(c) - Q + (GUARD + EDGE) * Q) for c in MEASURED]
+        edge = [(start(c) - Q + GUARD * Q, start(c) - Q + (GUARD + RISE) * Q) for c in MEASURED]
         out[(cell, "cap", "PULSE")] = max(charge("qpl", a, b) for a, b in edge) / vdd
     out[(cell, "cap", "CK")] = max(at(w, f"v({unl}_qck)", start(c) + Q) - at(w, f"v({unl}_qck)", start(c))
                                    for c in MEASURED) / vdd

@@ -4,8 +4,8 @@ Phase p, cycle c starts at c*T + p*T/4 and has four equal quarters Q = T/4:
 evaluate (linear ramp 0 -> VDD over the whole quarter, 50% at start + Q/2), hold at VDD,
 recover (ramp VDD -> 0), wait at 0 V. Phase -1 is the phase before CK0 (CK3 one period
 earlier); the ideal dual-rail source that drives stage 0 follows it.
-PULSE(p) lives in CK(p)'s wait quarter: low for guard*Q, rise over edge*Q, high, fall over
-edge*Q, low for the final guard*Q.
+PULSE(p) lives in CK(p)'s wait quarter: low for guard*Q, a linear rise over rise*Q, high, a
+linear fall over fall*Q, low for the final guard*Q (spec.yaml power_clock.pulse).
 """
 from dataclasses import dataclass
 
@@ -20,7 +20,8 @@ class Clocking:
     freq_hz: float
     vdd: float = VDD
     guard: float = PC["pulse"]["guard_frac"]
-    edge: float = PC["pulse"]["edge_frac"]
+    rise: float = PC["pulse"]["rise_frac"]
+    fall: float = PC["pulse"]["fall_frac"]
 
     @property
     def period(self) -> float:
@@ -46,7 +47,12 @@ class Clocking:
         """The PULSE-high plateau inside the wait quarter."""
         w0, _ = self.wait(phase, cycle)
         q = self.quarter
-        return w0 + (self.guard + self.edge) * q, w0 + (1 - self.guard - self.edge) * q
+        return w0 + (self.guard + self.rise) * q, w0 + (1 - self.guard - self.fall) * q
+
+    @property
+    def pulse_50_fracs(self) -> tuple:
+        """PULSE's rising and falling 50 % points, as fractions of the wait quarter."""
+        return self.guard + self.rise / 2, 1 - self.guard - self.fall / 2
 
     def pulse_fallen(self, phase: int, cycle: int) -> float:
         """Time at which PULSE has finished falling in this wait quarter."""
@@ -102,7 +108,7 @@ def pulse_points(clk: Clocking, phase: int, cycles: int):
             continue
         r0 = w0 + clk.guard * q
         f1 = w1 - clk.guard * q
-        pts += [(r0, 0.0), (r0 + clk.edge * q, clk.vdd), (f1 - clk.edge * q, clk.vdd), (f1, 0.0)]
+        pts += [(r0, 0.0), (r0 + clk.rise * q, clk.vdd), (f1 - clk.fall * q, clk.vdd), (f1, 0.0)]
     return clean(pts)
 
 

@@ -39,8 +39,7 @@ def run_model(model, setup, rundir, bits=None, chain: str = "eel") -> Path:
     if out.exists():
         out.unlink()
     clk = setup.clk
-    pon = round(1000 * (clk.guard + clk.edge / 2))
-    poff = 1000 - pon
+    pon, poff = (round(1000 * f) for f in clk.pulse_50_fracs)
     with open(rundir / "icarus.log", "w") as log:
         subprocess.run(["iverilog", "-g2012", "-gspecify", *defines, "-o", str(rundir / "chain.vvp"),
                         str(testbench), *map(str, models)], stdout=log, stderr=subprocess.STDOUT, check=False)

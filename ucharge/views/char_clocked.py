@@ -3,7 +3,7 @@ script and the measurements behind their Liberty figures (characterize runs them
 
 Frame: T = phase_sdc period, q = T/4. CK evaluates from TE + kT (ramp centred in the
 quarter), holds, recovers with the same ramp, waits; PULSE sits in each wait quarter
-(spec guard and edge fractions). A dual-rail input (A, AB) is a previous-phase output: it
+(spec.yaml's guard, rise and fall fractions). A dual-rail input (A, AB) is a previous-phase output: it
 evaluates one quarter before CK with a full-quarter ramp, holds, recovers. eel_in's D is
 a static level that changes, with a D_EDGE edge, at the middle of CK's wait quarter.
 Data per cycle 1, 0, 1 and a fourth bit 1 that only evaluates in the last wait (so every
@@ -110,13 +110,13 @@ def ck_points(ramp):
 
 
 def pulse_points():
-    g, e = SPEC["power_clock"]["pulse"]["guard_frac"], SPEC["power_clock"]["pulse"]["edge_frac"]
-    amp = SPEC["power_clock"]["pulse"]["amplitude_v"]
+    p = SPEC["power_clock"]["pulse"]
+    g, r, f, amp = p["guard_frac"], p["rise_frac"], p["fall_frac"], p["amplitude_v"]
     pts = [(0.0, 0.0)]
     for k in range(CYCLES + 1):
         w = TE + k * T - Q                 # wait quarter before cycle k
-        pts += [(w + g * Q, 0), (w + (g + e) * Q, amp),
-                (w + (1 - g - e) * Q, amp), (w + (1 - g) * Q, 0)]
+        pts += [(w + g * Q, 0), (w + (g + r) * Q, amp),
+                (w + (1 - g - f) * Q, amp), (w + (1 - g) * Q, 0)]
     return pts
 
 

@@ -157,7 +157,7 @@ the recover quarter (that level plus 0.8 and 0.2 x (VDD - level)).
 Tables are indexed by CK's 20-80 % transition and the load on the measured rail; the
 other rail carries the same load. CK is a trapezoid of period {cc.T * 1e9:g} ns (four equal
 quarters, ramps centred in the evaluate and recover quarters); PULSE sits in the wait
-quarter (spec guard and edge fractions).
+quarter (spec.yaml's guard, rise and fall fractions).
 The cell's own clock tracks (CK0, and PULSE0 where the cell has PULSE, over its width)
 are driven with CK and PULSE, as a row's straps would be; the other tracks are at 0 V.
 Capacitances: charge drawn from the pin over its rising ramp, divided by VDD (A and AB

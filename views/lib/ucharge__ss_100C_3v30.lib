@@ -18,7 +18,7 @@
  * Tables are indexed by CK's 20-80 % transition and the load on the measured rail; the
  * other rail carries the same load. CK is a trapezoid of period 40 ns (four equal
  * quarters, ramps centred in the evaluate and recover quarters); PULSE sits in the wait
- * quarter (spec guard and edge fractions).
+ * quarter (spec.yaml's guard, rise and fall fractions).
  * The cell's own clock tracks (CK0, and PULSE0 where the cell has PULSE, over its width)
  * are driven with CK and PULSE, as a row's straps would be; the other tracks are at 0 V.
  * Capacitances: charge drawn from the pin over its rising ramp, divided by VDD (A and AB
@@ -158,13 +158,13 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.0123511;
+      capacitance : 0.0123029;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0427668");
+          values ("0.0417556");
         }
         fall_power (scalar) {
           values ("0");
@@ -173,41 +173,41 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00171874;
+      capacitance : 0.00171866;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-1.21094");
+          values ("-1.20605");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-1.25");
+          values ("-1.3623");
         }
       }
     }
     pin (AB) {
       direction : input;
-      capacitance : 0.00173184;
+      capacitance : 0.00173181;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-1.05469");
+          values ("-1.05957");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-1.19141");
+          values ("-1.29883");
         }
       }
     }
@@ -218,7 +218,7 @@ library (ucharge__ss_100C_3v30) {
       related_ground_pin : VGND;
       internal_power () {
         rise_power (scalar) {
-          values ("0.000257729");
+          values ("0.000267118");
         }
         fall_power (scalar) {
           values ("0");
@@ -235,16 +235,16 @@ library (ucharge__ss_100C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("0.911804, 1.23652, 1.72962", \
-            "0.954778, 1.32383, 1.88314", \
-            "0.983134, 1.40245, 2.03774");
+          values ("0.903774, 1.22778, 1.7204", \
+            "0.946061, 1.31431, 1.87306", \
+            "0.973724, 1.39212, 2.02677");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("2.27813, 2.10512, 1.96775", \
-            "2.94719, 2.73343, 2.49713", \
-            "3.80409, 3.54781, 3.22168");
+          values ("2.29513, 2.12207, 1.98227", \
+            "2.96635, 2.75272, 2.51478", \
+            "3.8256, 3.56948, 3.24238");
         }
       }
       timing () {
@@ -276,16 +276,16 @@ library (ucharge__ss_100C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("0.895064, 1.22499, 1.72261", \
-            "0.934811, 1.30985, 1.87444", \
-            "0.959479, 1.38559, 2.02704");
+          values ("0.887151, 1.21635, 1.7135", \
+            "0.926211, 1.30044, 1.86447", \
+            "0.950218, 1.37538, 2.01619");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("2.27422, 2.09834, 1.95644", \
-            "2.94437, 2.72793, 2.48718", \
-            "3.80259, 3.54333, 3.21359");
+          values ("2.29082, 2.11496, 1.97073", \
+            "2.96308, 2.74684, 2.50456", \
+            "3.82357, 3.56457, 3.23397");
         }
       }
       timing () {
@@ -328,13 +328,13 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.00961324;
+      capacitance : 0.00961322;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0459955");
+          values ("0.0459954");
         }
         fall_power (scalar) {
           values ("0");
@@ -392,15 +392,15 @@ library (ucharge__ss_100C_3v30) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
           values ("1.03613, 1.43612, 1.91334", \
-            "1.09065, 1.54398, 2.08437", \
-            "1.13168, 1.64557, 2.25762");
+            "1.09065, 1.54397, 2.08437", \
+            "1.13167, 1.64556, 2.25761");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
           values ("1.99402, 1.73221, 1.68291", \
             "2.62336, 2.30337, 2.14834", \
-            "3.43373, 3.0554, 2.80867");
+            "3.43374, 3.05541, 2.80867");
         }
       }
       timing () {
@@ -441,7 +441,7 @@ library (ucharge__ss_100C_3v30) {
           index_2 ("0.005, 0.01, 0.02");
           values ("2.00415, 1.73663, 1.67685", \
             "2.6349, 2.30892, 2.14196", \
-            "3.44673, 3.06153, 2.80219");
+            "3.44673, 3.06154, 2.8022");
         }
       }
       timing () {
@@ -495,13 +495,13 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.0126854;
+      capacitance : 0.0126396;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0447213");
+          values ("0.0437333");
         }
         fall_power (scalar) {
           values ("0");
@@ -510,17 +510,17 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00674167;
+      capacitance : 0.00674164;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.439453");
+          values ("0.498047");
         }
         fall_constraint (scalar) {
-          values ("0.541992");
+          values ("0.615234");
         }
       }
       timing () {
@@ -535,21 +535,21 @@ library (ucharge__ss_100C_3v30) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00944894");
+          values ("-0.00945402");
         }
         fall_power (scalar) {
-          values ("0.0431409");
+          values ("0.0431337");
         }
       }
     }
     pin (PULSE) {
       direction : input;
-      capacitance : 0.00647291;
+      capacitance : 0.00647294;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         rise_power (scalar) {
-          values ("0.000794669");
+          values ("0.000771722");
         }
         fall_power (scalar) {
           values ("0");
@@ -566,16 +566,16 @@ library (ucharge__ss_100C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("0.901923, 1.22893, 1.72417", \
-            "0.943524, 1.31516, 1.87692", \
-            "0.970332, 1.39254, 2.03063");
+          values ("0.894085, 1.22035, 1.71509", \
+            "0.935004, 1.30582, 1.86699", \
+            "0.961157, 1.38242, 2.01983");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("2.28328, 2.10804, 1.96756", \
-            "2.95343, 2.73743, 2.4981", \
-            "3.81157, 3.55281, 3.22394");
+          values ("2.29989, 2.12468, 1.98186", \
+            "2.97216, 2.75637, 2.5155", \
+            "3.8326, 3.57408, 3.24434");
         }
       }
       timing () {
@@ -607,16 +607,16 @@ library (ucharge__ss_100C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("0.891717, 1.22238, 1.72071", \
-            "0.931017, 1.30687, 1.87227", \
-            "0.95515, 1.38222, 2.02456");
+          values ("0.883939, 1.21389, 1.71174", \
+            "0.922577, 1.29763, 1.86246", \
+            "0.946082, 1.3722, 2.0139");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("2.27646, 2.09984, 1.95688", \
-            "2.94704, 2.72985, 2.48809", \
-            "3.80572, 3.54562, 3.21499");
+          values ("2.29276, 2.11619, 1.97096", \
+            "2.96538, 2.74843, 2.5052", \
+            "3.82631, 3.5665, 3.23505");
         }
       }
       timing () {
@@ -670,8 +670,8 @@ library (ucharge__ss_100C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00423291;
-      rise_capacitance : 0.00423096;
+      capacitance : 0.00423355;
+      rise_capacitance : 0.00423223;
       fall_capacitance : 0.00423487;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -679,7 +679,7 @@ library (ucharge__ss_100C_3v30) {
         related_pg_pin : VPWR;
         rise_power (inv_tran) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
-          values ("-0.00663071, -0.00711859, -0.00729932, -0.00582058, -0.000403062, 0.00897049");
+          values ("-0.00665856, -0.00711859, -0.00729232, -0.00582058, -0.000400204, 0.00897049");
         }
         fall_power (inv_tran) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
@@ -720,21 +720,21 @@ library (ucharge__ss_100C_3v30) {
         cell_fall (inv_tran_load) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ("0.0757636, 0.100172, 0.146887, 0.222737, 0.372552, 0.670721, 0.968482", \
+          values ("0.0757505, 0.100162, 0.146882, 0.222737, 0.372556, 0.670727, 0.96849", \
             "0.0886211, 0.112306, 0.158876, 0.234944, 0.385146, 0.683648, 0.981551", \
-            "0.105688, 0.136905, 0.186293, 0.261677, 0.411671, 0.710248, 1.00823", \
+            "0.10569, 0.136906, 0.186293, 0.261677, 0.411671, 0.710247, 1.00823", \
             "0.125731, 0.165471, 0.231262, 0.319354, 0.468041, 0.76537, 1.06293", \
-            "0.146759, 0.197087, 0.279057, 0.390891, 0.570236, 0.866407, 1.16212", \
+            "0.14676, 0.197087, 0.279057, 0.390891, 0.570236, 0.866406, 1.16212", \
             "0.162302, 0.222869, 0.321115, 0.453183, 0.667401, 1.00206, 1.29451");
         }
         fall_transition (inv_tran_load) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ("0.0535745, 0.0838567, 0.144444, 0.245587, 0.44793, 0.852688, 1.25747", \
+          values ("0.0535718, 0.0838561, 0.144443, 0.245587, 0.44793, 0.852688, 1.25747", \
             "0.0600444, 0.0858475, 0.144472, 0.245612, 0.447927, 0.852677, 1.25746", \
-            "0.0850101, 0.107919, 0.155723, 0.247415, 0.447927, 0.852689, 1.25747", \
+            "0.0850086, 0.107918, 0.155723, 0.247415, 0.447927, 0.852689, 1.25747", \
             "0.121998, 0.152717, 0.204544, 0.280684, 0.457168, 0.852668, 1.25746", \
-            "0.179197, 0.216338, 0.278894, 0.367316, 0.520899, 0.871843, 1.25848", \
+            "0.179194, 0.216338, 0.278893, 0.367316, 0.5209, 0.871843, 1.25848", \
             "0.244273, 0.289768, 0.362139, 0.463361, 0.633209, 0.947204, 1.29955");
         }
       }

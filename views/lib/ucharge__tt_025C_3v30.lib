@@ -18,7 +18,7 @@
  * Tables are indexed by CK's 20-80 % transition and the load on the measured rail; the
  * other rail carries the same load. CK is a trapezoid of period 40 ns (four equal
  * quarters, ramps centred in the evaluate and recover quarters); PULSE sits in the wait
- * quarter (spec guard and edge fractions).
+ * quarter (spec.yaml's guard, rise and fall fractions).
  * The cell's own clock tracks (CK0, and PULSE0 where the cell has PULSE, over its width)
  * are driven with CK and PULSE, as a row's straps would be; the other tracks are at 0 V.
  * Capacitances: charge drawn from the pin over its rising ramp, divided by VDD (A and AB
@@ -158,13 +158,13 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.00983077;
+      capacitance : 0.00979774;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0386788");
+          values ("0.0379351");
         }
         fall_power (scalar) {
           values ("0");
@@ -173,27 +173,27 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00152299;
+      capacitance : 0.00152289;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-1.5332");
+          values ("-1.52344");
         }
       }
       timing () {
         related_pin : "CK";
         timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-1.54785");
+          values ("-1.61621");
         }
       }
     }
     pin (AB) {
       direction : input;
-      capacitance : 0.00152798;
+      capacitance : 0.00152794;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
@@ -207,7 +207,7 @@ library (ucharge__tt_025C_3v30) {
         related_pin : "CK";
         timing_type : hold_rising;
         fall_constraint (scalar) {
-          values ("-1.50391");
+          values ("-1.57227");
         }
       }
     }
@@ -218,7 +218,7 @@ library (ucharge__tt_025C_3v30) {
       related_ground_pin : VGND;
       internal_power () {
         rise_power (scalar) {
-          values ("0.000196371");
+          values ("0.000212272");
         }
         fall_power (scalar) {
           values ("0");
@@ -235,16 +235,16 @@ library (ucharge__tt_025C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("0.799954, 1.09954, 1.54578", \
-            "0.838383, 1.17999, 1.68783", \
-            "0.863764, 1.25317, 1.83194");
+          values ("0.794505, 1.09366, 1.53939", \
+            "0.832437, 1.17356, 1.68083", \
+            "0.857314, 1.24615, 1.82429");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("2.26914, 2.0965, 1.90835", \
-            "2.92874, 2.72212, 2.46213", \
-            "3.77108, 3.52587, 3.2018");
+          values ("2.28076, 2.10822, 1.91948", \
+            "2.94185, 2.73533, 2.47525", \
+            "3.78586, 3.54071, 3.21677");
         }
       }
       timing () {
@@ -276,16 +276,16 @@ library (ucharge__tt_025C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("0.786699, 1.09049, 1.54028", \
-            "0.822609, 1.16906, 1.68104", \
-            "0.845094, 1.24005, 1.82363");
+          values ("0.781411, 1.08474, 1.53401", \
+            "0.816813, 1.16277, 1.67416", \
+            "0.838838, 1.23318, 1.81612");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("2.26644, 2.09221, 1.90113", \
-            "2.92679, 2.71838, 2.45615", \
-            "3.77006, 3.52272, 3.19673");
+          values ("2.27765, 2.10358, 1.91201", \
+            "2.93944, 2.7312, 2.46897", \
+            "3.78429, 3.53712, 3.21135");
         }
       }
       timing () {
@@ -328,7 +328,7 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.00857135;
+      capacitance : 0.00857136;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
@@ -495,13 +495,13 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (CK) {
       direction : input;
-      capacitance : 0.0101381;
+      capacitance : 0.010107;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       clock : true;
       internal_power () {
         rise_power (scalar) {
-          values ("0.0410421");
+          values ("0.0403185");
         }
         fall_power (scalar) {
           values ("0");
@@ -510,17 +510,17 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.00592554;
+      capacitance : 0.00592549;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.34668");
+          values ("0.380859");
         }
         fall_constraint (scalar) {
-          values ("0.419922");
+          values ("0.463867");
         }
       }
       timing () {
@@ -535,21 +535,21 @@ library (ucharge__tt_025C_3v30) {
       }
       internal_power () {
         rise_power (scalar) {
-          values ("-0.00886846");
+          values ("-0.00887055");
         }
         fall_power (scalar) {
-          values ("0.0398726");
+          values ("0.0398639");
         }
       }
     }
     pin (PULSE) {
       direction : input;
-      capacitance : 0.00521335;
+      capacitance : 0.00521337;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
       internal_power () {
         rise_power (scalar) {
-          values ("0.000685673");
+          values ("0.000669166");
         }
         fall_power (scalar) {
           values ("0");
@@ -566,16 +566,16 @@ library (ucharge__tt_025C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("0.793845, 1.095, 1.54268", \
-            "0.831394, 1.17477, 1.68425", \
-            "0.85576, 1.24718, 1.82782");
+          values ("0.788635, 1.08932, 1.53641", \
+            "0.825659, 1.16855, 1.67739", \
+            "0.84957, 1.24038, 1.82032");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("2.27181, 2.098, 1.90821", \
-            "2.93202, 2.72406, 2.46264", \
-            "3.77507, 3.52832, 3.20284");
+          values ("2.283, 2.10937, 1.91911", \
+            "2.94465, 2.7369, 2.47549", \
+            "3.78927, 3.54271, 3.21751");
         }
       }
       timing () {
@@ -607,16 +607,16 @@ library (ucharge__tt_025C_3v30) {
         cell_rise (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("0.784423, 1.08878, 1.53909", \
-            "0.820033, 1.1671, 1.67967", \
-            "0.842176, 1.23782, 1.82206");
+          values ("0.779284, 1.08317, 1.53292", \
+            "0.814371, 1.16096, 1.67292", \
+            "0.836049, 1.23111, 1.81469");
         }
         rise_transition (ck_tran_load) {
           index_1 ("4.8, 6, 7.5");
           index_2 ("0.005, 0.01, 0.02");
-          values ("2.2678, 2.09313, 1.90148", \
-            "2.92841, 2.7195, 2.45676", \
-            "3.77198, 3.52407, 3.19758");
+          values ("2.27872, 2.10425, 1.91217", \
+            "2.94074, 2.73204, 2.46935", \
+            "3.78584, 3.53815, 3.21192");
         }
       }
       timing () {
@@ -670,8 +670,8 @@ library (ucharge__tt_025C_3v30) {
     }
     pin (A) {
       direction : input;
-      capacitance : 0.00384259;
-      rise_capacitance : 0.00384091;
+      capacitance : 0.00384321;
+      rise_capacitance : 0.00384214;
       fall_capacitance : 0.00384428;
       related_power_pin : VPWR;
       related_ground_pin : VGND;
@@ -679,7 +679,7 @@ library (ucharge__tt_025C_3v30) {
         related_pg_pin : VPWR;
         rise_power (inv_tran) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
-          values ("-0.00646884, -0.0068995, -0.00671473, -0.00412829, 0.00358099, 0.016119");
+          values ("-0.00649536, -0.0068995, -0.00670885, -0.00412829, 0.00358332, 0.016119");
         }
         fall_power (inv_tran) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
@@ -720,21 +720,21 @@ library (ucharge__tt_025C_3v30) {
         cell_fall (inv_tran_load) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ("0.0558495, 0.0742238, 0.109595, 0.166963, 0.280238, 0.505575, 0.73058", \
+          values ("0.0558447, 0.0742158, 0.109588, 0.166959, 0.280237, 0.505577, 0.730582", \
             "0.0658742, 0.0866237, 0.121515, 0.178897, 0.292362, 0.517922, 0.743023", \
-            "0.0753653, 0.102673, 0.146696, 0.205036, 0.318006, 0.543401, 0.768487", \
+            "0.0753727, 0.102677, 0.146697, 0.205037, 0.318006, 0.543401, 0.768486", \
             "0.0846677, 0.119468, 0.176064, 0.252603, 0.372686, 0.596453, 0.820915", \
-            "0.088858, 0.133335, 0.204591, 0.300094, 0.454637, 0.693967, 0.916339", \
+            "0.0888599, 0.133338, 0.204592, 0.300094, 0.454637, 0.693966, 0.916339", \
             "0.0850278, 0.138532, 0.224178, 0.338014, 0.520343, 0.809523, 1.04392");
         }
         fall_transition (inv_tran_load) {
           index_1 ("0.05, 0.1, 0.2, 0.4, 0.75, 1.2");
           index_2 ("0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.06");
-          values ("0.0369299, 0.0581415, 0.10276, 0.177361, 0.326579, 0.625052, 0.923586", \
+          values ("0.0369308, 0.0581416, 0.102759, 0.177361, 0.326579, 0.625052, 0.923586", \
             "0.0490912, 0.0653124, 0.104376, 0.177312, 0.3266, 0.625063, 0.923576", \
-            "0.0690872, 0.0897957, 0.123654, 0.185687, 0.326616, 0.625069, 0.923588", \
+            "0.069081, 0.0897926, 0.123654, 0.185687, 0.326616, 0.625069, 0.923588", \
             "0.101865, 0.127551, 0.17117, 0.230333, 0.349997, 0.626328, 0.923586", \
-            "0.151899, 0.18461, 0.236837, 0.310209, 0.430731, 0.67, 0.938434", \
+            "0.151785, 0.184605, 0.236836, 0.310209, 0.430731, 0.67, 0.938434", \
             "0.208, 0.248973, 0.311914, 0.395509, 0.536547, 0.768013, 1.00882");
         }
       }

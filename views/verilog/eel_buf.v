@@ -6,9 +6,9 @@
 // after the fall delay. PULSE (the wait-quarter reset) is not modelled on its own.
 `timescale 1ns/1ps
 module eel_buf(input A, input AB, input CK, input PULSE, output Y, output YB);
-  localparam real RISE_Y = 1.17999;
+  localparam real RISE_Y = 1.17356;
   localparam real FALL_Y = 0.273231;
-  localparam real RISE_YB = 1.16906;
+  localparam real RISE_YB = 1.16277;
   localparam real FALL_YB = 0.266633;
   reg y = 1'b0;
   reg yb = 1'b0;

@@ -6,9 +6,9 @@
 // after the fall delay. PULSE (the wait-quarter reset) is not modelled on its own.
 `timescale 1ns/1ps
 module eel_in(input D, input CK, input PULSE, output Y, output YB);
-  localparam real RISE_Y = 1.17477;
+  localparam real RISE_Y = 1.16855;
   localparam real FALL_Y = 0.401413;
-  localparam real RISE_YB = 1.1671;
+  localparam real RISE_YB = 1.16096;
   localparam real FALL_YB = 0.397609;
   reg y = 1'b0;
   reg yb = 1'b0;

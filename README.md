@@ -7,9 +7,20 @@ pair clocked by a four-phase trapezoidal power clock CK, with MNR1/MNR2 that ret
 output rails to 0 V while PULSE is high). Every cell is drawn from source with gdstk from a
 design-rule table, signed off with Magic, the kit's KLayout deck and netgen, simulated
 after extraction with ngspice, and delivered with LEF, Liberty, Verilog and SPICE views.
+What it is today: the cells of use case 1 (tap, fill_1/2/4, eel_buf, ecrl_buf, the input
+driver eel_in and the static inv_3v3), their four-stage chains and the routed rows' energy
+report. Use case 2 is not built: the logic leaves (eel_and2, eel_or2, eel_xor2, eel_maj3,
+eel_aoi21), the latch latch_3v3, the adder4 macro, its 512 vectors, its LEF and Liberty and
+the block around it do not exist. Of use case 3 only one doubled contact pair of eel_buf,
+the MNR1 drain cut and the relaxed-rule report are tested, by DRC and LVS, not by
+simulation. `UNMET.md` lists every deliverable of the specification not built and proven,
+and every figure not met.
 
 The product specification is `spec.yaml` (a copy of the project's specification values,
-kept identical by a test) and the project's SPEC.md beside the shared copy.
+kept identical by a test) and the project's SPEC.md beside the shared copy. Every bench,
+the Liberty characterisation and the independent benches drive PULSE with its one shape
+(spec.yaml `power_clock.pulse`, SPEC.md "Power clock and PULSE"): in each wait quarter
+10 % low, a 10 % rise, a plateau, a slow 40 % fall and 10 % low before the residual window.
 
 ## Two commands on a fresh machine
 
@@ -180,22 +191,23 @@ widths, loads and data), routed and extracted:
 
 | corner, frequency | EEL adiabatic (CK + PULSE net) | EEL with PULSE from a CMOS square driver | ECRL |
 |---|---|---|---|
-| tt, 25 MHz | 0.98 | 3.76 | 0.86 |
-| tt, 250 kHz | 0.44 | 3.20 | 0.75 |
-| ss, 25 MHz | 1.08 | 4.46 | 0.96 |
-| ss, 250 kHz | 0.42 | 3.75 | 0.45 |
+| tt, 25 MHz | 0.96 | 3.72 | 0.85 |
+| tt, 250 kHz | 0.44 | 3.17 | 0.75 |
+| ss, 25 MHz | 1.06 | 4.42 | 0.96 |
+| ss, 250 kHz | 0.42 | 3.73 | 0.45 |
 
 - EEL wins only with every clock, PULSE included, driven adiabatically, and only below
-  about 26 MHz (tt) or 18 MHz (ss): at 250 kHz it takes 0.44 of the static energy, the
+  about 27 MHz (tt) or 19 MHz (ss): at 250 kHz it takes 0.44 of the static energy, the
   target is 0.40.
 - With PULSE driven square, EEL loses at every frequency, by 3 to 4.5 times: a stage's
   share of the PULSE nets is about 11 fF at tt (its pin, and four cells' length of track,
   since every phase's track runs the whole row), charged to VDD every cycle and never
-  recovered: about 129 fJ against the static stage's 45 fJ. A library PULSE driver that
+  recovered: about 127 fJ against the static stage's 45 fJ. A library PULSE driver that
   recovers that charge is the next release's job.
-- The 50 mV wait residual holds at tt 25 MHz (44.8 mV) and 250 kHz, but not at ss 25 MHz
-  (60.3 mV on stage 2, whose output wire the router ran under its own PULSE track), and
-  eel_in's lightly loaded rails in the row reach 91-102 mV at 25 MHz. These misses and the
+- The 50 mV wait residual of the counted stages holds at both corners, 25 MHz and 250 kHz
+  (41.3 mV worst, ss 25 MHz, stage 2, whose output wire the router ran under its own
+  PULSE track), and up to 100 MHz at tt but only up to 25 MHz at ss (50.7 mV at 50 MHz);
+  eel_in's lightly loaded rails in the row reach 74-79 mV at 25 MHz. These misses and the
   targets are rows of UNMET.md.
 
 ## Figures and the unmet list
@@ -206,9 +218,12 @@ re-simulation, the routed block, and the table of gates (`reports/gates.md`: eac
 its limit, its just-past cases on both sides, its damaged copies and the reason each is
 caught). Committed reports carry no run times or absolute paths, so `make all` on a clean
 clone leaves `git status` clean; stage and tool times go to `build/stage_times.md` and
-the CI log. `UNMET.md` is the one list of figures not yet met; CI prints it, and each
-gate consults it by key (a miss that is not listed fails, and so does a listed figure
-that now passes).
+the CI log. `UNMET.md` is the one list of what is not met yet; CI prints it. Its figures
+table is consulted by each gate by key (a miss that is not listed fails, and so does a
+listed figure that now passes). Its deliverables table holds every key of spec.yaml
+`deliverables` not built and proven: `ucharge/deliverables.py` ties each key to what
+proves it, and `tests/test_00_deliverables.py` fails on a built key still listed and on
+an unbuilt key not listed.
 
 ## How the gates decide
 

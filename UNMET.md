@@ -1,16 +1,60 @@
-# Figures not yet met
+# Not met yet
 
-The one list of figures the library does not meet yet. CI prints it on every run; no
-release is cut while it holds a row. Each gate consults this list by key: a figure that
-misses fails CI unless its row is here, and a listed figure that passes fails CI until its
-row is removed (ucharge/unmet.py).
+The one list of what the library does not meet yet: figures that miss their limit or
+target, and every deliverable of the specification (spec.yaml `deliverables`, SPEC.md
+"Definitions: Deliverables") not built and proven yet. CI prints it on every run; no
+release is cut while it holds a row.
+
+## Figures
+
+Each gate consults this table by key: a figure that misses fails CI unless its row is here,
+and a listed figure that passes fails CI until its row is removed (ucharge/unmet.py).
 
 | key | figure | limit | measured | where |
 |---|---|---|---|---|
 | `eel_fall_transition` | Y/YB fall_transition of the EEL outputs, eel_buf and eel_in (return to zero, 80-20 %): the rail follows CK down only to about 1 V and PULSE finishes the fall in the wait quarter | phase_sdc max_transition 8.0 ns | eel_buf 8.76-10.18 ns tt, 8.77-10.17 ns ss; eel_in 8.85-10.23 ns tt, 8.87-10.24 ns ss (tables over CK transition 4.8-7.5 ns) | views/lib, block STA (max slew) |
 | `eel_buf_sites_max` | eel_buf width in placement sites (spec.yaml targets; the kit's thick-oxide six-transistor and2_1 takes 7) | 7 sites | 9 sites (4.32 x 4.07 um, 17.58 um2) | cells: tests/test_12_area.py |
-| `energy_ratio_eel_adiabatic_to_static` | EEL chain energy per stage and cycle, CK and PULSE both from adiabatic sources (net), over the static inv_3v3 chain's: routed, extracted rows of use case 1 (spec.yaml targets) | 0.75 at 25 MHz, 0.40 at 250 kHz (tt and ss) | tt 0.98 (25 MHz), 0.44 (250 kHz); ss 1.08, 0.42 | reports/energy.md, tests/test_sim_energy.py |
-| `energy_ratio_eel_to_static` | the same with PULSE as it is driven: VDD x the charge a square driver's pull-up gives the PULSE nets (pins and four cells' worth of track per stage, about 11-15 fF) | 0.80 at 25 MHz, 0.45 at 250 kHz (tt and ss) | tt 3.76 (25 MHz), 3.20 (250 kHz); ss 4.46, 3.75 | reports/energy.md, tests/test_sim_energy.py |
-| `residual_fmax_hz` | highest sweep frequency up to which every counted output of the routed EEL chain keeps the 50 mV wait residual (spec.yaml targets) | 50 MHz at tt and ss | tt 25 MHz (57.1 mV at 50 MHz); ss 2.5 MHz (60.3 mV at 25 MHz) | reports/energy.md, tests/test_sim_energy.py |
-| `eel_chain_wait_residual` | wait residual of the counted stages of the routed EEL row (acceptance, 50 mV): every Y -> next A hop is routed on met1 under PULSE2; stage 2's runs under its own PULSE track, which couples PULSE2's fall into the floating rail after MNR lets go; stage 3's Y, not under its own track, also misses at ss (a lone eel_buf chain already reaches 48.5 mV at ss) | 50 mV at 25 MHz and 250 kHz, tt and ss | ss 25 MHz 60.3 mV (stage 2 Y), 55.9 mV (stage 3 Y); tt 25 MHz 44.8 mV; 250 kHz 18.8 mV tt, 21.6 mV ss | reports/energy.md, tests/test_sim_energy.py |
-| `eel_in_row_wait_residual` | wait residual of eel_in's rails in the routed EEL row: they carry only stage 0's inputs and wire (4-6 fF, no 10 fF load), so PULSE3's fall leaves about twice the voltage (eel_in alone with 10 fF: 41.5 mV tt, 47.1 mV ss at 25 MHz) | 50 mV at 25 MHz and 250 kHz, tt and ss | tt 91.2 mV at 25 MHz (46.2 mV at 250 kHz); ss 101.8 mV at 25 MHz (44.2 mV at 250 kHz) | reports/energy.md, tests/test_sim_energy.py |
+| `energy_ratio_eel_adiabatic_to_static` | EEL chain energy per stage and cycle, CK and PULSE both from adiabatic sources (net), over the static inv_3v3 chain's: routed, extracted rows of use case 1 (spec.yaml targets) | 0.75 at 25 MHz, 0.40 at 250 kHz (tt and ss) | tt 0.96 (25 MHz), 0.44 (250 kHz); ss 1.06, 0.42 | reports/energy.md, tests/test_sim_energy.py |
+| `energy_ratio_eel_to_static` | the same with PULSE as it is driven: VDD x the charge a square driver's pull-up gives the PULSE nets (pins and four cells' worth of track per stage, about 11-15 fF) | 0.80 at 25 MHz, 0.45 at 250 kHz (tt and ss) | tt 3.72 (25 MHz), 3.17 (250 kHz); ss 4.42, 3.73 | reports/energy.md, tests/test_sim_energy.py |
+| `residual_fmax_hz` | highest sweep frequency up to which every counted output of the routed EEL chain keeps the 50 mV wait residual (spec.yaml targets) | 50 MHz at tt and ss | tt 100 MHz (46.9 mV at 100 MHz, met); ss 25 MHz (50.7 mV on stage 2 at 50 MHz) | reports/energy.md, tests/test_sim_energy.py |
+| `eel_in_row_wait_residual` | wait residual of eel_in's rails in the routed EEL row: they carry only stage 0's inputs and wire (4-6 fF, no 10 fF load), so PULSE3's fall leaves more than twice the voltage (eel_in alone with 10 fF: 28.4 mV tt, 30.5 mV ss at 25 MHz, reports/energy.md) | 50 mV at 25 MHz and 250 kHz, tt and ss | tt 74.1 mV at 25 MHz (41.9 mV at 250 kHz); ss 79.4 mV at 25 MHz (39.0 mV at 250 kHz) | reports/energy.md, tests/test_sim_energy.py |
+
+## Deliverables not built and proven
+
+Every key of spec.yaml `deliverables` that is not built and proven. `ucharge/deliverables.py`
+ties each key to what proves it (a cell: built by the library with its committed views; any
+other key: the tests that prove it); `tests/test_00_deliverables.py` fails on a built key
+still listed here and on an unbuilt key missing from here.
+
+| key | deliverable | SPEC.md | missing |
+|---|---|---|---|
+| `eel_and2` | logic leaf A & B, dual-rail EEL | Use case 2 | not drawn: no generator, schematic, views or tests |
+| `eel_or2` | logic leaf A \| B, dual-rail EEL | Use case 2 | not drawn: no generator, schematic, views or tests |
+| `eel_xor2` | logic leaf A ^ B, dual-rail EEL | Use case 2 | not drawn: no generator, schematic, views or tests |
+| `eel_maj3` | carry leaf, majority of A, B, C | Use case 2 | not drawn: no generator, schematic, views or tests |
+| `eel_aoi21` | asymmetric leaf !((A1 & A2) \| B1) | Use case 2 | not drawn: no generator, schematic, views or tests |
+| `latch_3v3` | static output capture latch (latch group, D/G constraints, D->Q, G->Q, G min_pulse_width) | Use case 2 | not drawn: no generator, schematic, views or tests |
+| `uc1_eel_residual` | every EEL output within 50 mV over the last 10 % of every wait quarter, at every load from the pin's Liberty min_capacitance up | Use case 1; Definitions: Residual | the counted stages of the routed EEL row meet it (41.3 mV worst, ss 25 MHz), eel_in's lightly loaded rails in the row do not (figure row `eel_in_row_wait_residual`); the Liberty files state no min_capacitance, no bench runs the residual over loads from it, and no block check brings a lightly loaded EEL output net up to it |
+| `uc2_phase_alignment` | inverting buffers inserted so that every gate's inputs arrive on its phase | Use case 2 | no adder4 netlist to align; the phase rule (ucharge/flow/phase_rule.py) checks a netlist but nothing inserts buffers |
+| `uc2_vectors_after_latch` | all 512 operand and carry-in vectors against a Python golden model after the latch, extracted macro, tt and ss | Use case 2 | adder4 is not built |
+| `uc2_macro_lef` | adder4 LEF regenerated and compared with the committed one | Use case 2 | adder4 is not built |
+| `uc2_macro_liberty` | Liberty of adder4's static pins regenerated and compared | Use case 2 | adder4 is not built |
+| `uc2_block_around_macro` | static interface cells routed by OpenROAD around adder4 with the spec's `sdc` | Use case 2 | adder4 is not built |
+| `uc3_one_contact_of_pair` | every doubled pair of every cell, one contact deleted: DRC 0, LVS match, figures within the regeneration tolerance | Use case 3 | one pair only (eel_buf's A poly contact), DRC and LVS only: no other pair or cell, no simulation of the damaged cell |
+| `uc3_every_contact_of_node` | every contact of one node deleted: caught by LVS with netgen's reason and by simulation | Use case 3 | caught by LVS only (eel_buf's gY contact, inv_3v3's output contacts); no simulation |
+| `uc3_aoi21_a1_b1_swap` | A1 and B1 of eel_aoi21 swapped: caught by LVS and by simulation | Use case 3 | eel_aoi21 is not built |
+| `uc3_mnr1_drain_cut` | MNR1's drain cut: caught by LVS with netgen's reason and by simulation | Use case 3 | caught by LVS only ("circuits differ"); no simulation |
+| `ci_order` | a later stage runs only once every earlier stage has passed; a stage left unrun is reported and fails CI | The CI check | `ucharge/stages.py` runs every stage whatever the earlier ones returned |
+| `ci_no_logic_dc_test` | tap and fill cells get a stated DC or transient test | The CI check, item 4 | they get connectivity tests by extraction and netgen (the tap strip, the fill row), no DC or transient simulation |
+| `ci_damages` | every damaged copy of item 8 caught | The CI check, item 8 | no asymmetric cell to swap inputs of (eel_aoi21), and the two LVS damages below |
+| `ci_just_past` | item 9: just-past cases on each side, one item failing while the rest pass, min and max unequal in both orders | The CI check, item 9 | the energy bench reduces its corners, frequencies, stages and rails to one verdict per UNMET key, so a new miss at another item of a listed key passes; the swing, settled and routed-row residual window reductions have no case with unequal samples inside one window, so a min taken for a max there passes |
+| `ci_independent` | every reported figure compared with an independent simulation | The CI check, item 10 | Liberty entries and energy.csv are; the lone chains' residual, settled level and swing (reports/chain.md) and the sizing sweep (docs/sizing.md) are not |
+| `ci_minutes` | CI within 60 minutes on two cores | The CI check | 4312 s (71.9 min) measured on two cores (taskset -c 0,1) for the main this change starts from |
+| `dmg_asymmetric_inputs_swapped` | two inputs of an asymmetric cell swapped, caught | The CI check, item 8 | eel_aoi21 is not built; the A/AB swaps of eel_buf and ecrl_buf stand in |
+| `dmg_lvs_w_or_l_past_tolerance` | LVS alone fails one device's W or L just past the kit netgen setup's tolerance, both sides | The CI check, item 8 | only MN1's W at +2 % (fails) and +0.5 % (passes): no case just past 1 %, none below, none on L |
+| `dmg_lvs_subckt_ports_swapped` | LVS alone fails a schematic with two ports swapped in its .subckt line | The CI check, item 8 | the strip and block schematics take each instance's node order from the same .subckt line, so the swap cancels; no test |
+| `pulse_driver_cell` | a PULSE driver cell counted in the energy figures | Next release | not started (PULSE square energy is the cost of record) |
+| `operation_5v` | 5 V operation | Next release | not started |
+| `clock_driver_study` | four-phase clock-driver study | Next release | not started |
+| `corner_ff_n40C_3v60` | corner ff, -40 C, 3.6 V | Next release | not characterised or simulated |
+| `corner_tt_025C_5v00` | corner tt, 25 C, 5.0 V | Next release | not characterised or simulated |

@@ -1,6 +1,6 @@
 # eel_buf sizing
 
-Re-run everything below with one command (about 3.5 minutes, two ngspice processes):
+Re-run everything below with one command (about 3 minutes, two ngspice processes):
 
     PYTHONPATH=. .venv/bin/python -m ucharge.sim.sizing
 
@@ -22,12 +22,13 @@ with 10 fF on each output. Those widths are not a target in themselves; what the
    must pull YB down while MP1 (gate at Y = 0) already conducts from the rising CK;
    the pull-down needs a lower resistance than the PMOS.
 3. **MNR empties the rail in wait.** The rail left at about |Vtp| after recover must
-   reach CK's 0 V within the PULSE plateau (0.6 of a quarter, 6 ns at 25 MHz).
+   reach CK's 0 V within the PULSE plateau (0.3 of a quarter, 3 ns at 25 MHz: spec.yaml's
+   10 % guard and 10 % rise before it, its slow 40 % fall and 10 % guard after it).
 
 With SKY130 g5v0d10v5 at 3.3 V (R_on table below): R_p of a 1.0 um PMOS is about
 7.5 kohm, so R_p C for roughly 12 fF is about 0.1 ns, 1% of the ramp; a 0.65 um NMOS is
 about 3.6 kohm, half the PMOS, so condition 2 holds with margin; MNR's R C is about
-50 ps against a 6 ns plateau, so condition 3 holds by two orders of magnitude. The
+50 ps against a 3 ns plateau, so condition 3 holds by well over an order of magnitude. The
 paper's widths scaled to L = 0.5 (6.25 / 3.1 / 1.25 um) would not fit the row and buy
 nothing: the load, not the devices, sets the node. The row (4.07 um) allows
 W_p <= 1.0 um and W_n <= 0.65 um, and MN and MNR share one diffusion strip, so
@@ -42,7 +43,8 @@ the discharge at the plateau's start). Swing: lowest high level reached in mid-h
 Energy: net V*I integral of the CK (PULSE) sources over the measured cycles, per cycle
 and stage. Off-row points show trends only. The PULSE energy is a small net of large
 exchanges and depends on the step: at the 12.5 ps used here it reads a few percent high
-(first point, tt: 0.441 fJ; 0.422 fJ at 5 ps), alike for every point, so the ranking holds.
+(first point, tt, measured under the earlier 10 % PULSE edges: 0.441 fJ; 0.422 fJ at 5 ps),
+alike for every point, so the ranking holds.
 
 <!-- sweep: begin -->
 | corner | R_on N W=0.42 kohm | R_on N W=0.65 kohm | R_on P W=0.5 kohm | R_on P W=1.0 kohm |
@@ -52,22 +54,22 @@ exchanges and depends on the step: at the 12.5 ps used here it reads a few perce
 
 | corner | W_p | W_n | W_nr | row | residual mV (worst) | settled mV | swing V | CK fJ/cycle/stage | PULSE fJ/cycle/stage |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_3v30 | 1.0 | 0.65 | 0.65 | yes | 54.5 | 7.1 | 3.300 | 34.96 | 0.441 |
-| tt_025C_3v30 | 1.0 | 0.55 | 0.55 | yes | 48.3 | 7.5 | 3.300 | 34.00 | 0.383 |
-| tt_025C_3v30 | 1.0 | 0.42 | 0.42 | yes, **schematic** | 39.9 | 9.7 | 3.300 | 32.78 | 0.307 |
-| tt_025C_3v30 | 0.75 | 0.65 | 0.65 | yes | 54.9 | 7.1 | 3.300 | 37.39 | 0.503 |
-| tt_025C_3v30 | 0.75 | 0.42 | 0.42 | yes | 40.2 | 9.7 | 3.300 | 35.01 | 0.354 |
-| tt_025C_3v30 | 0.5 | 0.42 | 0.42 | yes | 40.5 | 9.8 | 3.300 | 39.63 | 0.409 |
-| tt_025C_3v30 | 1.0 | 0.65 | 0.42 | off-row | 39.7 | 10.7 | 3.300 | 33.93 | 0.309 |
-| tt_025C_3v30 | 2.0 | 1.0 | 1.0 | off-row | 71.6 | 6.8 | 3.300 | 34.46 | 0.486 |
-| ss_100C_3v30 | 1.0 | 0.65 | 0.65 | yes | 58.8 | 12.0 | 3.300 | 36.21 | 0.467 |
-| ss_100C_3v30 | 1.0 | 0.55 | 0.55 | yes | 52.8 | 15.6 | 3.300 | 35.24 | 0.407 |
-| ss_100C_3v30 | 1.0 | 0.42 | 0.42 | yes, **schematic** | 44.4 | 29.4 | 3.300 | 34.01 | 0.329 |
-| ss_100C_3v30 | 0.75 | 0.65 | 0.65 | yes | 59.2 | 12.0 | 3.300 | 39.45 | 0.536 |
-| ss_100C_3v30 | 0.75 | 0.42 | 0.42 | yes | 44.8 | 30.3 | 3.300 | 37.01 | 0.383 |
-| ss_100C_3v30 | 0.5 | 0.42 | 0.42 | yes | 45.1 | 32.5 | 3.300 | 43.17 | 0.451 |
-| ss_100C_3v30 | 1.0 | 0.65 | 0.42 | off-row | 44.3 | 33.1 | 3.300 | 35.15 | 0.333 |
-| ss_100C_3v30 | 2.0 | 1.0 | 1.0 | off-row | 75.6 | 9.4 | 3.300 | 34.89 | 0.475 |
+| tt_025C_3v30 | 1.0 | 0.65 | 0.65 | yes | 39.8 | 7.1 | 3.300 | 34.23 | 0.414 |
+| tt_025C_3v30 | 1.0 | 0.55 | 0.55 | yes | 34.9 | 7.5 | 3.300 | 33.34 | 0.360 |
+| tt_025C_3v30 | 1.0 | 0.42 | 0.42 | yes, **schematic** | 28.3 | 9.7 | 3.300 | 32.21 | 0.290 |
+| tt_025C_3v30 | 0.75 | 0.65 | 0.65 | yes | 40.1 | 7.1 | 3.300 | 36.61 | 0.476 |
+| tt_025C_3v30 | 0.75 | 0.42 | 0.42 | yes | 28.5 | 9.7 | 3.300 | 34.41 | 0.337 |
+| tt_025C_3v30 | 0.5 | 0.42 | 0.42 | yes | 28.7 | 9.8 | 3.300 | 38.98 | 0.392 |
+| tt_025C_3v30 | 1.0 | 0.65 | 0.42 | off-row | 28.4 | 10.7 | 3.300 | 33.37 | 0.293 |
+| tt_025C_3v30 | 2.0 | 1.0 | 1.0 | off-row | 54.1 | 6.8 | 3.300 | 33.62 | 0.442 |
+| ss_100C_3v30 | 1.0 | 0.65 | 0.65 | yes | 41.2 | 12.0 | 3.300 | 35.30 | 0.436 |
+| ss_100C_3v30 | 1.0 | 0.55 | 0.55 | yes | 36.6 | 15.6 | 3.300 | 34.41 | 0.382 |
+| ss_100C_3v30 | 1.0 | 0.42 | 0.42 | yes, **schematic** | 30.3 | 29.4 | 3.300 | 33.28 | 0.310 |
+| ss_100C_3v30 | 0.75 | 0.65 | 0.65 | yes | 41.4 | 12.0 | 3.300 | 38.49 | 0.505 |
+| ss_100C_3v30 | 0.75 | 0.42 | 0.42 | yes | 30.5 | 30.3 | 3.300 | 36.23 | 0.364 |
+| ss_100C_3v30 | 0.5 | 0.42 | 0.42 | yes | 30.7 | 32.5 | 3.300 | 42.33 | 0.432 |
+| ss_100C_3v30 | 1.0 | 0.65 | 0.42 | off-row | 30.6 | 33.1 | 3.300 | 34.44 | 0.315 |
+| ss_100C_3v30 | 2.0 | 1.0 | 1.0 | off-row | 54.5 | 9.4 | 3.300 | 33.88 | 0.426 |
 <!-- sweep: end -->
 
 ## What the sweep says
@@ -92,18 +94,21 @@ The schematic (its row is marked in the table) uses **W_p = 1.0 um** and
 
 - W_p = 1.0 um is the row maximum and the lowest-energy PMOS in the row.
 - W_n = W_nr = 0.42 um, the narrowest device in the sweep, gives the lowest residual
-  in the row (39.9 mV tt, 44.4 mV ss against 50 mV) and the lowest CK and PULSE energy,
+  in the row (28.3 mV tt, 30.3 mV ss against 50 mV) and the lowest CK and PULSE energy,
   with full swing and correct logic at both corners (conditions 2 and 3 above still
   hold: R_on of 0.42 um NMOS is below the 1.0 um PMOS's at both corners). Its cost is one
   contact per MN/MNR terminal: a 0.42 um strip has no room for two (the spec asks for two
   only where a terminal has room).
-- The earlier point W_n = W_nr = 0.65 um (two contacts per terminal) fails the residual
-  gate at both corners (54.5 mV tt, 58.8 mV ss); 0.55 um passes tt but not ss. Keeping
-  W_n = 0.65 with W_nr = 0.42 would pass too, but needs a notched strip that the row
-  template does not have.
+- With the specification's slow PULSE fall the wider points meet the residual on the
+  schematic too: W_n = W_nr = 0.65 um (two contacts per terminal) reads 39.8 mV tt and
+  41.2 mV ss, 0.55 um 34.9 / 36.6 mV. They cost more CK and PULSE energy and keep a
+  third of the margin or less; under the PULSE edges of an earlier draft (10 % of a
+  quarter each way) 0.65 um failed at both corners (54.5 mV tt, 58.8 mV ss), and this
+  point was chosen then. Keeping W_n = 0.65 with W_nr = 0.42 reads like 0.42 um, but
+  needs a notched strip that the row template does not have.
 
-The margin is small: 5.6 mV at ss on the schematic, and less on the Magic-extracted
-layout (`python -m ucharge.sim.chain --extracted`, reports/chain.md: 48.9 mV worst at ss
-when this was written), because the layout adds wiring coupling from PULSE to the rails,
-which couples the same PULSE fall onto the floating rail. Keeping the PULSE wire away from Y
-and YB (or shielding it) is part of the sizing.
+The margin is 19.7 mV at ss on the schematic and less on the Magic-extracted layout
+(`python -m ucharge.sim.chain --extracted`, reports/chain.md: 34.4 mV worst at ss when
+this was written), because the layout adds wiring coupling from PULSE to the rails, which
+couples the same PULSE fall onto the floating rail; routed rows add more (reports/energy.md).
+Keeping the PULSE wire away from Y and YB (or shielding it) is part of the sizing.

@@ -15,29 +15,29 @@ Residual: max |V| over the last 10% of every measured wait quarter (gate <= 50 m
 
 | corner | stage | rail | residual mV | settled mV | high level V | gate |
 |---|---|---|---|---|---|---|
-| tt_025C_3v30 | 0 | Y | 40.31 | 25.68 | 3.300 | pass |
-| tt_025C_3v30 | 0 | YB | 40.70 | 23.55 | 3.300 | pass |
-| tt_025C_3v30 | 1 | Y | 41.70 | 25.32 | 3.300 | pass |
-| tt_025C_3v30 | 1 | YB | 41.87 | 23.26 | 3.300 | pass |
-| tt_025C_3v30 | 2 | Y | 42.04 | 25.39 | 3.300 | pass |
-| tt_025C_3v30 | 2 | YB | 42.16 | 23.34 | 3.300 | pass |
-| tt_025C_3v30 | 3 | Y | 42.32 | 18.79 | 3.300 | pass |
-| tt_025C_3v30 | 3 | YB | 42.51 | 17.28 | 3.300 | pass |
-| ss_100C_3v30 | 0 | Y | 45.67 | 90.84 | 3.300 | pass |
-| ss_100C_3v30 | 0 | YB | 46.08 | 83.34 | 3.300 | pass |
-| ss_100C_3v30 | 1 | Y | 47.92 | 90.95 | 3.300 | pass |
-| ss_100C_3v30 | 1 | YB | 47.97 | 83.81 | 3.300 | pass |
-| ss_100C_3v30 | 2 | Y | 48.46 | 91.26 | 3.300 | pass |
-| ss_100C_3v30 | 2 | YB | 48.37 | 84.10 | 3.300 | pass |
-| ss_100C_3v30 | 3 | Y | 48.29 | 67.17 | 3.300 | pass |
-| ss_100C_3v30 | 3 | YB | 48.35 | 61.06 | 3.300 | pass |
+| tt_025C_3v30 | 0 | Y | 28.89 | 25.72 | 3.300 | pass |
+| tt_025C_3v30 | 0 | YB | 29.08 | 23.58 | 3.300 | pass |
+| tt_025C_3v30 | 1 | Y | 30.26 | 25.32 | 3.300 | pass |
+| tt_025C_3v30 | 1 | YB | 30.06 | 23.26 | 3.300 | pass |
+| tt_025C_3v30 | 2 | Y | 30.68 | 25.40 | 3.300 | pass |
+| tt_025C_3v30 | 2 | YB | 30.45 | 23.34 | 3.300 | pass |
+| tt_025C_3v30 | 3 | Y | 29.00 | 18.80 | 3.300 | pass |
+| tt_025C_3v30 | 3 | YB | 29.19 | 17.29 | 3.300 | pass |
+| ss_100C_3v30 | 0 | Y | 31.61 | 91.03 | 3.300 | pass |
+| ss_100C_3v30 | 0 | YB | 31.87 | 83.50 | 3.300 | pass |
+| ss_100C_3v30 | 1 | Y | 33.78 | 90.99 | 3.300 | pass |
+| ss_100C_3v30 | 1 | YB | 33.16 | 83.85 | 3.300 | pass |
+| ss_100C_3v30 | 2 | Y | 34.42 | 91.31 | 3.300 | pass |
+| ss_100C_3v30 | 2 | YB | 33.63 | 84.15 | 3.300 | pass |
+| ss_100C_3v30 | 3 | Y | 31.42 | 67.21 | 3.300 | pass |
+| ss_100C_3v30 | 3 | YB | 31.52 | 61.09 | 3.300 | pass |
 
 Swing: the lowest high level. CK energy: net V*I of the CK sources over the measured cycles, per cycle and stage (the PULSE energy needs a finer step than this bench's; see the independent Liberty bench).
 
 | corner | swing V | of VDD | CK energy fJ/cycle/stage |
 |---|---|---|---|
-| tt_025C_3v30 | 3.300 | 100.0% | 39.88 |
-| ss_100C_3v30 | 3.300 | 100.0% | 44.40 |
+| tt_025C_3v30 | 3.300 | 100.0% | 39.81 |
+| ss_100C_3v30 | 3.300 | 100.0% | 44.19 |
 
 Verilog match (logic value sign(Y-YB), valid if |Y-YB| >= VDD/2, at the middle of every hold quarter of every measured cycle, vs Icarus on `views/verilog/eel_buf.v`):
 
@@ -66,7 +66,7 @@ Swing gate (reduced swing): high level >= 0.95 VDD (3.135 V) and low level <= 0.
 | ss_100C_3v30 | 1 | YB | 1154.10 | 3.300 | 2.70 | pass |
 | ss_100C_3v30 | 2 | Y | 1157.31 | 3.300 | 2.27 | pass |
 | ss_100C_3v30 | 2 | YB | 1156.69 | 3.300 | 2.88 | pass |
-| ss_100C_3v30 | 3 | Y | 1155.38 | 3.300 | -0.87 | pass |
+| ss_100C_3v30 | 3 | Y | 1155.37 | 3.300 | -0.87 | pass |
 | ss_100C_3v30 | 3 | YB | 1153.23 | 3.300 | -0.90 | pass |
 
 Swing: the lowest high level, and the highest low level. CK energy: net V*I of the CK sources over the measured cycles, per cycle and stage.
@@ -87,29 +87,29 @@ Residual: max |V| over the last 10% of every measured wait quarter (gate <= 50 m
 
 | corner | stage | rail | residual mV | settled mV | high level V | gate |
 |---|---|---|---|---|---|---|
-| tt_025C_3v30 | 0 | Y | 39.45 | 33.95 | 3.300 | pass |
-| tt_025C_3v30 | 0 | YB | 39.59 | 44.63 | 3.300 | pass |
-| tt_025C_3v30 | 1 | Y | 41.68 | 25.56 | 3.300 | pass |
-| tt_025C_3v30 | 1 | YB | 41.78 | 23.50 | 3.300 | pass |
-| tt_025C_3v30 | 2 | Y | 42.04 | 25.40 | 3.300 | pass |
-| tt_025C_3v30 | 2 | YB | 42.16 | 23.35 | 3.300 | pass |
-| tt_025C_3v30 | 3 | Y | 42.32 | 18.79 | 3.300 | pass |
-| tt_025C_3v30 | 3 | YB | 42.51 | 17.28 | 3.300 | pass |
-| ss_100C_3v30 | 0 | Y | 44.29 | 127.68 | 3.300 | pass |
-| ss_100C_3v30 | 0 | YB | 44.82 | 121.47 | 3.300 | pass |
-| ss_100C_3v30 | 1 | Y | 47.89 | 92.13 | 3.300 | pass |
-| ss_100C_3v30 | 1 | YB | 47.85 | 85.02 | 3.300 | pass |
-| ss_100C_3v30 | 2 | Y | 48.46 | 91.31 | 3.300 | pass |
-| ss_100C_3v30 | 2 | YB | 48.37 | 84.16 | 3.300 | pass |
-| ss_100C_3v30 | 3 | Y | 48.29 | 67.17 | 3.300 | pass |
-| ss_100C_3v30 | 3 | YB | 48.35 | 61.06 | 3.300 | pass |
+| tt_025C_3v30 | 0 | Y | 28.30 | 33.98 | 3.300 | pass |
+| tt_025C_3v30 | 0 | YB | 29.08 | 31.73 | 3.300 | pass |
+| tt_025C_3v30 | 1 | Y | 30.24 | 25.57 | 3.300 | pass |
+| tt_025C_3v30 | 1 | YB | 30.00 | 23.51 | 3.300 | pass |
+| tt_025C_3v30 | 2 | Y | 30.68 | 25.41 | 3.300 | pass |
+| tt_025C_3v30 | 2 | YB | 30.45 | 23.36 | 3.300 | pass |
+| tt_025C_3v30 | 3 | Y | 29.00 | 18.80 | 3.300 | pass |
+| tt_025C_3v30 | 3 | YB | 29.19 | 17.29 | 3.300 | pass |
+| ss_100C_3v30 | 0 | Y | 30.71 | 127.86 | 3.300 | pass |
+| ss_100C_3v30 | 0 | YB | 32.06 | 121.61 | 3.300 | pass |
+| ss_100C_3v30 | 1 | Y | 33.76 | 92.15 | 3.300 | pass |
+| ss_100C_3v30 | 1 | YB | 33.08 | 85.05 | 3.300 | pass |
+| ss_100C_3v30 | 2 | Y | 34.42 | 91.36 | 3.300 | pass |
+| ss_100C_3v30 | 2 | YB | 33.63 | 84.21 | 3.300 | pass |
+| ss_100C_3v30 | 3 | Y | 31.42 | 67.21 | 3.300 | pass |
+| ss_100C_3v30 | 3 | YB | 31.52 | 61.09 | 3.300 | pass |
 
 Swing: the lowest high level. CK energy: net V*I of the CK sources over the measured cycles, per cycle and stage (the PULSE energy needs a finer step than this bench's; see the independent Liberty bench).
 
 | corner | swing V | of VDD | CK energy fJ/cycle/stage |
 |---|---|---|---|
-| tt_025C_3v30 | 3.300 | 100.0% | 40.32 |
-| ss_100C_3v30 | 3.300 | 100.0% | 44.70 |
+| tt_025C_3v30 | 3.300 | 100.0% | 40.30 |
+| ss_100C_3v30 | 3.300 | 100.0% | 44.55 |
 
 Verilog match (logic value sign(Y-YB), valid if |Y-YB| >= VDD/2, at the middle of every hold quarter of every measured cycle, vs Icarus on `views/verilog/eel_in.v`, `views/verilog/eel_buf.v`):
 

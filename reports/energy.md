@@ -11,7 +11,7 @@ Written by `python -m ucharge.sim.energy_bench` (`make all`, step `energy`); SPE
 - Sizing (W/L um): eel_buf MP1 p 1.0/0.5, MP2 p 1.0/0.5, MN1 n 0.42/0.5, MN2 n 0.42/0.5, MNR1 n 0.42/0.5, MNR2 n 0.42/0.5; ecrl_buf is eel_buf without MNR1/MNR2; the static reference inv_3v3 MP p 1.0/0.5, MN n 0.42/0.5, the inverter whose PMOS and NMOS are eel_buf's MP and MN.
 - Data: PRBS7 (x^7+x^6+1, seed 0x5b, msb first) on the block input D, a static level with 100 ps edges at every frequency: bit c from c*T + 2.5*T/4 in the power-clocked rows (the middle of CK3's wait quarter, before eel_in evaluates), from c*T in the static row. Bits 0-19: 10110111101100011010. 4 warm-up and 16 measured cycles; counted stage s carries bit c-1 in cycle c.
 - Loads: 10 fF from every counted output rail (y0..y3, yb0..yb3) and the dummy's (y4, yb4) to VGND; the driver's rails (yd, ybd) carry only stage 0's inputs and their wire.
-- Sources: CK0..3 trapezoids of equal quarters (evaluate, hold, recover, wait), CK(k+1) a quarter after CK(k); PULSE(k) in CK(k)'s wait quarter (10 % guard, 10 % edges); VPWR 3.3 V DC. The static row's eight tracks are tied to 0 V.
+- Sources: CK0..3 trapezoids of equal quarters (evaluate, hold, recover, wait), CK(k+1) a quarter after CK(k); PULSE(k) in CK(k)'s wait quarter (10% guard, 10% rise, 40% fall of a quarter, then low to the quarter's end); VPWR 3.3 V DC. The static row's eight tracks are tied to 0 V.
 - Netlists: each routed block's merged GDS extracted whole by Magic, flat, with R and C at the corner's extract style (flow.energy_blocks; no floating node, every clock pin on its track):
   - eel tt: `energy/blocks/eel/pex/tt_025C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 166.2 fF)
   - eel ss: `energy/blocks/eel/pex/ss_100C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 216.4 fF)
@@ -36,20 +36,20 @@ In a routed row every cell of phase k hangs on the one CK(k) and PULSE(k) track,
 
 | chain | corner | frequency | clock | PULSE net | PULSE square | PULSE square, whole cycle | VPWR | eel_in alone | residual mV | Verilog mismatches |
 |---|---|---|---|---|---|---|---|---|---|---|
-| eel | tt | 250 kHz | 16.19 | 3.65 | 129.02 | 171.59 | 1.84 | 30.70 | 18.8 | 0 |
-| eel | tt | 2.5 MHz | 21.51 | 3.73 | 129.04 | 171.56 | 1.72 | 35.70 | 25.2 | 0 |
-| eel | tt | 25 MHz | 39.99 | 4.02 | 129.09 | 171.52 | 1.71 | 51.94 | 44.8 | 0 |
-| eel | tt | 50 MHz | 54.27 | 4.22 | 129.10 | 171.47 | 1.71 | 64.15 | 57.1 | 0 |
-| eel | tt | 100 MHz | 78.17 | 4.52 | 129.15 | 171.31 | 1.71 | 84.41 | 70.7 | 0 |
-| eel | ss | 250 kHz | 16.08 | 4.55 | 166.03 | 220.70 | 2.01 | 31.11 | 21.6 | 0 |
-| eel | ss | 2.5 MHz | 21.91 | 4.64 | 166.01 | 220.66 | 1.87 | 36.42 | 31.8 | 0 |
-| eel | ss | 25 MHz | 46.55 | 5.02 | 166.05 | 220.65 | 1.86 | 56.63 | 60.3 | 0 |
-| eel | ss | 50 MHz | 66.38 | 5.28 | 166.10 | 220.59 | 1.86 | 72.34 | 75.7 | 0 |
-| eel | ss | 100 MHz | 99.47 | 5.72 | 166.17 | 220.55 | 1.86 | 98.44 | 90.7 | 0 |
-| ecrl | tt | 250 kHz | 31.39 | 2.84 | 77.82 | 104.79 | 1.90 | 30.70 | 1033.5 | 0 |
-| ecrl | tt | 25 MHz | 35.54 | 2.91 | 77.81 | 104.68 | 1.79 | 51.94 | 1207.0 | 0 |
-| ecrl | ss | 250 kHz | 18.62 | 3.37 | 101.13 | 134.35 | 2.12 | 31.11 | 949.3 | 0 |
-| ecrl | ss | 25 MHz | 42.35 | 3.48 | 101.13 | 134.18 | 1.98 | 56.63 | 1157.7 | 0 |
+| eel | tt | 250 kHz | 16.90 | 2.91 | 127.34 | 168.31 | 1.84 | 30.63 | 19.4 | 0 |
+| eel | tt | 2.5 MHz | 22.14 | 2.98 | 127.37 | 168.25 | 1.72 | 35.56 | 24.4 | 0 |
+| eel | tt | 25 MHz | 39.98 | 3.31 | 127.49 | 167.61 | 1.71 | 51.20 | 34.6 | 0 |
+| eel | tt | 50 MHz | 53.63 | 3.54 | 127.51 | 167.56 | 1.71 | 62.82 | 37.9 | 0 |
+| eel | tt | 100 MHz | 76.82 | 3.82 | 127.54 | 167.73 | 1.71 | 82.25 | 46.9 | 0 |
+| eel | ss | 250 kHz | 17.00 | 3.63 | 163.96 | 216.28 | 2.01 | 31.03 | 18.1 | 0 |
+| eel | ss | 2.5 MHz | 22.68 | 3.72 | 163.96 | 216.20 | 1.87 | 36.24 | 25.5 | 0 |
+| eel | ss | 25 MHz | 46.36 | 4.17 | 164.12 | 215.48 | 1.86 | 55.60 | 41.3 | 0 |
+| eel | ss | 50 MHz | 65.42 | 4.46 | 164.15 | 215.52 | 1.86 | 70.58 | 50.7 | 0 |
+| eel | ss | 100 MHz | 97.99 | 4.81 | 164.19 | 215.89 | 1.86 | 95.98 | 64.4 | 0 |
+| ecrl | tt | 250 kHz | 31.78 | 2.27 | 76.53 | 103.44 | 1.90 | 30.63 | 1034.8 | 0 |
+| ecrl | tt | 25 MHz | 36.02 | 2.36 | 76.55 | 103.16 | 1.79 | 51.20 | 1208.3 | 0 |
+| ecrl | ss | 250 kHz | 19.05 | 2.72 | 99.55 | 132.60 | 2.12 | 31.03 | 952.0 | 0 |
+| ecrl | ss | 25 MHz | 42.81 | 2.87 | 99.61 | 132.15 | 1.98 | 55.60 | 1161.2 | 0 |
 | static | tt | 250 kHz |  |  |  |  | 45.45 |  |  | 0 |
 | static | tt | 2.5 MHz |  |  |  |  | 45.38 |  |  | 0 |
 | static | tt | 25 MHz |  |  |  |  | 44.96 |  |  | 0 |
@@ -67,18 +67,18 @@ Per stage and cycle at the same corner, frequency, data and loads; the static ch
 
 | corner | frequency | EEL adiabatic (clock + PULSE, both net) | EEL with PULSE as driven (clock + PULSE square) | ECRL (clock + PULSE, both net) | EEL clock only |
 |---|---|---|---|---|---|
-| tt | 25 MHz | 0.98 | 3.76 | 0.86 | 0.89 |
-| tt | 250 kHz | 0.44 | 3.20 | 0.75 | 0.36 |
-| ss | 25 MHz | 1.08 | 4.46 | 0.96 | 0.98 |
-| ss | 250 kHz | 0.42 | 3.75 | 0.45 | 0.33 |
+| tt | 25 MHz | 0.96 | 3.72 | 0.85 | 0.89 |
+| tt | 250 kHz | 0.44 | 3.17 | 0.75 | 0.37 |
+| ss | 25 MHz | 1.06 | 4.42 | 0.96 | 0.97 |
+| ss | 250 kHz | 0.42 | 3.73 | 0.45 | 0.35 |
 
 Targets (spec.yaml `targets`): EEL adiabatic / static at most 0.75 at 25 MHz, 0.4 at 250 kHz; EEL with PULSE as driven / static at most 0.8 at 25 MHz, 0.45 at 250 kHz.
 
-- `energy_ratio_eel_adiabatic_to_static`: missed (UNMET.md): tt 25 MHz 0.98; tt 250 kHz 0.44; ss 25 MHz 1.08; ss 250 kHz 0.42
-- `energy_ratio_eel_to_static`: missed (UNMET.md): tt 25 MHz 3.76; tt 250 kHz 3.20; ss 25 MHz 4.46; ss 250 kHz 3.75
-- `residual_fmax_hz`: missed (UNMET.md): tt 25 MHz; ss 2.5 MHz
-- `eel_chain_wait_residual`: missed (UNMET.md): tt 25 MHz 44.8 mV; tt 250 kHz 18.8 mV; ss 25 MHz 60.3 mV; ss 250 kHz 21.6 mV
-- `eel_in_row_wait_residual`: missed (UNMET.md): tt 25 MHz 91.2 mV; tt 250 kHz 46.2 mV; ss 25 MHz 101.8 mV; ss 250 kHz 44.2 mV
+- `energy_ratio_eel_adiabatic_to_static`: missed (UNMET.md): tt 25 MHz 0.96; tt 250 kHz 0.44; ss 25 MHz 1.06; ss 250 kHz 0.42
+- `energy_ratio_eel_to_static`: missed (UNMET.md): tt 25 MHz 3.72; tt 250 kHz 3.17; ss 25 MHz 4.42; ss 250 kHz 3.73
+- `residual_fmax_hz`: missed (UNMET.md): tt 100 MHz; ss 25 MHz
+- `eel_chain_wait_residual`: met: tt 25 MHz 34.6 mV; tt 250 kHz 19.4 mV; ss 25 MHz 41.3 mV; ss 250 kHz 18.1 mV
+- `eel_in_row_wait_residual`: missed (UNMET.md): tt 25 MHz 74.1 mV; tt 250 kHz 41.9 mV; ss 25 MHz 79.4 mV; ss 250 kHz 39.0 mV
 
 ## Crossover frequencies
 
@@ -86,27 +86,27 @@ Where an EEL curve crosses the static chain's over the sweep (interpolated in lo
 
 | corner | curve | crosses static at | below static at |
 |---|---|---|---|
-| tt | EEL clock only | 31.8 MHz | 250 kHz, 2.5 MHz, 25 MHz |
-| tt | EEL adiabatic (clock + PULSE net) | 26.2 MHz | 250 kHz, 2.5 MHz, 25 MHz |
+| tt | EEL clock only | 32.2 MHz | 250 kHz, 2.5 MHz, 25 MHz |
+| tt | EEL adiabatic (clock + PULSE net) | 27.2 MHz | 250 kHz, 2.5 MHz, 25 MHz |
 | tt | EEL clock + PULSE square | none | none |
-| ss | EEL clock only | 26 MHz | 250 kHz, 2.5 MHz, 25 MHz |
-| ss | EEL adiabatic (clock + PULSE net) | 17.6 MHz | 250 kHz, 2.5 MHz |
+| ss | EEL clock only | 26.2 MHz | 250 kHz, 2.5 MHz, 25 MHz |
+| ss | EEL adiabatic (clock + PULSE net) | 19.1 MHz | 250 kHz, 2.5 MHz |
 | ss | EEL clock + PULSE square | none | none |
 
 Energy per stage and cycle over the sweep (fJ):
 
 | corner | frequency | EEL clock | EEL adiabatic | EEL clock + PULSE square | static | EEL residual mV (stages) | eel_in residual mV (row) |
 |---|---|---|---|---|---|---|---|
-| tt | 250 kHz | 16.19 | 19.85 | 145.21 | 45.45 | 18.8 | 46.2 |
-| tt | 2.5 MHz | 21.51 | 25.24 | 150.55 | 45.38 | 25.2 | 60.4 |
-| tt | 25 MHz | 39.99 | 44.00 | 169.07 | 44.96 | 44.8 | 91.2 |
-| tt | 50 MHz | 54.27 | 58.48 | 183.36 | 44.93 | 57.1 | 110.3 |
-| tt | 100 MHz | 78.17 | 82.68 | 207.31 | 44.93 | 70.7 | 138.0 |
-| ss | 250 kHz | 16.08 | 20.63 | 182.11 | 48.57 | 21.6 | 44.2 |
-| ss | 2.5 MHz | 21.91 | 26.54 | 187.92 | 48.32 | 31.8 | 61.7 |
-| ss | 25 MHz | 46.55 | 51.57 | 212.60 | 47.66 | 60.3 | 101.8 |
-| ss | 50 MHz | 66.38 | 71.66 | 232.48 | 47.64 | 75.7 | 126.7 |
-| ss | 100 MHz | 99.47 | 105.19 | 265.64 | 47.64 | 90.7 | 158.3 |
+| tt | 250 kHz | 16.90 | 19.81 | 144.24 | 45.45 | 19.4 | 41.9 |
+| tt | 2.5 MHz | 22.14 | 25.12 | 149.51 | 45.38 | 24.4 | 54.3 |
+| tt | 25 MHz | 39.98 | 43.29 | 167.47 | 44.96 | 34.6 | 74.1 |
+| tt | 50 MHz | 53.63 | 57.17 | 181.14 | 44.93 | 37.9 | 85.0 |
+| tt | 100 MHz | 76.82 | 80.65 | 204.36 | 44.93 | 46.9 | 100.1 |
+| ss | 250 kHz | 17.00 | 20.63 | 180.95 | 48.57 | 18.1 | 39.0 |
+| ss | 2.5 MHz | 22.68 | 26.40 | 186.64 | 48.32 | 25.5 | 53.9 |
+| ss | 25 MHz | 46.36 | 50.53 | 210.48 | 47.66 | 41.3 | 79.4 |
+| ss | 50 MHz | 65.42 | 69.88 | 229.58 | 47.64 | 50.7 | 93.6 |
+| ss | 100 MHz | 97.99 | 102.80 | 262.18 | 47.64 | 64.4 | 113.3 |
 
 ## Per source (fJ per cycle, the row's totals)
 
@@ -114,29 +114,29 @@ The eight tracks couple, so energy moves between the CK and PULSE sources and fr
 
 | chain | corner | frequency | CK0 | CK1 | CK2 | CK3 | PULSE0 | PULSE1 | PULSE2 | PULSE3 | PULSE0 fC | PULSE1 fC | PULSE2 fC | PULSE3 fC | VPWR |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| eel | tt | 250 kHz | -10.41 | 24.82 | 21.49 | 61.26 | -0.63 | -0.60 | 0.27 | 22.87 | 49.5 | 54.9 | 56.2 | 73.9 | 11.01 |
-| eel | tt | 25 MHz | 38.40 | 53.75 | 50.44 | 97.32 | -0.00 | -0.21 | 0.64 | 23.67 | 49.6 | 55.0 | 56.3 | 73.9 | 10.26 |
-| eel | ss | 250 kHz | -18.91 | 27.02 | 21.44 | 66.94 | -0.57 | -0.93 | 1.04 | 27.74 | 62.4 | 70.3 | 74.9 | 94.3 | 12.08 |
-| eel | ss | 25 MHz | 41.52 | 63.90 | 58.82 | 115.05 | 0.15 | -0.43 | 1.54 | 28.87 | 62.4 | 70.3 | 74.9 | 94.3 | 11.16 |
-| ecrl | tt | 250 kHz | 39.21 | 39.40 | 40.76 | 68.99 | -0.81 | -0.01 | 0.48 | 17.36 | 23.3 | 34.1 | 34.2 | 49.9 | 11.39 |
-| ecrl | tt | 25 MHz | 48.93 | 44.74 | 39.94 | 79.65 | -0.79 | -0.02 | 0.47 | 17.79 | 23.3 | 34.1 | 34.2 | 49.9 | 10.75 |
-| ecrl | ss | 250 kHz | -2.86 | 28.09 | 24.46 | 62.05 | -1.71 | -0.04 | 1.12 | 20.85 | 31.1 | 44.8 | 45.0 | 62.9 | 12.73 |
-| ecrl | ss | 25 MHz | 52.47 | 55.68 | 48.02 | 97.94 | -1.68 | -0.03 | 1.08 | 21.51 | 31.1 | 44.8 | 45.0 | 62.9 | 11.87 |
+| eel | tt | 250 kHz | -5.77 | 24.57 | 21.33 | 61.28 | -0.47 | -0.45 | 0.30 | 18.06 | 49.5 | 54.9 | 56.2 | 70.9 | 11.01 |
+| eel | tt | 25 MHz | 41.47 | 52.71 | 49.52 | 96.18 | 0.20 | 0.00 | 0.76 | 18.92 | 49.6 | 55.0 | 56.3 | 71.0 | 10.26 |
+| eel | ss | 250 kHz | -13.22 | 26.61 | 21.23 | 67.37 | -0.42 | -0.70 | 0.97 | 21.92 | 62.5 | 70.3 | 74.7 | 90.7 | 12.08 |
+| eel | ss | 25 MHz | 44.98 | 62.37 | 57.33 | 113.51 | 0.35 | -0.13 | 1.64 | 23.15 | 62.4 | 70.3 | 74.8 | 90.9 | 11.15 |
+| ecrl | tt | 250 kHz | 42.11 | 39.17 | 40.53 | 68.84 | -0.62 | 0.05 | 0.47 | 13.73 | 23.3 | 34.1 | 34.2 | 47.6 | 11.38 |
+| ecrl | tt | 25 MHz | 52.52 | 44.68 | 39.72 | 79.21 | -0.55 | 0.05 | 0.47 | 14.16 | 23.3 | 34.0 | 34.2 | 47.6 | 10.75 |
+| ecrl | ss | 250 kHz | 0.92 | 27.52 | 24.07 | 61.81 | -1.32 | 0.09 | 1.05 | 16.51 | 31.1 | 44.8 | 44.9 | 60.1 | 12.72 |
+| ecrl | ss | 25 MHz | 56.59 | 55.54 | 47.56 | 97.14 | -1.14 | 0.10 | 1.07 | 17.17 | 31.1 | 44.8 | 44.9 | 60.2 | 11.86 |
 
 eel_in alone (fJ per cycle):
 
 | corner | frequency | CK | PULSE net | PULSE square | VPWR | e_driver |
 |---|---|---|---|---|---|---|
-| tt | 250 kHz | 20.10 | 0.20 | 64.25 | 10.39 | 30.70 |
-| tt | 2.5 MHz | 25.14 | 0.32 | 64.31 | 10.24 | 35.70 |
-| tt | 25 MHz | 41.02 | 0.69 | 64.37 | 10.23 | 51.94 |
-| tt | 50 MHz | 53.00 | 0.93 | 64.40 | 10.23 | 64.15 |
-| tt | 100 MHz | 73.03 | 1.16 | 64.43 | 10.22 | 84.41 |
-| ss | 250 kHz | 19.43 | 0.20 | 80.13 | 11.48 | 31.11 |
-| ss | 2.5 MHz | 24.94 | 0.34 | 80.20 | 11.14 | 36.42 |
-| ss | 25 MHz | 44.71 | 0.81 | 80.28 | 11.11 | 56.63 |
-| ss | 50 MHz | 60.18 | 1.04 | 80.31 | 11.11 | 72.34 |
-| ss | 100 MHz | 86.08 | 1.26 | 80.35 | 11.10 | 98.44 |
+| tt | 250 kHz | 20.04 | 0.20 | 64.01 | 10.39 | 30.63 |
+| tt | 2.5 MHz | 25.00 | 0.32 | 64.07 | 10.24 | 35.56 |
+| tt | 25 MHz | 40.29 | 0.68 | 64.13 | 10.23 | 51.20 |
+| tt | 50 MHz | 51.68 | 0.91 | 64.16 | 10.23 | 62.82 |
+| tt | 100 MHz | 70.90 | 1.13 | 64.19 | 10.22 | 82.25 |
+| ss | 250 kHz | 19.35 | 0.20 | 79.93 | 11.48 | 31.03 |
+| ss | 2.5 MHz | 24.75 | 0.34 | 80.00 | 11.14 | 36.24 |
+| ss | 25 MHz | 43.70 | 0.79 | 80.07 | 11.11 | 55.60 |
+| ss | 50 MHz | 58.45 | 1.02 | 80.10 | 11.11 | 70.58 |
+| ss | 100 MHz | 83.66 | 1.22 | 80.15 | 11.10 | 95.98 |
 
 ## Wait residual
 
@@ -144,23 +144,23 @@ Max |V| over the last 10 % of every measured wait quarter (after PULSE has falle
 
 | chain | corner | frequency | driver yd/ybd Y / YB | stage 0 Y / YB | stage 1 Y / YB | stage 2 Y / YB | stage 3 Y / YB | dummy Y / YB |
 |---|---|---|---|---|---|---|---|---|
-| eel | tt | 25 MHz | 91.2 / 70.1 | 37.9 / 32.8 | 39.9 / 36.3 | 44.8 / 41.6 | 44.0 / 36.3 | 39.5 / 40.0 |
-| eel | tt | 250 kHz | 46.2 / 34.5 | 14.9 / 12.4 | 15.9 / 14.5 | 18.2 / 18.8 | 18.2 / 14.1 | 16.0 / 16.3 |
-| eel | ss | 25 MHz | 101.8 / 74.8 | 42.6 / 36.5 | 46.0 / 41.1 | 60.3 / 45.7 | 55.9 / 40.5 | 44.8 / 45.3 |
-| eel | ss | 250 kHz | 44.2 / 32.0 | 14.3 / 11.6 | 15.6 / 14.1 | 21.6 / 17.6 | 20.4 / 13.3 | 15.4 / 15.7 |
-| ecrl | tt | 25 MHz | 79.7 / 71.2 | 987.2 / 991.9 | 1200.0 / 1204.8 | 1202.5 / 1181.3 | 1207.0 / 1201.8 | 1207.6 / 1208.6 |
-| ecrl | tt | 250 kHz | 39.0 / 34.5 | 826.9 / 838.4 | 1027.2 / 1029.4 | 1029.5 / 1003.4 | 1033.5 / 1025.9 | 1036.4 / 1037.4 |
-| ecrl | ss | 25 MHz | 82.0 / 74.4 | 944.8 / 947.1 | 1140.2 / 1157.6 | 1149.2 / 1131.2 | 1157.7 / 1150.9 | 1157.5 / 1162.4 |
-| ecrl | ss | 250 kHz | 33.2 / 29.6 | 780.6 / 799.5 | 933.8 / 947.2 | 942.1 / 916.8 | 949.3 / 939.2 | 951.1 / 956.5 |
+| eel | tt | 25 MHz | 74.1 / 58.6 | 26.5 / 17.3 | 27.1 / 25.8 | 31.3 / 34.6 | 31.7 / 23.7 | 25.9 / 26.6 |
+| eel | tt | 250 kHz | 41.9 / 33.0 | 12.9 / 7.7 | 13.3 / 12.9 | 15.7 / 19.4 | 16.1 / 11.5 | 13.1 / 13.5 |
+| eel | ss | 25 MHz | 79.4 / 62.0 | 29.2 / 19.1 | 30.0 / 28.5 | 41.3 / 36.0 | 39.8 / 24.6 | 28.0 / 28.6 |
+| eel | ss | 250 kHz | 39.0 / 30.6 | 11.9 / 6.9 | 12.4 / 12.3 | 18.1 / 17.5 | 17.8 / 10.2 | 12.1 / 12.4 |
+| ecrl | tt | 25 MHz | 62.2 / 57.8 | 987.1 / 993.3 | 1202.8 / 1206.7 | 1204.5 / 1183.6 | 1208.3 / 1204.3 | 1207.8 / 1208.6 |
+| ecrl | tt | 250 kHz | 34.1 / 31.9 | 827.1 / 840.2 | 1030.0 / 1031.1 | 1031.5 / 1005.9 | 1034.8 / 1028.6 | 1036.6 / 1037.5 |
+| ecrl | ss | 25 MHz | 59.9 / 57.0 | 944.9 / 949.9 | 1145.9 / 1161.2 | 1153.2 / 1135.8 | 1160.3 / 1155.5 | 1157.9 / 1162.5 |
+| ecrl | ss | 250 kHz | 27.8 / 26.2 | 781.8 / 805.1 | 939.3 / 950.4 | 945.9 / 921.8 | 952.0 / 943.8 | 951.5 / 956.6 |
 
-- Residual fmax at tt (every counted EEL output within 50 mV at every sweep frequency up to it): 25 MHz (target 50 MHz).
-- Residual fmax at ss (every counted EEL output within 50 mV at every sweep frequency up to it): 2.5 MHz (target 50 MHz).
-- Worst counted output at tt 25 MHz: stage 2 Y, 44.8 mV.
-- Worst counted output at tt 250 kHz: stage 2 YB, 18.8 mV.
-- Worst counted output at ss 25 MHz: stage 2 Y, 60.3 mV.
-- Worst counted output at ss 250 kHz: stage 2 Y, 21.6 mV.
+- Residual fmax at tt (every counted EEL output within 50 mV at every sweep frequency up to it): 100 MHz (target 50 MHz).
+- Residual fmax at ss (every counted EEL output within 50 mV at every sweep frequency up to it): 25 MHz (target 50 MHz).
+- Worst counted output at tt 25 MHz: stage 2 YB, 34.6 mV.
+- Worst counted output at tt 250 kHz: stage 2 YB, 19.4 mV.
+- Worst counted output at ss 25 MHz: stage 2 Y, 41.3 mV.
+- Worst counted output at ss 250 kHz: stage 2 Y, 18.1 mV.
 - Routed wires under a PULSE track (met1 at a track's height, routed.def): y0 under PULSE2 1.92 um; y1 under PULSE2 1.92 um; y2 under PULSE2 1.92 um; y3 under PULSE2 1.92 um; yd under PULSE2 2.88 um. Under its own stage's PULSE track: y2 (s2 on PULSE2: 1.92 um): PULSE's fall couples into that floating rail after MNR has let go.
-- eel_in's rails in the row carry stage 0's inputs and their wire (yd 4.01 fF, ybd 5.79 fF of extracted wiring at tt), not the bench's 10 fF, so the same charge from PULSE3's fall leaves a larger voltage. eel_in alone with 10 fF per rail: tt 25 MHz 41.5 mV, tt 250 kHz 17.1 mV, ss 25 MHz 47.1 mV, ss 250 kHz 16.5 mV.
+- eel_in's rails in the row carry stage 0's inputs and their wire (yd 4.01 fF, ybd 5.79 fF of extracted wiring at tt), not the bench's 10 fF, so the same charge from PULSE3's fall leaves a larger voltage. eel_in alone with 10 fF per rail: tt 25 MHz 28.4 mV, tt 250 kHz 14.5 mV, ss 25 MHz 30.5 mV, ss 250 kHz 13.4 mV.
 
 ## Physical cross-checks
 
@@ -168,10 +168,10 @@ PULSE square energy against the capacitance the PULSE sources charge (fF, whole 
 
 | chain | corner | cells on PULSE | pins (Liberty) | tracks' wiring | total | extracted PULSE wiring | MNR gates | expected fJ | e_pulse_square fJ | off |
 |---|---|---|---|---|---|---|---|---|---|---|
-| eel | tt | 6 | 28.85 | 39.94 | 68.79 | 60.57 | 8.21 | 124.85 | 129.09 | +3.4 % |
-| eel | ss | 6 | 36.60 | 52.01 | 88.61 | 80.55 | 8.06 | 160.83 | 166.05 | +3.3 % |
-| ecrl | tt | 1 | 5.21 | 35.93 | 41.14 | 39.73 | 1.42 | 74.68 | 77.81 | +4.2 % |
-| ecrl | ss | 1 | 6.47 | 47.09 | 53.56 | 52.17 | 1.39 | 97.22 | 101.13 | +4.0 % |
+| eel | tt | 6 | 28.85 | 39.94 | 68.79 | 60.57 | 8.21 | 124.85 | 127.49 | +2.1 % |
+| eel | ss | 6 | 36.60 | 52.01 | 88.61 | 80.55 | 8.06 | 160.83 | 164.12 | +2.0 % |
+| ecrl | tt | 1 | 5.21 | 35.93 | 41.14 | 39.73 | 1.42 | 74.68 | 76.55 | +2.5 % |
+| ecrl | ss | 1 | 6.47 | 47.09 | 53.56 | 52.17 | 1.39 | 97.22 | 99.61 | +2.5 % |
 
 Static chain against C x VDD^2 x rising edges of its switched nodes (C: the extracted net, the bench's load, the gate part of the inverter it drives, less the driving inverter's own Y wiring), plus each inverter's Liberty internal energy per input edge (its own output charge and crowbar; -6.900 fJ A rising, 35.949 fJ A falling at 0.1 ns at tt), per stage and cycle. Tolerance 10%. C x VDD^2 of the whole nets alone (the driving inverter's Y wiring kept in) leaves out each inverter's drain junctions, its gate-drain overlap and its crowbar, which the extracted netlist holds as devices, not capacitors: e_dc is above it by more than the tolerance, so the gate counts the Liberty internal energy instead of the driver's own wiring.
 
@@ -188,39 +188,39 @@ EEL clock energy per stage and cycle (fJ; the slower clock must cost less):
 
 | corner | at 250 kHz | at 25 MHz |
 |---|---|---|
-| tt | 16.19 | 39.99 |
-| ss | 16.08 | 46.55 |
+| tt | 16.90 | 39.98 |
+| ss | 17.00 | 46.36 |
 
 ## Time step
 
-Every CSV figure at tt with half the maximum step (a quarter / 800) in a process of its own: the largest move is 0.43 % (limit 1%).
+Every CSV figure at tt with half the maximum step (a quarter / 800) in a process of its own: the largest move is 0.45 % (limit 1%).
 
 | chain | frequency | figure | step | half step | moved |
 |---|---|---|---|---|---|
-| ecrl | 250 kHz | e_clock_fj | 31.393 | 31.504 | 0.35 % |
-| ecrl | 250 kHz | e_pulse_fj | 2.837 | 2.836 | 0.03 % |
-| ecrl | 250 kHz | e_pulse_square_fj | 77.822 | 77.818 | 0.00 % |
-| ecrl | 250 kHz | e_dc_fj | 1.898 | 1.904 | 0.35 % |
-| ecrl | 250 kHz | e_driver_fj | 30.699 | 30.713 | 0.05 % |
-| ecrl | 250 kHz | residual_mv | 1033.495 | 1033.497 | 0.00 % |
-| ecrl | 25 MHz | e_clock_fj | 35.543 | 35.566 | 0.06 % |
-| ecrl | 25 MHz | e_pulse_fj | 2.907 | 2.908 | 0.00 % |
-| ecrl | 25 MHz | e_pulse_square_fj | 77.813 | 77.812 | 0.00 % |
-| ecrl | 25 MHz | e_dc_fj | 1.792 | 1.791 | 0.02 % |
-| ecrl | 25 MHz | e_driver_fj | 51.942 | 51.962 | 0.04 % |
-| ecrl | 25 MHz | residual_mv | 1206.980 | 1206.981 | 0.00 % |
-| eel | 250 kHz | e_clock_fj | 16.193 | 16.224 | 0.19 % |
-| eel | 250 kHz | e_pulse_fj | 3.652 | 3.652 | 0.00 % |
-| eel | 250 kHz | e_pulse_square_fj | 129.017 | 129.016 | 0.00 % |
-| eel | 250 kHz | e_dc_fj | 1.835 | 1.828 | 0.38 % |
-| eel | 250 kHz | e_driver_fj | 30.699 | 30.713 | 0.05 % |
-| eel | 250 kHz | residual_mv | 18.782 | 18.863 | 0.43 % |
-| eel | 25 MHz | e_clock_fj | 39.986 | 40.010 | 0.06 % |
-| eel | 25 MHz | e_pulse_fj | 4.017 | 4.019 | 0.05 % |
-| eel | 25 MHz | e_pulse_square_fj | 129.086 | 129.080 | 0.00 % |
-| eel | 25 MHz | e_dc_fj | 1.710 | 1.709 | 0.02 % |
-| eel | 25 MHz | e_driver_fj | 51.942 | 51.962 | 0.04 % |
-| eel | 25 MHz | residual_mv | 44.790 | 44.807 | 0.04 % |
+| ecrl | 250 kHz | e_clock_fj | 31.775 | 31.888 | 0.35 % |
+| ecrl | 250 kHz | e_pulse_fj | 2.271 | 2.271 | 0.04 % |
+| ecrl | 250 kHz | e_pulse_square_fj | 76.527 | 76.524 | 0.00 % |
+| ecrl | 250 kHz | e_dc_fj | 1.896 | 1.903 | 0.38 % |
+| ecrl | 250 kHz | e_driver_fj | 30.632 | 30.642 | 0.03 % |
+| ecrl | 250 kHz | residual_mv | 1034.780 | 1034.782 | 0.00 % |
+| ecrl | 25 MHz | e_clock_fj | 36.021 | 36.043 | 0.06 % |
+| ecrl | 25 MHz | e_pulse_fj | 2.355 | 2.355 | 0.00 % |
+| ecrl | 25 MHz | e_pulse_square_fj | 76.546 | 76.545 | 0.00 % |
+| ecrl | 25 MHz | e_dc_fj | 1.792 | 1.791 | 0.04 % |
+| ecrl | 25 MHz | e_driver_fj | 51.198 | 51.216 | 0.03 % |
+| ecrl | 25 MHz | residual_mv | 1208.258 | 1208.260 | 0.00 % |
+| eel | 250 kHz | e_clock_fj | 16.902 | 16.932 | 0.18 % |
+| eel | 250 kHz | e_pulse_fj | 2.907 | 2.907 | 0.01 % |
+| eel | 250 kHz | e_pulse_square_fj | 127.336 | 127.336 | 0.00 % |
+| eel | 250 kHz | e_dc_fj | 1.836 | 1.828 | 0.45 % |
+| eel | 250 kHz | e_driver_fj | 30.632 | 30.642 | 0.03 % |
+| eel | 250 kHz | residual_mv | 19.407 | 19.416 | 0.04 % |
+| eel | 25 MHz | e_clock_fj | 39.979 | 40.002 | 0.06 % |
+| eel | 25 MHz | e_pulse_fj | 3.314 | 3.315 | 0.01 % |
+| eel | 25 MHz | e_pulse_square_fj | 127.489 | 127.483 | 0.00 % |
+| eel | 25 MHz | e_dc_fj | 1.710 | 1.709 | 0.05 % |
+| eel | 25 MHz | e_driver_fj | 51.198 | 51.216 | 0.03 % |
+| eel | 25 MHz | residual_mv | 34.594 | 34.597 | 0.01 % |
 | static | 250 kHz | e_dc_fj | 45.446 | 45.439 | 0.02 % |
 | static | 25 MHz | e_dc_fj | 44.964 | 44.934 | 0.07 % |
 

@@ -10,33 +10,33 @@ Checked: `reports/energy.csv`. Every entry within tolerance.
 
 | chain | corner | column | energy.csv | independent | tolerance | |
 |---|---|---|---|---|---|---|
-| ecrl | ss_100C_3v30 | e_clock_fj | 42.35 | 42.38 | 1.272 | ok |
-| ecrl | ss_100C_3v30 | e_pulse_fj | 3.479 | 3.479 | 0.1044 | ok |
-| ecrl | ss_100C_3v30 | e_pulse_square_fj | 101.1 | 101.1 | 3.034 | ok |
-| ecrl | ss_100C_3v30 | e_dc_fj | 1.978 | 1.976 | 0.1 | ok |
-| ecrl | ss_100C_3v30 | e_driver_fj | 56.63 | 56.68 | 1.7 | ok |
-| ecrl | ss_100C_3v30 | residual_mv | 1158 | 1158 | 34.73 | ok |
+| ecrl | ss_100C_3v30 | e_clock_fj | 42.8 | 42.83 | 1.285 | ok |
+| ecrl | ss_100C_3v30 | e_pulse_fj | 2.867 | 2.867 | 0.1 | ok |
+| ecrl | ss_100C_3v30 | e_pulse_square_fj | 99.61 | 99.6 | 2.988 | ok |
+| ecrl | ss_100C_3v30 | e_dc_fj | 1.977 | 1.975 | 0.1 | ok |
+| ecrl | ss_100C_3v30 | e_driver_fj | 55.6 | 55.64 | 1.669 | ok |
+| ecrl | ss_100C_3v30 | residual_mv | 1161 | 1161 | 34.83 | ok |
 | ecrl | ss_100C_3v30 | func_errors | 0 | 0 | 0 | ok |
-| ecrl | tt_025C_3v30 | e_clock_fj | 35.54 | 35.58 | 1.067 | ok |
-| ecrl | tt_025C_3v30 | e_pulse_fj | 2.907 | 2.909 | 0.1 | ok |
-| ecrl | tt_025C_3v30 | e_pulse_square_fj | 77.81 | 77.81 | 2.334 | ok |
-| ecrl | tt_025C_3v30 | e_dc_fj | 1.792 | 1.791 | 0.1 | ok |
-| ecrl | tt_025C_3v30 | e_driver_fj | 51.94 | 52 | 1.56 | ok |
-| ecrl | tt_025C_3v30 | residual_mv | 1207 | 1207 | 36.21 | ok |
+| ecrl | tt_025C_3v30 | e_clock_fj | 36.02 | 36.06 | 1.082 | ok |
+| ecrl | tt_025C_3v30 | e_pulse_fj | 2.355 | 2.356 | 0.1 | ok |
+| ecrl | tt_025C_3v30 | e_pulse_square_fj | 76.55 | 76.54 | 2.296 | ok |
+| ecrl | tt_025C_3v30 | e_dc_fj | 1.792 | 1.79 | 0.1 | ok |
+| ecrl | tt_025C_3v30 | e_driver_fj | 51.2 | 51.24 | 1.537 | ok |
+| ecrl | tt_025C_3v30 | residual_mv | 1208 | 1208 | 36.25 | ok |
 | ecrl | tt_025C_3v30 | func_errors | 0 | 0 | 0 | ok |
-| eel | ss_100C_3v30 | e_clock_fj | 46.55 | 46.58 | 1.397 | ok |
-| eel | ss_100C_3v30 | e_pulse_fj | 5.022 | 5.089 | 0.1527 | ok |
-| eel | ss_100C_3v30 | e_pulse_square_fj | 166.1 | 166 | 4.981 | ok |
-| eel | ss_100C_3v30 | e_dc_fj | 1.859 | 1.857 | 0.1 | ok |
-| eel | ss_100C_3v30 | e_driver_fj | 56.63 | 56.68 | 1.7 | ok |
-| eel | ss_100C_3v30 | residual_mv | 60.33 | 60.34 | 1.81 | ok |
+| eel | ss_100C_3v30 | e_clock_fj | 46.37 | 46.4 | 1.392 | ok |
+| eel | ss_100C_3v30 | e_pulse_fj | 4.169 | 4.21 | 0.1263 | ok |
+| eel | ss_100C_3v30 | e_pulse_square_fj | 164.1 | 164.1 | 4.923 | ok |
+| eel | ss_100C_3v30 | e_dc_fj | 1.858 | 1.856 | 0.1 | ok |
+| eel | ss_100C_3v30 | e_driver_fj | 55.6 | 55.64 | 1.669 | ok |
+| eel | ss_100C_3v30 | residual_mv | 41.26 | 41.26 | 1.238 | ok |
 | eel | ss_100C_3v30 | func_errors | 0 | 0 | 0 | ok |
-| eel | tt_025C_3v30 | e_clock_fj | 39.99 | 40.02 | 1.201 | ok |
-| eel | tt_025C_3v30 | e_pulse_fj | 4.017 | 4.051 | 0.1215 | ok |
-| eel | tt_025C_3v30 | e_pulse_square_fj | 129.1 | 129.1 | 3.872 | ok |
-| eel | tt_025C_3v30 | e_dc_fj | 1.71 | 1.709 | 0.1 | ok |
-| eel | tt_025C_3v30 | e_driver_fj | 51.94 | 52 | 1.56 | ok |
-| eel | tt_025C_3v30 | residual_mv | 44.79 | 44.81 | 1.344 | ok |
+| eel | tt_025C_3v30 | e_clock_fj | 39.98 | 40.02 | 1.2 | ok |
+| eel | tt_025C_3v30 | e_pulse_fj | 3.314 | 3.334 | 0.1 | ok |
+| eel | tt_025C_3v30 | e_pulse_square_fj | 127.5 | 127.5 | 3.825 | ok |
+| eel | tt_025C_3v30 | e_dc_fj | 1.71 | 1.707 | 0.1 | ok |
+| eel | tt_025C_3v30 | e_driver_fj | 51.2 | 51.24 | 1.537 | ok |
+| eel | tt_025C_3v30 | residual_mv | 34.59 | 34.6 | 1.038 | ok |
 | eel | tt_025C_3v30 | func_errors | 0 | 0 | 0 | ok |
 | static | ss_100C_3v30 | e_clock_fj | empty | empty |  | ok |
 | static | ss_100C_3v30 | e_pulse_fj | empty | empty |  | ok |
@@ -60,11 +60,11 @@ Per output the residual (mV; d the driver, 4 the dummy); the gross energies (max
 
 | chain | corner | residual per output (mV) | gross e_clock / e_pulse / e_dc (fJ) | e_pulse_square pull-up on / whole cycles (fJ) | eel_in CK / PULSE / VPWR (fJ) | samples, errors |
 |---|---|---|---|---|---|---|
-| eel | tt_025C_3v30 | d: 91.30, 0: 37.97, 1: 39.96, 2: 44.81, 3: 44.03, 4: 40.07 | 188.7 / 66.83 / 13.15 | 129.1 / 171.4 | 41.05 / 0.7057 / 10.24 | 64, 0 |
-| ecrl | tt_025C_3v30 | d: 79.81, 0: 991.95, 1: 1204.83, 2: 1202.47, 3: 1206.98, 4: 1208.55 | 161 / 40.32 / 10.56 | 77.81 / 104.6 | 41.05 / 0.7057 / 10.24 | 64, 0 |
+| eel | tt_025C_3v30 | d: 74.07, 0: 26.49, 1: 27.16, 2: 34.60, 3: 31.73, 4: 26.66 | 187.6 / 65.23 / 13.12 | 127.5 / 167.6 | 40.31 / 0.6883 / 10.24 | 64, 0 |
+| ecrl | tt_025C_3v30 | d: 62.17, 0: 993.32, 1: 1206.71, 2: 1204.50, 3: 1208.26, 4: 1208.65 | 160.6 / 39.04 / 10.6 | 76.54 / 103.1 | 40.31 / 0.6883 / 10.24 | 64, 0 |
 | static | tt_025C_3v30 | - | empty / empty / 45.53 | - | - | 64, 0 |
-| eel | ss_100C_3v30 | d: 101.92, 0: 42.59, 1: 46.05, 2: 60.34, 3: 55.86, 4: 45.34 | 222.9 / 85.81 / 14.73 | 166 / 220.5 | 44.73 / 0.8264 / 11.12 | 64, 0 |
-| ecrl | ss_100C_3v30 | d: 82.03, 0: 947.10, 1: 1157.58, 2: 1149.19, 3: 1157.67, 4: 1162.36 | 190.8 / 52.32 / 11.62 | 101.1 / 134.1 | 44.73 / 0.8264 / 11.12 | 64, 0 |
+| eel | ss_100C_3v30 | d: 79.37, 0: 29.21, 1: 30.00, 2: 41.26, 3: 39.82, 4: 28.58 | 221.4 / 83.88 / 14.67 | 164.1 / 215.4 | 43.73 / 0.8024 / 11.11 | 64, 0 |
+| ecrl | ss_100C_3v30 | d: 59.91, 0: 949.94, 1: 1161.16, 2: 1153.22, 3: 1160.32, 4: 1162.54 | 190.2 / 50.78 / 11.69 | 99.6 / 132.1 | 43.73 / 0.8024 / 11.11 | 64, 0 |
 | static | ss_100C_3v30 | - | empty / empty / 48.4 | - | - | 64, 0 |
 
 ## Damaged copies

@@ -34,36 +34,36 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | library operating_conditions voltage | 3.3 | 3.3 | spec.yaml | V | ok |
 | eel_buf area | 17.58 | 17.58 | GDS boundary | um2 | ok |
 | eel_buf area | 17.58 | 17.58 | LEF SIZE | um2 | ok |
-| eel_buf CK capacitance | 9.831 | 9.87 | independent | fF | ok |
-| eel_buf CK internal_power rise_power | 38.68 | 38.68 | independent | fJ | ok |
+| eel_buf CK capacitance | 9.798 | 9.838 | independent | fF | ok |
+| eel_buf CK internal_power rise_power | 37.94 | 37.93 | independent | fJ | ok |
 | eel_buf CK internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | eel_buf PULSE capacitance | 4.727 | 4.733 | independent | fF | ok |
-| eel_buf PULSE internal_power rise_power | 0.1964 | 0.1962 | independent | fJ | ok |
+| eel_buf PULSE internal_power rise_power | 0.2123 | 0.2124 | independent | fJ | ok |
 | eel_buf PULSE internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | eel_buf A capacitance | 1.523 | 1.523 | independent | fF | ok |
-| eel_buf A setup_rising rise_constraint | -1.533 | -1.535 | independent | ns | ok |
-| eel_buf A hold_rising fall_constraint | -1.548 | -1.548 | independent | ns | ok |
+| eel_buf A setup_rising rise_constraint | -1.523 | -1.524 | independent | ns | ok |
+| eel_buf A hold_rising fall_constraint | -1.616 | -1.618 | independent | ns | ok |
 | eel_buf AB capacitance | 1.528 | 1.528 | independent | fF | ok |
 | eel_buf AB setup_rising rise_constraint | -1.401 | -1.403 | independent | ns | ok |
-| eel_buf AB hold_rising fall_constraint | -1.504 | -1.505 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[0][0] | 0.8 | 0.8 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[0][1] | 1.1 | 1.1 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[0][2] | 1.546 | 1.546 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[1][0] | 0.8384 | 0.8384 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[1][1] | 1.18 | 1.18 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[1][2] | 1.688 | 1.688 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[2][0] | 0.8638 | 0.8638 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[2][1] | 1.253 | 1.253 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[2][2] | 1.832 | 1.832 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[0][0] | 2.269 | 2.269 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[0][1] | 2.096 | 2.096 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[0][2] | 1.908 | 1.908 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[1][0] | 2.929 | 2.929 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[1][1] | 2.722 | 2.722 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[1][2] | 2.462 | 2.462 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[2][0] | 3.771 | 3.771 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[2][1] | 3.526 | 3.526 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[2][2] | 3.202 | 3.202 | independent | ns | ok |
+| eel_buf AB hold_rising fall_constraint | -1.572 | -1.573 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[0][0] | 0.7945 | 0.7945 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[0][1] | 1.094 | 1.094 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[0][2] | 1.539 | 1.539 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[1][0] | 0.8324 | 0.8324 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[1][1] | 1.174 | 1.174 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[1][2] | 1.681 | 1.681 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[2][0] | 0.8573 | 0.8573 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[2][1] | 1.246 | 1.246 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[2][2] | 1.824 | 1.824 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[0][0] | 2.281 | 2.281 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[0][1] | 2.108 | 2.108 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[0][2] | 1.919 | 1.919 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[1][0] | 2.942 | 2.942 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[1][1] | 2.735 | 2.735 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[1][2] | 2.475 | 2.475 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[2][0] | 3.786 | 3.786 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[2][1] | 3.541 | 3.541 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[2][2] | 3.217 | 3.217 | independent | ns | ok |
 | eel_buf Y falling_edge cell_fall[0][0] | 0.1514 | 0.1514 | independent | ns | ok |
 | eel_buf Y falling_edge cell_fall[0][1] | 0.2713 | 0.2713 | independent | ns | ok |
 | eel_buf Y falling_edge cell_fall[0][2] | 0.5237 | 0.5237 | independent | ns | ok |
@@ -82,24 +82,24 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | eel_buf Y falling_edge fall_transition[2][0] | 10.12 | 10.12 | independent | ns | ok |
 | eel_buf Y falling_edge fall_transition[2][1] | 10.15 | 10.15 | independent | ns | ok |
 | eel_buf Y falling_edge fall_transition[2][2] | 10.18 | 10.18 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[0][0] | 0.7867 | 0.7867 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[0][1] | 1.09 | 1.09 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[0][2] | 1.54 | 1.54 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[1][0] | 0.8226 | 0.8226 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[1][1] | 1.169 | 1.169 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[1][2] | 1.681 | 1.681 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[2][0] | 0.8451 | 0.8451 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[2][1] | 1.24 | 1.24 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[2][2] | 1.824 | 1.824 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[0][0] | 2.266 | 2.266 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[0][1] | 2.092 | 2.092 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[0][2] | 1.901 | 1.901 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[1][0] | 2.927 | 2.927 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[1][1] | 2.718 | 2.718 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[1][2] | 2.456 | 2.456 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[2][0] | 3.77 | 3.77 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[2][1] | 3.523 | 3.523 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[2][2] | 3.197 | 3.197 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[0][0] | 0.7814 | 0.7814 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[0][1] | 1.085 | 1.085 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[0][2] | 1.534 | 1.534 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[1][0] | 0.8168 | 0.8168 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[1][1] | 1.163 | 1.163 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[1][2] | 1.674 | 1.674 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[2][0] | 0.8388 | 0.8388 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[2][1] | 1.233 | 1.233 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[2][2] | 1.816 | 1.816 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[0][0] | 2.278 | 2.278 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[0][1] | 2.104 | 2.104 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[0][2] | 1.912 | 1.912 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[1][0] | 2.939 | 2.939 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[1][1] | 2.731 | 2.731 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[1][2] | 2.469 | 2.469 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[2][0] | 3.784 | 3.784 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[2][1] | 3.537 | 3.537 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[2][2] | 3.211 | 3.211 | independent | ns | ok |
 | eel_buf YB falling_edge cell_fall[0][0] | 0.1467 | 0.1468 | independent | ns | ok |
 | eel_buf YB falling_edge cell_fall[0][1] | 0.2648 | 0.2648 | independent | ns | ok |
 | eel_buf YB falling_edge cell_fall[0][2] | 0.5147 | 0.5147 | independent | ns | ok |
@@ -203,37 +203,37 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | ecrl_buf YB falling_edge fall_transition[2][2] | 5.226 | 5.226 | independent | ns | ok |
 | eel_in area | 21.49 | 21.49 | GDS boundary | um2 | ok |
 | eel_in area | 21.49 | 21.49 | LEF SIZE | um2 | ok |
-| eel_in CK capacitance | 10.14 | 10.15 | independent | fF | ok |
-| eel_in CK internal_power rise_power | 41.04 | 41.04 | independent | fJ | ok |
+| eel_in CK capacitance | 10.11 | 10.12 | independent | fF | ok |
+| eel_in CK internal_power rise_power | 40.32 | 40.32 | independent | fJ | ok |
 | eel_in CK internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | eel_in PULSE capacitance | 5.213 | 5.211 | independent | fF | ok |
-| eel_in PULSE internal_power rise_power | 0.6857 | 0.6855 | independent | fJ | ok |
+| eel_in PULSE internal_power rise_power | 0.6692 | 0.6692 | independent | fJ | ok |
 | eel_in PULSE internal_power fall_power | 0 | 0 | independent | fJ | ok |
-| eel_in D capacitance | 5.926 | 5.925 | independent | fF | ok |
-| eel_in D internal_power rise_power | -8.868 | -8.869 | independent | fJ | ok |
-| eel_in D internal_power fall_power | 39.87 | 39.87 | independent | fJ | ok |
-| eel_in D setup_rising rise_constraint | 0.3467 | 0.3424 | independent | ns | ok |
-| eel_in D setup_rising fall_constraint | 0.4199 | 0.4149 | independent | ns | ok |
+| eel_in D capacitance | 5.925 | 5.925 | independent | fF | ok |
+| eel_in D internal_power rise_power | -8.871 | -8.871 | independent | fJ | ok |
+| eel_in D internal_power fall_power | 39.86 | 39.86 | independent | fJ | ok |
+| eel_in D setup_rising rise_constraint | 0.3809 | 0.3808 | independent | ns | ok |
+| eel_in D setup_rising fall_constraint | 0.4639 | 0.4597 | independent | ns | ok |
 | eel_in D hold_rising rise_constraint | 9.941 | 9.94 | independent | ns | ok |
 | eel_in D hold_rising fall_constraint | 9.883 | 9.881 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[0][0] | 0.7938 | 0.7938 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[0][1] | 1.095 | 1.095 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[0][2] | 1.543 | 1.543 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[1][0] | 0.8314 | 0.8314 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[1][1] | 1.175 | 1.175 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[1][2] | 1.684 | 1.684 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[2][0] | 0.8558 | 0.8558 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[2][1] | 1.247 | 1.247 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[2][2] | 1.828 | 1.828 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[0][0] | 2.272 | 2.272 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[0][1] | 2.098 | 2.098 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[0][2] | 1.908 | 1.908 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[1][0] | 2.932 | 2.932 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[1][1] | 2.724 | 2.724 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[1][2] | 2.463 | 2.463 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[2][0] | 3.775 | 3.775 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[2][1] | 3.528 | 3.528 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[2][2] | 3.203 | 3.203 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[0][0] | 0.7886 | 0.7886 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[0][1] | 1.089 | 1.089 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[0][2] | 1.536 | 1.536 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[1][0] | 0.8257 | 0.8257 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[1][1] | 1.169 | 1.169 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[1][2] | 1.677 | 1.677 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[2][0] | 0.8496 | 0.8496 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[2][1] | 1.24 | 1.24 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[2][2] | 1.82 | 1.82 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[0][0] | 2.283 | 2.283 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[0][1] | 2.109 | 2.109 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[0][2] | 1.919 | 1.919 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[1][0] | 2.945 | 2.945 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[1][1] | 2.737 | 2.737 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[1][2] | 2.475 | 2.475 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[2][0] | 3.789 | 3.789 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[2][1] | 3.543 | 3.543 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[2][2] | 3.218 | 3.218 | independent | ns | ok |
 | eel_in Y falling_edge cell_fall[0][0] | 0.2585 | 0.2585 | independent | ns | ok |
 | eel_in Y falling_edge cell_fall[0][1] | 0.3962 | 0.3962 | independent | ns | ok |
 | eel_in Y falling_edge cell_fall[0][2] | 0.6698 | 0.6698 | independent | ns | ok |
@@ -252,24 +252,24 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | eel_in Y falling_edge fall_transition[2][0] | 10.2 | 10.2 | independent | ns | ok |
 | eel_in Y falling_edge fall_transition[2][1] | 10.22 | 10.22 | independent | ns | ok |
 | eel_in Y falling_edge fall_transition[2][2] | 10.23 | 10.23 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[0][0] | 0.7844 | 0.7844 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[0][1] | 1.089 | 1.089 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[0][2] | 1.539 | 1.539 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[1][0] | 0.82 | 0.82 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[1][1] | 1.167 | 1.167 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[1][2] | 1.68 | 1.68 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[2][0] | 0.8422 | 0.8422 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[2][1] | 1.238 | 1.238 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[2][2] | 1.822 | 1.822 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[0][0] | 2.268 | 2.268 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[0][1] | 2.093 | 2.093 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[0][2] | 1.901 | 1.901 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[1][0] | 2.928 | 2.928 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[1][1] | 2.72 | 2.719 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[1][2] | 2.457 | 2.457 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[2][0] | 3.772 | 3.772 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[2][1] | 3.524 | 3.524 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[2][2] | 3.198 | 3.198 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[0][0] | 0.7793 | 0.7793 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[0][1] | 1.083 | 1.083 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[0][2] | 1.533 | 1.533 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[1][0] | 0.8144 | 0.8144 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[1][1] | 1.161 | 1.161 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[1][2] | 1.673 | 1.673 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[2][0] | 0.836 | 0.836 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[2][1] | 1.231 | 1.231 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[2][2] | 1.815 | 1.815 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[0][0] | 2.279 | 2.279 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[0][1] | 2.104 | 2.104 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[0][2] | 1.912 | 1.912 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[1][0] | 2.941 | 2.941 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[1][1] | 2.732 | 2.732 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[1][2] | 2.469 | 2.469 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[2][0] | 3.786 | 3.786 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[2][1] | 3.538 | 3.538 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[2][2] | 3.212 | 3.212 | independent | ns | ok |
 | eel_in YB falling_edge cell_fall[0][0] | 0.2548 | 0.2548 | independent | ns | ok |
 | eel_in YB falling_edge cell_fall[0][1] | 0.3925 | 0.3926 | independent | ns | ok |
 | eel_in YB falling_edge cell_fall[0][2] | 0.666 | 0.666 | independent | ns | ok |
@@ -294,13 +294,13 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | inv_3v3 area | 7.814 | 7.814 | GDS boundary | um2 | ok |
 | inv_3v3 area | 7.814 | 7.814 | LEF SIZE | um2 | ok |
 | inv_3v3 A capacitance | 3.843 | 3.843 | independent | fF | ok |
-| inv_3v3 A rise_capacitance | 3.841 | 3.843 | independent | fF | ok |
+| inv_3v3 A rise_capacitance | 3.842 | 3.843 | independent | fF | ok |
 | inv_3v3 A fall_capacitance | 3.844 | 3.843 | independent | fF | ok |
-| inv_3v3 A internal_power rise_power[0] | -6.469 | -6.506 | independent | fJ | ok |
+| inv_3v3 A internal_power rise_power[0] | -6.495 | -6.506 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[1] | -6.9 | -6.92 | independent | fJ | ok |
-| inv_3v3 A internal_power rise_power[2] | -6.715 | -6.722 | independent | fJ | ok |
+| inv_3v3 A internal_power rise_power[2] | -6.709 | -6.722 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[3] | -4.128 | -4.13 | independent | fJ | ok |
-| inv_3v3 A internal_power rise_power[4] | 3.581 | 3.578 | independent | fJ | ok |
+| inv_3v3 A internal_power rise_power[4] | 3.583 | 3.578 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[5] | 16.12 | 16.12 | independent | fJ | ok |
 | inv_3v3 A internal_power fall_power[0] | 36.34 | 36.32 | independent | fJ | ok |
 | inv_3v3 A internal_power fall_power[1] | 35.95 | 35.93 | independent | fJ | ok |
@@ -393,7 +393,7 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | inv_3v3 Y combinational rise_transition[5][4] | 0.5497 | 0.5496 | independent | ns | ok |
 | inv_3v3 Y combinational rise_transition[5][5] | 0.8147 | 0.8146 | independent | ns | ok |
 | inv_3v3 Y combinational rise_transition[5][6] | 1.1 | 1.1 | independent | ns | ok |
-| inv_3v3 Y combinational cell_fall[0][0] | 0.05585 | 0.05569 | independent | ns | ok |
+| inv_3v3 Y combinational cell_fall[0][0] | 0.05584 | 0.05569 | independent | ns | ok |
 | inv_3v3 Y combinational cell_fall[0][1] | 0.07422 | 0.07407 | independent | ns | ok |
 | inv_3v3 Y combinational cell_fall[0][2] | 0.1096 | 0.1095 | independent | ns | ok |
 | inv_3v3 Y combinational cell_fall[0][3] | 0.167 | 0.1669 | independent | ns | ok |
@@ -449,8 +449,8 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | inv_3v3 Y combinational fall_transition[1][4] | 0.3266 | 0.3265 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[1][5] | 0.6251 | 0.625 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[1][6] | 0.9236 | 0.9236 | independent | ns | ok |
-| inv_3v3 Y combinational fall_transition[2][0] | 0.06909 | 0.06848 | independent | ns | ok |
-| inv_3v3 Y combinational fall_transition[2][1] | 0.0898 | 0.08952 | independent | ns | ok |
+| inv_3v3 Y combinational fall_transition[2][0] | 0.06908 | 0.06848 | independent | ns | ok |
+| inv_3v3 Y combinational fall_transition[2][1] | 0.08979 | 0.08952 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[2][2] | 0.1237 | 0.1234 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[2][3] | 0.1857 | 0.1855 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[2][4] | 0.3266 | 0.3265 | independent | ns | ok |
@@ -463,7 +463,7 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | inv_3v3 Y combinational fall_transition[3][4] | 0.35 | 0.3499 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[3][5] | 0.6263 | 0.6263 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[3][6] | 0.9236 | 0.9236 | independent | ns | ok |
-| inv_3v3 Y combinational fall_transition[4][0] | 0.1519 | 0.1515 | independent | ns | ok |
+| inv_3v3 Y combinational fall_transition[4][0] | 0.1518 | 0.1515 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[4][1] | 0.1846 | 0.1844 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[4][2] | 0.2368 | 0.2367 | independent | ns | ok |
 | inv_3v3 Y combinational fall_transition[4][3] | 0.3102 | 0.31 | independent | ns | ok |
@@ -527,36 +527,36 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | library operating_conditions voltage | 3.3 | 3.3 | spec.yaml | V | ok |
 | eel_buf area | 17.58 | 17.58 | GDS boundary | um2 | ok |
 | eel_buf area | 17.58 | 17.58 | LEF SIZE | um2 | ok |
-| eel_buf CK capacitance | 12.35 | 12.4 | independent | fF | ok |
-| eel_buf CK internal_power rise_power | 42.77 | 42.77 | independent | fJ | ok |
+| eel_buf CK capacitance | 12.3 | 12.36 | independent | fF | ok |
+| eel_buf CK internal_power rise_power | 41.76 | 41.75 | independent | fJ | ok |
 | eel_buf CK internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | eel_buf PULSE capacitance | 6.026 | 6.026 | independent | fF | ok |
-| eel_buf PULSE internal_power rise_power | 0.2577 | 0.2575 | independent | fJ | ok |
+| eel_buf PULSE internal_power rise_power | 0.2671 | 0.2672 | independent | fJ | ok |
 | eel_buf PULSE internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | eel_buf A capacitance | 1.719 | 1.719 | independent | fF | ok |
-| eel_buf A setup_rising rise_constraint | -1.211 | -1.213 | independent | ns | ok |
-| eel_buf A hold_rising fall_constraint | -1.25 | -1.253 | independent | ns | ok |
+| eel_buf A setup_rising rise_constraint | -1.206 | -1.206 | independent | ns | ok |
+| eel_buf A hold_rising fall_constraint | -1.362 | -1.362 | independent | ns | ok |
 | eel_buf AB capacitance | 1.732 | 1.732 | independent | fF | ok |
-| eel_buf AB setup_rising rise_constraint | -1.055 | -1.055 | independent | ns | ok |
-| eel_buf AB hold_rising fall_constraint | -1.191 | -1.191 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[0][0] | 0.9118 | 0.9118 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[0][1] | 1.237 | 1.237 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[0][2] | 1.73 | 1.73 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[1][0] | 0.9548 | 0.9548 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[1][1] | 1.324 | 1.324 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[1][2] | 1.883 | 1.883 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[2][0] | 0.9831 | 0.9831 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[2][1] | 1.402 | 1.402 | independent | ns | ok |
-| eel_buf Y rising_edge cell_rise[2][2] | 2.038 | 2.038 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[0][0] | 2.278 | 2.278 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[0][1] | 2.105 | 2.105 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[0][2] | 1.968 | 1.968 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[1][0] | 2.947 | 2.947 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[1][1] | 2.733 | 2.733 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[1][2] | 2.497 | 2.497 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[2][0] | 3.804 | 3.804 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[2][1] | 3.548 | 3.548 | independent | ns | ok |
-| eel_buf Y rising_edge rise_transition[2][2] | 3.222 | 3.222 | independent | ns | ok |
+| eel_buf AB setup_rising rise_constraint | -1.06 | -1.063 | independent | ns | ok |
+| eel_buf AB hold_rising fall_constraint | -1.299 | -1.3 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[0][0] | 0.9038 | 0.9038 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[0][1] | 1.228 | 1.228 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[0][2] | 1.72 | 1.72 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[1][0] | 0.9461 | 0.9461 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[1][1] | 1.314 | 1.314 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[1][2] | 1.873 | 1.873 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[2][0] | 0.9737 | 0.9737 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[2][1] | 1.392 | 1.392 | independent | ns | ok |
+| eel_buf Y rising_edge cell_rise[2][2] | 2.027 | 2.027 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[0][0] | 2.295 | 2.295 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[0][1] | 2.122 | 2.122 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[0][2] | 1.982 | 1.982 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[1][0] | 2.966 | 2.966 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[1][1] | 2.753 | 2.753 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[1][2] | 2.515 | 2.515 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[2][0] | 3.826 | 3.826 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[2][1] | 3.569 | 3.569 | independent | ns | ok |
+| eel_buf Y rising_edge rise_transition[2][2] | 3.242 | 3.242 | independent | ns | ok |
 | eel_buf Y falling_edge cell_fall[0][0] | 0.2061 | 0.2061 | independent | ns | ok |
 | eel_buf Y falling_edge cell_fall[0][1] | 0.3515 | 0.3515 | independent | ns | ok |
 | eel_buf Y falling_edge cell_fall[0][2] | 0.6546 | 0.6546 | independent | ns | ok |
@@ -575,24 +575,24 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | eel_buf Y falling_edge fall_transition[2][0] | 10.13 | 10.13 | independent | ns | ok |
 | eel_buf Y falling_edge fall_transition[2][1] | 10.14 | 10.14 | independent | ns | ok |
 | eel_buf Y falling_edge fall_transition[2][2] | 10.17 | 10.18 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[0][0] | 0.8951 | 0.8951 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[0][1] | 1.225 | 1.225 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[0][2] | 1.723 | 1.723 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[1][0] | 0.9348 | 0.9348 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[1][1] | 1.31 | 1.31 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[1][2] | 1.874 | 1.874 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[2][0] | 0.9595 | 0.9595 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[2][1] | 1.386 | 1.386 | independent | ns | ok |
-| eel_buf YB rising_edge cell_rise[2][2] | 2.027 | 2.027 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[0][0] | 2.274 | 2.274 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[0][1] | 2.098 | 2.098 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[0][2] | 1.956 | 1.956 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[1][0] | 2.944 | 2.944 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[1][1] | 2.728 | 2.728 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[1][2] | 2.487 | 2.487 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[2][0] | 3.803 | 3.803 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[2][1] | 3.543 | 3.543 | independent | ns | ok |
-| eel_buf YB rising_edge rise_transition[2][2] | 3.214 | 3.214 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[0][0] | 0.8872 | 0.8872 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[0][1] | 1.216 | 1.216 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[0][2] | 1.714 | 1.713 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[1][0] | 0.9262 | 0.9262 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[1][1] | 1.3 | 1.3 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[1][2] | 1.864 | 1.864 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[2][0] | 0.9502 | 0.9502 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[2][1] | 1.375 | 1.375 | independent | ns | ok |
+| eel_buf YB rising_edge cell_rise[2][2] | 2.016 | 2.016 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[0][0] | 2.291 | 2.291 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[0][1] | 2.115 | 2.115 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[0][2] | 1.971 | 1.971 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[1][0] | 2.963 | 2.963 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[1][1] | 2.747 | 2.747 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[1][2] | 2.505 | 2.505 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[2][0] | 3.824 | 3.824 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[2][1] | 3.565 | 3.565 | independent | ns | ok |
+| eel_buf YB rising_edge rise_transition[2][2] | 3.234 | 3.234 | independent | ns | ok |
 | eel_buf YB falling_edge cell_fall[0][0] | 0.1993 | 0.1993 | independent | ns | ok |
 | eel_buf YB falling_edge cell_fall[0][1] | 0.3424 | 0.3424 | independent | ns | ok |
 | eel_buf YB falling_edge cell_fall[0][2] | 0.6425 | 0.6425 | independent | ns | ok |
@@ -696,37 +696,37 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | ecrl_buf YB falling_edge fall_transition[2][2] | 5.383 | 5.383 | independent | ns | ok |
 | eel_in area | 21.49 | 21.49 | GDS boundary | um2 | ok |
 | eel_in area | 21.49 | 21.49 | LEF SIZE | um2 | ok |
-| eel_in CK capacitance | 12.69 | 12.69 | independent | fF | ok |
-| eel_in CK internal_power rise_power | 44.72 | 44.72 | independent | fJ | ok |
+| eel_in CK capacitance | 12.64 | 12.64 | independent | fF | ok |
+| eel_in CK internal_power rise_power | 43.73 | 43.73 | independent | fJ | ok |
 | eel_in CK internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | eel_in PULSE capacitance | 6.473 | 6.461 | independent | fF | ok |
-| eel_in PULSE internal_power rise_power | 0.7947 | 0.7945 | independent | fJ | ok |
+| eel_in PULSE internal_power rise_power | 0.7717 | 0.7718 | independent | fJ | ok |
 | eel_in PULSE internal_power fall_power | 0 | 0 | independent | fJ | ok |
 | eel_in D capacitance | 6.742 | 6.741 | independent | fF | ok |
-| eel_in D internal_power rise_power | -9.449 | -9.455 | independent | fJ | ok |
-| eel_in D internal_power fall_power | 43.14 | 43.14 | independent | fJ | ok |
-| eel_in D setup_rising rise_constraint | 0.4395 | 0.4384 | independent | ns | ok |
-| eel_in D setup_rising fall_constraint | 0.542 | 0.5387 | independent | ns | ok |
+| eel_in D internal_power rise_power | -9.454 | -9.459 | independent | fJ | ok |
+| eel_in D internal_power fall_power | 43.13 | 43.13 | independent | fJ | ok |
+| eel_in D setup_rising rise_constraint | 0.498 | 0.4981 | independent | ns | ok |
+| eel_in D setup_rising fall_constraint | 0.6152 | 0.6155 | independent | ns | ok |
 | eel_in D hold_rising rise_constraint | 9.922 | 9.923 | independent | ns | ok |
 | eel_in D hold_rising fall_constraint | 9.844 | 9.846 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[0][0] | 0.9019 | 0.9019 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[0][1] | 1.229 | 1.229 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[0][2] | 1.724 | 1.724 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[1][0] | 0.9435 | 0.9435 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[1][1] | 1.315 | 1.315 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[1][2] | 1.877 | 1.877 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[2][0] | 0.9703 | 0.9703 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[2][1] | 1.393 | 1.393 | independent | ns | ok |
-| eel_in Y rising_edge cell_rise[2][2] | 2.031 | 2.031 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[0][0] | 2.283 | 2.283 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[0][1] | 2.108 | 2.108 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[0][2] | 1.968 | 1.968 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[1][0] | 2.953 | 2.953 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[1][1] | 2.737 | 2.737 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[1][2] | 2.498 | 2.498 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[2][0] | 3.812 | 3.812 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[2][1] | 3.553 | 3.553 | independent | ns | ok |
-| eel_in Y rising_edge rise_transition[2][2] | 3.224 | 3.224 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[0][0] | 0.8941 | 0.8941 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[0][1] | 1.22 | 1.22 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[0][2] | 1.715 | 1.715 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[1][0] | 0.935 | 0.935 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[1][1] | 1.306 | 1.306 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[1][2] | 1.867 | 1.867 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[2][0] | 0.9612 | 0.9612 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[2][1] | 1.382 | 1.382 | independent | ns | ok |
+| eel_in Y rising_edge cell_rise[2][2] | 2.02 | 2.02 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[0][0] | 2.3 | 2.3 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[0][1] | 2.125 | 2.125 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[0][2] | 1.982 | 1.982 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[1][0] | 2.972 | 2.972 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[1][1] | 2.756 | 2.756 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[1][2] | 2.515 | 2.516 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[2][0] | 3.833 | 3.833 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[2][1] | 3.574 | 3.574 | independent | ns | ok |
+| eel_in Y rising_edge rise_transition[2][2] | 3.244 | 3.244 | independent | ns | ok |
 | eel_in Y falling_edge cell_fall[0][0] | 0.3237 | 0.3237 | independent | ns | ok |
 | eel_in Y falling_edge cell_fall[0][1] | 0.4863 | 0.4863 | independent | ns | ok |
 | eel_in Y falling_edge cell_fall[0][2] | 0.8092 | 0.8092 | independent | ns | ok |
@@ -745,24 +745,24 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | eel_in Y falling_edge fall_transition[2][0] | 10.22 | 10.22 | independent | ns | ok |
 | eel_in Y falling_edge fall_transition[2][1] | 10.24 | 10.24 | independent | ns | ok |
 | eel_in Y falling_edge fall_transition[2][2] | 10.23 | 10.23 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[0][0] | 0.8917 | 0.8917 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[0][1] | 1.222 | 1.222 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[0][2] | 1.721 | 1.721 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[1][0] | 0.931 | 0.931 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[1][1] | 1.307 | 1.307 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[1][2] | 1.872 | 1.872 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[2][0] | 0.9552 | 0.9552 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[2][1] | 1.382 | 1.382 | independent | ns | ok |
-| eel_in YB rising_edge cell_rise[2][2] | 2.025 | 2.025 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[0][0] | 2.276 | 2.276 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[0][1] | 2.1 | 2.1 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[0][2] | 1.957 | 1.957 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[1][0] | 2.947 | 2.947 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[1][1] | 2.73 | 2.73 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[1][2] | 2.488 | 2.488 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[2][0] | 3.806 | 3.806 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[2][1] | 3.546 | 3.546 | independent | ns | ok |
-| eel_in YB rising_edge rise_transition[2][2] | 3.215 | 3.215 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[0][0] | 0.8839 | 0.8839 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[0][1] | 1.214 | 1.214 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[0][2] | 1.712 | 1.712 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[1][0] | 0.9226 | 0.9226 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[1][1] | 1.298 | 1.298 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[1][2] | 1.862 | 1.862 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[2][0] | 0.9461 | 0.9461 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[2][1] | 1.372 | 1.372 | independent | ns | ok |
+| eel_in YB rising_edge cell_rise[2][2] | 2.014 | 2.014 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[0][0] | 2.293 | 2.293 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[0][1] | 2.116 | 2.116 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[0][2] | 1.971 | 1.971 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[1][0] | 2.965 | 2.965 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[1][1] | 2.748 | 2.748 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[1][2] | 2.505 | 2.505 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[2][0] | 3.826 | 3.826 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[2][1] | 3.567 | 3.567 | independent | ns | ok |
+| eel_in YB rising_edge rise_transition[2][2] | 3.235 | 3.235 | independent | ns | ok |
 | eel_in YB falling_edge cell_fall[0][0] | 0.3188 | 0.3188 | independent | ns | ok |
 | eel_in YB falling_edge cell_fall[0][1] | 0.4815 | 0.4815 | independent | ns | ok |
 | eel_in YB falling_edge cell_fall[0][2] | 0.8042 | 0.8043 | independent | ns | ok |
@@ -786,14 +786,14 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | eel_in cell_leakage_power | 72.8 | 72.8 | independent | pW | ok |
 | inv_3v3 area | 7.814 | 7.814 | GDS boundary | um2 | ok |
 | inv_3v3 area | 7.814 | 7.814 | LEF SIZE | um2 | ok |
-| inv_3v3 A capacitance | 4.233 | 4.233 | independent | fF | ok |
-| inv_3v3 A rise_capacitance | 4.231 | 4.233 | independent | fF | ok |
+| inv_3v3 A capacitance | 4.234 | 4.233 | independent | fF | ok |
+| inv_3v3 A rise_capacitance | 4.232 | 4.233 | independent | fF | ok |
 | inv_3v3 A fall_capacitance | 4.235 | 4.233 | independent | fF | ok |
-| inv_3v3 A internal_power rise_power[0] | -6.631 | -6.666 | independent | fJ | ok |
+| inv_3v3 A internal_power rise_power[0] | -6.659 | -6.666 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[1] | -7.119 | -7.139 | independent | fJ | ok |
-| inv_3v3 A internal_power rise_power[2] | -7.299 | -7.305 | independent | fJ | ok |
+| inv_3v3 A internal_power rise_power[2] | -7.292 | -7.305 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[3] | -5.821 | -5.821 | independent | fJ | ok |
-| inv_3v3 A internal_power rise_power[4] | -0.4031 | -0.4062 | independent | fJ | ok |
+| inv_3v3 A internal_power rise_power[4] | -0.4002 | -0.4062 | independent | fJ | ok |
 | inv_3v3 A internal_power rise_power[5] | 8.97 | 8.969 | independent | fJ | ok |
 | inv_3v3 A internal_power fall_power[0] | 40.19 | 40.16 | independent | fJ | ok |
 | inv_3v3 A internal_power fall_power[1] | 39.77 | 39.75 | independent | fJ | ok |
@@ -886,7 +886,7 @@ Table indices: 233 points (the templates and every table), each the simulated on
 | inv_3v3 Y combinational rise_transition[5][4] | 0.641 | 0.6409 | independent | ns | ok |
 | inv_3v3 Y combinational rise_transition[5][5] | 0.9761 | 0.976 | independent | ns | ok |
 | inv_3v3 Y combinational rise_transition[5][6] | 1.346 | 1.346 | independent | ns | ok |
-| inv_3v3 Y combinational cell_fall[0][0] | 0.07576 | 0.07555 | independent | ns | ok |
+| inv_3v3 Y combinational cell_fall[0][0] | 0.07575 | 0.07555 | independent | ns | ok |
 | inv_3v3 Y combinational cell_fall[0][1] | 0.1002 | 0.09996 | independent | ns | ok |
 | inv_3v3 Y combinational cell_fall[0][2] | 0.1469 | 0.1467 | independent | ns | ok |
 | inv_3v3 Y combinational cell_fall[0][3] | 0.2227 | 0.2226 | independent | ns | ok |
@@ -1002,7 +1002,7 @@ Each damage on a copy of the file calibrated to the independent figures (which p
 | constraint other end | tt_025C_3v30 | 12 | 10 | 2 |
 | rise/fall swapped | tt_025C_3v30 | 24 | 22 | 58 |
 | sense swapped | tt_025C_3v30 | 25 | 25 | 0 |
-| setup/hold values swapped | tt_025C_3v30 | 5 | 4 | 2 |
+| setup/hold values swapped | tt_025C_3v30 | 5 | 5 | 0 |
 | x2 | ss_100C_3v30 | 165 | 158 | 7 |
 | x0.5 | ss_100C_3v30 | 165 | 158 | 7 |
 | min for max | ss_100C_3v30 | 34 | 32 | 38 |
@@ -1031,8 +1031,6 @@ The damage moves the entry by no more than the tolerance (or changes no number):
 | x0.5 | tt_025C_3v30 | eel_in CK internal_power fall_power | no number changes |
 | x2 | tt_025C_3v30 | eel_in PULSE internal_power fall_power | no number changes |
 | x0.5 | tt_025C_3v30 | eel_in PULSE internal_power fall_power | no number changes |
-| setup/hold values swapped | tt_025C_3v30 | eel_buf A setup <-> hold | eel_buf A hold_rising fall_constraint |
-| setup/hold values swapped | tt_025C_3v30 | eel_buf A setup <-> hold | eel_buf A setup_rising rise_constraint |
 | min for max | tt_025C_3v30 | eel_buf Y rising_edge cell_rise | eel_buf Y rising_edge cell_rise[1][0] |
 | min for max | tt_025C_3v30 | eel_buf Y falling_edge cell_fall | eel_buf Y falling_edge cell_fall[1][0] |
 | min for max | tt_025C_3v30 | eel_buf Y falling_edge cell_fall | eel_buf Y falling_edge cell_fall[2][0] |
