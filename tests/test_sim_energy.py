@@ -236,7 +236,9 @@ def test_square_charge_is_counted_while_the_pull_up_drives():
     assert len(w) == st.measured
     q = st.clk.quarter
     a, b = w[0]
-    assert a == pytest.approx(st.clk.wait(1, st.warmup)[0] + 0.1 * q) and b - a == pytest.approx(0.7 * q)
+    g, f = st.clk.guard, st.clk.fall          # from PULSE's rise to the start of its fall
+    assert a == pytest.approx(st.clk.wait(1, st.warmup)[0] + g * q) and b - a == pytest.approx((1 - 2 * g - f) * q)
+    assert b - a == pytest.approx(0.4 * q)      # spec.yaml's 10 % guards and 40 % fall
     t = np.linspace(0, st.tstop, 200001)
     i = -np.sin(2 * np.pi * t / st.clk.period * 37)            # out and back, all cycle long
     assert energy.charge_out_windows(t, i, w) < energy.charge_out(t, i, *E.source_window(st, 1))

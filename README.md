@@ -63,7 +63,7 @@ through static cells, are timed for the phase.
 | `ucharge/flow/` | SDC, phase rule, the routed block (OpenROAD) |
 | `views/lef`, `views/lib`, `views/verilog`, `views/spice` | committed views; `views/spice` holds the hand-written schematics |
 | `tests/` | pytest, ordered rules -> cells -> simulation -> views -> block; `tests/cases/` inputs the project writes |
-| `reports/` | short committed reports; `UNMET.md` is the one list of figures not yet met |
+| `reports/` | short committed reports; `UNMET.md` is the one list of what is not met yet (figures, and deliverables not built) |
 
 ## Row template
 
