@@ -3,7 +3,7 @@ Deliverables").
 
 A cell is built and proven when the library builds it (ucharge/cells/library.py) and its
 committed views exist: LEF, Verilog and the hand-written SPICE schematic, and for a logic
-cell its entry in both Liberty files; the tests iterate over the library's lists, so the
+cell its entry in the Liberty file of every corner of spec.yaml; the tests iterate over the library's lists, so the
 same tests sign it off. Any other key is built and proven when PROOF names the tests that
 prove it (CI runs them: a proof that fails, fails CI).
 
@@ -70,9 +70,6 @@ PROOF = {
     "dmg_liberty_delay_halved": ("tests/test_liberty.py::test_halved_delay_fails",),
 }
 
-class DeliverableError(AssertionError):
-    pass
-
 
 def has_test(ref: str, root: Path = ROOT) -> bool:
     """'tests/<file>.py::<function>' names a test function defined in that file."""
@@ -93,7 +90,8 @@ def cell_views(name: str, root: Path = ROOT) -> list:
             root / "views" / "spice" / f"{name}.spice"]
     missing = [str(p.relative_to(root)) for p in want if not p.is_file()]
     if name in LOGIC:
-        for lib in sorted((root / "views" / "lib").glob("*.lib")) or [root / "views" / "lib" / "*.lib"]:
+        for corner in SPEC["corners"]:
+            lib = root / "views" / "lib" / f"ucharge__{corner}.lib"
             if not lib.is_file() or f"cell ({name})" not in lib.read_text():
                 missing.append(f"{lib.relative_to(root)}: cell ({name})")
     return missing
