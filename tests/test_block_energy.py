@@ -1,4 +1,4 @@
-"""The use case 1 chains as routed blocks (issue 7): EEL (eel_in on CK3, four eel_buf on
+"""The use case 1 chains as routed blocks: EEL (eel_in on CK3, four eel_buf on
 CK0..CK3, a dummy eel_buf on CK0), ECRL (the same with ecrl_buf) and static (six inv_3v3)
 rows route clean (DRC 0/0, LVS match); each merged GDS extracted whole by Magic (flat, R
 and C, each corner's style) has R and C, the bench's ports, every clock pin on its track

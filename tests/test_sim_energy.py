@@ -1,4 +1,4 @@
-"""Use case 1 energy bench (issue 7) on the routed, extracted EEL, ECRL and static rows at
+"""Use case 1 energy bench on the routed, extracted EEL, ECRL and static rows at
 tt and ss: the CSV's columns and rows and the committed copy current; every row matches
 its Verilog models; the acceptance residual and the spec's targets through UNMET.md; the
 physical cross-checks (PULSE square energy against the PULSE nets' capacitance, static
@@ -360,7 +360,7 @@ def test_no_kit_is_nokit(monkeypatch, rundir, how):
         E.run(rundir / "run")
 
 
-def test_markdown_states_what_the_issue_asks(res):
+def test_markdown_states_sizings_data_loads_and_every_ratio(res):
     text = R.markdown(res)
     for words in ("Sizing", "PRBS7", "Loads", "Netlists", "EEL adiabatic (clock + PULSE, both net)",
                   "EEL with PULSE as driven (clock + PULSE square)", "ECRL (clock + PULSE, both net)",

@@ -1,4 +1,4 @@
-"""Independent energy check (ucharge/sim/energy_check*.py, issue 7 item 4): a bench written
+"""Independent energy check (ucharge/sim/energy_check*.py, CI check item 10): a bench
 apart from the energy bench re-measures every column of reports/energy.csv at 25 MHz at
 both corners within max(3 %, floor); damaged copies of the CSV (a figure doubled, clock
 and PULSE swapped, gross for net, a stage count off by one, tt reported as ss) are each

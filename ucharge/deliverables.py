@@ -28,7 +28,7 @@ PROOF = {
         "tests/test_sim_decks.py::test_deck_states_its_corner"),
     "uc1_ecrl_residual_reported": (
         "tests/test_sim_chain.py::test_ecrl_swing_within_limit_and_residual_reported",
-        "tests/test_sim_energy.py::test_markdown_states_what_the_issue_asks"),
+        "tests/test_sim_energy.py::test_markdown_states_sizings_data_loads_and_every_ratio"),
     "uc1_energy_report": (
         "tests/test_sim_energy.py::test_csv_columns_and_rows",
         "tests/test_sim_energy.py::test_committed_csv_is_current",

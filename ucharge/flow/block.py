@@ -64,7 +64,7 @@ def chain(cells: dict, stages: int = 8, tap_every: int = 2, name: str = "eel_cha
                  outputs={"Y": last, "YB": last})
 
 
-# The use-case block (issue 6): block input D through inv_3v3 into eel_in on CK0, then
+# The block of CI check item 5 (SPEC.md): block input D through inv_3v3 into eel_in on CK0, then
 # eel_buf and ecrl_buf stages over the four phases, two rounds; fill cells in gaps and taps
 # at the row ends and at most TAP_SPAN_NM apart. A fill_1 never stands between two cells
 # that draw the n-strip hvntm band (their bands would be one site apart: hvntm.2).
@@ -121,7 +121,7 @@ def check_row(insts, cells):
             raise ValueError(f"{i.name} is {near} nm from the nearest tap (> {TAP_SPAN_NM})")
 
 
-# The use case 1 energy chains (issue 7), one row each as a designer tiles them: a driver,
+# The use case 1 energy chains, one row each as a designer tiles them: a driver,
 # four counted stages on CK0..CK3 and a dummy load on CK0, abutted between two taps (every
 # cell stays within TAP_SPAN_NM of one; no fill is needed). Stage outputs are internal nets:
 # the driver's yd/ybd, stage s's y<s>/yb<s> (s = 4 the dummy's, driving nothing).

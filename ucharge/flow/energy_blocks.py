@@ -1,4 +1,4 @@
-"""The use case 1 chains as a designer builds them (issue 7): each a routed block (block.
+"""The use case 1 chains as a designer builds them: each a routed block (block.
 energy_chain through the block flow), extracted whole by Magic (flat, R and C, each
 corner's extract style), and the extracted netlists checked before any bench uses them.
 

@@ -1,4 +1,4 @@
-"""Use case 1 energy bench (issue 7; SPEC.md "Definitions: Energy"): the EEL, ECRL and
+"""Use case 1 energy bench (SPEC.md "Use case 1", "Definitions: Energy"): the EEL, ECRL and
 static chains as routed blocks, each extracted whole by Magic at the corner's RC
 (flow.energy_blocks), at every frequency and corner.
 
@@ -189,8 +189,8 @@ def pulse_high_windows(st: ChainSetup, phase: int) -> list:
     square driver's pull-up would drive the PULSE net."""
     clk, out = st.clk, []
     for c in range(st.warmup, st.warmup + st.measured):
-        w0, w1 = clk.wait(phase, c)
-        out.append((w0 + clk.guard * clk.quarter, w1 - (clk.guard + clk.fall) * clk.quarter))
+        w0, _ = clk.wait(phase, c)
+        out.append((w0 + clk.guard * clk.quarter, clk.pulse_high(phase, c)[1]))
     return out
 
 

@@ -1,4 +1,4 @@
-"""Capacitances behind the use case 1 energies, for the physical cross-checks (issue 7):
+"""Capacitances behind the use case 1 energies, for the physical cross-checks:
 what the PULSE sources of a row charge, split into the cells' PULSE pins (Liberty) and the
 tracks' wiring, and what the static row's VPWR charges per data edge.
 

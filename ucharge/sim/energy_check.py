@@ -1,4 +1,4 @@
-"""Independent energy bench of use case 1 (issue 7, item 4): re-measures every column of
+"""Independent energy bench of use case 1 (CI check item 10): re-measures every column of
 reports/energy.csv at 25 MHz at both corners; energy_check_compare compares, damages and
 reports.
 
@@ -34,7 +34,7 @@ from ucharge.spec import SPEC
 
 BENCH = SPEC["energy_bench"]
 PC = SPEC["power_clock"]
-FREQ = 25_000_000                         # the check's frequency (issue 7: 25 MHz, both corners)
+FREQ = 25_000_000                         # the check's frequency (25 MHz, both corners)
 if FREQ not in PC["frequencies_hz"]:
     raise ValueError(f"{FREQ} Hz is not an acceptance frequency of spec.yaml")
 STAGES = BENCH["stages"]                  # counted stages s0..s(STAGES-1); s(STAGES) is the dummy
@@ -42,7 +42,7 @@ CELLS = STAGES + 2                        # cells on a chain's sources: driver, 
 WARMUP, MEASURED = BENCH["warmup_cycles"], BENCH["measured_cycles"]
 LOAD = BENCH["load_ff_per_output"] * 1e-15
 GUARD, RISE, FALL = PC["pulse"]["guard_frac"], PC["pulse"]["rise_frac"], PC["pulse"]["fall_frac"]
-D_EDGE = 100e-12                          # D's edges, every chain (issue 7)
+D_EDGE = 100e-12                          # D's edges, every chain (as the energy bench's)
 STEP = 10e-12                             # maximum time step (5 ps: no energy moves 0.03 fJ)
 TAIL = 0.10                               # residual: the last 10 % of a wait quarter
 CHAINS = ("eel", "ecrl", "static")
