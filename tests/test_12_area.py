@@ -9,5 +9,5 @@ def test_eel_buf_sites_against_target(cells):
     eel = cells["eel_buf"]
     sites = T.sites(eel.width)
     limit = SPEC["targets"]["eel_buf_sites_max"]
-    unmet.gate("eel_buf_sites_max", sites <= limit,
-               f"{sites} sites ({eel.width / 1000:.2f} x {eel.height / 1000:.2f} um)")
+    unmet.gate("eel_buf_sites_max", [unmet.Item("eel_buf", sites, "sites", sites <= limit,
+                                                 f"{eel.width / 1000:.2f} x {eel.height / 1000:.2f} um")])

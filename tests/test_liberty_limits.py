@@ -33,10 +33,25 @@ def _key(cell, kind):
 FIGURES = sorted({_key(c, k) for c in LOGIC for k in ("rise_transition", "fall_transition")})
 
 
+def items(limit, tables) -> list:
+    """One item per cell and corner: the largest value of its tables (`tables`:
+    {(cell, corner): [values]})."""
+    return [unmet.Item(f"{cell} {corner.split('_')[0]}", max(v), "ns", max(v) <= limit)
+            for (cell, corner), v in tables.items()]
+
+
 @pytest.mark.parametrize("key", FIGURES)
 def test_output_transition_within_max_transition(key):
     limit = SPEC["phase_sdc"]["max_transition_ns"]
     parts = [(c, k) for c in LOGIC for k in ("rise_transition", "fall_transition") if _key(c, k) == key]
-    worst = {(cell, corner): max(_tables(corner, cell, kind)) for cell, kind in parts for corner in CORNERS}
-    unmet.gate(key, all(v <= limit for v in worst.values()),
-               ", ".join(f"{cell} {corner} {v:.2f} ns" for (cell, corner), v in worst.items()))
+    tables = {(cell, corner): _tables(corner, cell, kind) for cell, kind in parts for corner in CORNERS}
+    unmet.gate(key, items(limit, tables))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_an_item_is_its_tables_largest_value(order):
+    """Unequal values in both orders: the item is the max, and one value just past the
+    limit fails that item alone."""
+    tables = {("eel_buf", "tt_025C_3v30"): [7.0, 8.0][::order], ("eel_in", "ss_100C_3v30"): [8.01, 6.0][::order]}
+    got = {i.name: (i.value, i.passed) for i in items(8.0, tables)}
+    assert got == {"eel_buf tt": (8.0, True), "eel_in ss": (8.01, False)}

@@ -13,6 +13,7 @@ import re
 import numpy as np
 import pytest
 
+from tests import energy_fake as fake
 from ucharge import kit, unmet
 from ucharge.sim import deckcheck, energy, energy_bench as E, energy_plots, energy_report as R
 from ucharge.sim.session import SimError, check_log
@@ -80,11 +81,9 @@ def test_every_row_matches_its_verilog_models(res):
     assert all(len(res.row(k, c, f).func) == 0 for k in E.KINDS for c in CORNERS for f in E.FREQS)
 
 
-@pytest.mark.parametrize("key", ["eel_chain_wait_residual", "eel_in_row_wait_residual", "residual_fmax_hz",
-                                 "energy_ratio_eel_adiabatic_to_static", "energy_ratio_eel_to_static"])
+@pytest.mark.parametrize("key", E.CHECKS)
 def test_gates_through_the_unmet_list(res, key):
-    (passed, measured), = [(p, m) for k, p, m in E.checks(res) if k == key]
-    unmet.gate(key, passed, measured)
+    unmet.gate(key, E.check(res, key))
 
 
 def test_nothing_fails(res):
@@ -92,59 +91,87 @@ def test_nothing_fails(res):
     assert R.check_failures(res) == []
 
 
-def _fake(residual_mv=40.0, driver_mv=40.0, ratio=0.5):
-    """Results whose every row has the given figures (static e_dc 1)."""
-    rows = {}
-    for c in CORNERS:
-        for f in E.SWEEP:
-            for kind in E.KINDS:
-                figs = {"e_dc": 1.0, "e_clock": ratio, "e_pulse": 0.0, "e_pulse_square": 0.0, "sources": {}}
-                r = E.Row(kind, c, f, figs)
-                if kind != "static":
-                    r.residual = {(s, rail): residual_mv / 1e3 for s in range(4) for rail in ("Y", "YB")}
-                    r.residual.update({("d", rail): driver_mv / 1e3 for rail in ("Y", "YB")})
-                rows[(kind, c, f)] = r
-    return E.Results(rows, {}, {}, {}, [], {})
+def _failed(res, key) -> dict:
+    return {i.name: i.value for i in E.check(res, key) if not i.passed}
 
 
-def _passed(res, key):
-    return next(p for k, p, _ in E.checks(res) if k == key)
+RESIDUAL_ITEMS = [(c, f) for c in CORNERS for f in E.FREQS]
+
+
+@pytest.mark.parametrize("key, outputs", [("eel_chain_wait_residual", fake.STAGES),
+                                          ("eel_in_row_wait_residual", ("d",))])
+@pytest.mark.parametrize("corner, freq", RESIDUAL_ITEMS)
+def test_residual_one_item_just_past_fails_alone(key, outputs, corner, freq):
+    """Each output and rail of one corner and frequency in turn just past 50 mV, the rest
+    at 40 mV: that item alone fails, with that value; at 50 mV it passes."""
+    for s in outputs:
+        for rail in fake.RAILS:
+            res = fake.results()
+            fake.set_stages(res, corner, freq, E.LIMIT_MV + 0.01, [s], [rail])
+            assert _failed(res, key) == {E.item_name(corner, freq): pytest.approx(E.LIMIT_MV + 0.01)}
+            with pytest.raises(unmet.UnmetError, match=f"at {E.item_name(corner, freq)} .*not on UNMET.md"):
+                unmet.gate(key, E.check(res, key), "")
+            fake.set_stages(res, corner, freq, E.LIMIT_MV, [s], [rail])
+            assert _failed(res, key) == {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_residual_item_is_the_largest_of_its_outputs(order):
+    res = fake.results()
+    for s, mv in zip((0, 3)[::order], (45.0, 50.01)):
+        fake.set_stages(res, "ss_100C_3v30", 25e6, mv, [s], ["YB"])
+    item, = [i for i in E.check(res, "eel_chain_wait_residual") if i.name == "ss 25 MHz"]
+    assert item.value == pytest.approx(50.01) and not item.passed
+    assert item.note == f"stage {(0, 3)[::order][1]} YB"
 
 
 @pytest.mark.parametrize("mv, ok", [(E.LIMIT_MV, True), (E.LIMIT_MV + 0.01, False)])
 def test_residual_limit_just_past(mv, ok):
-    res = _fake(residual_mv=mv, driver_mv=mv)
-    assert _passed(res, "eel_chain_wait_residual") is ok
-    assert _passed(res, "eel_in_row_wait_residual") is ok
+    res = fake.results(residual_mv=mv, driver_mv=mv)
+    assert not _failed(res, "eel_chain_wait_residual") is ok
+    assert not _failed(res, "eel_in_row_wait_residual") is ok
     assert E.residual_fmax(res, "tt_025C_3v30") == (max(E.SWEEP) if ok else None)
 
 
 def test_residual_fmax_is_the_highest_frequency_up_to_which_all_pass():
-    res = _fake()
-    res.row("eel", "ss_100C_3v30", 50e6).residual[(2, "Y")] = 0.0501
-    res.row("eel", "ss_100C_3v30", 100e6).residual[(2, "Y")] = 0.0501
+    res = fake.results()
+    fake.set_stages(res, "ss_100C_3v30", 50e6, 50.01, [2], ["Y"])
+    fake.set_stages(res, "ss_100C_3v30", 100e6, 50.01, [2], ["Y"])
     assert E.residual_fmax(res, "ss_100C_3v30") == 25e6 and E.residual_fmax(res, "tt_025C_3v30") == 100e6
-    assert not _passed(res, "residual_fmax_hz")
-    res.row("eel", "ss_100C_3v30", 50e6).residual[(2, "Y")] = 0.05
-    assert E.residual_fmax(res, "ss_100C_3v30") == 50e6 and _passed(res, "residual_fmax_hz")
-    res.row("eel", "tt_025C_3v30", 250e3).residual[(0, "YB")] = 0.0501      # the lowest misses: none
-    assert E.residual_fmax(res, "tt_025C_3v30") is None
+    assert _failed(res, "residual_fmax_hz") == {"ss": 25.0}
+    fake.set_stages(res, "ss_100C_3v30", 50e6, 50.0, [2], ["Y"])
+    assert E.residual_fmax(res, "ss_100C_3v30") == 50e6 and _failed(res, "residual_fmax_hz") == {}
+    fake.set_stages(res, "tt_025C_3v30", 250e3, 50.01, [0], ["YB"])      # the lowest misses: none
+    assert E.residual_fmax(res, "tt_025C_3v30") is None and _failed(res, "residual_fmax_hz") == {"tt": 0.0}
 
 
-@pytest.mark.parametrize("key", ["energy_ratio_eel_adiabatic_to_static", "energy_ratio_eel_to_static"])
-def test_ratio_targets_just_past(key):
+@pytest.mark.parametrize("key", list(E.RATIO_KEYS))
+def test_ratio_one_item_just_past_fails_alone(key):
+    """Each corner and frequency in turn just past its target, the rest at the lowest
+    target: that item alone fails; at its target it passes."""
     low = min(float(v) for v in E.TARGETS[key].values())
-    assert _passed(_fake(ratio=low), key)
-    assert not _passed(_fake(ratio=low * 1.001), key)
+    assert _failed(fake.results(ratio=low), key) == {}
+    for c in CORNERS:
+        for f, t in E.TARGETS[key].items():
+            res = fake.results(ratio=low)
+            res.row("eel", c, f).figs["e_clock"] = float(t) * 1.001
+            assert _failed(res, key) == {E.item_name(c, f): pytest.approx(float(t) * 1.001)}
+            res.row("eel", c, f).figs["e_clock"] = float(t)
+            assert _failed(res, key) == {}
 
 
 def test_a_listed_target_that_passes_fails():
     text = ("| key | figure | limit | measured | where |\n|---|---|---|---|---|\n"
-            "| `residual_fmax_hz` | x | y | z | w |\n")
+            "| `residual_fmax_hz` | x | y | `ss` 25 MHz | w |\n")
+    res = fake.results()
     with pytest.raises(unmet.UnmetError, match="remove its row"):
-        unmet.gate("residual_fmax_hz", True, "100 MHz", text)
+        unmet.gate("residual_fmax_hz", E.check(res, "residual_fmax_hz"), text)
+    res.row("eel", "tt_025C_3v30", 50e6).residual[(1, "Y")] = 0.0501
+    with pytest.raises(unmet.UnmetError, match="at tt .*does not name.*now meets its limit at ss"):
+        unmet.gate("residual_fmax_hz", E.check(res, "residual_fmax_hz"), text)
     with pytest.raises(unmet.UnmetError, match="not on UNMET.md"):
-        unmet.gate("energy_ratio_eel_to_static", False, "3.2", text)
+        unmet.gate("energy_ratio_eel_to_static", E.check(fake.results(ratio=3.2), "energy_ratio_eel_to_static"),
+                   text)
 
 
 def test_crossovers():

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from ucharge.flow import sta
+from ucharge import unmet
+from ucharge.flow import run, sta
 from ucharge.spec import SPEC
 
 CASE = Path(__file__).parent / "cases" / "flow" / "sta_report.txt"
@@ -78,10 +79,28 @@ def test_rise_transition(delta, ok):
 
 @pytest.mark.parametrize("delta,ok", [(0.001, False), (0.0, True), (-0.001, True)])
 def test_fall_transition_is_its_own_figure(delta, ok):
-    # return to zero: fall_slew_ok, gated by the caller through UNMET.md eel_fall_transition
+    # return to zero: fall_slew_ok, gated by the caller through UNMET.md block_fall_transition
     text = set_word(report(), "slew s1/Y", 3, f"{LIM['max_transition_ns'] + delta:.6f}")
     assert sta.fall_slew_ok(sta.parse(text)) is ok
     assert gate(text) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_block_fall_transition_is_judged_per_corner(order):
+    """One corner just past max_transition, the other inside, in both orders: the
+    UNMET.md gate names that corner alone."""
+    limit = LIM["max_transition_ns"]
+    corners = ["tt_025C_3v30", "ss_100C_3v30"][::order]
+    res = {"sta": {}}
+    for corner, delta in zip(corners, (0.001, -0.001)):
+        text = set_word(report(), "slew s1/Y", 3, f"{limit + delta:.6f}")
+        s = sta.parse(text)
+        s["fall_slew"], s["fall_slew_ok"] = sta.worst_slew(s, "fall"), sta.fall_slew_ok(s)
+        res["sta"][corner] = s
+    failed = [i.name for i in run.fall_slew_items(res) if not i.passed]
+    assert failed == [corners[0].split("_")[0]]
+    with pytest.raises(unmet.UnmetError, match=f"at {failed[0]} .*not on UNMET.md"):
+        unmet.gate("block_fall_transition", run.fall_slew_items(res), "")
 
 
 @pytest.mark.parametrize("pin", ["s1/Y", "A", "PULSE0"])

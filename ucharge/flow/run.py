@@ -104,10 +104,14 @@ def failures(res: dict) -> list:
 
 
 def fall_slew_gate(res: dict):
-    """The return-to-zero fall transition against max_transition, through UNMET.md."""
-    worst = max(s["fall_slew"] for s in res["sta"].values())
-    unmet.gate("eel_fall_transition", all(s["fall_slew_ok"] for s in res["sta"].values()),
-               f"worst fall transition {worst:.2f} ns in the block")
+    """The block's return-to-zero fall transition per corner against max_transition,
+    through UNMET.md (`block_fall_transition`)."""
+    unmet.gate("block_fall_transition", fall_slew_items(res))
+
+
+def fall_slew_items(res: dict) -> list:
+    return [unmet.Item(corner.split("_")[0], s["fall_slew"], "ns", s["fall_slew_ok"])
+            for corner, s in res["sta"].items()]
 
 
 def main(argv) -> int:

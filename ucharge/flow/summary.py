@@ -79,5 +79,5 @@ def markdown(res: dict) -> str:
                    f"{len(s['endpoints'])} endpoints; " + _loads(s) + "; " +
                    ("no violation" if not s["problems"] else "; ".join(s["problems"])) +
                    f"; worst fall (return-to-zero) transition {s['fall_slew']:.2f} ns" +
-                   ("" if s["fall_slew_ok"] else " > max_transition (UNMET.md eel_fall_transition)") + " |")
+                   ("" if s["fall_slew_ok"] else " > max_transition (UNMET.md block_fall_transition)") + " |")
     return "\n".join(out) + "\n"

@@ -577,35 +577,53 @@ def hz(f) -> str:
     return f"{f:.3g} Hz"
 
 
-def checks(res: Results) -> list:
-    """[(UNMET key, passed, measured)] of the targets and the acceptance residual."""
+def item_name(corner: str, freq_hz: float = None) -> str:
+    """An item as UNMET.md names it: 'ss 25 MHz', or 'ss' for a figure per corner."""
+    return corner.split("_")[0] + ("" if freq_hz is None else f" {hz(freq_hz)}")
+
+
+def _worst(residual: dict, outputs) -> tuple:
+    """(V, where) of the largest wait residual over `outputs`' rails."""
+    v, (s, rail) = max((v, k) for k, v in residual.items() if k[0] in outputs)
+    return v, (f"driver {rail}" if s == "d" else f"stage {s} {rail}")
+
+
+def check(res: Results, key: str) -> list:
+    """The items (ucharge.unmet.Item) of one figure: a ratio or a residual per corner and
+    acceptance frequency, the residual fmax per corner."""
+    from ucharge.unmet import Item
     corners = sorted({c for _, c, _ in res.rows}, key=list(CORNERS).index)
-    out = []
-    for key, name in (("energy_ratio_eel_adiabatic_to_static", "eel_adiabatic"),
-                      ("energy_ratio_eel_to_static", "eel_driven")):
-        pairs = [(c, f, ratio(res, name, c, f), float(t)) for c in corners for f, t in TARGETS[key].items()]
-        out.append((key, all(r <= t for *_, r, t in pairs),
-                     "; ".join(f"{c.split('_')[0]} {hz(f)} {r:.2f}" for c, f, r, _ in pairs)))
-    fmax = {c: residual_fmax(res, c) for c in corners}
-    out.append(("residual_fmax_hz", all(f is not None and f >= TARGETS["residual_fmax_hz"] for f in fmax.values()),
-                "; ".join(f"{c.split('_')[0]} {hz(f)}" for c, f in fmax.items())))
-    for key, what in (("eel_chain_wait_residual", Row.stage_residual),
-                      ("eel_in_row_wait_residual", Row.driver_residual)):
-        vals = [(c, f, what(res.row("eel", c, f)) * 1e3) for c in corners for f in FREQS]
-        out.append((key, all(v <= LIMIT_MV for *_, v in vals),
-                    "; ".join(f"{c.split('_')[0]} {hz(f)} {v:.1f} mV" for c, f, v in vals)))
-    return out
+    if key in RATIO_KEYS:
+        return [Item(item_name(c, f), r, "", r <= float(t))
+                for c in corners for f, t in TARGETS[key].items()
+                for r in [ratio(res, RATIO_KEYS[key], c, f)]]
+    if key == "residual_fmax_hz":
+        return [Item(item_name(c), (f or 0.0) / 1e6, "MHz", f is not None and f >= TARGETS[key])
+                for c in corners for f in [residual_fmax(res, c)]]
+    outputs = RESIDUAL_KEYS[key]
+    return [Item(item_name(c, f), v * 1e3, "mV", v * 1e3 <= LIMIT_MV, where)
+            for c in corners for f in FREQS for v, where in [_worst(res.row("eel", c, f).residual, outputs)]]
+
+
+RATIO_KEYS = {"energy_ratio_eel_adiabatic_to_static": "eel_adiabatic", "energy_ratio_eel_to_static": "eel_driven"}
+RESIDUAL_KEYS = {"eel_chain_wait_residual": range(blockdef.ENERGY_STAGES), "eel_in_row_wait_residual": ("d",)}
+CHECKS = list(RATIO_KEYS) + ["residual_fmax_hz"] + list(RESIDUAL_KEYS)
+
+
+def checks(res: Results) -> list:
+    """[(UNMET key, items)] of the targets and the acceptance residuals."""
+    return [(key, check(res, key)) for key in CHECKS]
 
 
 def failures(res: Results, text=None) -> list:
-    """What fails: a Verilog mismatch, a check missing and not on UNMET.md, or on it and
-    met (ucharge.unmet.gate)."""
+    """What fails: a Verilog mismatch, or a figure's items against its UNMET.md row
+    (ucharge.unmet.gate)."""
     from ucharge import unmet
     bad = [f"{r.kind} {r.corner} {hz(r.freq_hz)}: {len(r.func)} Verilog mismatches {r.func[:3]}"
            for r in res.rows.values() if r.func]
-    for key, passed, measured in checks(res):
+    for key, items in checks(res):
         try:
-            unmet.gate(key, passed, measured, text)
+            unmet.gate(key, items, text)
         except unmet.UnmetError as e:
             bad.append(str(e))
     return bad
@@ -624,8 +642,9 @@ def main(argv=None) -> int:
     pics = energy_plots.draw(res)
     bad = failures(res) + R.check_failures(res)
     print(R.csv_text(res))
-    for key, passed, measured in checks(res):
-        print(f"{key}: {'met' if passed else 'missed'}: {measured}")
+    from ucharge.unmet import describe
+    for key, items in checks(res):
+        print(f"{key}: {describe(items)}")
     print("pictures: " + ", ".join(str(p) for p in pics))
     print(", ".join(f"{j.name} {j.seconds:.0f} s" for j in res.jobs), f"total {time.time() - t0:.0f} s")
     print("\n".join(bad) or "energy bench: pass")

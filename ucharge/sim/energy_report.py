@@ -5,7 +5,7 @@ import csv
 import io
 from pathlib import Path
 
-from ucharge import kit
+from ucharge import kit, unmet
 from ucharge.flow import block as blockdef
 from ucharge.flow import energy_blocks as eb
 from ucharge.sim import energy_bench as E
@@ -258,8 +258,9 @@ def markdown(res) -> str:
           ", ".join(f"{v} at {E.hz(f)}" for f, v in tg["energy_ratio_eel_adiabatic_to_static"].items()) +
           "; EEL with PULSE as driven / static at most " +
           ", ".join(f"{v} at {E.hz(f)}" for f, v in tg["energy_ratio_eel_to_static"].items()) + ".", ""]
-    for key, passed, measured in E.checks(res):
-        L.append(f"- `{key}`: {'met' if passed else 'missed (UNMET.md)'}: {measured}")
+    for key, items in E.checks(res):
+        L.append(f"- `{key}`: {'met' if all(i.passed for i in items) else 'missed (UNMET.md)'}: "
+                 f"{unmet.describe(items)}")
     L.append("")
 
     L += ["## Crossover frequencies", "",

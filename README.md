@@ -219,8 +219,14 @@ its limit, its just-past cases on both sides, its damaged copies and the reason 
 caught). Committed reports carry no run times or absolute paths, so `make all` on a clean
 clone leaves `git status` clean; stage and tool times go to `build/stage_times.md` and
 the CI log. `UNMET.md` is the one list of what is not met yet; CI prints it. Its figures
-table is consulted by each gate by key (a miss that is not listed fails, and so does a
-listed figure that now passes). Its deliverables table holds every key of spec.yaml
+table is consulted by each gate item by item (a corner, a frequency, a cell, as the gate
+names them): a figure's row names each item that misses with its measured value, and the
+gate fails on a miss at an item the row does not name, on a named item that has moved more
+than the regeneration tolerance (1 %, a time max(1 %, 0.5 ps); SPEC.md "Definitions:
+Tolerances") from the value stated, and on a named item that now passes or that the gate
+does not measure; the failure message gives the measured column as it would read. The
+sets of the case `c-unmet-items` (tests/fixtures, and ../shared/cases in CI) run through
+the energy bench's own gate in `tests/test_00_unmet.py`. Its deliverables table holds every key of spec.yaml
 `deliverables` not built and proven: `ucharge/deliverables.py` ties each key to what
 proves it, and `tests/test_00_deliverables.py` fails on a built key still listed and on
 an unbuilt key not listed.

@@ -7,17 +7,23 @@ release is cut while it holds a row.
 
 ## Figures
 
-Each gate consults this table by key: a figure that misses fails CI unless its row is here,
-and a listed figure that passes fails CI until its row is removed (ucharge/unmet.py).
+Each figure is judged item by item (a corner, a frequency, a cell, as its gate names
+them), and its `measured` column names every item that misses with the value it measures:
+"`item` value unit (where)". A gate fails on a miss at an item its row does not name, on a
+named item that has moved beyond the regeneration tolerance (SPEC.md "Definitions:
+Tolerances": 1 %, a time max(1 %, 0.5 ps)) from the value stated, and on a named item
+that now meets its limit or that the gate does not measure (ucharge/unmet.py). The
+failure message gives the column as it would read.
 
 | key | figure | limit | measured | where |
 |---|---|---|---|---|
-| `eel_fall_transition` | Y/YB fall_transition of the EEL outputs, eel_buf and eel_in (return to zero, 80-20 %): the rail follows CK down only to about 1 V and PULSE finishes the fall in the wait quarter | phase_sdc max_transition 8.0 ns | eel_buf 8.76-10.18 ns tt, 8.77-10.17 ns ss; eel_in 8.85-10.23 ns tt, 8.87-10.24 ns ss (tables over CK transition 4.8-7.5 ns) | views/lib, block STA (max slew) |
-| `eel_buf_sites_max` | eel_buf width in placement sites (spec.yaml targets; the kit's thick-oxide six-transistor and2_1 takes 7) | 7 sites | 9 sites (4.32 x 4.07 um, 17.58 um2) | cells: tests/test_12_area.py |
-| `energy_ratio_eel_adiabatic_to_static` | EEL chain energy per stage and cycle, CK and PULSE both from adiabatic sources (net), over the static inv_3v3 chain's: routed, extracted rows of use case 1 (spec.yaml targets) | 0.75 at 25 MHz, 0.40 at 250 kHz (tt and ss) | tt 0.96 (25 MHz), 0.44 (250 kHz); ss 1.06, 0.42 | reports/energy.md, tests/test_sim_energy.py |
-| `energy_ratio_eel_to_static` | the same with PULSE as it is driven: VDD x the charge a square driver's pull-up gives the PULSE nets (pins and four cells' worth of track per stage, about 11-15 fF) | 0.80 at 25 MHz, 0.45 at 250 kHz (tt and ss) | tt 3.72 (25 MHz), 3.17 (250 kHz); ss 4.42, 3.73 | reports/energy.md, tests/test_sim_energy.py |
-| `residual_fmax_hz` | highest sweep frequency up to which every counted output of the routed EEL chain keeps the 50 mV wait residual (spec.yaml targets) | 50 MHz at tt and ss | tt 100 MHz (46.9 mV at 100 MHz, met); ss 25 MHz (50.7 mV on stage 2 at 50 MHz) | reports/energy.md, tests/test_sim_energy.py |
-| `eel_in_row_wait_residual` | wait residual of eel_in's rails in the routed EEL row: they carry only stage 0's inputs and wire (4-6 fF, no 10 fF load), so PULSE3's fall leaves more than twice the voltage (eel_in alone with 10 fF: 28.4 mV tt, 30.5 mV ss at 25 MHz, reports/energy.md) | 50 mV at 25 MHz and 250 kHz, tt and ss | tt 74.1 mV at 25 MHz (41.9 mV at 250 kHz); ss 79.4 mV at 25 MHz (39.0 mV at 250 kHz) | reports/energy.md, tests/test_sim_energy.py |
+| `eel_fall_transition` | Y/YB fall_transition of the EEL outputs, eel_buf and eel_in (return to zero, 80-20 %), the largest of each cell's tables per corner: the rail follows CK down only to about 1 V and PULSE finishes the fall in the wait quarter | phase_sdc max_transition 8.0 ns | `eel_buf tt` 10.18 ns; `eel_buf ss` 10.17 ns; `eel_in tt` 10.23 ns; `eel_in ss` 10.24 ns | views/lib, tests/test_liberty_limits.py |
+| `block_fall_transition` | the same return-to-zero fall in the routed use-case block: OpenSTA's largest fall transition per corner | phase_sdc max_transition 8.0 ns | `tt` 9.44 ns; `ss` 9.47 ns | reports/block.md, tests/test_block.py |
+| `eel_buf_sites_max` | eel_buf width in placement sites (spec.yaml targets; the kit's thick-oxide six-transistor and2_1 takes 7) | 7 sites | `eel_buf` 9 sites (4.32 x 4.07 um) | cells: tests/test_12_area.py |
+| `energy_ratio_eel_adiabatic_to_static` | EEL chain energy per stage and cycle, CK and PULSE both from adiabatic sources (net), over the static inv_3v3 chain's: routed, extracted rows of use case 1 (spec.yaml targets) | 0.75 at 25 MHz, 0.40 at 250 kHz (tt and ss) | `tt 25 MHz` 0.963; `tt 250 kHz` 0.436; `ss 25 MHz` 1.060; `ss 250 kHz` 0.4247 | reports/energy.md, tests/test_sim_energy.py |
+| `energy_ratio_eel_to_static` | the same with PULSE as it is driven: VDD x the charge a square driver's pull-up gives the PULSE nets (pins and four cells' worth of track per stage) | 0.80 at 25 MHz, 0.45 at 250 kHz (tt and ss) | `tt 25 MHz` 3.724; `tt 250 kHz` 3.174; `ss 25 MHz` 4.416; `ss 250 kHz` 3.726 | reports/energy.md, tests/test_sim_energy.py |
+| `residual_fmax_hz` | highest sweep frequency up to which every counted output of the routed EEL chain keeps the 50 mV wait residual (spec.yaml targets), per corner | 50 MHz at tt and ss | `ss` 25 MHz (stage 2 Y misses at 50 MHz) | reports/energy.md, tests/test_sim_energy.py |
+| `eel_in_row_wait_residual` | wait residual of eel_in's rails in the routed EEL row: they carry only stage 0's inputs and wire (4-6 fF, no 10 fF load), so PULSE3's fall leaves more than twice the voltage it leaves on eel_in alone with 10 fF (reports/energy.md) | 50 mV at 25 MHz and 250 kHz, tt and ss | `tt 25 MHz` 74.1 mV (driver Y); `ss 25 MHz` 79.4 mV (driver Y) | reports/energy.md, tests/test_sim_energy.py |
 
 ## Deliverables not built and proven
 
@@ -47,7 +53,7 @@ still listed here and on an unbuilt key missing from here.
 | `ci_order` | a later stage runs only once every earlier stage has passed; a stage left unrun is reported and fails CI | The CI check | `ucharge/stages.py` runs every stage whatever the earlier ones returned |
 | `ci_no_logic_dc_test` | tap and fill cells get a stated DC or transient test | The CI check, item 4 | they get connectivity tests by extraction and netgen (the tap strip, the fill row), no DC or transient simulation |
 | `ci_damages` | every damaged copy of item 8 caught | The CI check, item 8 | no asymmetric cell to swap inputs of (eel_aoi21), and the two LVS damages below |
-| `ci_just_past` | item 9: just-past cases on each side, one item failing while the rest pass, min and max unequal in both orders | The CI check, item 9 | the energy bench reduces its corners, frequencies, stages and rails to one verdict per UNMET key, so a new miss at another item of a listed key passes; the swing, settled and routed-row residual window reductions have no case with unequal samples inside one window, so a min taken for a max there passes |
+| `ci_just_past` | item 9: just-past cases on each side, one item failing while the rest pass, min and max unequal in both orders | The CI check, item 9 | the swing, settled and routed-row residual window reductions have no case with unequal samples inside one window, so a min taken for a max there passes |
 | `ci_independent` | every reported figure compared with an independent simulation | The CI check, item 10 | Liberty entries and energy.csv are; the lone chains' residual, settled level and swing (reports/chain.md) and the sizing sweep (docs/sizing.md) are not |
 | `ci_minutes` | CI within 60 minutes on two cores | The CI check | 4312 s (71.9 min) measured on two cores (taskset -c 0,1) for the main this change starts from |
 | `dmg_asymmetric_inputs_swapped` | two inputs of an asymmetric cell swapped, caught | The CI check, item 8 | eel_aoi21 is not built; the A/AB swaps of eel_buf and ecrl_buf stand in |

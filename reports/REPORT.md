@@ -297,8 +297,8 @@ Cells: 3 ecrl_buf, 4 eel_buf, 1 eel_in, 1 fill_1, 1 fill_2, 1 fill_4, 1 inv_3v3,
 | Magic DRC (full) on merged GDS | 0 |
 | KLayout DRC (kit deck) on merged GDS | 0 |
 | LVS (netgen, flat) | match |
-| STA tt_025C_3v30 (nom RC) | worst setup 7.404 ns, worst hold 11.658 ns, 17 endpoints; largest load 9.45 fF (PULSE1), largest fanout 2 (PULSE1); no violation; worst fall (return-to-zero) transition 9.44 ns > max_transition (UNMET.md eel_fall_transition) |
-| STA ss_100C_3v30 (max RC) | worst setup 7.212 ns, worst hold 11.430 ns, 17 endpoints; largest load 12.05 fF (PULSE1), largest fanout 2 (PULSE1); no violation; worst fall (return-to-zero) transition 9.47 ns > max_transition (UNMET.md eel_fall_transition) |
+| STA tt_025C_3v30 (nom RC) | worst setup 7.404 ns, worst hold 11.658 ns, 17 endpoints; largest load 9.45 fF (PULSE1), largest fanout 2 (PULSE1); no violation; worst fall (return-to-zero) transition 9.44 ns > max_transition (UNMET.md block_fall_transition) |
+| STA ss_100C_3v30 (max RC) | worst setup 7.212 ns, worst hold 11.430 ns, 17 endpoints; largest load 12.05 fF (PULSE1), largest fanout 2 (PULSE1); no violation; worst fall (return-to-zero) transition 9.47 ns > max_transition (UNMET.md block_fall_transition) |
 
 ## Use case 1 energy
 
@@ -376,11 +376,11 @@ Per stage and cycle at the same corner, frequency, data and loads; the static ch
 
 Targets (spec.yaml `targets`): EEL adiabatic / static at most 0.75 at 25 MHz, 0.4 at 250 kHz; EEL with PULSE as driven / static at most 0.8 at 25 MHz, 0.45 at 250 kHz.
 
-- `energy_ratio_eel_adiabatic_to_static`: missed (UNMET.md): tt 25 MHz 0.96; tt 250 kHz 0.44; ss 25 MHz 1.06; ss 250 kHz 0.42
-- `energy_ratio_eel_to_static`: missed (UNMET.md): tt 25 MHz 3.72; tt 250 kHz 3.17; ss 25 MHz 4.42; ss 250 kHz 3.73
-- `residual_fmax_hz`: missed (UNMET.md): tt 100 MHz; ss 25 MHz
-- `eel_chain_wait_residual`: met: tt 25 MHz 34.6 mV; tt 250 kHz 19.4 mV; ss 25 MHz 41.3 mV; ss 250 kHz 18.1 mV
-- `eel_in_row_wait_residual`: missed (UNMET.md): tt 25 MHz 74.1 mV; tt 250 kHz 41.9 mV; ss 25 MHz 79.4 mV; ss 250 kHz 39.0 mV
+- `energy_ratio_eel_adiabatic_to_static`: missed (UNMET.md): `tt 25 MHz` 0.9628 missed; `tt 250 kHz` 0.4359 missed; `ss 25 MHz` 1.06 missed; `ss 250 kHz` 0.4247 missed
+- `energy_ratio_eel_to_static`: missed (UNMET.md): `tt 25 MHz` 3.724 missed; `tt 250 kHz` 3.174 missed; `ss 25 MHz` 4.416 missed; `ss 250 kHz` 3.726 missed
+- `residual_fmax_hz`: missed (UNMET.md): `tt` 100 MHz; `ss` 25 MHz missed
+- `eel_chain_wait_residual`: met: `tt 25 MHz` 34.59 mV (stage 2 YB); `tt 250 kHz` 19.41 mV (stage 2 YB); `ss 25 MHz` 41.26 mV (stage 2 Y); `ss 250 kHz` 18.06 mV (stage 2 Y)
+- `eel_in_row_wait_residual`: missed (UNMET.md): `tt 25 MHz` 74.05 mV (driver Y) missed; `tt 250 kHz` 41.85 mV (driver Y); `ss 25 MHz` 79.36 mV (driver Y) missed; `ss 250 kHz` 38.96 mV (driver Y)
 
 ### Crossover frequencies
 
@@ -570,6 +570,6 @@ row is a test file under `tests/`.
 | STA (test_sta_gate, test_block) | slack >= 0, rise transition <= 8 ns, load <= 0.05 pF, fanout <= 4 | slack -0.001 ns fails, 0 passes; transition +0.001 ns fails; load +1e-6 pF fails, at the limit passes; fanout 5 fails, 4 passes | missing section, missing pin, untimed endpoint, OpenSTA limit looser than spec.yaml | the pin and figure; fall transition through UNMET.md |
 | tools that did nothing (test_04_silent_tools) | every wrapper raises | - | magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp replaced by a silent exit 0 | the wrapper's reason (no report, printed nothing, no samples) |
 | unknown kit (test_03_nokit) | every kit-dependent entry point | - | PDK=nokit, PDK_ROOT without sky130A | NoKit with the word nokit |
-| unmet list (test_00_unmet, test_12_area, test_liberty_limits) | a miss must be listed, a listed figure must still miss | - | unlisted miss, listed figure that now passes, a malformed or twice-listed row | UnmetError names the key or the row |
+| unmet list (test_00_unmet, test_12_area, test_liberty_limits, test_sta_gate, test_sim_energy) | a miss is excused only at the items its row names, each within 1 % (a time max(1 %, 0.5 ps)) of the value stated | a named item 1.01 % above or below its value fails, 0.99 % passes; one item just past its limit while the rest pass fails, naming it (every corner and frequency of the residuals and ratios, every stage and rail of a residual, each corner of fmax and of the block's fall) | a miss at an item the row does not name, a named item that passes or that the gate does not measure, a listed figure met everywhere, a malformed measured column, a malformed or twice-listed row; the sets of case c-unmet-items (`new_miss`, `worse_listed` fail, `landed` passes) | UnmetError names the key, the item and what the row would read |
 | deliverables (test_00_deliverables) | every key of spec.yaml `deliverables` built and proven (ucharge/deliverables.py) or on UNMET.md, never both | - | an unbuilt key left off the list, a built key listed, an unknown key listed, a proof naming a test that does not exist, a cell without its LEF or its Liberty entry | the key and what it lacks |
 | stage runner (test_00_stages) | every stage has a test file, every file a stage | - | stage without a file, file in no stage | the stage or file named |

@@ -12,5 +12,5 @@ Cells: 3 ecrl_buf, 4 eel_buf, 1 eel_in, 1 fill_1, 1 fill_2, 1 fill_4, 1 inv_3v3,
 | Magic DRC (full) on merged GDS | 0 |
 | KLayout DRC (kit deck) on merged GDS | 0 |
 | LVS (netgen, flat) | match |
-| STA tt_025C_3v30 (nom RC) | worst setup 7.404 ns, worst hold 11.658 ns, 17 endpoints; largest load 9.45 fF (PULSE1), largest fanout 2 (PULSE1); no violation; worst fall (return-to-zero) transition 9.44 ns > max_transition (UNMET.md eel_fall_transition) |
-| STA ss_100C_3v30 (max RC) | worst setup 7.212 ns, worst hold 11.430 ns, 17 endpoints; largest load 12.05 fF (PULSE1), largest fanout 2 (PULSE1); no violation; worst fall (return-to-zero) transition 9.47 ns > max_transition (UNMET.md eel_fall_transition) |
+| STA tt_025C_3v30 (nom RC) | worst setup 7.404 ns, worst hold 11.658 ns, 17 endpoints; largest load 9.45 fF (PULSE1), largest fanout 2 (PULSE1); no violation; worst fall (return-to-zero) transition 9.44 ns > max_transition (UNMET.md block_fall_transition) |
+| STA ss_100C_3v30 (max RC) | worst setup 7.212 ns, worst hold 11.430 ns, 17 endpoints; largest load 12.05 fF (PULSE1), largest fanout 2 (PULSE1); no violation; worst fall (return-to-zero) transition 9.47 ns > max_transition (UNMET.md block_fall_transition) |

@@ -74,11 +74,11 @@ Per stage and cycle at the same corner, frequency, data and loads; the static ch
 
 Targets (spec.yaml `targets`): EEL adiabatic / static at most 0.75 at 25 MHz, 0.4 at 250 kHz; EEL with PULSE as driven / static at most 0.8 at 25 MHz, 0.45 at 250 kHz.
 
-- `energy_ratio_eel_adiabatic_to_static`: missed (UNMET.md): tt 25 MHz 0.96; tt 250 kHz 0.44; ss 25 MHz 1.06; ss 250 kHz 0.42
-- `energy_ratio_eel_to_static`: missed (UNMET.md): tt 25 MHz 3.72; tt 250 kHz 3.17; ss 25 MHz 4.42; ss 250 kHz 3.73
-- `residual_fmax_hz`: missed (UNMET.md): tt 100 MHz; ss 25 MHz
-- `eel_chain_wait_residual`: met: tt 25 MHz 34.6 mV; tt 250 kHz 19.4 mV; ss 25 MHz 41.3 mV; ss 250 kHz 18.1 mV
-- `eel_in_row_wait_residual`: missed (UNMET.md): tt 25 MHz 74.1 mV; tt 250 kHz 41.9 mV; ss 25 MHz 79.4 mV; ss 250 kHz 39.0 mV
+- `energy_ratio_eel_adiabatic_to_static`: missed (UNMET.md): `tt 25 MHz` 0.9628 missed; `tt 250 kHz` 0.4359 missed; `ss 25 MHz` 1.06 missed; `ss 250 kHz` 0.4247 missed
+- `energy_ratio_eel_to_static`: missed (UNMET.md): `tt 25 MHz` 3.724 missed; `tt 250 kHz` 3.174 missed; `ss 25 MHz` 4.416 missed; `ss 250 kHz` 3.726 missed
+- `residual_fmax_hz`: missed (UNMET.md): `tt` 100 MHz; `ss` 25 MHz missed
+- `eel_chain_wait_residual`: met: `tt 25 MHz` 34.59 mV (stage 2 YB); `tt 250 kHz` 19.41 mV (stage 2 YB); `ss 25 MHz` 41.26 mV (stage 2 Y); `ss 250 kHz` 18.06 mV (stage 2 Y)
+- `eel_in_row_wait_residual`: missed (UNMET.md): `tt 25 MHz` 74.05 mV (driver Y) missed; `tt 250 kHz` 41.85 mV (driver Y); `ss 25 MHz` 79.36 mV (driver Y) missed; `ss 250 kHz` 38.96 mV (driver Y)
 
 ## Crossover frequencies
 
