@@ -77,7 +77,7 @@ def test_an_unlisted_figure_fails_at_its_one_missed_item_and_passes_when_all_pas
     items = [Item("tt 25 MHz", 50.0, "mV", True), Item("ss 25 MHz", 50.01, "mV", False)]
     with pytest.raises(unmet.UnmetError, match="at ss 25 MHz .*not on UNMET.md") as e:
         unmet.gate("residual_tt", items, TEXT)
-    assert "tt 25 MHz" not in str(e.value).split(".")[0]
+    assert str(e.value).count("misses its limit") == 1
     unmet.gate("residual_tt", items[:1], TEXT)
 
 

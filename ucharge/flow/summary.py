@@ -1,5 +1,5 @@
 """Routing figures from a routed DEF (wire length per layer, vias per type) and the short
-markdown summary of a block run for the lead's report (committed: no run times, no paths;
+markdown summary of a block run for reports/block.md (committed: no run times, no paths;
 the step times stay in result.json)."""
 import re
 

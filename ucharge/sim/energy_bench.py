@@ -577,6 +577,12 @@ def hz(f) -> str:
     return f"{f:.3g} Hz"
 
 
+# UNMET keys of the energy bench: ratio -> RATIOS name, residual -> the outputs it covers
+RATIO_KEYS = {"energy_ratio_eel_adiabatic_to_static": "eel_adiabatic", "energy_ratio_eel_to_static": "eel_driven"}
+RESIDUAL_KEYS = {"eel_chain_wait_residual": range(blockdef.ENERGY_STAGES), "eel_in_row_wait_residual": ("d",)}
+CHECKS = list(RATIO_KEYS) + ["residual_fmax_hz"] + list(RESIDUAL_KEYS)
+
+
 def item_name(corner: str, freq_hz: float = None) -> str:
     """An item as UNMET.md names it: 'ss 25 MHz', or 'ss' for a figure per corner."""
     return corner.split("_")[0] + ("" if freq_hz is None else f" {hz(freq_hz)}")
@@ -603,11 +609,6 @@ def check(res: Results, key: str) -> list:
     outputs = RESIDUAL_KEYS[key]
     return [Item(item_name(c, f), v * 1e3, "mV", v * 1e3 <= LIMIT_MV, where)
             for c in corners for f in FREQS for v, where in [_worst(res.row("eel", c, f).residual, outputs)]]
-
-
-RATIO_KEYS = {"energy_ratio_eel_adiabatic_to_static": "eel_adiabatic", "energy_ratio_eel_to_static": "eel_driven"}
-RESIDUAL_KEYS = {"eel_chain_wait_residual": range(blockdef.ENERGY_STAGES), "eel_in_row_wait_residual": ("d",)}
-CHECKS = list(RATIO_KEYS) + ["residual_fmax_hz"] + list(RESIDUAL_KEYS)
 
 
 def checks(res: Results) -> list:
