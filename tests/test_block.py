@@ -144,6 +144,13 @@ def test_block_is_gap_free(cells):
     assert b.insts[0].master == b.insts[-1].master == "tap"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_reported_worst_slacks_are_the_least_over_the_endpoints(order):
+    """Setup slacks 0.2 and 1.0 ns, hold 0.9 and 0.5 ns on two endpoints, in either order."""
+    pairs = [(0.2, 0.9), (1.0, 0.5)][::order]
+    assert summary.worst_slacks(dict(zip(("a", "b"), pairs))) == (0.2, 0.5)
+
+
 def test_no_kit_is_nokit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.NoKit, match="nokit"):

@@ -92,6 +92,23 @@ def test_logic_check():
         cc.check_logic(swapped, "b")
 
 
+@pytest.mark.parametrize("when", ["early", "late"])
+@pytest.mark.parametrize("mv, ok", [(-1, True), (1, False)])
+def test_logic_check_sees_a_losing_rail_bump_over_part_of_its_window(when, mv, ok):
+    """Cycle 1 (data 0): Y, the losing rail, at LOW -+ 1 mV over only the early or late
+    fifth of evaluate and hold; just past LOW the check stops there."""
+    r = ideal()
+    assert cc.DATA[1] == 0
+    t0 = cc.TE + cc.T + (0.05 if when == "early" else 0.75) * 2 * cc.Q
+    part = (T > t0) & (T < t0 + 0.4 * cc.Q)
+    r["v(b_y)"] = np.where(part, cc.LOW + mv / 1000, r["v(b_y)"])
+    if ok:
+        cc.check_logic(r, "b")
+    else:
+        with pytest.raises(RuntimeError, match="cycle 1: output is not the input"):
+            cc.check_logic(r, "b")
+
+
 def test_charge_integral():
     i = np.full_like(T, -2e-6)                    # 2 uA out of the source for 10 ns
     assert -cc.integral(T, i, 20e-9, 30e-9) / VDD == pytest.approx(20e-15 / VDD, rel=1e-9)

@@ -99,6 +99,26 @@ def test_output_that_does_not_switch_or_settle_raises():
         cs.measure(wrong, loads=[J])
 
 
+
+@pytest.mark.parametrize("level", [0, 1])
+@pytest.mark.parametrize("when", ["early", "late"])
+@pytest.mark.parametrize("dv, ok", [(-0.1e-3, True), (0.1e-3, False)])
+def test_leakage_bench_off_its_rail_over_part_of_the_window_raises(level, when, dv, ok):
+    """One leakage bench's Y leaves its rail by SETTLED x VDD -+ 0.1 mV over only the early
+    or late tenth of [LEAK_FROM, TSTOP_S]; the other bench is ideal."""
+    span = cs.TSTOP_S - cs.LEAK_FROM
+    t0 = cs.LEAK_FROM + (0.05 if when == "early" else 0.85) * span
+    part = (T > t0) & (T < t0 + 0.1 * span)
+    wave = synthetic()
+    off = cs.SETTLED * VDD + dv
+    wave[f"v(ivq{level}_y)"] = np.where(part, VDD - off if level == 0 else off, VDD * (1 - level))
+    if ok:
+        cs.measure(wave, loads=[J])
+    else:
+        with pytest.raises(RuntimeError, match=f"bench ivq{level}: Y is not !A"):
+            cs.measure(wave, loads=[J])
+
+
 def test_benches_use_their_own_names_and_tie_the_clock_tracks(tmp_path):
     ext = tmp_path / "inv_3v3.spice"                    # an extracted cell's port list
     ext.write_text(".subckt inv_3v3 VPWR VGND A Y VPB VNB CK0 CK1 CK2 CK3 PULSE0 PULSE1 "
@@ -136,6 +156,16 @@ def test_max_capacitance_is_where_the_output_reaches_max_transition():
     fast = dict(f, rise_transition=[[1e-12] * len(cs.LOADS_F)] * len(cs.TRANS_S),
                 fall_transition=[[1e-12] * len(cs.LOADS_F)] * len(cs.TRANS_S))
     assert cs.max_capacitance(fast) is None
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_follows_the_slower_transition(order):
+    """One transition table as figures(), the other steeper in the load (16 against 12 kOhm), in either
+    order: the steeper one reaches max_transition first, at 37.5 fF."""
+    f = figures()
+    steep = [[0.2 * tr + 16e3 * c for c in cs.LOADS_F] for tr in cs.TRANS_S]
+    f["rise_transition"], f["fall_transition"] = [f["rise_transition"], steep][::order]
+    assert cs.max_capacitance(f) == pytest.approx((cs.MAX_TR - 0.2 * cs.MAX_TR) / 16e3, rel=1e-9, abs=0)
 
 
 def test_cell_group_reads_back():

@@ -156,6 +156,18 @@ def test_swing_levels_of_the_cases():
     assert measure.high_level(read_wrdata(CASES / "swing_high_3136.txt"), SETUP)[(2, "Y")] == pytest.approx(3.136)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_chain_report_swing_is_the_lowest_high_and_the_highest_low(order):
+    """ECRL results with high levels 3.20 and 3.25 V, low levels 100 and 50 mV on two
+    stages, in either order: the report's swing row reads 3.200 V and 100.00 mV."""
+    keys = [(0, "Y"), (1, "YB")]
+    m = {"residual": {k: 0.01 for k in keys}, "settled": {k: 0.0 for k in keys}, "energy_ck": 1e-15,
+         "high": dict(zip(keys, (3.20, 3.25)[::order])), "low": dict(zip(keys[::-1], (0.10, 0.05)[::order]))}
+    lines, ok = chain_report.section(CHAINS["ecrl"], {"tt": m}, {"tt": []}, SETUP, "models")
+    row, = [l for l in lines if l.startswith("| tt | 3.")]
+    assert [row.split("|")[i].strip() for i in (2, 4)] == ["3.200", "100.00"] and ok
+
+
 @pytest.mark.parametrize("name, offset", [("eel_in", -0.25 / 2), ("static", 0.0)])
 def test_static_data_changes_where_stated(name, offset):
     """D's 50% points: eel_in's in the middle of CK0's wait quarter (before the cycle whose

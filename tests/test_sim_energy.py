@@ -125,6 +125,37 @@ def test_residual_item_is_the_largest_of_its_outputs(order):
     assert item.note == f"stage {(0, 3)[::order][1]} YB"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_residuals_are_the_largest_of_their_outputs(order):
+    """Counted stages at 45 and 48 mV, the driver's rails at 30 and 35 mV, in either order;
+    the dummy stage's 90 mV counts in neither."""
+    res = fake.results()
+    row = res.row("eel", "tt_025C_3v30", 25e6)
+    for key, mv in zip([(0, "Y"), (3, "YB")][::order], (45.0, 48.0)):
+        row.residual[key] = mv / 1e3
+    for key, mv in zip([("d", "Y"), ("d", "YB")][::order], (30.0, 35.0)):
+        row.residual[key] = mv / 1e3
+    row.residual[(E.blockdef.ENERGY_STAGES, "Y")] = 0.090
+    assert (row.stage_residual(), row.driver_residual()) == (pytest.approx(0.048), pytest.approx(0.035))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_driver_residual_is_the_larger_rail_over_part_of_its_window(order):
+    """eel_in alone: one rail at 30 mV over part of one measured cycle's residual window,
+    the other at 60 mV over part of another's, in either order: 60 mV."""
+    st = E.setup(25e6)
+    clk, t = st.clk, np.linspace(0, st.tstop, 400001)
+    cycles = [st.warmup + 2, st.warmup + st.measured - 1]
+    wave = {"time": t}
+    for node in ("ck", "pl", "vpwr"):
+        wave[f"v(dr_{node})"] = np.zeros_like(t)
+        wave[f"i(vdr{'pwr' if node == 'vpwr' else node})"] = np.zeros_like(t)
+    for rail, c, mv in zip(("y", "yb")[::order], cycles, (30, 60)):
+        w1 = clk.wait(E.DRIVER_PHASE, c)[1]
+        wave[f"v(dr_{rail})"] = np.where((t > w1 - 0.08 * clk.quarter) & (t < w1 - 0.05 * clk.quarter), mv / 1e3, 0.0)
+    assert E.driver_figures(wave, st, "dr")["residual"] == pytest.approx(0.060)
+
+
 @pytest.mark.parametrize("mv, ok", [(E.LIMIT_MV, True), (E.LIMIT_MV + 0.01, False)])
 def test_residual_limit_just_past(mv, ok):
     res = fake.results(residual_mv=mv, driver_mv=mv)

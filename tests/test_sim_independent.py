@@ -417,6 +417,82 @@ def test_a_static_output_that_does_not_move_or_settle_raises():
     assert e["cell_fall"] == pytest.approx(0, abs=1e-13) and meas.sense(e["levels"], 3.3) == "negative_unate"
 
 
+def _clocked_wave(per_cycle, t=None):
+    """An arc bench 'b': nominal CK; in each measured cycle the winning rail (Y where BITS
+    is 1) rises `delay` after CK over `stretch` x Q and falls `delay` after CK over Q;
+    per_cycle {cycle: (delay, stretch)}."""
+    t = np.linspace(0, deck.tstop_arcs(), 60001) if t is None else t
+    q, vdd = deck.Q, 3.3
+    ck_pts = [(0.0, 0.0)] + [p for c in range(len(deck.BITS)) for p in
+                             ((deck.start(c), 0), (deck.start(c) + q, vdd), (deck.start(c) + 2 * q, vdd),
+                              (deck.start(c) + 3 * q, 0))]
+    w = {"time": t, "v(b_ck)": np.interp(t, *zip(*ck_pts))}
+    for node, bit in (("y", 1), ("yb", 0)):
+        v = np.zeros_like(t)
+        for c in meas.MEASURED:
+            if deck.BITS[c] == bit:
+                d, k = per_cycle.get(c, (0.5e-9, 1.0))
+                s0 = deck.start(c)
+                v += np.interp(t, [s0 + d, s0 + d + k * q, s0 + 2 * q + d, s0 + 3 * q + d], [0, vdd, vdd, 0],
+                               left=0, right=0)
+        w[f"v(b_{node})"] = v
+    return w
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_arcs_are_the_worst_over_the_measured_cycles(order):
+    """Y wins two measured cycles: one later (1.0 ns), one with the slower rise (1.2 Q),
+    in either order; each table kind is the worst of its own cycles."""
+    q = deck.Q
+    won = [c for c in meas.MEASURED if deck.BITS[c] == 1]
+    assert len(won) == 2
+    a = meas.arcs(_clocked_wave(dict(zip(won[::order], [(1.0e-9, 1.0), (0.5e-9, 1.2)]))), "b", 3.3)
+    assert a[("Y", "cell_rise")] == pytest.approx(max(1.0e-9, 0.5e-9 + 0.1 * q), abs=1e-12)
+    assert a[("Y", "rise_transition")] == pytest.approx(0.6 * 1.2 * q, abs=1e-12)
+    assert a[("Y", "cell_fall")] == pytest.approx(1.0e-9, abs=1e-12)
+    assert a[("YB", "cell_fall")] == pytest.approx(0.5e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_capacitances_are_the_largest_over_the_measured_cycles(order):
+    """Each pin's charge differs between the cycles it is measured in (2 and 3 fC, in either
+    order; CK 4 and 5 fC): the capacitance is the larger over VDD."""
+    vdd, t = 3.3, np.linspace(0, deck.tstop_arcs(), 21001)     # 10 ps: every window end a sample
+    nom, unl = deck.bench_name("eel_buf", "nom"), deck.bench_name("eel_buf", "unl")
+
+    def steps(windows, charges):
+        return sum(q * np.clip((t - a) / (b - a), 0, 1) for (a, b), q in zip(windows, charges))
+    w = {"time": t}
+    for pin, bit in (("a", 1), ("ab", 0)):
+        cs = [c for c in meas.MEASURED if deck.BITS[c] == bit]
+        w[f"v({nom}_q{pin})"] = steps([(deck.start(c) - deck.Q, deck.start(c)) for c in cs], [2e-15, 3e-15][::order])
+    edge = [(deck.start(c) - deck.Q + deck.GUARD * deck.Q, deck.start(c) - deck.Q + (deck.GUARD + deck.RISE) * deck.Q)
+            for c in meas.MEASURED]
+    w[f"v({nom}_qpl)"] = steps(edge, [2e-15, 3e-15, 2.5e-15, 1e-15][::order])
+    w[f"v({unl}_qck)"] = steps([(deck.start(c), deck.start(c) + deck.Q) for c in meas.MEASURED],
+                               [4e-15, 5e-15, 4.5e-15, 4e-15][::order])
+    w[f"v({nom}_eck)"] = w[f"v({nom}_epl)"] = np.zeros_like(t)
+    got = meas.nominal(w, "eel_buf", vdd, pulsed=True, dual=True)
+    for pin, q in (("A", 3e-15), ("AB", 3e-15), ("PULSE", 3e-15), ("CK", 5e-15)):
+        assert got[("eel_buf", "cap", pin)] == pytest.approx(q / vdd, rel=1e-9, abs=0), pin
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_maximum_load_is_where_the_slower_edge_reaches_the_limit(order):
+    """At grid load k one edge's 20-80 % transition is (0.5 + 0.04 k) x MAX_TRANSITION, the
+    other's (0.5 + 0.03 k) x, in either order: the slower reaches it at k = 12.5."""
+    t = np.linspace(0, deck.STATIC_TSTOP, 24001)
+    a = np.interp(t, *zip(*deck.ramps(3.3, deck.MAX_TRANSITION / 0.6)))
+    w = {"time": t}
+    for k in range(len(deck.MAXCAP_LOADS)):
+        fall, rise = [(0.5 + x * k) * deck.MAX_TRANSITION / 0.6 for x in (0.04, 0.03)][::order]
+        y0, y1 = deck.FIRST, deck.FIRST + deck.SLOT
+        w[f"v(iv_m{k}_a)"] = a
+        w[f"v(iv_m{k}_y)"] = np.interp(t, [0, y0, y0 + fall, y1, y1 + rise], [3.3, 3.3, 0, 0, 3.3])
+    loads = deck.MAXCAP_LOADS
+    assert meas.max_load(w, 3.3) == pytest.approx((loads[12] + loads[13]) / 2, rel=1e-6, abs=0)
+
+
 def test_no_maximum_load_in_the_grid_raises():
     t = np.linspace(0, deck.STATIC_TSTOP, 4001)
     a = np.interp(t, *zip(*deck.ramps(3.3, deck.MAX_TRANSITION / 0.6)))
@@ -438,6 +514,19 @@ def test_a_search_without_one_boundary_raises(kind, ok):
 def test_a_search_finds_its_boundary():
     assert meas.narrow("setup", [-1, 0, 1, 2], [True, True, False, False], "t") == 1
     assert meas.narrow("hold", [-1, 0, 1, 2], [False, True, True, True], "t") == 0
+
+
+@pytest.mark.parametrize("when", ["early", "late"])
+@pytest.mark.parametrize("mv, ok", [(-1, True), (1, False)])
+def test_a_trial_whose_losing_rail_bumps_over_part_of_its_window_is_not_correct(when, mv, ok):
+    """The winning rail rises on time; the losing one holds LOW x VDD -+ 1 mV over only the
+    early or late fifth of evaluate-to-mid-hold: just past LOW the trial is not correct."""
+    vdd, t = 3.3, np.linspace(0, deck.MID_HOLD + deck.Q, 40001)
+    span = deck.MID_HOLD - deck.Q
+    t0 = deck.Q + (0.05 if when == "early" else 0.75) * span
+    lose = np.where((t > t0) & (t < t0 + 0.2 * span), meas.LOW * vdd + mv / 1000, 0.0)
+    w = {"time": t, "v(b_y)": np.interp(t, [deck.Q, 2 * deck.Q], [0, vdd]), "v(b_yb)": lose}
+    assert meas.correct(w, "b", "y", "yb", vdd, 0.1e-9) is ok
 
 
 @pytest.mark.parametrize("offset", [-deck.Q, -deck.Q / 3, 0.0, deck.Q / 2, deck.Q])

@@ -53,6 +53,11 @@ def _loads(s: dict) -> str:
             f"largest fanout {loads[fan]['fanout']} ({fan})")
 
 
+def worst_slacks(endpoints: dict) -> tuple:
+    """(worst setup, worst hold) slack (ns) over {endpoint: (setup, hold)}."""
+    return min(v[0] for v in endpoints.values()), min(v[1] for v in endpoints.values())
+
+
 def markdown(res: dict) -> str:
     r = res
     length, vias, patches = r["wiring"]
@@ -73,8 +78,7 @@ def markdown(res: dict) -> str:
            f"| KLayout DRC (kit deck) on merged GDS | {r['klayout_drc']} |",
            f"| LVS (netgen, flat) | {r['lvs']} |"]
     for corner, s in r["sta"].items():
-        setup = min(v[0] for v in s["endpoints"].values())
-        hold = min(v[1] for v in s["endpoints"].values())
+        setup, hold = worst_slacks(s["endpoints"])
         out.append(f"| STA {corner} ({s['rc']} RC) | worst setup {setup:.3f} ns, worst hold {hold:.3f} ns, "
                    f"{len(s['endpoints'])} endpoints; " + _loads(s) + "; " +
                    ("no violation" if not s["problems"] else "; ".join(s["problems"])) +

@@ -588,7 +588,7 @@ def item_name(corner: str, freq_hz: float = None) -> str:
     return corner.split("_")[0] + ("" if freq_hz is None else f" {hz(freq_hz)}")
 
 
-def _worst(residual: dict, outputs) -> tuple:
+def worst_residual(residual: dict, outputs) -> tuple:
     """(V, where) of the largest wait residual over `outputs`' rails."""
     v, (s, rail) = max((v, k) for k, v in residual.items() if k[0] in outputs)
     return v, (f"driver {rail}" if s == "d" else f"stage {s} {rail}")
@@ -608,7 +608,7 @@ def check(res: Results, key: str) -> list:
                 for c in corners for f in [residual_fmax(res, c)]]
     outputs = RESIDUAL_KEYS[key]
     return [Item(item_name(c, f), v * 1e3, "mV", v * 1e3 <= LIMIT_MV, where)
-            for c in corners for f in FREQS for v, where in [_worst(res.row("eel", c, f).residual, outputs)]]
+            for c in corners for f in FREQS for v, where in [worst_residual(res.row("eel", c, f).residual, outputs)]]
 
 
 def checks(res: Results) -> list:

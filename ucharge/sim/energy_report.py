@@ -425,10 +425,8 @@ def causes(res, corners) -> list:
     L = []
     for c in corners:
         for f in E.FREQS:
-            r = res.row("eel", c, f).residual
-            (s, rail), v = max(((k, v) for k, v in r.items() if k[0] in range(blockdef.ENERGY_STAGES)),
-                               key=lambda kv: kv[1])
-            L.append(f"- Worst counted output at {short(c)} {E.hz(f)}: stage {s} {rail}, {v * 1e3:.1f} mV.")
+            v, where = E.worst_residual(res.row("eel", c, f).residual, range(blockdef.ENERGY_STAGES))
+            L.append(f"- Worst counted output at {short(c)} {E.hz(f)}: {where}, {v * 1e3:.1f} mV.")
     routed = Path(x.result["gds"]).parents[1] / "route" / "routed.def"
     under = met1_under_tracks(routed)
     own = []

@@ -102,9 +102,10 @@ The table is checked against the built cells (`tests/test_13_readme.py`).
 
 - `ecrl_buf` is eel_buf without MNR1/MNR2 and PULSE, device for device. Six sites, not
   fewer: the n-well ends at the cell edge, so the three-column p strip keeps 0.36 um
-  (diff/tap.17) from both edges. It is reduced-swing: in hold its high rail stays at or
-  above 0.95 VDD and its low rail at or below 0.05 VDD (gated, every stage and rail, tt and
-  ss); in wait its rails float near |Vtp| (about 1.0 to 1.2 V), reported, not gated.
+  (diff/tap.17) from both edges. It is reduced-swing: over the middle half of every hold
+  quarter every sample of its high rail stays at or above 0.95 VDD and every sample of its
+  low rail at or below 0.05 VDD (gated, every stage and rail, tt and ss); in wait its rails
+  float near |Vtp| (about 1.0 to 1.2 V), reported, not gated.
 - `eel_in` turns a static 3.3 V level D into a dual-rail EEL output: eel_buf's core with
   A = D and AB made by a static inverter inside the cell (on VPWR/VGND). D must be stable
   around the rise of its CK (setup and hold of D in the Liberty file). Eleven sites (the aim
@@ -240,7 +241,19 @@ replaces each tool (magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp
 stand-in that prints nothing and exits 0, and requires every wrapper to raise. An ngspice
 log with "singular matrix", "timestep too small", an error or a failed operating point
 fails the run, and so does a result file with no points or a value that is not finite;
-a measurement that finds no crossing raises. Negative tests assert their reason: the DRC
+a measurement that finds no crossing raises. A figure taken over a window is the extreme
+of every sample in it: the residual over the last 10 % of each wait quarter (the chains'
+and the routed rows'), the settled level over each PULSE plateau, the ECRL swing over the
+middle half of each hold quarter, and the window checks of characterisation and of the
+independent bench. The synthetic cases of `tests/cases/sim/` hold a level over only the
+early or the late part of one window, so a min taken for a max there changes the answer;
+every worst value over cycles, outputs or edges is tested on unequal inputs in both
+orders. The files of the case `c-window-extremes` (tests/fixtures, and ../shared/cases in
+CI) run through the swing gate and the settled figure with the verdicts of its README but
+one: `settled_bump_late_080.txt` holds 80 mV at 456.5-457.5 ns, which that README places
+in a plateau of 452-458 ns (10 % edges); spec.yaml's PULSE falls over 40 % of the quarter,
+so its plateau is 452-455 ns and the bump lies in PULSE's fall, where neither the settled
+figure nor the residual looks: the settled figure reads 0 mV there, not 80. Negative tests assert their reason: the DRC
 rule id of each error item (Magic `met1.2`, KLayout `m1.2`), netgen's kind ("circuits
 differ", "property errors", "pin mismatch"), the instance and phase of a phase-rule
 violation. Every deck the project writes is checked against spec.yaml's corner (.lib

@@ -13,7 +13,9 @@ row is a test file under `tests/`.
 | relaxed-rule report (test_relaxed) | nothing drawn below the relaxed column | each kind 5 nm under relaxed listed, at relaxed not listed | gate-flush extension; unknown layer; report that did not run every rule | listed under its rule with its value |
 | LVS, netgen (test_11_lvs) | "Circuits match uniquely." and no "Property errors were found." | MN1 width +2 % fails, +0.5 % passes | only contact removed, A/AB swapped, MNR1 drain cut, hvi removed (01v8), nsdm removed, Y renamed, strip without taps | netgen's kind: circuits differ (first four, strip), property errors (+2 %), pin mismatch (renamed) |
 | XOR against the kit (test_xor) | no library cell equal to a kit cell | one layer nicked still passes | renamed kit cell in four orientations, moved copy | flagged with the kit cell's name |
-| wait residual (test_sim_measure, test_sim_chain) | 50 mV | +51 / -51 mV fail, +49 / -49 mV pass | - | the stage, rail and value over the limit |
+| wait residual (test_sim_measure, test_sim_chain, test_sim_energy) | 50 mV | +51 / -51 mV fail, +49 / -49 mV pass, over the whole wait and over the early or late part of its last 10 %; the chains' residual and the routed rows' read the same files; a bump just before the last 10 % is no residual | - | the stage, rail and value over the limit |
+| ECRL swing (test_sim_measure, test_sim_chain) | high rail >= 0.95 VDD, low rail <= 0.05 VDD over the middle half of every hold quarter | 3.134 V / 166 mV fail, 3.136 V / 164 mV pass, over the whole quarter and over the early or late part of the window; the files of case c-window-extremes with their README's verdicts | - | the stage, rail, side and level |
+| settled level, reported (test_sim_measure) | max \|V\| over every PULSE plateau | -80 / +80 mV over the early or late part of the plateau read 80 mV; case c-window-extremes (its late bump lies in PULSE's fall: 0 mV) | - | the stage, rail and value |
 | Verilog match (test_sim_verilog, test_sim_chain) | sign(Y-YB) with \|Y-YB\| >= VDD/2 at mid-hold | 1.7 V difference passes, 1.6 V fails | wrong bit in the model or the samples; model state not dual-rail | the (cycle, stage) of each mismatch |
 | ngspice run (test_sim_session) | no singular matrix, timestep too small, error or failed operating point | - | each such log line; empty log; result file with no points, NaN or misnamed columns | SimError quotes the line |
 | decks (test_sim_decks) | .lib section, .temp and supply of the corner | supply 3.2 / 3.4 V fail, 3.3 V passes | ss deck loading tt, ss deck at 25 C, clock above supply, no .lib | the differing condition |
