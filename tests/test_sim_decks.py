@@ -7,7 +7,7 @@ from ucharge import kit
 from ucharge.signoff.extract import extract_cell
 from ucharge.sim import chain, deckcheck, session
 from ucharge.sim import independent
-from ucharge.spec import CORNERS
+from ucharge.spec import CORNERS, SPEC
 from ucharge.views import characterize
 
 
@@ -68,3 +68,22 @@ def test_clock_above_the_supply_fails(netlists):
 def test_deck_without_models_fails(netlists):
     text = "\n".join(l for l in _ss_deck(netlists).splitlines() if not l.startswith(".lib "))
     assert deckcheck.check(text, "ss_100C_3v30") == ["0 .lib lines (one expected)"]
+
+
+def _deck(*pwl_tops):
+    """A deck at ss with one PWL source per top voltage (0 V -> top -> 0 V)."""
+    corner = CORNERS["ss_100C_3v30"]
+    lines = [f".lib /kit/{SPEC['process']['models']} {corner['models']}", f".temp {corner['temp_c']}",
+             f"Vpwr vpwr 0 {corner['vdd_v']}"]
+    lines += [f"V{k} n{k} 0 PWL(0 0 1n {v} 2n 0)" for k, v in enumerate(pwl_tops)]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pwl_sources_reach_the_supply_judged_on_the_highest(order):
+    """A clock up to 3.3 V beside a source up to 1.0 V, in either order, states the corner;
+    every source just under 3.3 V does not."""
+    assert deckcheck.check(_deck(*(3.3, 1.0)[::order]), "ss_100C_3v30") == []
+    assert deckcheck.check(_deck(*(3.299, 1.0)[::order]), "ss_100C_3v30") == ["no PWL source reaches 3.3 V"]
+    assert deckcheck.check(_deck(*(3.3, 3.301)[::order]), "ss_100C_3v30") == \
+        ["PWL source up to 3.301 V, corner ss_100C_3v30 swings 3.3 V"]

@@ -235,35 +235,37 @@ an unbuilt key not listed.
 ## How the gates decide
 
 Every verdict comes from the report file the tool wrote, never from its exit code alone:
-Magic and netgen exit 0 either way, so a missing, empty or verdict-less report raises,
-and every failure message quotes what the tool said. `tests/test_04_silent_tools.py`
-replaces each tool (magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp) by a
-stand-in that prints nothing and exits 0, and requires every wrapper to raise. An ngspice
-log with "singular matrix", "timestep too small", an error or a failed operating point
-fails the run, and so does a result file with no points or a value that is not finite;
-a measurement that finds no crossing raises. A figure taken over a window is the extreme
-of every sample in it: the residual over the last 10 % of each wait quarter (the chains'
-and the routed rows'), the settled level over each PULSE plateau, the ECRL swing over the
-middle half of each hold quarter, and the window checks of characterisation and of the
-independent bench. The synthetic cases of `tests/cases/sim/` hold a level over only the
-early or the late part of one window, so a min taken for a max there changes the answer;
-every worst value over cycles, outputs or edges is tested on unequal inputs in both
-orders. The files of the case `c-window-extremes` (tests/fixtures, and ../shared/cases in
-CI) run through the swing gate and the settled figure with the verdicts of its README but
-one: `settled_bump_late_080.txt` holds 80 mV at 456.5-457.5 ns, which that README places
-in a plateau of 452-458 ns (10 % edges); spec.yaml's PULSE falls over 40 % of the quarter,
-so its plateau is 452-455 ns and the bump lies in PULSE's fall, where neither the settled
-figure nor the residual looks: the settled figure reads 0 mV there, not 80. Negative tests assert their reason: the DRC
-rule id of each error item (Magic `met1.2`, KLayout `m1.2`), netgen's kind ("circuits
-differ", "property errors", "pin mismatch"), the instance and phase of a phase-rule
-violation. Every deck the project writes is checked against spec.yaml's corner (.lib
-section, .temp, supply). A missing or unknown kit (`PDK=nokit`) makes every kit-dependent
-entry point fail with the word nokit. The independent Liberty bench
-(`ucharge/sim/independent*.py`) writes its own deck, stimulus, ngspice runner and
-measurement and shares with characterisation only the extracted netlist and spec.yaml;
-it also checks the library-level entries and every cell's area, and each Liberty damage
-is applied to every entry of its type (the entries where a damage changes nothing beyond
-tolerance are listed in `reports/independent.md`). Extracted netlists for simulation
-carry the eight clock tracks as ports that every bench ties (docs/template.md), so no
-simulated node floats. Workers that run beside one another set
-`UCHARGE_BUILD` to a run folder of their own under build/.
+Magic and netgen exit 0 either way, so a missing, empty or verdict-less report raises, and
+every failure message quotes what the tool said. `tests/test_04_silent_tools.py` replaces
+each tool (magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp) by a stand-in
+that prints nothing and exits 0, and requires every wrapper to raise. An ngspice log with
+"singular matrix", "timestep too small", an error or a failed operating point fails the
+run, and so does a result file with no points or a value that is not finite; a measurement
+that finds no crossing raises. A figure taken over a window is the extreme of every sample
+in it: the residual over the last 10 % of each wait quarter (the chains' and the routed
+rows'), the settled level over each PULSE plateau, the ECRL swing over the middle half of
+each hold quarter, and the window checks of characterisation and of the independent bench.
+The synthetic cases of `tests/cases/sim/` hold a level over only the early or the late
+part of one window, so a min taken for a max there changes the answer; every worst value
+over cycles, outputs or edges is tested on unequal inputs in both orders (but the
+independent bench's eel_in D capacitance: its measured cycles hold one rising D edge, so
+it takes the largest of one value). The files of the
+case `c-window-extremes` (tests/fixtures, and ../shared/cases in CI) run through the swing
+gate and the settled figure with the verdicts of its README but one:
+`settled_bump_late_080.txt` holds 80 mV at 456.5-457.5 ns, which that README places in a
+plateau of 452-458 ns (10 % edges); spec.yaml's PULSE falls over 40 % of the quarter, so
+its plateau is 452-455 ns and the bump lies in PULSE's fall, where neither the settled
+figure nor the residual looks: the settled figure reads 0 mV there, not 80. Negative tests
+assert their reason: the DRC rule id of each error item (Magic `met1.2`, KLayout `m1.2`),
+netgen's kind ("circuits differ", "property errors", "pin mismatch"), the instance and
+phase of a phase-rule violation. Every deck the project writes is checked against
+spec.yaml's corner (.lib section, .temp, supply). A missing or unknown kit (`PDK=nokit`)
+makes every kit-dependent entry point fail with the word nokit. The independent Liberty
+bench (`ucharge/sim/independent*.py`) writes its own deck, stimulus, ngspice runner and
+measurement and shares with characterisation only the extracted netlist and spec.yaml; it
+also checks the library-level entries and every cell's area, and each Liberty damage is
+applied to every entry of its type (the entries where a damage changes nothing beyond
+tolerance are listed in `reports/independent.md`). Extracted netlists for simulation carry
+the eight clock tracks as ports that every bench ties (docs/template.md), so no simulated
+node floats. Workers that run beside one another set `UCHARGE_BUILD` to a run folder of
+their own under build/.
