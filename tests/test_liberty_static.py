@@ -160,8 +160,8 @@ def test_max_capacitance_is_where_the_output_reaches_max_transition():
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_max_capacitance_follows_the_slower_transition(order):
-    """One transition table as figures(), the other steeper in the load (16 against 12 kOhm), in either
-    order: the steeper one reaches max_transition first, at 37.5 fF."""
+    """One transition table as figures(), the other steeper in the load (16 against
+    12 kOhm), in either order: the steeper one reaches max_transition first, at 37.5 fF."""
     f = figures()
     steep = [[0.2 * tr + 16e3 * c for c in cs.LOADS_F] for tr in cs.TRANS_S]
     f["rise_transition"], f["fall_transition"] = [f["rise_transition"], steep][::order]
