@@ -1,4 +1,7 @@
-"""Damaged copies of a cell GDS for the gates that must catch them (written to a run folder)."""
+"""Damaged copies of a cell GDS, and of a SPICE view's text, for the gates that must catch
+them (written to a run folder)."""
+import re
+
 import gdstk
 
 from ucharge.geometry.draw import STAMP
@@ -58,3 +61,42 @@ def swap_labels(src, dst, cell, a, b):
             n += 1
     assert n >= 2, f"labels {a}/{b} not found in {cell}"
     return _save(lib, dst)
+
+
+# ---------------------------------------------------------------- SPICE view text
+
+DEVICE = re.compile(r"^(X\S+) .* (sky130_fd_pr__\S+) (.*)$", re.M)
+
+
+def devices(view) -> list:
+    """[(instance, model, {property: value})] of the device lines of a SPICE view."""
+    return [(m[1], m[2], {k: float(v) for k, v in (kv.split("=") for kv in m[3].split())})
+            for m in DEVICE.finditer(view)]
+
+
+def scale_device(view, inst, prop, factor) -> str:
+    """The view with property `prop` of device `inst` multiplied by `factor`."""
+    line = next(m[0] for m in DEVICE.finditer(view) if m[1] == inst)
+    old = re.search(rf" {prop}=(\S+)", line)
+    new = line.replace(old[0], f" {prop}={float(old[1]) * factor:.6g}")
+    assert new != line, (inst, prop, factor)
+    return view.replace(line, new)
+
+
+def swap_ports(view, cell, a, b) -> str:
+    """The view with ports `a` and `b` swapped in its .subckt line only."""
+    line = next(ln for ln in view.splitlines() if ln.split()[:2] == [".subckt", cell])
+    words = line.split()
+    i, j = words.index(a), words.index(b)
+    words[i], words[j] = b, a
+    return view.replace(line, " ".join(words))
+
+
+def spice_views(folder, cell, text):
+    """A copy of the SPICE views (views/spice) in `folder` whose view of `cell` is `text`."""
+    from ucharge.signoff.lvs import SCHEMATICS
+    folder.mkdir(parents=True)
+    for f in SCHEMATICS.glob("*.spice"):
+        (folder / f.name).write_text(f.read_text())
+    (folder / f"{cell}.spice").write_text(text)
+    return folder

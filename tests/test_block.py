@@ -6,17 +6,21 @@ at tt and ss (the static path into eel_in's D included) finds no violation (the
 return-to-zero fall transition goes through UNMET.md). Damaged inputs must fail."""
 import copy
 import dataclasses
+import itertools
 import re
 
 import gdstk
 import pytest
 
 from ucharge import kit
+from ucharge.cells.library import LOGIC
 from ucharge.flow import run, block, corners, defwrite, phase_rule, summary, sta
 from ucharge.geometry import template as T
 from ucharge.signoff import lvs
 from ucharge.spec import SPEC
 from ucharge.views import liberty
+from ucharge.views.pins import pin_order, ROW_RAIL
+from tests import damage
 
 
 @pytest.fixture(scope="module")
@@ -173,3 +177,52 @@ def test_row_rules_refuse_a_bad_row(cells):
         block.check_row(far, cells)
     with pytest.raises(ValueError, match="starts and ends with a tap"):
         block.check_row(far[1:], cells)
+
+
+# ---------------------------------------------------------------- ports out of order
+# A copy of the SPICE views with two ports of one cell swapped in its .subckt line. The
+# block schematic instantiates each cell in the pin order of its Verilog and LEF
+# (ucharge/views/pins.py), so the routed block's LVS fails, netgen naming the nets on the
+# two pins of an instance of that cell. A cell's two rails (A/AB, Y/YB) swapped invert its
+# data in every instance: along the block's one dual-rail path an even count of such
+# instances cancels, and the damaged block is the same circuit (netgen: a match); an odd
+# count leaves the block's outputs swapped. The cell LVS and the tap strip fail every
+# swap (tests/test_11_lvs.py).
+
+def _block_lvs_with_view(flow, cells, master, text, d):
+    out, res = flow
+    b = block.usecase(cells)
+    assert block.spice(b) == (out / f"{res['top']}.spice").read_text()       # the flow's block
+    d.mkdir(parents=True)
+    sch = d / "block.spice"
+    sch.write_text(block.spice(b, damage.spice_views(d / "views", master, text)))
+    return b, lvs.netgen(out / "lvs" / f"{res['top']}.lvs.spice", res["top"], sch, res["top"], d)
+
+
+def rail_pairs(cell) -> set:
+    """The cell's dual rails: (P, PB) pin pairs."""
+    pins = pin_order(cell)
+    return {(p, p + "B") for p in pins if p + "B" in pins}
+
+
+def _swap_verdict_holds(r, b, master, a, c) -> bool:
+    failed = r.why in ("pin mismatch", "circuits differ")
+    if (a, c) in rail_pairs(master):
+        if sum(i.master == master for i in b.insts) % 2 == 0:
+            return r.why == "match"
+        return failed and set(b.outputs) <= r.named
+    nets = [{i.conns.get(p) or ROW_RAIL[p] for p in (a, c)} for i in b.insts if i.master == master]
+    return failed and any(n <= r.named for n in nets)
+
+
+@pytest.mark.parametrize("master", LOGIC)
+def test_two_ports_swapped_in_a_cell_view_fail_block_lvs(flow, cells, rundir, master):
+    view = (lvs.SCHEMATICS / f"{master}.spice").read_text()
+    pairs = [(a, c) for a, c in itertools.combinations(pin_order(master), 2)
+             if ROW_RAIL.get(a, a) != ROW_RAIL.get(c, c)]
+    wrong = []
+    for a, c in pairs:
+        b, r = _block_lvs_with_view(flow, cells, master, damage.swap_ports(view, master, a, c), rundir / f"{a}_{c}")
+        if not _swap_verdict_holds(r, b, master, a, c):
+            wrong.append((a, c, r.why, sorted(r.named)))
+    assert pairs and not wrong, wrong

@@ -68,6 +68,29 @@ PROOF = {
                            "tests/test_11_lvs.py::test_mnr1_drain_cut_fails"),
     "dmg_lef_pin_moved": ("tests/test_lef.py::test_pin_moved_off_its_shape_fails",),
     "dmg_liberty_delay_halved": ("tests/test_liberty.py::test_halved_delay_fails",),
+    "dmg_lvs_w_or_l_past_tolerance": (
+        "tests/test_11_lvs.py::test_one_device_w_or_l_just_past_the_tolerance_fails_just_inside_matches",
+        "tests/test_11_lvs.py::test_lvs_case_files_get_their_verdicts"),
+    "dmg_lvs_subckt_ports_swapped": (
+        "tests/test_11_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_lvs",
+        "tests/test_11_lvs.py::test_two_ports_swapped_in_the_subckt_line_fail_the_tap_strip",
+        "tests/test_11_lvs.py::test_lvs_case_files_get_their_verdicts",
+        "tests/test_block.py::test_two_ports_swapped_in_a_cell_view_fail_block_lvs"),
+    "ci_just_past": (       # one test per gate of reports/gates.md with a limit to be just past
+        "tests/test_10_drc.py::test_inv_3v3_li1_spacing_at_and_below_kit_rule",
+        "tests/test_relaxed.py::test_below_relaxed_is_listed",
+        "tests/test_11_lvs.py::test_one_device_w_or_l_just_past_the_tolerance_fails_just_inside_matches",
+        "tests/test_sim_measure.py::test_residual_just_past_limit_fails",
+        "tests/test_sim_measure.py::test_residual_just_inside_limit_passes",
+        "tests/test_sim_measure.py::test_swing_level_over_part_of_the_hold_window",
+        "tests/test_sim_verilog.py::test_validity_needs_half_vdd",
+        "tests/test_sim_decks.py::test_supply_off_the_corner_fails",
+        "tests/test_lef.py::test_one_coordinate_5nm_off_fails",
+        "tests/test_liberty.py::test_time_tolerance_relative",
+        "tests/test_sim_arc_limit.py::test_five_point_one_percent_off_fails_on_each_side",
+        "tests/test_sdc.py::test_sdc_just_off_fails",
+        "tests/test_sta_gate.py::test_slack",
+        "tests/test_00_unmet.py::test_a_listed_item_past_the_tolerance_fails_alone"),
 }
 
 

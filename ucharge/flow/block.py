@@ -8,6 +8,7 @@ SPICE of hand schematics (LVS) and DEF (routing; ucharge/flow/defwrite.py).
 from dataclasses import dataclass, field
 
 from ucharge.kit import ROOT
+from ucharge.views.pins import x_line
 
 SPICE_DIR = ROOT / "views" / "spice"
 PHASES = 4
@@ -198,32 +199,18 @@ def verilog(block) -> str:
     return "\n".join(out) + "\n"
 
 
-def subckt_pins(master: str) -> list:
-    """Pin order of a hand schematic, from its .subckt line."""
-    for line in (SPICE_DIR / f"{master}.spice").read_text().splitlines():
-        words = line.split()
-        if words[:2] == [".subckt", master]:
-            return words[2:]
-    raise ValueError(f"no .subckt {master} in {SPICE_DIR}")
-
-
-# Body and rail pins of the schematics: bodies join the rails through the row's taps.
-SUPPLY = {"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
-
-
-def spice(block) -> str:
-    """The block as a SPICE subcircuit of the hand schematics (views/spice), which are
-    included in full, for LVS against the merged GDS."""
+def spice(block, views=SPICE_DIR) -> str:
+    """The block as a SPICE subcircuit of the hand schematics (the folder `views`), which
+    are included in full, for LVS against the merged GDS. Each instance lists its nodes in the
+    order of the cell's Verilog and LEF (views/pins.py), not of its .subckt line."""
     out = [f"* {block.name}: block schematic over the hand-written cell schematics"]
     for master in sorted({i.master for i in block.insts}):
-        out.append((SPICE_DIR / f"{master}.spice").read_text().rstrip())
+        out.append((views / f"{master}.spice").read_text().rstrip())
     out.append(f".subckt {block.name} {' '.join(block.ports)} VPWR VGND")
     for i in block.insts:
-        nets = [i.conns.get(p) or SUPPLY[p] for p in subckt_pins(i.master)]
-        out.append(f"X{i.name} {' '.join(nets)} {i.master}")
+        out.append(x_line(i.name, i.master, i.conns))
     out.append(f".ends {block.name}")
     return "\n".join(out) + "\n"
-
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 report file. Pass means 'Circuits match uniquely.' and no 'Property errors were found.'"""
 import os
 import subprocess
-from dataclasses import dataclass
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ucharge import kit
@@ -32,9 +33,10 @@ def extract(gds, top, rundir, mode="lvs", style=None, flat=False) -> Path:
     return out
 
 
-def schematic(cells, top_text, path) -> Path:
-    """One SPICE file: the hand schematics of `cells` and an optional top sub-circuit."""
-    parts = [(SCHEMATICS / f"{c}.spice").read_text() for c in cells]
+def schematic(cells, top_text, path, views=SCHEMATICS) -> Path:
+    """One SPICE file: the hand schematics of `cells` (from the folder `views`) and an
+    optional top sub-circuit."""
+    parts = [(Path(views) / f"{c}.spice").read_text() for c in cells]
     Path(path).write_text("\n".join(parts + [top_text or ""]) + "\n")
     return Path(path)
 
@@ -48,6 +50,8 @@ class LvsResult:
     report: Path
     why: str          # one of KINDS
     details: str = ""  # netgen's verdict lines that say it
+    property_errors: list = field(default_factory=list)   # [(device, property, delta %)]
+    named: set = field(default_factory=set)   # pins and nets the top cell's mismatches name
 
 
 def read_report(report) -> LvsResult:
@@ -82,7 +86,29 @@ def read_report(report) -> LvsResult:
         why = "match"
     else:
         raise SignoffError(f"netgen verdict not understood in {report}: {verdict!r}")
-    return LvsResult(why == "match", report, why, details)
+    return LvsResult(why == "match", report, why, details, property_errors(text), mismatched(top))
+
+
+PROPERTY_ERROR = re.compile(r"^\S+:(\S+) vs\. \S+:(\S+):\n((?:\s+\w+ circuit1: .*\n)+)", re.M)
+DELTA = re.compile(r"^\s+(\w+) circuit1: \S+\s+circuit2: \S+\s+\(delta=([\d.]+)%", re.M)
+
+
+def property_errors(text) -> list:
+    """[(schematic device, property, delta %)] of every property error netgen lists;
+    the device as the schematic (circuit 2) names it, less any instance path."""
+    return [(dev2.split("/")[-1], prop, float(delta)) for _, dev2, lines in PROPERTY_ERROR.findall(text)
+            for prop, delta in DELTA.findall(lines)]
+
+
+def mismatched(top) -> set:
+    """Names in the top cell's comparison that netgen marks: the nets of its NET
+    mismatches, and the pins of either circuit on a pin-table row marked **Mismatch**
+    or paired with (no matching pin)."""
+    names = set(re.findall(r"(?:^|\|)Net: (\S+)", top, re.M))
+    for line in top[top.rfind("Subcircuit pins:"):].splitlines():
+        if "|" in line and ("**Mismatch**" in line or "(no matching pin)" in line):
+            names |= {w.split()[0] for w in line.split("|") if w.strip() and "(no matching pin)" not in w}
+    return names
 
 
 def netgen(layout, layout_top, schem, schem_top, rundir) -> LvsResult:

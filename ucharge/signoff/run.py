@@ -13,7 +13,7 @@ from ucharge.geometry import template as T
 from ucharge.signoff import fillrow
 from ucharge.signoff.drc import magic_drc, klayout_drc
 from ucharge.signoff.lvs import lvs, schematic, SCHEMATICS
-from ucharge.sim.netlist import subckt_ports
+from ucharge.views.pins import pin_order, x_line
 
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 # Without taps the bodies (substrate, n-well) are nets of their own, not VGND and VPWR: netgen's
@@ -22,18 +22,38 @@ NO_TAP_KIND = "circuits differ"
 
 
 def signal_ports(cell) -> list:
-    """The hand schematic's ports less the rails and bodies."""
-    return [p for p in subckt_ports(SCHEMATICS / f"{cell}.spice", cell) if p not in SUPPLIES]
+    """The cell's pins less the rails and bodies, in the order of its views (pins.py)."""
+    return [p for p in pin_order(cell) if p not in SUPPLIES]
 
 
-def strip_schematic(cell, path):
-    """tap|cell|tap: the cell's bodies reach the rails only through the taps."""
-    ports = " ".join(signal_ports(cell))
-    nodes = " ".join({"VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}.get(p, p)
-                     for p in subckt_ports(SCHEMATICS / f"{cell}.spice", cell))
-    top = (f".subckt strip_{cell} {ports} VGND VPWR\nXt0 VGND VPWR tap\n"
-           f"Xc {nodes} {cell}\nXt1 VGND VPWR tap\n.ends")
-    return schematic([cell, "tap"], top, path)
+def in_pin_order(cell) -> str:
+    """Name of the schematic top that holds `cell` instantiated by position."""
+    return f"{cell}_in_pin_order"
+
+
+def cell_schematic(cell, path, views=SCHEMATICS):
+    """The hand schematic of `cell` under a top (in_pin_order) that instantiates it by
+    position in the pin order of its Verilog and LEF, every pin on a net of its own. LVS
+    compares the cell's layout with that top, so a .subckt line with two ports out of
+    order fails (netgen names them), as would a user's netlist written in that order."""
+    order = pin_order(cell)
+    top = f".subckt {in_pin_order(cell)} {' '.join(order)}\n{x_line('c', cell, {p: p for p in order})}\n.ends"
+    return schematic([cell], top, path, views)
+
+
+def cell_lvs(gds, cell, schem, rundir):
+    """LVS of the layout of `cell` against cell_schematic `schem`."""
+    return lvs(gds, cell, schem, in_pin_order(cell), rundir)
+
+
+def strip_schematic(cell, path, views=SCHEMATICS):
+    """tap|cell|tap: the cell's bodies reach the rails only through the taps. The cell is
+    instantiated by position, so a .subckt line with ports out of order fails LVS."""
+    signals = signal_ports(cell)
+    inst = x_line("c", cell, {p: p for p in signals})
+    top = (f".subckt strip_{cell} {' '.join(signals)} VGND VPWR\n"
+           f"{x_line('t0', 'tap', {})}\n{inst}\n{x_line('t1', 'tap', {})}\n.ends")
+    return schematic([cell, "tap"], top, path, views)
 
 
 def drc_counts(cell, cells, d) -> dict:
@@ -56,8 +76,7 @@ def sign_off(cell, cells, d):
         rec.update(lvs=f"row {row['lvs']}", tap_strip_lvs=f"broken nets {row['broken'] or 'none'}",
                    no_tap_lvs="-", ok=drc_ok and row["ok"])
         return rec
-    sch = schematic([cell], "", d / f"{cell}_sch.spice")
-    rec["lvs"] = lvs(cells[cell].gds, cell, sch, cell, d / "lvs").why
+    rec["lvs"] = cell_lvs(cells[cell].gds, cell, cell_schematic(cell, d / f"{cell}_sch.spice"), d / "lvs").why
     ssch = strip_schematic(cell, d / f"strip_{cell}_sch.spice")
     rec["tap_strip_lvs"] = lvs(d / f"strip_{cell}.gds", f"strip_{cell}", ssch, f"strip_{cell}",
                                d / "lvs_strip", flat=True).why

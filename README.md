@@ -59,9 +59,9 @@ through static cells, are timed for the phase.
 | `ucharge/cells/` | the cell list with kinds (`library.py`), one generator per cell family (`eel.py`: eel_buf, ecrl_buf, eel_in; `static.py`: inv_3v3; `tap.py`; `fill.py`), test structures (`arrays.py`) |
 | `ucharge/signoff/` | Magic DRC, KLayout DRC, extraction and netgen LVS (Tcl beside Python), the fill-row test, relaxed-rule report, kit XOR |
 | `ucharge/sim/` | ngspice sessions (one process per corner), power-clock stimulus, the chains of every cell kind, measurements, Verilog match, deck check, sizing, the independent Liberty bench (`independent*.py`) |
-| `ucharge/views/` | Liberty characterisation (`char_clocked.py`, `char_static.py`) and writer, Verilog models, LEF writer, cell pictures |
+| `ucharge/views/` | Liberty characterisation (`char_clocked.py`, `char_static.py`) and writer, Verilog models, LEF writer, cell pictures, each cell's pin order (`pins.py`) |
 | `ucharge/flow/` | SDC, phase rule, the routed block (OpenROAD) |
-| `views/lef`, `views/lib`, `views/verilog`, `views/spice` | committed views; `views/spice` holds the hand-written schematics |
+| `views/lef`, `views/lib`, `views/verilog`, `views/spice` | committed views; `views/spice` holds the hand-written schematics, each `.subckt` line in the cell's pin order: the Verilog header's ports, then VGND VNB VPB VPWR as the LEF has them |
 | `tests/` | pytest, ordered rules -> cells -> simulation -> views -> block; `tests/cases/` inputs the project writes |
 | `reports/` | short committed reports; `UNMET.md` is the one list of what is not met yet (figures, and deliverables not built) |
 
@@ -258,7 +258,20 @@ its plateau is 452-455 ns and the bump lies in PULSE's fall, where neither the s
 figure nor the residual looks: the settled figure reads 0 mV there, not 80. Negative tests
 assert their reason: the DRC rule id of each error item (Magic `met1.2`, KLayout `m1.2`),
 netgen's kind ("circuits differ", "property errors", "pin mismatch"), the instance and
-phase of a phase-rule violation. Every deck the project writes is checked against
+phase of a phase-rule violation. LVS instantiates each cell by position in the pin order of
+its Verilog header and LEF (`ucharge/views/pins.py`), never in the order of its own
+`.subckt` line: the cell LVS compares the layout with a top that holds the hand schematic
+so (every pin on a net of its own), and the tap strip and the routed block are written the
+same way. A copy of a view with any two ports swapped in its `.subckt` line fails the cell
+LVS and, where the two lie on different nets in a row, the tap strip, netgen naming both
+(`tests/test_11_lvs.py`). In the routed block such a swap fails too, but for a cell's two
+rails (A/AB, Y/YB): swapped in every instance they invert its data, and along the block's
+one dual-rail path an even count of its instances (eel_buf: four) cancels, so the damaged
+block is the same circuit and netgen matches it; an odd count (ecrl_buf, eel_in) swaps the
+block's outputs (`tests/test_block.py`). Every device's W and L, 1.1 times the kit netgen
+setup's tolerance (1 %) above and below, fails the cell LVS with a property error naming
+that device and property, and 0.9 times passes; so do the files of the case `c-lvs-tol`
+(tests/fixtures, and ../shared/cases in CI) with their README's verdicts. Every deck the project writes is checked against
 spec.yaml's corner (.lib section, .temp, supply). A missing or unknown kit (`PDK=nokit`)
 makes every kit-dependent entry point fail with the word nokit. The independent Liberty
 bench (`ucharge/sim/independent*.py`) writes its own deck, stimulus, ngspice runner and

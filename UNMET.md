@@ -52,13 +52,10 @@ still listed here and on an unbuilt key missing from here.
 | `uc3_mnr1_drain_cut` | MNR1's drain cut: caught by LVS with netgen's reason and by simulation | Use case 3 | caught by LVS only ("circuits differ"); no simulation |
 | `ci_order` | a later stage runs only once every earlier stage has passed; a stage left unrun is reported and fails CI | The CI check | `ucharge/stages.py` runs every stage whatever the earlier ones returned |
 | `ci_no_logic_dc_test` | tap and fill cells get a stated DC or transient test | The CI check, item 4 | they get connectivity tests by extraction and netgen (the tap strip, the fill row), no DC or transient simulation |
-| `ci_damages` | every damaged copy of item 8 caught | The CI check, item 8 | no asymmetric cell to swap inputs of (eel_aoi21), and the two LVS damages below |
-| `ci_just_past` | item 9: just-past cases on each side, one item failing while the rest pass, min and max unequal in both orders | The CI check, item 9 | the LVS gate's W/L cases lie at +2 % (fails) and +0.5 % (passes), not just past netgen's tolerance on each side (row `dmg_lvs_w_or_l_past_tolerance`) |
+| `ci_damages` | every damaged copy of item 8 caught | The CI check, item 8 | no asymmetric cell to swap inputs of (eel_aoi21) |
 | `ci_independent` | every reported figure compared with an independent simulation | The CI check, item 10 | Liberty entries and energy.csv are; the lone chains' residual, settled level and swing (reports/chain.md) and the sizing sweep (docs/sizing.md) are not |
 | `ci_minutes` | CI within 60 minutes on two cores | The CI check | 4312 s (71.9 min) measured on two cores (taskset -c 0,1) for the main this change starts from |
 | `dmg_asymmetric_inputs_swapped` | two inputs of an asymmetric cell swapped, caught | The CI check, item 8 | eel_aoi21 is not built; the A/AB swaps of eel_buf and ecrl_buf stand in |
-| `dmg_lvs_w_or_l_past_tolerance` | LVS alone fails one device's W or L just past the kit netgen setup's tolerance, both sides | The CI check, item 8 | only MN1's W at +2 % (fails) and +0.5 % (passes): no case just past 1 %, none below, none on L |
-| `dmg_lvs_subckt_ports_swapped` | LVS alone fails a schematic with two ports swapped in its .subckt line | The CI check, item 8 | the strip and block schematics take each instance's node order from the same .subckt line, so the swap cancels; no test |
 | `pulse_driver_cell` | a PULSE driver cell counted in the energy figures | Next release | not started (PULSE square energy is the cost of record) |
 | `operation_5v` | 5 V operation | Next release | not started |
 | `clock_driver_study` | four-phase clock-driver study | Next release | not started |

@@ -11,7 +11,7 @@ row is a test file under `tests/`.
 | rule table (test_02_rules) | every rule has kit and relaxed columns, relaxed >= kit, 5 nm grid | - | missing column, relaxed below kit, unknown layer, not a number, off grid | RuleTableError names the rule and the fault |
 | DRC, Magic drc(full) and KLayout deck (test_10_drc) | 0 error items on tap\|cell\|tap and the abutment array | met1 gap 5 nm under the kit rule fails, at the kit rule passes | one-error reports; missing report, fast style, no items section, malformed item | rule id per item: Magic `met1.2`, KLayout `m1.2`, and no other rule |
 | relaxed-rule report (test_relaxed) | nothing drawn below the relaxed column | each kind 5 nm under relaxed listed, at relaxed not listed | gate-flush extension; unknown layer; report that did not run every rule | listed under its rule with its value |
-| LVS, netgen (test_11_lvs) | "Circuits match uniquely." and no "Property errors were found." | MN1 width +2 % fails, +0.5 % passes | only contact removed, A/AB swapped, MNR1 drain cut, hvi removed (01v8), nsdm removed, Y renamed, strip without taps | netgen's kind: circuits differ (first four, strip), property errors (+2 %), pin mismatch (renamed) |
+| LVS, netgen (test_11_lvs) | "Circuits match uniquely." and no "Property errors were found."; each cell instantiated in the pin order of its Verilog and LEF | every device's W and L x1.011 / x0.989 fail, x1.009 / x0.991 pass (the kit setup's 1 %); the files of case c-lvs-tol with their README's verdicts | only contact removed, A/AB labels swapped, MNR1 drain cut, hvi removed (01v8), nsdm removed, Y renamed, strip without taps; every pair of ports swapped in a view's .subckt line (cell LVS, tap strip) | netgen's kind: circuits differ (first four, strip), property errors naming the device and property (W/L), pin mismatch (renamed); a port swap: pin mismatch or circuits differ with both ports named |
 | XOR against the kit (test_xor) | no library cell equal to a kit cell | one layer nicked still passes | renamed kit cell in four orientations, moved copy | flagged with the kit cell's name |
 | wait residual (test_sim_measure, test_sim_chain, test_sim_energy) | 50 mV | +51 / -51 mV fail, +49 / -49 mV pass, over the whole wait and over the early or late part of its last 10 %; the chains' residual and the routed rows' read the same files; a bump just before the last 10 % is no residual | - | the stage, rail and value over the limit |
 | ECRL swing (test_sim_measure, test_sim_chain) | high rail >= 0.95 VDD, low rail <= 0.05 VDD over the middle half of every hold quarter | 3.134 V / 166 mV fail, 3.136 V / 164 mV pass, over the whole quarter and over the early or late part of the window; the files of case c-window-extremes with their README's verdicts | - | the stage, rail, side and level |
@@ -26,7 +26,7 @@ row is a test file under `tests/`.
 | SDC read-back (test_sdc) | every figure equals spec.yaml phase_sdc | each figure just off fails: 0.001 ns, 0.0002 pF, one fanout, a port delay on another clock | clock missing | the figure's name |
 | corner/RC pairs (test_sdc_corners) | equal to spec.yaml corners and rc | - | one pair off per kind, corner missing | the corner and key |
 | phase rule (test_phase) | every gate on CK(k) fed from CK(k-1) or an input declared for k-1 | - | gate on the wrong phase, input for the wrong phase, undeclared input, PULSE on another phase, undriven input, output for another phase | the instance, its pin and both phases |
-| routed block (test_block) | router, Magic and KLayout DRC 0, LVS match | - | schematic with one gate on another phase | circuits differ, net mismatches exactly CK1, PULSE1, CK2, PULSE2 |
+| routed block (test_block) | router, Magic and KLayout DRC 0, LVS match | - | schematic with one gate on another phase; every pair of ports on different row nets swapped in one cell's .subckt line | circuits differ, net mismatches exactly CK1, PULSE1, CK2, PULSE2; a port swap names the nets of both pins of an instance (a rail pair: the block's outputs, or a match where an even count of instances cancels) |
 | STA (test_sta_gate, test_block) | slack >= 0, rise transition <= 8 ns, load <= 0.05 pF, fanout <= 4 | slack -0.001 ns fails, 0 passes; transition +0.001 ns fails; load +1e-6 pF fails, at the limit passes; fanout 5 fails, 4 passes | missing section, missing pin, untimed endpoint, OpenSTA limit looser than spec.yaml | the pin and figure; fall transition through UNMET.md |
 | tools that did nothing (test_04_silent_tools) | every wrapper raises | - | magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp replaced by a silent exit 0 | the wrapper's reason (no report, printed nothing, no samples) |
 | unknown kit (test_03_nokit) | every kit-dependent entry point | - | PDK=nokit, PDK_ROOT without sky130A | NoKit with the word nokit |
