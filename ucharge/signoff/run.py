@@ -13,9 +13,8 @@ from ucharge.geometry import template as T
 from ucharge.signoff import fillrow
 from ucharge.signoff.drc import magic_drc, klayout_drc
 from ucharge.signoff.lvs import lvs, schematic, SCHEMATICS
-from ucharge.views.pins import pin_order, x_line
+from ucharge.views.pins import pin_order, x_line, SUPPLY_ORDER
 
-SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 # Without taps the bodies (substrate, n-well) are nets of their own, not VGND and VPWR: netgen's
 # top-cell comparison says "Netlists do not match."
 NO_TAP_KIND = "circuits differ"
@@ -23,7 +22,7 @@ NO_TAP_KIND = "circuits differ"
 
 def signal_ports(cell) -> list:
     """The cell's pins less the rails and bodies, in the order of its views (pins.py)."""
-    return [p for p in pin_order(cell) if p not in SUPPLIES]
+    return [p for p in pin_order(cell) if p not in SUPPLY_ORDER]
 
 
 def in_pin_order(cell) -> str:
