@@ -1,9 +1,14 @@
 """A tool that did nothing is a failure: each tool wrapper of the suite, run with that tool
 replaced by a stand-in that prints nothing, writes nothing and exits 0 (first on PATH),
 must raise, saying why. Magic and netgen exit 0 whatever happens, so every wrapper decides
-from the report file the tool should have written."""
+from the report file the tool should have written. Each ngspice wrapper is also started
+many times on stand-ins that end early in other ways, since whether one has ended before
+the wrapper writes to it is a matter of timing."""
 import os
+import re
+import shutil
 import stat
+from collections import Counter
 
 import pytest
 
@@ -116,3 +121,84 @@ def test_netgen_case_matches_with_the_real_tool(rundir):
 
 def test_every_case_is_listed(cells, rundir):
     assert sorted(CASES) == sorted((t, c[0]) for t, cs in _cases(cells, rundir).items() for c in cs)
+
+
+# ---------------------------------------------------------------- ngspice that ends early
+# Whether a stand-in has already ended when a wrapper first writes to it is a matter of
+# timing, so each is started many times; every start must raise the wrapper's own error.
+# The case c-silent-ngspice (committed, and ../shared/cases in CI) ends at once, silent;
+# the planted stand-ins of tests/cases/stand_ins/ngspice end in the other ways listed.
+
+SHARED_SILENT = kit.ROOT.parent / "shared" / "cases" / "c-silent-ngspice"
+COMMITTED_SILENT = kit.ROOT / "tests" / "fixtures" / "c-silent-ngspice"
+STAND_INS_DIR = kit.ROOT / "tests" / "cases" / "stand_ins" / "ngspice"
+STARTS = 100
+NGSPICE = ["session.run", "characterize", "independent"]
+PIPE = {"independent"}               # the others run ngspice -b with no input
+# stand-in: {wrapper kind: what its error must say}; a pipe reader that never answers is
+# not started (the runner waits for an answer, with no time limit: its docstring says so)
+ENDINGS = {
+    "prints_an_error": {"batch": r": Error: planted stand-in failure",
+                        "pipe": r"ngspice ended \(exit 1\) during 'source deck.cir': Error: planted"},
+    "ends_after_reading": {"batch": "printed nothing",
+                           "pipe": r"ngspice ended \(exit 0\) during 'source deck.cir': it printed nothing"},
+    "reads_its_input": {"batch": "printed nothing"},
+}
+
+
+def _as_ngspice(src, d, monkeypatch):
+    """`src` installed as ngspice in folder `d`, first on PATH."""
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(src, d / "ngspice")
+    (d / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{d}{os.pathsep}{os.environ['PATH']}")
+
+
+def _starts(call, error, why, n) -> Counter:
+    """What n starts of `call` gave: 'own error' when it raised `error` saying `why`."""
+    got = Counter()
+    for _ in range(n):
+        try:
+            call()
+            got["no error"] += 1
+        except error as e:
+            got["own error" if re.search(why, str(e)) else f"{type(e).__name__}: {e}"] += 1
+        except Exception as e:          # noqa: BLE001 (any other exception is the fault)
+            got[f"{type(e).__name__}: {e}"] += 1
+    return got
+
+
+def test_the_silent_ngspice_case_is_there_and_committed():
+    assert (SHARED_SILENT / "ngspice").exists(), f"missing {SHARED_SILENT}"
+    assert (COMMITTED_SILENT / "ngspice").read_text() == (SHARED_SILENT / "ngspice").read_text()
+
+
+@pytest.mark.parametrize("folder", [COMMITTED_SILENT, SHARED_SILENT], ids=["committed", "shared"])
+@pytest.mark.parametrize("name", NGSPICE)
+def test_silent_ngspice_case_gives_the_wrappers_error_every_start(cells, rundir, monkeypatch, name, folder):
+    assert (folder / "ngspice").exists(), f"missing {folder}"
+    _, call, error, why = next(c for c in _cases(cells, rundir)["ngspice"] if c[0] == name)
+    _as_ngspice(folder / "ngspice", rundir / "bin", monkeypatch)
+    assert _starts(call, error, why, STARTS) == {"own error": STARTS}
+
+
+@pytest.mark.parametrize("stand_in,name", [(s, n) for s, kinds in ENDINGS.items() for n in NGSPICE
+                                           if ("pipe" if n in PIPE else "batch") in kinds])
+def test_ngspice_that_ends_early_gives_the_wrappers_error_every_start(cells, rundir, monkeypatch, stand_in, name):
+    _, call, error, _ = next(c for c in _cases(cells, rundir)["ngspice"] if c[0] == name)
+    _as_ngspice(STAND_INS_DIR / stand_in, rundir / "bin", monkeypatch)
+    why = ENDINGS[stand_in]["pipe" if name in PIPE else "batch"]
+    assert _starts(call, error, why, STARTS // 5) == {"own error": STARTS // 5}
+
+
+def test_pipe_runner_writing_to_an_ngspice_that_has_ended(rundir, monkeypatch):
+    """The order the race hides, made certain: the stand-in answers the first batch and
+    ends; the next batch is written only once it has ended."""
+    _as_ngspice(STAND_INS_DIR / "answers_once_then_ends", rundir / "bin", monkeypatch)
+    (rundir / "deck.cir").write_text("")
+    with independent_run.Ngspice(rundir / "deck.cir", rundir / "run.log") as ng:
+        assert ng.proc.wait() == 0
+        with pytest.raises(independent_run.NgspiceError,
+                           match=r"ngspice ended \(exit 0\) during 'tran 1n': it printed nothing"):
+            ng.send(["tran 1n"])
+    assert ng.proc.stdin.closed and ng.log.closed

@@ -1,9 +1,11 @@
 """Independent bench, part 2: its own ngspice runner. One ngspice process per corner in
 pipe mode: each deck (one circuit, its models) is loaded once, the next deck becoming the
 current circuit; the bench sends transients, alters and wrdata commands and reads each
-result file itself. Every reply is appended to
-the corner's log and scanned; a singular matrix, a too-small time step, an error or a
-failed operating point (gmin or source stepping) fails the run."""
+result file itself. Every reply is appended to the corner's log and scanned; a singular
+matrix, a too-small time step, an error or a failed operating point (gmin or source
+stepping) fails the run. An ngspice that ends before answering a batch of commands raises
+NgspiceError whether it ended before or after the batch was written. One that stays alive
+and never answers is waited for: the runner has no time limit."""
 import re
 import subprocess
 from pathlib import Path
@@ -51,29 +53,54 @@ class Ngspice:
         self.close()
 
     def close(self):
+        """Ask ngspice to quit and wait for it; a process already gone is not an error here
+        (send() has said why it ended)."""
         if self.proc.poll() is None:
+            self._write("quit\n")
+        for pipe in (self.proc.stdin, self.proc.stdout):
             try:
-                self.proc.stdin.write("quit\n")
-                self.proc.stdin.close()
-            except BrokenPipeError:
+                pipe.close()
+            except OSError:                 # unsent commands left for a process that ended
                 pass
-            self.proc.wait()
+        self.proc.wait()
         self.log.close()
+
+    def _write(self, text) -> bool:
+        """Write to ngspice's input; False when no process reads it any more."""
+        try:
+            self.proc.stdin.write(text)
+            self.proc.stdin.flush()
+            return True
+        except OSError:                     # EPIPE (or EINVAL): ngspice has ended
+            return False
+
+    def _ended(self, commands, reply) -> NgspiceError:
+        """The error for an ngspice that ended before answering `commands`: what it printed
+        is logged and its fatal lines quoted."""
+        reply.append(self.proc.stdout.read())
+        text = "".join(reply)
+        self.log.write(text)
+        self.log.flush()
+        lines = text.strip().splitlines()
+        said = ("; ".join(problems(text)[:3]) or (f"its last line {lines[-1].strip()!r}" if lines
+                                                  else "it printed nothing"))
+        return NgspiceError(f"ngspice ended (exit {self.proc.wait()}) during {commands[-1]!r}: "
+                            f"{said} (see {self.log_path})")
 
     def send(self, commands) -> str:
         """Run commands; return ngspice's reply (also logged). Raises on a fatal line or
         when ngspice ends before answering."""
         self.n += 1
         mark = f"@@reply{self.n}"
-        self.proc.stdin.write("".join(c + "\n" for c in commands) + f"echo {mark}\n")
-        self.proc.stdin.flush()
+        # Whether ngspice has already ended when the commands are written is a matter of
+        # timing; either way it has not answered, and the error is the same.
+        if not self._write("".join(c + "\n" for c in commands) + f"echo {mark}\n"):
+            raise self._ended(commands, [])
         reply = []
         while True:
             line = self.proc.stdout.readline()
             if not line:
-                self.log.write("".join(reply))
-                self.log.flush()
-                raise NgspiceError(f"ngspice ended during {commands[-1]!r}: see {self.log_path}")
+                raise self._ended(commands, reply)
             if line.strip() == mark:
                 break
             reply.append(line)

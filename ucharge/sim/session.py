@@ -114,8 +114,8 @@ def run(corner: str, benches, includes, tstop_s: float, tstep_s: float, rundir: 
 
 def _ngspice(deck: Path, log: Path) -> None:
     with open(log, "w") as fh:
-        subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdout=fh,
-                       stderr=subprocess.STDOUT, check=False)
+        subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, stdin=subprocess.DEVNULL,
+                       stdout=fh, stderr=subprocess.STDOUT, check=False)
     check_log(log)
 
 
