@@ -140,6 +140,8 @@ PIPE = {"independent"}               # the others run ngspice -b with no input
 ENDINGS = {
     "prints_an_error": {"batch": r": Error: planted stand-in failure",
                         "pipe": r"ngspice ended \(exit 1\) during 'source deck.cir': Error: planted"},
+    "prints_a_note": {"batch": "ngspice wrote no",
+                      "pipe": r"ngspice ended \(exit 0\) during 'source deck.cir': its last line 'Note: planted"},
     "ends_after_reading": {"batch": "printed nothing",
                            "pipe": r"ngspice ended \(exit 0\) during 'source deck.cir': it printed nothing"},
     "reads_its_input": {"batch": "printed nothing"},

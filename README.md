@@ -243,18 +243,18 @@ stand-in has ended before a wrapper first writes to it is a matter of timing, so
 ngspice wrapper (characterisation, the chains' `session.run`, the independent bench's pipe
 runner) is started 100 times on the case `c-silent-ngspice` (tests/fixtures, and
 ../shared/cases in CI) and 20 times on each stand-in of `tests/cases/stand_ins/ngspice`
-(one that prints an error and exits 1, one that reads its commands and ends unanswered,
-one that reads its input to the end); every start must raise the wrapper's own error, and
-the pipe runner writing to an ngspice that has already ended is tested in that order
-alone. What does not hold: an ngspice that stays alive, reads its commands and never
-answers is waited for by the pipe runner (it has no time limit), so that stand-in is not
-run there. An ngspice log with "singular matrix", "timestep too small", an error or a
-failed operating point fails the run, and so does a result file with no points or a value
-that is not finite; a measurement that finds no crossing raises. A figure taken over a
-window is the extreme of every sample in it: the residual over the last 10 % of each wait
-quarter (the chains' and the routed rows'), the settled level over each PULSE plateau, the
-ECRL swing over the middle half of each hold quarter, and the window checks of
-characterisation and of the independent bench.
+(one that prints an error and exits 1, one that prints a line that is no failure and exits
+0, one that reads its commands and ends unanswered, one that reads its input to the end);
+every start must raise the wrapper's own error, and the pipe runner writing to an ngspice
+that has already ended is tested in that order alone. What does not hold: an ngspice that
+stays alive, reads its commands and never answers is waited for by the pipe runner (it has
+no time limit), so that stand-in is not run there. An ngspice log with "singular matrix",
+"timestep too small", an error or a failed operating point fails the run, and so does a
+result file with no points or a value that is not finite; a measurement that finds no
+crossing raises. A figure taken over a window is the extreme of every sample in it: the
+residual over the last 10 % of each wait quarter (the chains' and the routed rows'), the
+settled level over each PULSE plateau, the ECRL swing over the middle half of each hold
+quarter, and the window checks of characterisation and of the independent bench.
 The synthetic cases of `tests/cases/sim/` hold a level over only the early or the late
 part of one window, so a min taken for a max there changes the answer; every worst value
 over cycles, outputs or edges is tested on unequal inputs in both orders (but the

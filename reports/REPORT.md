@@ -570,7 +570,7 @@ row is a test file under `tests/`.
 | phase rule (test_phase) | every gate on CK(k) fed from CK(k-1) or an input declared for k-1 | - | gate on the wrong phase, input for the wrong phase, undeclared input, PULSE on another phase, undriven input, output for another phase | the instance, its pin and both phases |
 | routed block (test_block) | router, Magic and KLayout DRC 0, LVS match | - | schematic with one gate on another phase; every pair of ports on different row nets swapped in one cell's .subckt line | circuits differ, net mismatches exactly CK1, PULSE1, CK2, PULSE2; a port swap names the nets of both pins of an instance (a rail pair: the block's outputs, or a match where an even count of instances cancels) |
 | STA (test_sta_gate, test_block) | slack >= 0, rise transition <= 8 ns, load <= 0.05 pF, fanout <= 4 | slack -0.001 ns fails, 0 passes; transition +0.001 ns fails; load +1e-6 pF fails, at the limit passes; fanout 5 fails, 4 passes | missing section, missing pin, untimed endpoint, OpenSTA limit looser than spec.yaml | the pin and figure; fall transition through UNMET.md |
-| tools that did nothing (test_04_silent_tools) | every wrapper raises | - | magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp replaced by a silent exit 0; each ngspice wrapper started 100 times on case c-silent-ngspice and 20 times on each stand-in that ends early (an error and exit 1, unanswered after reading, reading its input to the end), the pipe runner also writing to an ngspice already ended | the wrapper's reason (no report, printed nothing, no samples; ngspice ended, its exit status and last words), never another exception |
+| tools that did nothing (test_04_silent_tools) | every wrapper raises | - | magic, klayout, netgen, ngspice, openroad, sta, iverilog/vvp replaced by a silent exit 0; each ngspice wrapper started 100 times on case c-silent-ngspice and 20 times on each stand-in that ends early (an error and exit 1, a line that is no failure and exit 0, unanswered after reading, reading its input to the end), the pipe runner also writing to an ngspice already ended | the wrapper's reason (no report, printed nothing, no samples; ngspice ended, its exit status and last words), never another exception |
 | unknown kit (test_03_nokit) | every kit-dependent entry point | - | PDK=nokit, PDK_ROOT without sky130A | NoKit with the word nokit |
 | unmet list (test_00_unmet, test_12_area, test_liberty_limits, test_sta_gate, test_sim_energy) | a miss is excused only at the items its row names, each within 1 % (a time max(1 %, 0.5 ps)) of the value stated | a named item 1.01 % above or below its value fails, 0.99 % passes; one item just past its limit while the rest pass fails, naming it (every corner and frequency of the residuals and ratios, every stage and rail of a residual, each corner of fmax and of the block's fall) | a miss at an item the row does not name, a named item that passes or that the gate does not measure, a listed figure met everywhere, a malformed measured column, a malformed or twice-listed row; the sets of case c-unmet-items (`new_miss`, `worse_listed` fail, `landed` passes) | UnmetError names the key, the item and what the row would read |
 | deliverables (test_00_deliverables) | every key of spec.yaml `deliverables` built and proven (ucharge/deliverables.py) or on UNMET.md, never both | - | an unbuilt key left off the list, a built key listed, an unknown key listed, a proof naming a test that does not exist, a cell without its LEF or its Liberty entry | the key and what it lacks |
