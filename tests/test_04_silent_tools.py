@@ -6,9 +6,9 @@ many times on stand-ins that end early in other ways, since whether one has ende
 the wrapper writes to it is a matter of timing."""
 import os
 import re
-import shutil
 import stat
 from collections import Counter
+from pathlib import Path
 
 import pytest
 
@@ -94,13 +94,13 @@ CASES = [(tool, name) for tool, names in {
 
 @pytest.fixture
 def silent(rundir, monkeypatch):
-    """Put do-nothing stand-ins for `tools` first on PATH."""
-    def install(tool):
+    """Put stand-ins for `tool` first on PATH: do-nothing ones, or the script `src`."""
+    def install(tool, src=None):
         d = rundir / "silent_bin"
         d.mkdir(exist_ok=True)
         for name in STAND_INS.get(tool, (tool,)):
             exe = d / name
-            exe.write_text("#!/bin/sh\nexit 0\n")
+            exe.write_text(Path(src).read_text() if src else "#!/bin/sh\nexit 0\n")
             exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
         monkeypatch.setenv("PATH", f"{d}{os.pathsep}{os.environ['PATH']}")
     return install
@@ -148,14 +148,6 @@ ENDINGS = {
 }
 
 
-def _as_ngspice(src, d, monkeypatch):
-    """`src` installed as ngspice in folder `d`, first on PATH."""
-    d.mkdir(parents=True, exist_ok=True)
-    shutil.copy(src, d / "ngspice")
-    (d / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{d}{os.pathsep}{os.environ['PATH']}")
-
-
 def _starts(call, error, why, n) -> Counter:
     """What n starts of `call` gave: 'own error' when it raised `error` saying `why`."""
     got = Counter()
@@ -177,26 +169,26 @@ def test_the_silent_ngspice_case_is_there_and_committed():
 
 @pytest.mark.parametrize("folder", [COMMITTED_SILENT, SHARED_SILENT], ids=["committed", "shared"])
 @pytest.mark.parametrize("name", NGSPICE)
-def test_silent_ngspice_case_gives_the_wrappers_error_every_start(cells, rundir, monkeypatch, name, folder):
+def test_silent_ngspice_case_gives_the_wrappers_error_every_start(cells, rundir, silent, name, folder):
     assert (folder / "ngspice").exists(), f"missing {folder}"
     _, call, error, why = next(c for c in _cases(cells, rundir)["ngspice"] if c[0] == name)
-    _as_ngspice(folder / "ngspice", rundir / "bin", monkeypatch)
+    silent("ngspice", folder / "ngspice")
     assert _starts(call, error, why, STARTS) == {"own error": STARTS}
 
 
 @pytest.mark.parametrize("stand_in,name", [(s, n) for s, kinds in ENDINGS.items() for n in NGSPICE
                                            if ("pipe" if n in PIPE else "batch") in kinds])
-def test_ngspice_that_ends_early_gives_the_wrappers_error_every_start(cells, rundir, monkeypatch, stand_in, name):
+def test_ngspice_that_ends_early_gives_the_wrappers_error_every_start(cells, rundir, silent, stand_in, name):
     _, call, error, _ = next(c for c in _cases(cells, rundir)["ngspice"] if c[0] == name)
-    _as_ngspice(STAND_INS_DIR / stand_in, rundir / "bin", monkeypatch)
+    silent("ngspice", STAND_INS_DIR / stand_in)
     why = ENDINGS[stand_in]["pipe" if name in PIPE else "batch"]
     assert _starts(call, error, why, STARTS // 5) == {"own error": STARTS // 5}
 
 
-def test_pipe_runner_writing_to_an_ngspice_that_has_ended(rundir, monkeypatch):
+def test_pipe_runner_writing_to_an_ngspice_that_has_ended(rundir, silent):
     """The order the race hides, made certain: the stand-in answers the first batch and
     ends; the next batch is written only once it has ended."""
-    _as_ngspice(STAND_INS_DIR / "answers_once_then_ends", rundir / "bin", monkeypatch)
+    silent("ngspice", STAND_INS_DIR / "answers_once_then_ends")
     (rundir / "deck.cir").write_text("")
     with independent_run.Ngspice(rundir / "deck.cir", rundir / "run.log") as ng:
         assert ng.proc.wait() == 0

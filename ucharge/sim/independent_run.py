@@ -76,7 +76,7 @@ class Ngspice:
 
     def _ended(self, commands, reply) -> NgspiceError:
         """The error for an ngspice that ended before answering `commands`: what it printed
-        is logged and its fatal lines quoted."""
+        is logged, and its fatal lines (else its last line) quoted."""
         reply.append(self.proc.stdout.read())
         text = "".join(reply)
         self.log.write(text)
