@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from tests.imports import imports
-from ucharge import kit
+from ucharge import committed, kit
 from ucharge.sim import deckcheck
 from ucharge.sim import energy_check as ec
 from ucharge.sim import energy_check_compare as cmp
@@ -19,8 +19,8 @@ from ucharge.spec import CORNERS, SPEC
 
 FORBIDDEN = {"ucharge.sim.energy", "ucharge.sim.energy_bench", "ucharge.sim.session", "ucharge.sim.stimulus",
              "ucharge.sim.netlist", "ucharge.sim.chains", "ucharge.sim.chain", "ucharge.sim.measure"}
-ALLOWED = {"ucharge.kit", "ucharge.spec", "ucharge.sim.independent_run", "ucharge.flow.energy_blocks",
-           "ucharge.signoff.lvs"}
+ALLOWED = {"ucharge.kit", "ucharge.spec", "ucharge.committed", "ucharge.sim.independent_run",
+           "ucharge.flow.energy_blocks", "ucharge.signoff.lvs"}
 TT, SS = list(CORNERS)
 
 
@@ -263,7 +263,8 @@ def test_committed_report_lists_every_comparison():
     text = ec.REPORT.read_text()
     table, bad = cmp.parse(ec.CSV.read_text())
     assert bad == []
-    assert "Checked: `reports/energy.csv`. Every entry within tolerance." in text
+    source = f"`reports/energy.csv` ({committed.digest(ec.CSV.read_text())})"
+    assert f"Checked: {source}. Every entry within tolerance." in text
     assert "MISSED" not in text and str(kit.ROOT) not in text
     for (chain, corner, f), vals in table.items():
         if f != float(ec.FREQ):

@@ -15,6 +15,7 @@ import pytest
 
 from tests.imports import imports
 from ucharge import kit
+from ucharge.committed import digest
 from ucharge.sim import deckcheck
 from ucharge.sim import independent as ind
 from ucharge.sim import independent_check as chk
@@ -28,7 +29,7 @@ from ucharge.views import liberty
 FORBIDDEN = {"ucharge.sim.session", "ucharge.sim.stimulus", "ucharge.sim.netlist",
              "ucharge.sim.chain", "ucharge.sim.chains", "ucharge.views.characterize",
              "ucharge.views.char_clocked", "ucharge.views.char_static"}
-ALLOWED = {"ucharge.spec", "ucharge.kit", "ucharge.views.liberty", "ucharge.signoff.lvs",
+ALLOWED = {"ucharge.spec", "ucharge.kit", "ucharge.committed", "ucharge.views.liberty", "ucharge.signoff.lvs",
            "ucharge.cells.library", "ucharge.views.lef", "ucharge.views.lefcheck", "ucharge.geometry.layers"}
 CELLS = ["eel_buf", "ecrl_buf", "eel_in", "inv_3v3", "tap", "fill_1", "fill_2", "fill_4"]
 
@@ -123,6 +124,15 @@ def test_an_untied_track_is_refused(netlists, rundir, cell):
 def test_every_liberty_entry_matches(sims, corner):
     bad = ind.check(committed(corner), sims[corner])
     assert bad == [], f"{corner}: " + "; ".join(bad)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_the_committed_report_names_the_committed_liberty(corner):
+    """reports/independent.md names each Liberty file by its digest, so a changed file
+    changes the report's words and the next run writes it anew (ucharge.committed)."""
+    path = ind.lib_path(corner)
+    line = f"`{path.relative_to(kit.ROOT)}` ({digest(path.read_text())}): every entry within tolerance"
+    assert line in ind.REPORT.read_text().splitlines()
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

@@ -90,7 +90,8 @@ PROOF = {
         "tests/test_sim_arc_limit.py::test_five_point_one_percent_off_fails_on_each_side",
         "tests/test_sdc.py::test_sdc_just_off_fails",
         "tests/test_sta_gate.py::test_slack",
-        "tests/test_00_unmet.py::test_a_listed_item_past_the_tolerance_fails_alone"),
+        "tests/test_00_unmet.py::test_a_listed_item_past_the_tolerance_fails_alone",
+        "tests/test_05_committed.py::test_a_figure_stands_within_the_tolerance_only"),
 }
 
 

@@ -1,11 +1,13 @@
 """The committed short report (reports/REPORT.md): cell sign-off, chain residuals, Liberty
-arcs, the routed block and the table of gates, gathered from the main job's outputs. It
-carries no run times or absolute paths, so a rerun leaves it byte-identical (stage and tool
-times go to build/ and the CI log)."""
+arcs, the routed block and the table of gates, gathered from the committed reports and
+Liberty files (block.md from the routed block's summary, through ucharge.committed). It
+carries no run times or absolute paths and is made from committed files alone, so a
+rerun on the same files writes it byte-identical (stage and tool times go to build/ and
+the CI log)."""
 import re
-import shutil
 import sys
 
+from ucharge import committed
 from ucharge.kit import ROOT, BUILD
 from ucharge.spec import CORNERS
 from ucharge.views import liberty
@@ -80,7 +82,7 @@ def section(title, path, note="", keep=None) -> str:
 def main() -> int:
     block = BUILD / "flow" / "block" / "summary.md"
     if block.exists():
-        shutil.copy(block, REPORTS / "block.md")
+        committed.write({REPORTS / "block.md": block.read_text()})
     (REPORTS / "liberty.md").write_text("# Liberty arcs of every cell\n\nFrom views/lib (power-clocked "
                                         "cells: tables indexed by CK transition and load; inv_3v3: input "
                                         "transition and load; ranges over the table).\n\n" + liberty_table())

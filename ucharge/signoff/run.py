@@ -6,6 +6,7 @@ import json
 import sys
 from pathlib import Path
 
+from ucharge import committed
 from ucharge.kit import ROOT, BUILD, run_dir
 from ucharge.cells.library import build, LOGIC, FILLS
 from ucharge.cells.arrays import strip, abutment
@@ -104,12 +105,12 @@ def main(out):
         (d / c).mkdir()
         recs.append(sign_off(c, cells, d / c))
     (d / "signoff.json").write_text(json.dumps(recs, indent=1))
-    (ROOT / "reports" / "signoff.md").write_text(
+    committed.write({ROOT / "reports" / "signoff.md":
         "# Cell sign-off\n\nDRC error counts (Magic drc(full), kit KLayout deck with feol/beol/offgrid) "
         "on tap|cell|tap and on a 3-row abutment array; netgen LVS against the hand schematic and the "
         "tap strip test. Fill cells (no logic): the row tap|fill_k|eel_buf|fill_k|tap against "
         "tap|eel_buf|tap (LVS) and its rails and eight tracks one net each end to end "
-        "(ucharge/signoff/fillrow.py).\n\n" + table(recs))
+        "(ucharge/signoff/fillrow.py).\n\n" + table(recs)})
     print(table(recs))
     return 0 if all(r["ok"] for r in recs) else 1
 

@@ -11,7 +11,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from ucharge import kit
+from ucharge import committed, kit
 from ucharge.sim import chains as C
 from ucharge.sim import measure, session, verilog_match
 from ucharge.sim.chain import EB, REPORT, ChainSetup, shown
@@ -188,8 +188,7 @@ def main(argv=None) -> int:
     how += f" --chains {args.chains}" if args.chains != ",".join(C.CHAINS) else ""
     extracted = [] if args.schematic else [c for c in nets if c not in override]
     text, verdict = report(chosen, nets, errors, results, matches, setup, args.models, how, extracted)
-    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.report).write_text(text)
+    committed.write({Path(args.report): text})
     print(text)
     return 0 if verdict else 1
 

@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ucharge import kit
+from ucharge import committed, kit
 from ucharge.flow import block as blockdef
 from ucharge.flow import energy_blocks as eb
 from ucharge.sim import energy, measure, session, stimulus
@@ -637,9 +637,8 @@ def main(argv=None) -> int:
     from ucharge.sim import energy_plots, energy_report as R
     t0 = time.time()
     res = run(RUNDIR)
-    R.CSV.write_text(R.csv_text(res))
-    R.MD.write_text(R.markdown(res))
-    R.SWEEP_CSV.write_text(R.sweep_csv_text(R.sweep_curves(res)))
+    committed.write({R.CSV: R.csv_text(res), R.MD: R.markdown(res),
+                     R.SWEEP_CSV: R.sweep_csv_text(R.sweep_curves(res))})
     pics = energy_plots.draw(res)
     bad = failures(res) + R.check_failures(res)
     print(R.csv_text(res))

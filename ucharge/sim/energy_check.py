@@ -28,7 +28,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ucharge import kit
+from ucharge import committed, kit
 from ucharge.sim.independent_run import Ngspice
 from ucharge.spec import SPEC
 
@@ -415,7 +415,7 @@ def check(sims: dict, csv_text: str = None) -> tuple:
     if csv_text is None:
         source, table, bad = "a CSV written from the bench's own figures", ref, []
     else:
-        source = "`reports/energy.csv`"
+        source = f"`reports/energy.csv` ({committed.digest(csv_text)})"
         table, bad = cmp.parse(csv_text)
     rows, findings = cmp.compare(table, ref)
     return source, rows, bad + findings, cmp.sweep(table, ref, sims)
@@ -430,7 +430,7 @@ def main() -> int:
     if not own:
         source += " (reports/energy.csv does not exist: NOT CHECKED)"
     text = cmp.report(source, rows, findings, records, sims)
-    REPORT.write_text(text)
+    committed.write({REPORT: text})
     print(text)
     for c, s in sims.items():
         print(f"{c}: {s['_seconds']:.0f} s")

@@ -32,7 +32,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-from ucharge import kit
+from ucharge import committed, kit
 from ucharge.sim import independent_damage as damage
 from ucharge.sim import independent_measure as measure
 from ucharge.sim.independent_check import (ABS_S, NOT_RESIMULATED, REL, check, committed_index,  # noqa: F401
@@ -208,7 +208,8 @@ def report(results: dict, sweeps: dict, stated=None) -> str:
     lines += [f"- {e}: {why}" for e, why in sorted(NOT_RESIMULATED.items())]
     for corner, (rows, bad) in results.items():
         index = [r for r in rows if " index_" in r[0]]
-        lines += [f"## {corner}", "", f"`{lib_path(corner).relative_to(kit.ROOT)}`: "
+        lines += [f"## {corner}", "", f"`{lib_path(corner).relative_to(kit.ROOT)}` "
+                  f"({committed.digest(lib_path(corner).read_text())}): "
                   + ("every entry within tolerance" if not bad else f"{len(bad)} DIFFERENCES"), "",
                   f"Table indices: {len(index)} points (the templates and every table), "
                   + ("each the simulated one." if all(r[4] for r in index) else "SOME DIFFER (below)."), "",
@@ -263,7 +264,7 @@ def main() -> int:
         stated[c] = statements(c, s)
         sweeps[c] = damage.sweep(lib, s)            # on copies calibrated to the bench
     text = report(results, sweeps, stated)
-    REPORT.write_text(text)
+    committed.write({REPORT: text})
     print(text)
     for c, s in sims.items():
         print(f"{c}: bench {s['seconds']:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in s["times"].items()) + ")")

@@ -1,0 +1,185 @@
+"""Committed reports a run remakes (ucharge.committed): a run's own last digits never
+overwrite the committed figures; a word, a line, a count or a figure past the tolerance
+(SPEC.md, Definitions, Tolerances: 1 %) does, and the files of one command are written
+together, so the committed ones come from one run."""
+import re
+
+import pytest
+
+from ucharge import committed as C
+from ucharge import kit
+from ucharge.spec import SPEC
+
+# the committed reports written through ucharge.committed (REPORT.md and liberty.md are
+# made from committed files alone and written whole)
+WRITTEN = ["signoff.md", "chain.md", "independent.md", "block.md", "energy.csv", "energy.md",
+           "energy_sweep.csv", "energy_check.md"]
+
+
+def test_the_tolerance_is_the_specs():
+    assert C.REL == SPEC["limits"]["liberty_regen_rel"] == 0.01
+
+
+@pytest.mark.parametrize("old,new,stands", [
+    ("187.921", "187.922", True),                      # a machine's last digit
+    ("200.000", "201.990", True), ("200.000", "202.030", False),   # up: inside, just past
+    ("200.000", "198.030", True), ("200.000", "197.990", False),   # down: inside, just past
+    ("0.42", "0.43", True), ("0.42", "0.44", False),   # one unit of the last digit, two
+    ("1.5e-03", "1.6e-03", True), ("1.5e-03", "1.7e-03", False),
+    ("-0.50", "-0.51", True), ("-0.50", "0.50", False),
+    ("0", "1", False), ("16", "17", False), ("98", "99", False), ("187", "188", True),
+])
+def test_a_figure_stands_within_the_tolerance_only(old, new, stands):
+    assert C.within(old, new) is stands and C.within(new, old) is stands
+    assert (C.differences(f"| x | {old} | pass |\n", f"| x | {new} | pass |\n") == []) is stands
+
+
+@pytest.mark.parametrize("a,b", [("10000", "10101"), ("10101", "10000")])
+def test_the_tolerance_is_of_the_larger_figure(a, b):
+    """1 % of the larger: 10101 is within 1 % of 10101 from 10000, not of 10000."""
+    assert C.within(a, b)
+    assert not C.within("10000", "10102") and not C.within("10102", "10000")
+
+
+@pytest.mark.parametrize("a,b", [("0.42", "0.430"), ("0.430", "0.42")])
+def test_the_coarser_printing_gives_the_unit(a, b):
+    assert C.within(a, b)
+
+
+def test_names_are_words_not_figures():
+    line = "tt_025C_3v30 CK0 PULSE0..3 met2 sha256_0123456789abcdef x41"
+    assert C.FIGURE.findall(line) == []
+    assert C.FIGURE.findall("41.3 mV (74-79 mV), at 2.5e+06 Hz, 1 %.") == ["41.3", "74", "79", "2.5e+06", "1"]
+    assert C.differences(line, line.replace("3v30", "3v31")) != []
+
+
+TABLE = "".join(f"| tt_025C_3v30 | {k} | Y | {30 + k / 7:.2f} | pass |\n" for k in range(20))
+
+
+def _moved(text, line, factor):
+    """`text` with the figure in column 4 of row `line` (0-based) times `factor`."""
+    rows = text.splitlines(keepends=True)
+    cells = rows[line].split(" | ")
+    cells[3] = f"{float(cells[3]) * factor:.2f}"
+    rows[line] = " | ".join(cells)
+    return "".join(rows)
+
+
+@pytest.mark.parametrize("row", [0, 19])
+@pytest.mark.parametrize("factor", [1.012, 0.988])
+def test_one_figure_past_among_many_within_is_named(row, factor):
+    jittered = _jitter(TABLE)
+    assert C.differences(TABLE, jittered) == []
+    found = C.differences(TABLE, _moved(jittered, row, factor))
+    assert len(found) == 1 and found[0].startswith(f"line {row + 1}: committed "), found
+
+
+def _row(k, change):
+    """A change to row k of a table's text."""
+    def apply(text):
+        rows = text.splitlines(keepends=True)
+        rows[k] = change(rows[k])
+        return "".join(rows)
+    return apply
+
+
+@pytest.mark.parametrize("change,why", [
+    (_row(7, lambda r: r.replace("| pass |", "| FAIL |")), "line 8: words differ"),
+    (lambda t: t + "| tt_025C_3v30 | 20 | Y | 32.86 | pass |\n", "20 lines committed, 21 in this run"),
+    (_row(3, lambda r: r.replace("| pass |", "| 1 | pass |")), "line 4: words differ"),
+    (_row(0, lambda r: r.replace("| 0 | Y |", "| 1 | Y |")), "line 1: committed 0, this run 1"),
+])
+def test_a_change_in_words_lines_or_counts_is_written(change, why):
+    found = C.differences(TABLE, change(_jitter(TABLE)))
+    assert len(found) == 1 and found[0].startswith(why), found
+
+
+def _jitter(text):
+    """Every decimal figure moved by one unit of its last digit, up and down in turn: what
+    another machine may print."""
+    step = iter([1, -1] * len(text))
+
+    def one(m):
+        tok = m.group(0)
+        unit = C._unit(tok)
+        if not unit:
+            return tok
+        mantissa, e, exp = tok.partition("e") if "e" in tok else tok.partition("E")
+        places = len(mantissa.split(".")[1])
+        value = float(mantissa) + next(step) * 10.0 ** -places
+        return f"{value:.{places}f}{e}{exp}"
+    return C.FIGURE.sub(one, text)
+
+
+def _largest(text):
+    """(line number, figure) of the largest decimal figure of `text`."""
+    found = [(abs(float(m.group(0))), n, m) for n, line in enumerate(text.splitlines(), 1)
+             for m in C.FIGURE.finditer(line) if C._unit(m.group(0))]
+    _, n, m = max(found, key=lambda f: f[0])
+    return n, m
+
+
+@pytest.mark.parametrize("name", WRITTEN)
+def test_each_committed_report_stands_a_machines_digits_not_a_change(name):
+    path = kit.ROOT / "reports" / name
+    text = path.read_text()
+    assert C.differences(text, text) == []
+    jittered = _jitter(text)
+    assert jittered != text and C.differences(text, jittered) == []
+    n, m = _largest(text)
+    lines = text.splitlines(keepends=True)
+    tok = m.group(0)
+    places = len(tok.lower().split("e")[0].split(".")[1])
+    bent = f"{float(tok) * 1.02:.{places}e}" if "e" in tok.lower() else f"{float(tok) * 1.02:.{places}f}"
+    lines[n - 1] = lines[n - 1][:m.start()] + bent + lines[n - 1][m.end():]
+    found = C.differences(text, "".join(lines))
+    assert len(found) == 1 and found[0] == f"line {n}: committed {tok}, this run {bent} (beyond 1%)", found
+
+
+def test_the_case_of_the_sweep_file():
+    """The committed energy_sweep.csv with one figure's last digit moved stands; 2 % does not."""
+    text = (kit.ROOT / "reports" / "energy_sweep.csv").read_text()
+    row = next(l for l in text.splitlines() if l.startswith("ss_100C_3v30,"))
+    last = row.rsplit(",", 1)[1]
+    moved = f"{float(last) + 0.001:.3f}"
+    assert C.differences(text, text.replace(row, row[:-len(last)] + moved)) == []
+    assert C.differences(text, text.replace(row, row[:-len(last)] + f"{float(last) * 1.02:.3f}")) != []
+
+
+def _files(rundir, **texts):
+    paths = {rundir / name: text for name, text in texts.items()}
+    for p, t in paths.items():
+        p.write_text(t)
+    return paths
+
+
+def test_a_run_within_the_tolerance_leaves_the_files(rundir):
+    paths = _files(rundir, a=TABLE, b="x\n")
+    before = {p: p.stat().st_mtime_ns for p in paths}
+    found = C.write({rundir / "a": _jitter(TABLE), rundir / "b": "x\n"})
+    assert found == {rundir / "a": [], rundir / "b": []}
+    assert (rundir / "a").read_text() == TABLE and {p: p.stat().st_mtime_ns for p in paths} == before
+    assert C.fresh_path(rundir / "a").read_text() == _jitter(TABLE)
+
+
+@pytest.mark.parametrize("which", ["a", "b"])
+def test_one_file_past_the_tolerance_writes_all_of_its_run(rundir, which):
+    _files(rundir, a=TABLE, b=TABLE)
+    new = {rundir / "a": _jitter(TABLE), rundir / "b": _jitter(TABLE)}
+    new[rundir / which] = _moved(new[rundir / which], 5, 1.05)
+    found = C.write(new)
+    assert [p.name for p, d in found.items() if d] == [which]
+    assert all(p.read_text() == t for p, t in new.items())
+
+
+def test_a_missing_file_is_written_with_the_rest(rundir):
+    _files(rundir, a=TABLE)
+    new = {rundir / "a": _jitter(TABLE), rundir / "b": "x\n"}
+    assert C.write(new)[rundir / "b"] == ["not there"]
+    assert all(p.read_text() == t for p, t in new.items())
+
+
+def test_a_digest_is_one_word_that_follows_the_text():
+    d1, d2 = C.digest("1\n"), C.digest("2\n")
+    assert re.fullmatch(r"sha256_[0-9a-f]{16}", d1) and d1 != d2
+    assert C.FIGURE.findall(f"({d1}): ok") == [] and C.differences(f"({d1})", f"({d2})") != []

@@ -175,15 +175,16 @@ shared by its six cells, so each figure is the row's total per cycle divided by 
 process loads the models once and runs the acceptance benches as one circuit, one
 transient per frequency, every PWL source altered to the next frequency's waveform in
 between (and checked against it in the results); a second process per corner runs the
-sweep the same way. It writes `reports/energy.csv` (one row per
-chain, corner and frequency), `reports/energy.md` (sizings, data, loads, netlists, every
-ratio, per-source figures, residual per stage, the crossovers, the physical cross-checks,
-the time-step check), `reports/energy_sweep.csv` (the energy curves over the sweep) and
-draws into `build/report/`: one measured cycle of the EEL row, the ECRL rails beside EEL's,
+sweep the same way. It writes `reports/energy.csv` (one row per chain, corner and
+frequency), `reports/energy.md` (sizings, data, loads, netlists, every ratio, per-source
+figures, residual per stage, the crossovers, the physical cross-checks, the time-step
+check) and `reports/energy_sweep.csv` (the energy curves over the sweep), each into
+`build/fresh/reports/` and over the committed files only when they differ past the
+tolerance given under "Figures and the unmet list", and draws into `build/report/`: one measured cycle of the EEL row, the ECRL rails beside EEL's,
 energy and residual against frequency. The picture below is drawn from the committed
-`energy_sweep.csv`, which the test holds within 1 % of a fresh run (a run's last digits
-differ from machine to machine; the picture must not). The test is
-`tests/test_sim_energy.py`.
+`energy_sweep.csv`, which the test holds within 1 % of a fresh run; a run leaves that file,
+and so the picture, as committed unless its figures moved further (see "Figures and the
+unmet list"). The test is `tests/test_sim_energy.py`.
 
 ![energy per stage and cycle against frequency](docs/img/energy_vs_frequency.png)
 
@@ -217,10 +218,25 @@ widths, loads and data), routed and extracted:
 residual and settled level per stage, rail and corner, the Liberty arcs, the independent
 re-simulation, the routed block, and the table of gates (`reports/gates.md`: each gate,
 its limit, its just-past cases on both sides, its damaged copies and the reason each is
-caught). Committed reports carry no run times or absolute paths, so `make all` on a clean
-clone leaves `git status` clean; stage and tool times go to `build/stage_times.md` and
-the CI log. `UNMET.md` is the one list of what is not met yet; CI prints it. Its figures
-table is consulted by each gate item by item (a corner, a frequency, a cell, as the gate
+caught). Committed reports carry no run times or absolute paths, and a simulated
+figure's last digits differ from machine to machine, so a run never writes its own digits
+over the committed ones (`ucharge/committed.py`): each command puts its reports in
+`build/fresh/` and writes the committed ones (signoff, chain, independent, block, energy
+CSVs and markdown, energy check) anew only when one of them differs in a word, a line or a
+count, or in a figure by more than 1 % of the larger plus one unit of its last printed
+digit (the specification's tolerance for a committed figure against a regenerated one,
+SPEC.md "Definitions", Tolerances), and then all of that command's files together, so the
+committed ones always come from one run. A report made from another committed file names
+that file's digest (the independent bench each Liberty file, the energy check
+`energy.csv`), so a change to it is a change in words. REPORT.md, liberty.md and the
+energy picture in docs/img are drawn from the committed files alone. So `make all` on a
+clean clone leaves `git status` clean unless a figure moved past that tolerance, or a word
+changed, which is then a result to commit. What this does not give: a real change of a
+figure within 1 % is not written either (the same tolerance the tests hold the committed
+figures to). Stage and tool times go to `build/stage_times.md` and the CI log.
+
+`UNMET.md` is the one list of what is not met yet; CI prints it. Its figures table is
+consulted by each gate item by item (a corner, a frequency, a cell, as the gate
 names them): a figure's row names each item that misses with its measured value, and the
 gate fails on a miss at an item the row does not name, on a named item that has moved more
 than the regeneration tolerance (1 %, a time max(1 %, 0.5 ps); SPEC.md "Definitions:

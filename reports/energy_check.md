@@ -6,7 +6,7 @@ Bench: 25 MHz (period T, quarter Q = T/4; CK(k) evaluates from c T + k Q), 4 war
 
 Tolerance: energies within max(3%, 0.1 fJ), the residual within max(3%, 0.5 mV), function errors exactly; an empty cell must be empty in both. The floors serve the near-zero figures (e_dc of the power-clocked rows, e_pulse): halving the time step to 5 ps moves no energy by 0.03 fJ and no residual by 0.01 mV; 0.1 fJ is 0.25 % of a stage's clock energy, 0.5 mV 1 % of the 50 mV residual limit.
 
-Checked: `reports/energy.csv`. Every entry within tolerance.
+Checked: `reports/energy.csv` (sha256_33267880c6b9369f). Every entry within tolerance.
 
 | chain | corner | column | energy.csv | independent | tolerance | |
 |---|---|---|---|---|---|---|

@@ -6,7 +6,7 @@ Entries not re-simulated: none.
 
 ## tt_025C_3v30
 
-`views/lib/ucharge__tt_025C_3v30.lib`: every entry within tolerance
+`views/lib/ucharge__tt_025C_3v30.lib` (sha256_967a09f96b295898): every entry within tolerance
 
 Table indices: 233 points (the templates and every table), each the simulated one.
 
@@ -499,7 +499,7 @@ Stated in the file's header text:
 
 ## ss_100C_3v30
 
-`views/lib/ucharge__ss_100C_3v30.lib`: every entry within tolerance
+`views/lib/ucharge__ss_100C_3v30.lib` (sha256_8d5cef5f6b44cf75): every entry within tolerance
 
 Table indices: 233 points (the templates and every table), each the simulated one.
 
