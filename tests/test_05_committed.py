@@ -36,7 +36,7 @@ def test_a_figure_stands_within_the_tolerance_only(old, new, stands):
 
 @pytest.mark.parametrize("a,b", [("10000", "10101"), ("10101", "10000")])
 def test_the_tolerance_is_of_the_larger_figure(a, b):
-    """1 % of the larger: 10101 is within 1 % of 10101 from 10000, not of 10000."""
+    """10000 and 10101 differ by 101: within 1 % of 10101 (101.01), not of 10000 (100)."""
     assert C.within(a, b)
     assert not C.within("10000", "10102") and not C.within("10102", "10000")
 
@@ -136,14 +136,24 @@ def test_each_committed_report_stands_a_machines_digits_not_a_change(name):
     assert len(found) == 1 and found[0] == f"line {n}: committed {tok}, this run {bent} (beyond 1%)", found
 
 
+def _sweep_moved(text, by):
+    """The sweep CSV with e_driven_fj of the ss row at 2.5 MHz moved by `by` (fJ)."""
+    rows = [r.split(",") for r in text.splitlines()]
+    r = next(r for r in rows if r[:2] == ["ss_100C_3v30", "2500000"])
+    col = rows[0].index("e_driven_fj")
+    r[col] = f"{float(r[col]) + by:.3f}"
+    return "".join(",".join(r) + "\n" for r in rows)
+
+
 def test_the_case_of_the_sweep_file():
-    """The committed energy_sweep.csv with one figure's last digit moved stands; 2 % does not."""
+    """The committed energy_sweep.csv with the ss 2.5 MHz driven figure's last digit moved
+    (one machine's 187.921 against another's 187.922) stands; 2 % moved does not."""
     text = (kit.ROOT / "reports" / "energy_sweep.csv").read_text()
-    row = next(l for l in text.splitlines() if l.startswith("ss_100C_3v30,"))
-    last = row.rsplit(",", 1)[1]
-    moved = f"{float(last) + 0.001:.3f}"
-    assert C.differences(text, text.replace(row, row[:-len(last)] + moved)) == []
-    assert C.differences(text, text.replace(row, row[:-len(last)] + f"{float(last) * 1.02:.3f}")) != []
+    assert _sweep_moved(text, 0) == text
+    assert C.differences(text, _sweep_moved(text, 0.001)) == []
+    assert C.differences(text, _sweep_moved(text, -0.001)) == []
+    found = C.differences(text, _sweep_moved(text, 0.02 * 190))
+    assert len(found) == 1 and found[0].startswith("line 8: committed "), found
 
 
 def _files(rundir, **texts):

@@ -631,9 +631,11 @@ def failures(res: Results, text=None) -> list:
 
 
 def main(argv=None) -> int:
-    """Run everything, write reports/energy.csv, energy_sweep.csv and energy.md and the
-    pictures; exit 1 when a gate fails (a Verilog mismatch, a miss not on UNMET.md or a
-    listed figure met, a cross-check or the time-step check)."""
+    """Run everything; write reports/energy.csv, energy.md and energy_sweep.csv through
+    ucharge.committed (the committed ones stand while this run is within its tolerance),
+    then the pictures (docs/img's from the committed curves); exit 1 when a gate fails (a
+    Verilog mismatch, a miss not on UNMET.md or a listed figure met, a cross-check or the
+    time-step check)."""
     from ucharge.sim import energy_plots, energy_report as R
     t0 = time.time()
     res = run(RUNDIR)
