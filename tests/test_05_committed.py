@@ -3,11 +3,12 @@ overwrite the committed figures; a word, a line, a count or a figure past the to
 (SPEC.md, Definitions, Tolerances: 1 %) does, and the files of one command are written
 together, so the committed ones come from one run."""
 import re
+import shutil
 
 import pytest
 
 from ucharge import committed as C
-from ucharge import kit
+from ucharge import kit, report
 from ucharge.spec import SPEC
 
 # the committed reports written through ucharge.committed (REPORT.md and liberty.md are
@@ -193,3 +194,22 @@ def test_a_digest_is_one_word_that_follows_the_text():
     d1, d2 = C.digest("1\n"), C.digest("2\n")
     assert re.fullmatch(r"sha256_[0-9a-f]{16}", d1) and d1 != d2
     assert C.FIGURE.findall(f"({d1}): ok") == [] and C.differences(f"({d1})", f"({d2})") != []
+
+
+def test_the_committed_summary_is_what_its_command_writes():
+    """REPORT.md and liberty.md are made from committed files alone: the committed ones
+    equal what `python -m ucharge.report` writes from them."""
+    assert (report.REPORTS / "liberty.md").read_text() == report.liberty_md()
+    assert (report.REPORTS / "REPORT.md").read_text() == report.report_md()
+
+
+@pytest.mark.parametrize("name", [name for _, name, _ in report.SECTIONS])
+def test_a_changed_or_missing_report_changes_the_summary(rundir, name):
+    reports = rundir / "reports"
+    shutil.copytree(report.REPORTS, reports)
+    assert report.report_md(reports) == (report.REPORTS / "REPORT.md").read_text()
+    title, rest = (reports / name).read_text().split("\n", 1)
+    (reports / name).write_text(f"{title}\nA planted line.\n{rest}")
+    assert "\nA planted line.\n" in report.report_md(reports)
+    (reports / name).unlink()
+    assert f"not produced: reports/{name} is missing." in report.report_md(reports)

@@ -69,36 +69,45 @@ def _head(body: str) -> str:
     return "\n".join(lines[:end]) + "\n"
 
 
-def section(title, path, note="", keep=None) -> str:
+def section(title, name, reports, keep=None) -> str:
+    path = reports / name
     if not path.exists():
-        return f"## {title}\n\nnot produced: {path.relative_to(ROOT)} is missing.\n"
+        return f"## {title}\n\nnot produced: reports/{name} is missing.\n"
     body = path.read_text()
     body = keep(body) if keep else body
     body = body.split("\n", 1)[1] if body.startswith("# ") else body
     body = re.sub(r"^(#+) ", r"#\1 ", body, flags=re.M)      # its sections under this one
-    return f"## {title}\n\n{note}{body.strip()}\n"
+    return f"## {title}\n\n{body.strip()}\n"
+
+
+def liberty_md() -> str:
+    return ("# Liberty arcs of every cell\n\nFrom views/lib (power-clocked cells: tables indexed by "
+            "CK transition and load; inv_3v3: input transition and load; ranges over the table).\n\n"
+            + liberty_table())
+
+
+SECTIONS = [("Cell sign-off", "signoff.md", None), ("Four-stage chain after extraction", "chain.md", None),
+            ("Liberty", "liberty.md", None), ("Independent re-simulation", "independent.md", _verdicts),
+            ("Routed block", "block.md", None), ("Use case 1 energy", "energy.md", None),
+            ("Independent energy check", "energy_check.md", _head), ("Gates", "gates.md", None)]
+
+
+def report_md(reports=REPORTS) -> str:
+    """REPORT.md from the reports in `reports` (liberty.md among them)."""
+    return "\n".join(["# ucharge-macro report\n",
+                      "Produced by `make all`; the figures not yet met are in UNMET.md.\n"]
+                     + [section(title, name, reports, keep=keep) for title, name, keep in SECTIONS])
 
 
 def main() -> int:
     block = BUILD / "flow" / "block" / "summary.md"
     if block.exists():
         committed.write({REPORTS / "block.md": block.read_text()})
-    (REPORTS / "liberty.md").write_text("# Liberty arcs of every cell\n\nFrom views/lib (power-clocked "
-                                        "cells: tables indexed by CK transition and load; inv_3v3: input "
-                                        "transition and load; ranges over the table).\n\n" + liberty_table())
-    parts = ["# ucharge-macro report\n",
-             "Produced by `make all`; the figures not yet met are in UNMET.md.\n",
-             section("Cell sign-off", REPORTS / "signoff.md"),
-             section("Four-stage chain after extraction", REPORTS / "chain.md"),
-             section("Liberty", REPORTS / "liberty.md"),
-             section("Independent re-simulation", REPORTS / "independent.md", keep=_verdicts),
-             section("Routed block", REPORTS / "block.md"),
-             section("Use case 1 energy", REPORTS / "energy.md"),
-             section("Independent energy check", REPORTS / "energy_check.md", keep=_head),
-             section("Gates", REPORTS / "gates.md")]
-    (REPORTS / "REPORT.md").write_text("\n".join(parts))
-    print((REPORTS / "REPORT.md").read_text())
-    missing = [p for p in parts if "not produced" in p]
+    (REPORTS / "liberty.md").write_text(liberty_md())
+    text = report_md()
+    (REPORTS / "REPORT.md").write_text(text)
+    print(text)
+    missing = [name for _, name, _ in SECTIONS if not (REPORTS / name).exists()]
     return 1 if missing else 0
 
 

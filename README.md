@@ -229,7 +229,8 @@ SPEC.md "Definitions", Tolerances), and then all of that command's files togethe
 committed ones always come from one run. A report made from another committed file names
 that file's digest (the independent bench each Liberty file, the energy check
 `energy.csv`), so a change to it is a change in words. REPORT.md, liberty.md and the
-energy picture in docs/img are drawn from the committed files alone. So `make all` on a
+energy picture in docs/img are drawn from the committed files alone, and tests hold each
+equal to what its command draws from them. So `make all` on a
 clean clone leaves `git status` clean unless a figure moved past that tolerance, or a word
 changed, which is then a result to commit. What this does not give: a real change of a
 figure within 1 % is not written either (the same tolerance the tests hold the committed
