@@ -57,11 +57,6 @@ def digest(text: str) -> str:
     return "sha256_" + hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
-def shown(path) -> str:
-    path = Path(path).resolve()
-    return str(path.relative_to(kit.ROOT)) if path.is_relative_to(kit.ROOT) else str(path)
-
-
 def fresh_path(path) -> Path:
     """Where a run keeps its own text of a committed file."""
     path = Path(path).resolve()
@@ -85,9 +80,9 @@ def write(texts: dict, rel: float = REL) -> dict:
             Path(path).write_text(text)
     for path, diffs in found.items():
         if diffs:
-            print(f"{shown(path)}: written, {len(diffs)} differences: " + "; ".join(diffs[:5]))
+            print(f"{kit.shown(path)}: written, {len(diffs)} differences: " + "; ".join(diffs[:5]))
         elif any(found.values()):
-            print(f"{shown(path)}: written with the files of its run")
+            print(f"{kit.shown(path)}: written with the files of its run")
         else:
-            print(f"{shown(path)}: stands (this run within {rel:.0%}; its own text {shown(fresh_path(path))})")
+            print(f"{kit.shown(path)}: stands (this run within {rel:.0%}; its own text {kit.shown(fresh_path(path))})")
     return found

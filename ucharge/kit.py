@@ -54,6 +54,12 @@ def spice_models() -> Path:
     return tech_file(SPEC["process"]["models"])
 
 
+def shown(path) -> str:
+    """A path as reports print it: relative to the project when inside it."""
+    p = Path(path).resolve()
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
+
+
 def run_dir(*parts: str) -> Path:
     """A fresh per-worker run folder under build/ (emptied if it exists)."""
     import shutil

@@ -97,8 +97,7 @@ def run(netlist, rundir, setup: ChainSetup = ChainSetup(), corners=None):
 def shown(netlist) -> str:
     if isinstance(netlist, dict):
         return ", ".join(f"{c}: {shown(p)}" for c, p in netlist.items())
-    p = Path(netlist).resolve()
-    return str(p.relative_to(kit.ROOT)) if p.is_relative_to(kit.ROOT) else str(p)
+    return kit.shown(netlist)
 
 
 def main(argv=None) -> int:
