@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from tests.solvers import solvers
 from ucharge import kit
 from ucharge.spec import CORNERS
 from ucharge.views import char_clocked as cc
@@ -15,11 +16,15 @@ CORNER = "tt_025C_3v30"
 
 
 def test_committed_liberty_matches_regenerated():
+    """Also: each corner's one circuit has its transients solved by KLU and its leakage
+    operating point, last, by SPARSE 1.3, as the committed figures were."""
     out = kit.run_dir("views", "regen")
     assert characterize.main(["--out", str(out), "--rundir", str(out / "run")]) == 0
     for corner in CORNERS:
         name = characterize.lib_name(corner)
         assert liberty.compare_files(kit.ROOT / "views" / "lib" / name, out / name) == []
+        (_, used), = solvers(out / "run" / corner / f"{corner}.log")
+        assert len(used) > 1 and used == ["KLU"] * (len(used) - 1) + ["SPARSE"], corner
 
 
 def synthetic_figs(kind):

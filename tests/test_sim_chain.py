@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.solvers import solvers
 from ucharge import kit
 from ucharge.sim import chain, chain_report, chains, measure, session, verilog_match
 from ucharge.spec import CORNERS
@@ -50,6 +51,11 @@ def models():
         except (OSError, RuntimeError) as err:
             out[name] = err
     return out
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_one_transient_solved_by_klu(sim, corner):
+    assert [s for _, s in solvers(kit.BUILD / "sim" / "tests" / "chain" / f"{corner}.log")] == [["KLU"]]
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

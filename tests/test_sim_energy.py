@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from tests import energy_fake as fake
+from tests.solvers import solvers
 from ucharge import kit, unmet
 from ucharge.sim import deckcheck, energy, energy_bench as E, energy_plots, energy_report as R
 from ucharge.sim.session import SimError, check_log
@@ -319,7 +320,7 @@ def test_d_keeps_its_waveform_with_its_breakpoints():
 def test_each_process_loads_the_models_once_and_runs_every_frequency_on_one_circuit(res):
     """One deck per job: one .lib (its corner's), no second circuit (source, remcirc,
     reset), one transient per frequency, every PWL source altered before each later one;
-    clean logs."""
+    clean logs; every transient solved by KLU (session.SOLVER)."""
     for job in res.jobs:
         text = job.deck().read_text()
         assert deckcheck.check(text, job.corner) == [], job.name
@@ -330,6 +331,7 @@ def test_each_process_loads_the_models_once_and_runs_every_frequency_on_one_circ
         sources = sorted(n.lower() for _, bs in job.groups[1:] for _, b in bs for n in b.sources)
         assert sorted(re.findall(r"^alter @(\S+)\[pwl\] = pwl_new$", control, re.M)) == sources
         check_log(job.deck().with_suffix(".log"))
+        assert [s for _, s in solvers(job.deck().with_suffix(".log"))] == [["KLU"] * len(job.groups)], job.name
     assert {j.corner for j in res.jobs} == set(CORNERS)
     acc = [j for j in res.jobs if j.name.startswith("acceptance")]
     assert sorted(j.corner for j in acc) == sorted(CORNERS)

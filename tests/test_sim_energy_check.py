@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from tests.imports import imports
+from tests.solvers import solvers
 from ucharge import committed, kit
 from ucharge.sim import deckcheck
 from ucharge.sim import energy_check as ec
@@ -109,6 +110,7 @@ def test_deck_states_the_corner_and_ties_every_port(netlists, corner):
     c = SPEC["corners"][corner]
     assert [l.split()[2] for l in lines if l.startswith(".lib ")] == [c["models"]]
     assert [l for l in lines if l.startswith(".temp")] == [f".temp {c['temp_c']}"]
+    assert ".options klu" in lines
     inst = {l.split()[0]: l.split() for l in lines if l.startswith("X")}
     assert sorted(inst) == ["Xdrv", "Xecrl", "Xeel", "Xstatic"]
     for kind in ec.CHAINS:
@@ -207,6 +209,12 @@ def test_bench_figures_are_sound(sims):
             else:
                 assert all(r[c] is None for c in ("e_clock_fj", "e_pulse_fj", "e_pulse_square_fj", "e_driver_fj",
                                                   "residual_mv"))
+
+
+def test_each_corner_is_one_circuit_solved_by_klu(sims):
+    for corner in sims:
+        log = kit.BUILD / "sim" / "tests" / "energy_check" / corner / f"{corner}.log"
+        assert [s for _, s in solvers(log)] == [["KLU"]], corner
 
 
 def test_own_csv_passes_and_every_damage_is_caught(sims):

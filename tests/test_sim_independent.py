@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from tests.imports import imports
+from tests.solvers import solvers
 from ucharge import kit
 from ucharge.committed import digest
 from ucharge.sim import deckcheck
@@ -85,6 +86,7 @@ def test_deck_states_the_corner_and_ties_every_port(netlists, corner, part):
             "leakage": {"inv_3v3": 2, "eel_in": 2}}[part]
     cells = _instances(text)
     assert {c: sum(1 for w in cells if w[-1] == c) for c in set(w[-1] for w in cells) | set(want)} == want
+    assert (".options klu" in lines) is (part != "leakage")
     gmin = [l for l in lines if l.startswith(".option gmin")]
     assert gmin == ([f".option gmin={deck.LEAK_GMIN:g} abstol={deck.LEAK_ABSTOL:g}"] if part == "leakage" else [])
     ports = {c: deck.subckt_ports(netlists[corner][c], c) for c in deck.CELLS}
@@ -124,6 +126,15 @@ def test_an_untied_track_is_refused(netlists, rundir, cell):
 def test_every_liberty_entry_matches(sims, corner):
     bad = ind.check(committed(corner), sims[corner])
     assert bad == [], f"{corner}: " + "; ".join(bad)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_transients_by_klu_and_leakage_by_sparse(sims, corner):
+    """Each circuit's analyses as the log reports them: KLU for the transient circuits,
+    SPARSE 1.3 for the leakage circuit, whose femtoampere figures the committed files hold."""
+    log = kit.BUILD / "sim" / "tests" / "independent" / corner / f"{corner}.log"
+    got = [(title.rsplit(" ", 1)[-1], set(s)) for title, s in solvers(log)]
+    assert got == [(p, {"SPARSE" if p == "leakage" else "KLU"}) for p in deck.PARTS]
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

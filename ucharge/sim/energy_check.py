@@ -229,7 +229,8 @@ def deck(corner: str, netlists: dict, f: float = FREQ) -> tuple:
     lines = [f"* ucharge energy check, corner {corner}, {f:g} Hz",
              f".lib {kit.tech_file(SPEC['process']['models'])} {cond['section']}",
              f".temp {cond['temp']}",
-             ".option scale=1e-6"]                           # Magic writes lengths in um
+             ".option scale=1e-6",                           # Magic writes lengths in um
+             ".options klu"]                                 # KLU: SPARSE's equations, faster
     lines += [f".include {Path(p).resolve()}" for p in
               [netlists[k][0] for k in CHAINS] + [netlists["driver"]]]
     probes = []

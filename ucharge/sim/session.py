@@ -13,6 +13,12 @@ from ucharge import kit
 from ucharge.spec import CORNERS
 
 
+# ngspice's KLU solver, not its default SPARSE 1.3: the same equations, the extracted rows'
+# transients in about 60 % of SPARSE's time. An operating point of femtoampere leakage
+# names SPARSE again (characterize.control): there the two solvers' rounding differs by 1 %.
+SOLVER = ".options klu"
+
+
 class SimError(RuntimeError):
     pass
 
@@ -79,7 +85,8 @@ def deck_text(corner: str, benches, includes, tstop_s: float, tstep_s: float, ou
     lines = [f"* ucharge session {corner}",
              f".lib {kit.spice_models()} {c['models']}",
              f".temp {c['temp_c']}",
-             ".option scale=1e-6"]
+             ".option scale=1e-6",
+             SOLVER]
     lines += [f".include {Path(inc).resolve()}" for inc in includes]
     for b in benches:
         lines.append(f"* bench {b.name}")

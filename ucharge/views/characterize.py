@@ -83,10 +83,11 @@ def control(netlists: dict, bs, cons):
         lines += cc.bisect_control(cons, "bisect.txt")
     # leakage last: an operating point with ngspice's junction conductance (gmin, 1e-12 S
     # by default: 3.3 pA at 3.3 V, more than the models' own leakage) and abstol far below
-    # the currents read
+    # the currents read; solved by SPARSE 1.3, as the committed figures were (eel_in's 8 fA
+    # with D high moves 1 % under KLU, the transients' solver: session.SOLVER)
     leaks = leakage_vectors(bs)
     if leaks:
-        lines += ["option gmin=1e-18", "option abstol=1e-20", "op"]
+        lines += ["option sparse", "option gmin=1e-18", "option abstol=1e-20", "op"]
         lines += [f"let lk{k} = {v}" for k, v in enumerate(leaks)]
         lines.append("echo " + " ".join(f"$&lk{k}" for k in range(len(leaks))) + " > leak.txt")
     return lines, ([f"main{k}.txt" for k in range(len(chunks))] + (["bisect.txt"] if cons else [])
