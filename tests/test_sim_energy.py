@@ -339,6 +339,27 @@ def test_each_process_loads_the_models_once_and_runs_every_frequency_on_one_circ
                {k for _, bs in j.groups for k, _ in bs} == set(E.KINDS) | {"driver"} for j in acc)
 
 
+@pytest.mark.parametrize("cores", [1, 2, 3])
+def test_jobs_run_one_per_core(monkeypatch, rundir, cores):
+    """As many jobs at once as kit.cores() gives: each waits for `cores` running together
+    (a barrier), and no more ever run at once."""
+    import threading
+    monkeypatch.setattr(kit, "cores", lambda: cores)
+    barrier, lock, now, most = threading.Barrier(cores, timeout=60), threading.Lock(), [0], [0]
+
+    class Job:
+        def run(self, where):
+            with lock:
+                now[0] += 1
+                most[0] = max(most[0], now[0])
+            barrier.wait()
+            with lock:
+                now[0] -= 1
+            return self
+    assert len(E.run_jobs([Job() for _ in range(2 * cores)], rundir)) == 2 * cores
+    assert most[0] == cores
+
+
 def test_a_run_whose_sources_kept_the_last_waveform_fails(res):
     """As if ngspice had ignored the alter: the 250 kHz run read against the 25 MHz
     waveforms."""

@@ -60,6 +60,12 @@ def shown(path) -> str:
     return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
 
 
+def cores() -> int:
+    """The cores this process may run on (taskset's mask included): how many
+    single-threaded simulations run side by side."""
+    return len(os.sched_getaffinity(0))
+
+
 def run_dir(*parts: str) -> Path:
     """A fresh per-worker run folder under build/ (emptied if it exists)."""
     import shutil

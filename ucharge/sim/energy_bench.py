@@ -21,7 +21,7 @@ rows and eel_in alone at the other sweep_hz frequencies); with the step check, o
 per acceptance frequency at tt repeats them at half the step. Each process is single-
 threaded and loads one circuit, so the models once; its transients, one per frequency,
 run on that circuit, every PWL source altered to the next frequency's waveform between
-them. At most four processes run at a time.
+them. One process runs per core this process may use (kit.cores()), the longest first.
 """
 import sys
 import time
@@ -465,9 +465,10 @@ def make_jobs(blocks, cells, corners=tuple(CORNERS), step_check: bool = True) ->
     return jobs
 
 
-def run_jobs(jobs, rundir, workers: int = 4) -> list:
-    """Every job in its own single-threaded ngspice process, `workers` at a time."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+def run_jobs(jobs, rundir, workers: int = None) -> list:
+    """Every job in its own single-threaded ngspice process, `workers` at a time (by
+    default one per core this process may use)."""
+    with ThreadPoolExecutor(max_workers=workers or kit.cores()) as pool:
         return list(pool.map(lambda j: j.run(Path(rundir) / "sim"), jobs))
 
 
@@ -501,7 +502,7 @@ def evaluate(jobs, blocks, cells, rundir) -> Results:
     return Results(rows, steps, blocks, cells, jobs, waves)
 
 
-def run(rundir=RUNDIR, corners=tuple(CORNERS), step_check: bool = True, workers: int = 4) -> Results:
+def run(rundir=RUNDIR, corners=tuple(CORNERS), step_check: bool = True, workers: int = None) -> Results:
     rundir = Path(rundir)
     blocks, cells = prepare(rundir)
     jobs = run_jobs(make_jobs(blocks, cells, corners, step_check), rundir, workers)
