@@ -1,7 +1,8 @@
 """Run the test suite stage by stage, in the specification's order (rules, cells, simulation,
 views, block), timing each stage; every test file must belong to a stage.
 
-Writes build/stage_times.md (never a committed report: times differ run to run) and ends with one plain line 'N passed, N failed'."""
+Writes build/stage_times.md (never a committed report: times differ run to run), prints
+each stage's eight slowest tests, and ends with one plain line 'N passed, N failed'."""
 import re
 import subprocess
 import sys
@@ -56,7 +57,7 @@ def main():
             print(f"== stage '{name}': FAILED, no test file", flush=True)
             continue
         t0 = time.time()
-        res = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+        res = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "--durations=8",
                               *[str(f) for f in files]], cwd=ROOT, capture_output=True, text=True)
         dt = time.time() - t0
         sys.stdout.write(res.stdout[-20000:] + res.stderr[-5000:])
