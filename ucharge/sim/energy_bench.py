@@ -21,7 +21,7 @@ rows and eel_in alone at the other sweep_hz frequencies); with the step check, o
 per acceptance frequency at tt repeats them at half the step. Each process is single-
 threaded and loads one circuit, so the models once; its transients, one per frequency,
 run on that circuit, every PWL source altered to the next frequency's waveform between
-them. One process runs per core this process may use (kit.cores()), the longest first.
+them. One process runs per core this process may use (kit.cores()).
 """
 import sys
 import time
@@ -459,7 +459,7 @@ def make_jobs(blocks, cells, corners=tuple(CORNERS), step_check: bool = True) ->
         if rest:
             jobs.append(Job(corner, f"sweep_{short}", [group(corner, f, SWEEP_KINDS) for f in rest],
                             includes(corner, SWEEP_KINDS)))
-    if step_check and STEP_CORNER in corners:              # the longest first
+    if step_check and STEP_CORNER in corners:              # the step check first
         jobs[:0] = [Job(STEP_CORNER, f"halfstep_{tag(f)}", [group(STEP_CORNER, f, KINDS, 2 * STEPS_PER_QUARTER)],
                         includes(STEP_CORNER, KINDS)) for f in FREQS]
     return jobs

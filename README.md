@@ -43,6 +43,27 @@ pictures), `block` (the routed block of every cell: DRC, LVS, phase rule, STA), 
 (use case 1: the three routed chains' energy bench and its independent check) and
 `report` (`reports/REPORT.md`). Each step exits non-zero when its gate fails.
 
+**CI time.** SPEC.md "The CI check" gives CI 60 minutes, on a machine that may have two
+cores. Most of it is ngspice: each simulation runs once per CI run, in single-threaded
+processes, as many at once as the cores the run may use (`kit.cores()`, which honours
+`taskset`). Transients are solved by ngspice's KLU solver (`.options klu`) instead of its
+default SPARSE 1.3: the same equations, and every committed report and Liberty figure
+stands (`make all` on a clean clone leaves `git status` clean). KLU's share of SPARSE's
+time, measured on the same decks side by side: 57 % on the energy bench's extracted rows,
+66 % on the energy check's, 72 % on a corner's characterisation. The leakage operating
+points (characterisation and the independent bench) keep SPARSE 1.3. eel_in's leakage
+with D high is 8 fA, where the two solvers' rounding differs by 1 %, the regeneration
+tolerance, so that figure reproduces only with the same solver.
+
+Measured on two cores of an 8-core machine (`taskset -c 0,1`, nothing else running):
+1440 s (setup 16 s, spec and rules 8, cells 182, simulation 969, views 201, block 64).
+Before KLU and one process per core it was 1871 s there, with other work on the other
+cores. Wall times on that machine vary by about 20 % from run to run. A two-core machine
+whose cores simulate about 2.4 times more slowly took 4312 s before. Nothing has
+measured it since; in the same proportion it would take about 3100 s. No check in CI
+times CI itself, so `ci_minutes` stays in UNMET.md. The stage runner prints each stage's
+eight slowest tests.
+
 The routed block (`ucharge/flow/block.py`, `reports/block.md`) is one row: a block input
 D through inv_3v3 into eel_in on CK0, then eel_buf and ecrl_buf stages alternating over
 two rounds of the four phases, fill_2, fill_1 and fill_4 in gaps, and taps at the ends and
