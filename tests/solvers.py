@@ -10,5 +10,5 @@ def solvers(log) -> list:
     """[(circuit title, [solver of each analysis])] in the order the log has them."""
     text = Path(log).read_text()
     heads = list(CIRCUIT.finditer(text))
-    return [(h.group(1).strip(), SOLVED.findall(text, h.end(), heads[k + 1].start() if k + 1 < len(heads) else len(text)))
-            for k, h in enumerate(heads)]
+    ends = [h.start() for h in heads[1:]] + [len(text)]
+    return [(h.group(1).strip(), SOLVED.findall(text, h.end(), end)) for h, end in zip(heads, ends)]

@@ -70,9 +70,6 @@ LEAK_TSTOP = 0.1e-9              # leakage: the DC operating point, a short tran
 # Its absolute current tolerance lies below the femtoamperes it measures (the default
 # 1 pA leaves them to where Newton stops).
 LEAK_GMIN, LEAK_ABSTOL = 1e-18, 1e-20
-# KLU_NOTE: the transient circuits use ngspice's KLU solver (the same equations, solved in
-# less time than by its default SPARSE 1.3). The leakage circuit keeps SPARSE: its
-# femtoampere currents sit where the two solvers' rounding differs by about 1 %.
 MAX_TRANSITION = SPEC["sdc"]["max_transition_ns"] * 1e-9      # inv_3v3's max_capacitance
 MAXCAP_LOADS = tuple(np.arange(5, 101, 5) * 1e-15)           # grid searched for it
 
@@ -476,10 +473,12 @@ def deck_text(corner: str, netlists, index=None, part: str = "arcs") -> str:
              f".lib {models} {cond['section']}",
              f".temp {cond['temp']}",
              ".option scale=1e-6"]                      # Magic writes lengths in um
+    # The solver: KLU (SPARSE's equations, faster), but the leakage circuit keeps ngspice's
+    # default SPARSE 1.3, as its femtoampere currents move 1 % between the two.
     if part == "leakage":
         lines.append(f".option gmin={LEAK_GMIN:g} abstol={LEAK_ABSTOL:g}")
     else:
-        lines.append(".options klu")               # see KLU_NOTE
+        lines.append(".options klu")
     lines += [f".include {Path(p).resolve()}" for p in netlists.values()]
     lines.append(f"Vsupply vpwr 0 {cond['vdd']:g}")
     for b in bs:
