@@ -55,14 +55,14 @@ points (characterisation and the independent bench) keep SPARSE 1.3. eel_in's le
 with D high is 8 fA, where the two solvers' rounding differs by 1 %, the regeneration
 tolerance, so that figure reproduces only with the same solver.
 
-Measured on two cores of an 8-core machine (`taskset -c 0,1`, nothing else running):
-1440 s (setup 16 s, spec and rules 8, cells 182, simulation 969, views 201, block 64).
-Before KLU and one process per core it was 1871 s there, with other work on the other
-cores. Wall times on that machine vary by about 20 % from run to run. A two-core machine
-whose cores simulate about 2.4 times more slowly took 4312 s before. Nothing has
-measured it since; in the same proportion it would take about 3100 s. No check in CI
-times CI itself, so `ci_minutes` stays in UNMET.md. The stage runner prints each stage's
-eight slowest tests.
+Measured on two cores of an 8-core machine (`taskset -c 0,1`, nothing else running), two
+runs: 1181 s (setup 19 s, spec and rules 7, cells 162, simulation 780, views 147, block
+67) and 1440 s. Before KLU and one process per core it was 1871 s there, with other work
+on the other cores. Wall times on that machine vary by about 20 % from run to run. A
+two-core machine whose cores simulate about 2.4 times more slowly took 4312 s before.
+Nothing has measured it since; stage by stage in the same proportions it would take 2600
+to 3200 s. No check in CI times CI itself, so `ci_minutes` stays in UNMET.md. The stage
+runner prints each stage's eight slowest tests.
 
 The routed block (`ucharge/flow/block.py`, `reports/block.md`) is one row: a block input
 D through inv_3v3 into eel_in on CK0, then eel_buf and ecrl_buf stages alternating over
