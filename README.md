@@ -45,8 +45,8 @@ pictures), `block` (the routed block of every cell: DRC, LVS, phase rule, STA), 
 
 **CI time.** SPEC.md "The CI check" gives CI 60 minutes, on a machine that may have two
 cores. Most of it is ngspice: each simulation runs once per CI run, in single-threaded
-processes, as many at once as the cores the run may use (`kit.cores()`, which honours
-`taskset`). Transients are solved by ngspice's KLU solver (`.options klu`) instead of its
+processes: the energy bench's as many at once as the cores the run may use (`kit.cores()`,
+which honours `taskset`), the other benches' one per corner. Transients are solved by ngspice's KLU solver (`.options klu`) instead of its
 default SPARSE 1.3: the same equations, and every committed report and Liberty figure
 stands (`make all` on a clean clone leaves `git status` clean). KLU's share of SPARSE's
 time, measured on the same decks side by side: 57 % on the energy bench's extracted rows,
