@@ -48,6 +48,10 @@ PROOF = {
     "ci_extracted_vs_verilog": (
         "tests/test_sim_chain.py::test_matches_verilog_model",
         "tests/test_sim_chain.py::test_ecrl_swing_within_limit_and_residual_reported"),
+    "ci_order": (
+        "tests/test_00_stages.py::test_first_failed_stage_stops_the_later_ones",
+        "tests/test_00_stages.py::test_each_kind_of_failure_stops_the_run",
+        "tests/test_00_stages.py::test_main_exits_nonzero_and_writes_the_table"),
     "ci_sta_and_routed_block": (
         "tests/test_liberty_sta.py::test_sta_reads_liberty",
         "tests/test_block.py::test_block_flow_passes"),
@@ -91,7 +95,8 @@ PROOF = {
         "tests/test_sdc.py::test_sdc_just_off_fails",
         "tests/test_sta_gate.py::test_slack",
         "tests/test_00_unmet.py::test_a_listed_item_past_the_tolerance_fails_alone",
-        "tests/test_05_committed.py::test_a_figure_stands_within_the_tolerance_only"),
+        "tests/test_05_committed.py::test_a_figure_stands_within_the_tolerance_only",
+        "tests/test_00_stages.py::test_each_kind_of_failure_stops_the_run"),
 }
 
 

@@ -25,7 +25,7 @@ the Liberty characterisation and the independent benches drive PULSE with its on
 ## Two commands on a fresh machine
 
     make all     # builds every cell from source, signs it off, simulates, regenerates the views, routes the block, writes reports/
-    make test    # the test suite, stage by stage in the specification's order (what .ci/run calls)
+    make test    # the test suite in five stages, each only after every earlier one passed (what .ci/run calls)
 
 Both create the Python venv `.venv` (gdstk, numpy, pytest, PyYAML from PyPI) first. The
 EDA tools are used as installed on the machine: Magic 8.3, netgen, KLayout 0.30, ngspice 45,
@@ -42,6 +42,21 @@ equality, Liberty regeneration within tolerance, the independent re-simulation, 
 pictures), `block` (the routed block of every cell: DRC, LVS, phase rule, STA), `energy`
 (use case 1: the three routed chains' energy bench and its independent check) and
 `report` (`reports/REPORT.md`). Each step exits non-zero when its gate fails.
+
+`make test` (`ucharge/stages.py`) runs the test files in five stages, in this order: spec
+and rules, cells (DRC, LVS, relaxed rules, XOR), simulation, views (LEF, Liberty, Verilog),
+block (SDC, phase rule, routed block). A stage runs only once every earlier stage has
+passed (SPEC.md "The CI check"), and it passes only when pytest exits 0 with no test
+skipped, xfailed or xpassed. After the first stage that fails, each later stage is listed
+as not run, naming the stage that stopped it, in the CI log and `build/stage_times.md`,
+and `make test`, so CI, fails. The specification's order is one of cells as well: the
+central cells and the routed block first, then sequential cells, more cells only after
+these pass. Every cell built today is a row cell of use case 1 (the EEL cells and those
+around them), tested in every stage with the routed block; no sequential cell (latch_3v3)
+is built, so that part of the order holds nothing yet.
+The views stage runs before the block stage, although SPEC.md numbers the routed block
+(item 5) before the views (item 6): the block is routed with the committed LEF and Liberty
+files, which the views stage holds equal to the regenerated ones.
 
 **CI time.** SPEC.md "The CI check" gives CI 60 minutes, on a machine that may have two
 cores. Most of it is ngspice: each simulation runs once per CI run, in single-threaded

@@ -50,7 +50,6 @@ still listed here and on an unbuilt key missing from here.
 | `uc3_every_contact_of_node` | every contact of one node deleted: caught by LVS with netgen's reason and by simulation | Use case 3 | caught by LVS only (eel_buf's gY contact, inv_3v3's output contacts); no simulation |
 | `uc3_aoi21_a1_b1_swap` | A1 and B1 of eel_aoi21 swapped: caught by LVS and by simulation | Use case 3 | eel_aoi21 is not built |
 | `uc3_mnr1_drain_cut` | MNR1's drain cut: caught by LVS with netgen's reason and by simulation | Use case 3 | caught by LVS only ("circuits differ"); no simulation |
-| `ci_order` | a later stage runs only once every earlier stage has passed; a stage left unrun is reported and fails CI | The CI check | `ucharge/stages.py` runs every stage whatever the earlier ones returned |
 | `ci_no_logic_dc_test` | tap and fill cells get a stated DC or transient test | The CI check, item 4 | they get connectivity tests by extraction and netgen (the tap strip, the fill row), no DC or transient simulation |
 | `ci_damages` | every damaged copy of item 8 caught | The CI check, item 8 | no asymmetric cell to swap inputs of (eel_aoi21) |
 | `ci_independent` | every reported figure compared with an independent simulation | The CI check, item 10 | Liberty entries and energy.csv are; the lone chains' residual, settled level and swing (reports/chain.md) and the sizing sweep (docs/sizing.md) are not |
