@@ -1,4 +1,5 @@
-"""Shared fixtures: the library built once per session, and one run folder per test."""
+"""Shared fixtures: the library built once per session and signed off once (the sign-off
+command's records), and one run folder per test."""
 import re
 import shutil
 
@@ -14,6 +15,17 @@ def cells():
     if out.exists():
         shutil.rmtree(out)
     return build(out)
+
+
+@pytest.fixture(scope="session")
+def signoff(cells):
+    """{cell: its sign-off record}, as `python -m ucharge.signoff.run` makes them."""
+    from ucharge.signoff.run import records
+    out = BUILD / "tests" / "signoff"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    return {r["cell"]: r for r in records(cells, out)}
 
 
 @pytest.fixture

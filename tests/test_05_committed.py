@@ -1,7 +1,10 @@
 """Committed reports a run remakes (ucharge.committed): a run's own last digits never
 overwrite the committed figures; a word, a line, a count or a figure past the tolerance
 (SPEC.md, Definitions, Tolerances: 1 %) does, and the files of one command are written
-together, so the committed ones come from one run."""
+together, so the committed ones come from one run. CI runs the tests, not the commands:
+every committed report a command writes is held to the tests' own run of it by a test
+(HELD) that fails naming the report, the line and both figures."""
+import ast
 import re
 import shutil
 
@@ -15,6 +18,34 @@ from ucharge.spec import SPEC
 # made from committed files alone and written whole)
 WRITTEN = ["signoff.md", "chain.md", "independent.md", "block.md", "energy.csv", "energy.md",
            "energy_sweep.csv", "energy_check.md"]
+DRAWN = ["REPORT.md", "liberty.md"]          # from committed files alone (a test below)
+HAND_WRITTEN = ["gates.md"]
+# each written report -> the test that holds it to the text of the tests' own run (tests/held.py)
+HELD = {
+    "signoff.md": "tests/test_14_signoff.py::test_committed_signoff_report_is_this_runs",
+    "chain.md": "tests/test_sim_chain.py::test_committed_chain_report_is_this_runs",
+    "independent.md": "tests/test_sim_independent.py::test_committed_report_is_this_runs",
+    "block.md": "tests/test_block.py::test_committed_block_report_is_this_runs",
+    "energy.csv": "tests/test_sim_energy.py::test_committed_reports_are_this_runs",
+    "energy.md": "tests/test_sim_energy.py::test_committed_reports_are_this_runs",
+    "energy_sweep.csv": "tests/test_sim_energy.py::test_committed_reports_are_this_runs",
+    "energy_check.md": "tests/test_sim_energy_check.py::test_committed_report_is_this_runs",
+}
+
+
+def test_every_report_is_written_drawn_or_hand_written():
+    assert sorted(p.name for p in (kit.ROOT / "reports").iterdir()) == sorted(WRITTEN + DRAWN + HAND_WRITTEN)
+
+
+@pytest.mark.parametrize("name", WRITTEN)
+def test_every_written_report_is_held_to_a_run(name):
+    """The named test function exists and holds a report to a run's text."""
+    path, func = HELD[name].split("::")
+    source = (kit.ROOT / path).read_text()
+    found = [f for f in ast.parse(source).body if isinstance(f, ast.FunctionDef) and f.name == func]
+    assert len(found) == 1, HELD[name]
+    body = ast.get_source_segment(source, found[0])
+    assert "assert_held(" in body, HELD[name]
 
 
 def test_the_tolerance_is_the_specs():
@@ -188,6 +219,18 @@ def test_a_missing_file_is_written_with_the_rest(rundir):
     new = {rundir / "a": _jitter(TABLE), rundir / "b": "x\n"}
     assert C.write(new)[rundir / "b"] == ["not there"]
     assert all(p.read_text() == t for p, t in new.items())
+
+
+def test_stale_names_the_file_its_lines_and_a_missing_one(rundir):
+    """What CI fails on: each finding names the committed file; a file that is not there
+    is one finding; a run within the tolerance is none."""
+    path = rundir / "a.md"
+    assert C.stale(path, TABLE) == [f"{kit.shown(path)}: not there"]
+    path.write_text(TABLE)
+    assert C.stale(path, _jitter(TABLE)) == []
+    found = C.stale(path, _moved(TABLE, 5, 1.05))
+    assert len(found) == 1 and found[0].startswith(f"{kit.shown(path)} line 6: committed "), found
+    assert C.fresh_path(path).read_text() == _moved(TABLE, 5, 1.05) and path.read_text() == TABLE
 
 
 def test_a_digest_is_one_word_that_follows_the_text():

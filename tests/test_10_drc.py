@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ucharge.cells.arrays import strip, abutment
+from ucharge.cells.arrays import strip
 from ucharge.cells.library import LOGIC, FILLS
 from ucharge.rules.table import RULES
 from ucharge.signoff.drc import (magic_drc, klayout_drc, read_magic_report, read_klayout_report,
@@ -16,12 +16,10 @@ CASES = Path(__file__).parent / "cases" / "signoff"
 
 @pytest.mark.parametrize("cell", LOGIC + FILLS)
 @pytest.mark.parametrize("kind", ["strip", "array"])
-def test_cell_drc_clean(cells, rundir, cell, kind):
-    make = strip if kind == "strip" else abutment
-    top = f"{kind}_{cell}"
-    gds = make(cells, cell, rundir / f"{top}.gds")
-    gate({"magic": magic_drc(gds, top, rundir / "magic"),
-          "klayout": klayout_drc(gds, top, rundir / "klayout")})
+def test_cell_drc_clean(signoff, cell, kind):
+    """The sign-off run's counts of tap|cell|tap and the abutment array (reports/signoff.md)."""
+    rec = signoff[cell]
+    gate({"magic": rec[f"{kind}_magic"], "klayout": rec[f"{kind}_klayout"]})
 
 
 def _met1_gap_copy(cells, rundir, gap):

@@ -16,7 +16,7 @@ from ucharge.rules.table import R
 from ucharge.signoff.drc import magic_drc, klayout_drc, gate, SignoffError
 from ucharge.signoff import fillrow
 from ucharge.kit import ROOT, netgen_setup
-from ucharge.signoff.lvs import lvs, extract, netgen, read_report, SCHEMATICS
+from ucharge.signoff.lvs import extract, netgen, read_report, SCHEMATICS
 from ucharge.signoff.run import strip_schematic, cell_schematic, cell_lvs, in_pin_order
 from ucharge.views.pins import pin_order, ROW_RAIL, VERILOG_DIR
 from ucharge.sim.netlist import subckt_ports
@@ -53,21 +53,17 @@ def test_pin_order_follows_the_verilog_header_and_needs_the_lef_pins(rundir):
 
 
 @pytest.mark.parametrize("cell", LOGIC)
-def test_cell_matches_its_hand_schematic(cells, rundir, cell):
-    r = _cell_lvs(cells[cell].gds, rundir, cell)
-    assert r.match and r.why == "match", r.details
-    assert "Final result: Circuits match uniquely." in r.details
+def test_cell_matches_its_hand_schematic(signoff, cell):
+    """The sign-off run's LVS: netgen's 'Circuits match uniquely.' with no property error."""
+    assert signoff[cell]["lvs"] == "match", signoff[cell]
 
 
 @pytest.mark.parametrize("cell", LOGIC)
-def test_tap_strip_bodies_reach_rails_only_through_taps(cells, rundir, cell):
-    sch = strip_schematic(cell, rundir / "strip_sch.spice")
-    top = f"strip_{cell}"
-    ok = lvs(strip(cells, cell, rundir / "strip.gds"), top, sch, top, rundir / "with_taps", flat=True)
-    assert ok.match and ok.why == "match", ok.details
-    bare = lvs(strip(cells, cell, rundir / "bare.gds", taps=False), top, sch, top, rundir / "no_taps", flat=True)
-    # the substrate is a net of its own (VSUBS), not VGND
-    _fails(bare, "circuits differ", "Netlists do not match.")
+def test_tap_strip_bodies_reach_rails_only_through_taps(signoff, cell):
+    """tap|cell|tap matches its schematic; without the taps the substrate is a net of its
+    own (VSUBS), not VGND, and netgen's top-cell comparison fails."""
+    rec = signoff[cell]
+    assert rec["tap_strip_lvs"] == "match" and rec["no_tap_lvs"] == "circuits differ", rec
 
 
 def test_only_contact_removed_fails(cells, rundir):
@@ -146,9 +142,9 @@ def test_inv_3v3_output_contacts_removed_fails(cells, rundir):
 
 
 @pytest.mark.parametrize("cell", FILLS)
-def test_fill_row_has_the_strip_devices_and_whole_nets(cells, rundir, cell):
-    res = fillrow.check(cells, int(cell.split("_")[1]), rundir)
-    assert res["lvs"] == "match" and res["broken"] == [], res
+def test_fill_row_has_the_strip_devices_and_whole_nets(signoff, cell):
+    rec = signoff[cell]
+    assert rec["lvs"] == "row match" and rec["tap_strip_lvs"] == "broken nets none", rec
 
 
 def _cut_fill(cells, rundir, boxes):

@@ -3,7 +3,8 @@ eel_buf and ecrl_buf stages over two rounds of the four phases, fill cells in ga
 at the ends and within 15 um; placed without gaps, power clocks pre-routed, data nets
 routed by OpenROAD; the merged GDS passes Magic and KLayout DRC and netgen LVS; OpenSTA
 at tt and ss (the static path into eel_in's D included) finds no violation (the
-return-to-zero fall transition goes through UNMET.md). Damaged inputs must fail."""
+return-to-zero fall transition goes through UNMET.md); reports/block.md is this run's
+summary (tests/held.py). Damaged inputs must fail."""
 import copy
 import dataclasses
 import itertools
@@ -21,6 +22,7 @@ from ucharge.spec import SPEC
 from ucharge.views import liberty
 from ucharge.views.pins import pin_order, ROW_RAIL
 from tests import damage
+from tests.held import assert_held
 
 
 @pytest.fixture(scope="module")
@@ -37,6 +39,11 @@ def test_block_flow_passes(flow):
     assert "Magic DRC" in text and "largest load" in text
     # copied into reports/: no run times, no paths
     assert re.search(r"\d s\b", text) is None and str(kit.ROOT) not in text
+
+
+def test_committed_block_report_is_this_runs(flow):
+    d, _ = flow
+    assert_held(run.REPORT, (d / "summary.md").read_text())
 
 
 def _gate_pins(cells):

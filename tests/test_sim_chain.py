@@ -1,19 +1,24 @@
 """Use case 1 chains in ngspice on the Magic-extracted netlists (R and C) of each corner,
 every chain of a corner in one process, both corners in parallel: the wait residual where
 gated (EEL outputs, eel_in's included), the ECRL swing gate and its reported residual, the
-Verilog match of every chain, full swing and data."""
+Verilog match of every chain, full swing and data; reports/chain.md held to this run's
+text (tests/held.py), and case c-stale-chain-report with its README's verdict against it."""
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests.held import assert_held
 from tests.solvers import solvers
-from ucharge import kit
+from ucharge import committed, kit
 from ucharge.sim import chain, chain_report, chains, measure, session, verilog_match
 from ucharge.spec import CORNERS
 
 SETUP = chain.ChainSetup()
 CASES = Path(__file__).parent / "cases" / "sim"
+SHARED_STALE = kit.ROOT.parent / "shared" / "cases" / "c-stale-chain-report"
+COMMITTED_STALE = kit.ROOT / "tests" / "fixtures" / "c-stale-chain-report"
 CHAINS = chains.CHAINS
 GATED = [n for n, ch in CHAINS.items() if ch.residual_gate]
 CLOCKED = [n for n, ch in CHAINS.items() if ch.clocked]
@@ -21,36 +26,16 @@ CLOCKED = [n for n, ch in CHAINS.items() if ch.clocked]
 
 @pytest.fixture(scope="module")
 def sim():
-    """Every chain whose cells have an extracted netlist, in one run; the others carry the
-    reason they have none."""
-    rundir = kit.run_dir("sim", "tests", "chain")
-    nets, errors = chain_report.netlists(CHAINS.values(), rundir, {}, False)
-    runnable = [ch for ch in CHAINS.values() if not any(c in errors for c in ch.cells)]
-    waves = {}
-    if runnable:
-        files, _ = chains.run(runnable, nets, rundir, SETUP)
-        waves = {c: session.read_wrdata(files[c]) for c in CORNERS}
-    return {"waves": waves, "errors": errors, "runnable": {ch.name for ch in runnable}}
+    """Every chain whose cells have an extracted netlist, in one run, as the command runs
+    them (chain_report.simulate); the others carry the reason they have none."""
+    return chain_report.simulate(list(CHAINS.values()), kit.run_dir("sim", "tests", "chain"), SETUP)
 
 
 def wave(sim, name, corner):
-    if name not in sim["runnable"]:
+    if name not in {ch.name for ch in sim.runnable}:
         pytest.fail(f"{name} chain not simulated: "
-                    + "; ".join(e for c, e in sim["errors"].items() if c in CHAINS[name].cells))
-    return sim["waves"][corner]
-
-
-@pytest.fixture(scope="module")
-def models():
-    """{chain: Icarus samples of the committed models}, or the error that stopped them."""
-    out = {}
-    for name, ch in CHAINS.items():
-        try:
-            out[name] = chains.model(ch, SETUP, kit.run_dir("sim", "tests", "chain_model", name),
-                                     verilog_match.MODELS)
-        except (OSError, RuntimeError) as err:
-            out[name] = err
-    return out
+                    + "; ".join(e for c, e in sim.errors.items() if c in CHAINS[name].cells))
+    return sim.waves[corner]
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -79,11 +64,11 @@ def test_ecrl_swing_within_limit_and_residual_reported(sim, corner):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("name", list(CHAINS))
-def test_matches_verilog_model(sim, models, name, corner):
-    w = wave(sim, name, corner)
-    if isinstance(models[name], Exception):
-        pytest.fail(f"{name}: no model samples: {models[name]}")
-    bad = chains.match(CHAINS[name], w, models[name], SETUP)
+def test_matches_verilog_model(sim, name, corner):
+    wave(sim, name, corner)
+    bad = sim.matches[name][corner]
+    if isinstance(bad, str):
+        pytest.fail(f"{name}: no model samples: {bad}")
     assert bad == [], f"{name} {corner}: (cycle, stage, spice, model, Y-YB) {bad[:8]}"
 
 
@@ -109,6 +94,44 @@ def test_static_chain_levels_and_data(sim, corner):
     assert all(logic[(c, k)][0] == bits[c] ^ (k % 2 == 0) for c, k in logic)
     for k, (hi, lo) in measure.static_levels(w, SETUP, p).items():
         assert hi >= 0.95 * SETUP.clk.vdd and lo <= 0.05 * SETUP.clk.vdd, (k, hi, lo)
+
+
+def test_committed_chain_report_is_this_runs(sim):
+    text, verdict = chain_report.run_report(sim, SETUP)
+    assert verdict, "the chains' gates fail"
+    assert_held(chain.REPORT, text)
+
+
+def stale_case_rows(folder) -> list:
+    """[(line, landed figure, the file's figure)] of the case README's table."""
+    rows = []
+    for line in (folder / "README.md").read_text().splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")]
+        if line.startswith("|") and len(cols) == 4 and cols[0].isdigit():
+            rows.append((int(cols[0]), cols[2], cols[3].split()[0]))
+    return rows
+
+
+def test_the_stale_chain_case_is_there_and_committed():
+    assert SHARED_STALE.exists(), f"missing {SHARED_STALE}"
+    for folder in (SHARED_STALE, COMMITTED_STALE):
+        assert [r[0] for r in stale_case_rows(folder)] == [30, 40]
+    assert (SHARED_STALE / "chain.md").read_text() == (COMMITTED_STALE / "chain.md").read_text()
+
+
+@pytest.mark.parametrize("folder", [COMMITTED_STALE, SHARED_STALE], ids=["committed", "shared"])
+def test_stale_chain_case_fails_naming_each_changed_figure(sim, folder):
+    """The case's chain.md against this run's text: its changed lines fail, each naming
+    the file's figure and this run's, which is within the tolerance of the landed one;
+    every other line stands."""
+    assert folder.exists(), f"missing {folder}"
+    run_text, _ = chain_report.run_report(sim, SETUP)
+    found = committed.differences((folder / "chain.md").read_text(), run_text)
+    rows = stale_case_rows(folder)
+    assert len(found) == len(rows) == 2, found
+    for f, (n, landed, theirs) in zip(found, rows):
+        m = re.fullmatch(rf"line {n}: committed {re.escape(theirs)}, this run (\S+) \(beyond 1%\)", f)
+        assert m and committed.within(landed, m[1]), (f, landed)
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

@@ -1,6 +1,6 @@
 """Use case 1 energy bench on the routed, extracted EEL, ECRL and static rows at
-tt and ss: the CSV's columns and rows and the committed copy current; every row matches
-its Verilog models; the acceptance residual and the spec's targets through UNMET.md; the
+tt and ss: the CSV's columns and rows; the committed CSVs and markdown held to this run's
+text (tests/held.py); every row matches its Verilog models; the acceptance residual and the spec's targets through UNMET.md; the
 physical cross-checks (PULSE square energy against the PULSE nets' capacitance, static
 energy against C x VDD^2 of its nodes, EEL clock energy lower at 250 kHz), each catching
 a figure off by a factor of 2; half the time step moves no figure by 1 %; the decks state
@@ -14,6 +14,7 @@ import numpy as np
 import pytest
 
 from tests import energy_fake as fake
+from tests.held import assert_held
 from tests.solvers import solvers
 from ucharge import kit, unmet
 from ucharge.sim import deckcheck, energy, energy_bench as E, energy_plots, energy_report as R
@@ -48,19 +49,12 @@ def test_csv_columns_and_rows(res):
             assert float(r["e_clock_fj"]) > 0 and float(r["e_pulse_square_fj"]) > float(r["e_pulse_fj"])
 
 
-def test_committed_csv_is_current(res):
-    """reports/energy.csv holds the rows this run gives (within 1 %)."""
-    old, new = R.read_csv(R.CSV.read_text()), R.read_csv(R.csv_text(res))
-    assert [list(r) for r in old[:1]] == [E.COLUMNS]
-    def keys(rows):
-        return [(r["chain"], r["corner"], r["freq_hz"]) for r in rows]
-    assert keys(old) == keys(new)
-    for a, b in zip(old, new):
-        for col in E.COLUMNS[3:]:
-            if a[col] == "" or b[col] == "":
-                assert a[col] == b[col], (a, col)
-            else:
-                assert float(a[col]) == pytest.approx(float(b[col]), rel=0.01, abs=0.01), (a, col, b[col])
+@pytest.mark.parametrize("which", ["energy.csv", "energy.md", "energy_sweep.csv"])
+def test_committed_reports_are_this_runs(res, which):
+    """Each file the bench's command writes, held to this run's text (tests/held.py)."""
+    path, text = {"energy.csv": (R.CSV, R.csv_text(res)), "energy.md": (R.MD, R.markdown(res)),
+                  "energy_sweep.csv": (R.SWEEP_CSV, R.sweep_csv_text(R.sweep_curves(res)))}[which]
+    assert_held(path, text)
 
 
 def test_per_stage_is_row_total_over_cycles_and_cells(res):
@@ -381,12 +375,6 @@ def test_a_bad_log_fails(rundir):
 
 # ---------------------------------------------------------------- pictures, nokit
 
-def test_committed_sweep_curves_are_current(res):
-    """reports/energy_sweep.csv, which docs/img's picture is drawn from, holds this run's
-    curves (within 1 %) at every corner and sweep frequency."""
-    assert R.sweep_differences(R.SWEEP_CSV.read_text(), R.sweep_curves(res)) == []
-
-
 def _bent(text, corner, column, factor):
     """The sweep CSV with `column` of `corner`'s first row times `factor`."""
     rows = R.read_csv(text)
@@ -399,23 +387,12 @@ def _bent(text, corner, column, factor):
     return out.getvalue()
 
 
-@pytest.mark.parametrize("damage", ["doubled", "two percent", "frequency dropped", "corner dropped"])
-def test_a_damaged_sweep_csv_is_caught(res, damage):
-    curves = R.sweep_curves(res)
-    text = R.sweep_csv_text(curves)
-    if damage == "frequency dropped":
-        lines = text.splitlines()
-        with pytest.raises(ValueError, match="not over the sweep"):
-            R.read_sweep("\n".join(lines[:2] + lines[3:]) + "\n")
-        return
-    if damage == "corner dropped":
-        bad = "".join(l + "\n" for l in text.splitlines() if not l.startswith("ss_"))
-        assert R.sweep_differences(bad, curves) == ["ss_100C_3v30: not committed"]
-        return
-    factor = 2 if damage == "doubled" else 1.02
-    diffs = R.sweep_differences(_bent(text, "tt_025C_3v30", "e_static_fj", factor), curves)
-    assert len(diffs) == 1 and diffs[0].startswith("tt_025C_3v30 static 250 kHz: committed"), diffs
-    assert R.sweep_differences(text, curves) == []
+def test_a_sweep_csv_without_a_frequency_is_refused(res):
+    """The pictures are drawn from the committed curves: a file that misses a sweep
+    frequency is refused, not drawn."""
+    lines = R.sweep_csv_text(R.sweep_curves(res)).splitlines()
+    with pytest.raises(ValueError, match="not over the sweep"):
+        R.read_sweep("\n".join(lines[:2] + lines[3:]) + "\n")
 
 
 def test_pictures_redraw_the_same_and_the_committed_one_is_current(res, rundir):

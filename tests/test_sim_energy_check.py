@@ -2,13 +2,15 @@
 apart from the energy bench re-measures every column of reports/energy.csv at 25 MHz at
 both corners within max(3 %, floor); damaged copies of the CSV (a figure doubled, clock
 and PULSE swapped, gross for net, a stage count off by one, tt reported as ss) are each
-caught by a finding that names the entry. The bench itself: independence of its imports,
-its PRBS7, stimulus, deck and measurements, a failing ngspice run."""
+caught by a finding that names the entry; reports/energy_check.md held to this run's text
+(tests/held.py). The bench itself: independence of its imports, its PRBS7, stimulus,
+deck and measurements, a failing ngspice run."""
 import re
 
 import numpy as np
 import pytest
 
+from tests.held import assert_held
 from tests.imports import imports
 from tests.solvers import solvers
 from ucharge import committed, kit
@@ -264,6 +266,12 @@ def test_energy_csv_within_tolerance_and_its_damages_caught(sims):
     assert cmp.missed(recs) == []
     for fam in cmp.FAMILIES:
         assert any(r[0] == fam and cmp.status(r[3], r[4]) == "caught" for r in recs), fam
+
+
+def test_committed_report_is_this_runs(sims):
+    text, bad = ec.report_of(sims)
+    assert not bad, "the energy check fails"
+    assert_held(ec.REPORT, text)
 
 
 def test_committed_report_lists_every_comparison():

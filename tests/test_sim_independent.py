@@ -5,7 +5,7 @@ and the check itself: a calibrated copy passes, every damage of every entry is c
 wherever it changes a value beyond the gate's tolerance and listed as invisible where it
 does not; every cell entry is re-simulated (none listed as not); unknown entries, a
 crossing that is not found, a search without a boundary and a failing ngspice run all
-raise or fail."""
+raise or fail; reports/independent.md held to this run's text (tests/held.py)."""
 import copy
 import re
 from pathlib import Path
@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.held import assert_held
 from tests.imports import imports
 from tests.solvers import solvers
 from ucharge import kit
@@ -144,6 +145,12 @@ def test_the_committed_report_names_the_committed_liberty(corner):
     path = ind.lib_path(corner)
     line = f"`{path.relative_to(kit.ROOT)}` ({digest(path.read_text())}): every entry within tolerance"
     assert line in ind.REPORT.read_text().splitlines()
+
+
+def test_committed_report_is_this_runs(sims):
+    text, bad = ind.report_of(sims)
+    assert not bad, "an entry or a statement fails"
+    assert_held(ind.REPORT, text)
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))

@@ -9,7 +9,11 @@ spec.yaml `limits.liberty_regen_rel`). A figure printed with decimals may differ
 unit of its last printed digit more (the rounding of each side); a whole number has no
 such unit, so a count below 100 must be equal. The files one command writes together are
 decided together, so the committed ones always come from one run. A report made from
-another committed file names that file's digest, so a change to it is a change in words."""
+another committed file names that file's digest, so a change to it is a change in words.
+
+CI runs the tests, not the commands: `stale` holds a committed file to the text the
+tests' own run of its command gives, by the same rule, so a committed figure that no run
+gives fails CI where `write` would have written it anew."""
 import hashlib
 import re
 from pathlib import Path
@@ -61,6 +65,20 @@ def fresh_path(path) -> Path:
     """Where a run keeps its own text of a committed file."""
     path = Path(path).resolve()
     return FRESH / (path.relative_to(kit.ROOT) if path.is_relative_to(kit.ROOT) else Path("elsewhere", path.name))
+
+
+def stale(path, text: str, rel: float = REL) -> list:
+    """What tells this run's `text` from the committed file at `path` past the tolerance,
+    each naming the file; [] when the committed file stands. The run's text is kept in
+    build/fresh/ beside the one `write` keeps."""
+    path = Path(path)
+    own = fresh_path(path)
+    own.parent.mkdir(parents=True, exist_ok=True)
+    own.write_text(text)
+    name = kit.shown(path)
+    if not path.is_file():
+        return [f"{name}: not there"]
+    return [f"{name} {d}" for d in differences(path.read_text(), text, rel)]
 
 
 def write(texts: dict, rel: float = REL) -> dict:

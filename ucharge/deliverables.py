@@ -31,7 +31,7 @@ PROOF = {
         "tests/test_sim_energy.py::test_markdown_states_sizings_data_loads_and_every_ratio"),
     "uc1_energy_report": (
         "tests/test_sim_energy.py::test_csv_columns_and_rows",
-        "tests/test_sim_energy.py::test_committed_csv_is_current",
+        "tests/test_sim_energy.py::test_committed_reports_are_this_runs",
         "tests/test_sim_energy_check.py::test_energy_csv_within_tolerance_and_its_damages_caught"),
     "uc3_relaxed_spacing_reported": (
         "tests/test_relaxed.py::test_below_relaxed_is_listed",

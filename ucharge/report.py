@@ -1,14 +1,12 @@
 """The committed short report (reports/REPORT.md): cell sign-off, chain residuals, Liberty
 arcs, the routed block and the table of gates, gathered from the committed reports and
-Liberty files (block.md from the routed block's summary, through ucharge.committed). It
-carries no run times or absolute paths and is made from committed files alone, so a
-rerun on the same files writes it byte-identical (stage and tool times go to build/ and
-the CI log)."""
+Liberty files. It carries no run times or absolute paths and is made from committed
+files alone, so a rerun on the same files writes it byte-identical (stage and tool times
+go to build/ and the CI log)."""
 import re
 import sys
 
-from ucharge import committed
-from ucharge.kit import ROOT, BUILD
+from ucharge.kit import ROOT
 from ucharge.spec import CORNERS
 from ucharge.views import liberty
 from ucharge.views.liberty import _numbers
@@ -100,9 +98,6 @@ def report_md(reports=REPORTS) -> str:
 
 
 def main() -> int:
-    block = BUILD / "flow" / "block" / "summary.md"
-    if block.exists():
-        committed.write({REPORTS / "block.md": block.read_text()})
     (REPORTS / "liberty.md").write_text(liberty_md())
     text = report_md()
     (REPORTS / "REPORT.md").write_text(text)

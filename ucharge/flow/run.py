@@ -1,6 +1,7 @@
 """The routed-block flow, end to end: cells from source, LEF, block netlists and DEF,
 phase rule, OpenROAD routing, Magic merge, DRC (Magic, KLayout), LVS (netgen), OpenRCX and
-OpenSTA per corner, and a markdown summary. `python -m ucharge.flow.run [rundir]`.
+OpenSTA per corner, and a markdown summary, which is reports/block.md (written through
+ucharge.committed). `python -m ucharge.flow.run [rundir]`.
 """
 import json
 import shutil
@@ -8,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from ucharge import kit, unmet
+from ucharge import committed, kit, unmet
 from ucharge.cells.library import build
 from ucharge.views import lef
 from ucharge.flow import block, defwrite, phase_rule, route, merge, sdc, sta, corners, summary
@@ -17,6 +18,7 @@ from ucharge.geometry import template as T
 from ucharge.signoff import drc, lvs
 
 RUNDIR = kit.BUILD / "flow" / "block"
+REPORT = kit.ROOT / "reports" / "block.md"
 
 
 def _timed(times, key, fn, *args, **kw):
@@ -118,6 +120,7 @@ def main(argv) -> int:
     t0 = time.time()
     where = Path(argv[0]) if argv else RUNDIR
     result = run(where)
+    committed.write({REPORT: (where / "summary.md").read_text()})
     print((where / "summary.md").read_text())
     bad = failures(result)
     try:

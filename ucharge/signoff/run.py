@@ -97,20 +97,32 @@ def table(recs):
     return "\n".join(lines) + "\n"
 
 
-def main(out):
-    d = run_dir(*Path(out).resolve().relative_to(BUILD).parts)
-    cells = build(d / "cells")
+REPORT = ROOT / "reports" / "signoff.md"
+
+
+def records(cells, d) -> list:
+    """The sign-off record of every cell, logic cells first, each in its own folder of `d`."""
     recs = []
     for c in LOGIC + FILLS:
         (d / c).mkdir()
         recs.append(sign_off(c, cells, d / c))
+    return recs
+
+
+def report_text(recs) -> str:
+    """reports/signoff.md of the records."""
+    return ("# Cell sign-off\n\nDRC error counts (Magic drc(full), kit KLayout deck with feol/beol/offgrid) "
+            "on tap|cell|tap and on a 3-row abutment array; netgen LVS against the hand schematic and the "
+            "tap strip test. Fill cells (no logic): the row tap|fill_k|eel_buf|fill_k|tap against "
+            "tap|eel_buf|tap (LVS) and its rails and eight tracks one net each end to end "
+            "(ucharge/signoff/fillrow.py).\n\n" + table(recs))
+
+
+def main(out):
+    d = run_dir(*Path(out).resolve().relative_to(BUILD).parts)
+    recs = records(build(d / "cells"), d)
     (d / "signoff.json").write_text(json.dumps(recs, indent=1))
-    committed.write({ROOT / "reports" / "signoff.md":
-        "# Cell sign-off\n\nDRC error counts (Magic drc(full), kit KLayout deck with feol/beol/offgrid) "
-        "on tap|cell|tap and on a 3-row abutment array; netgen LVS against the hand schematic and the "
-        "tap strip test. Fill cells (no logic): the row tap|fill_k|eel_buf|fill_k|tap against "
-        "tap|eel_buf|tap (LVS) and its rails and eight tracks one net each end to end "
-        "(ucharge/signoff/fillrow.py).\n\n" + table(recs)})
+    committed.write({REPORT: report_text(recs)})
     print(table(recs))
     return 0 if all(r["ok"] for r in recs) else 1
 

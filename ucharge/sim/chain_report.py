@@ -9,6 +9,7 @@ Exit status 1 when a gate fails, a chain's netlist cannot be made or a model doe
 """
 import argparse
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from ucharge import committed, kit
@@ -144,6 +145,53 @@ def report(chosen, nets, errors, results, matches, setup, model_dir, how, extrac
     return "\n".join(lines), verdict
 
 
+@dataclass
+class ChainRun:
+    """One run of the chosen chains: what `report` needs and what the tests read."""
+    chosen: list
+    nets: dict                  # {cell: {corner: netlist}}
+    errors: dict                # {cell: why it has no netlist}
+    runnable: list              # the chains whose cells all have a netlist
+    waves: dict = field(default_factory=dict)      # {corner: waveforms}
+    results: dict = field(default_factory=dict)    # {chain: {corner: figures}}
+    matches: dict = field(default_factory=dict)    # {chain: {corner: mismatches or why not run}}
+    seconds: dict = field(default_factory=dict)
+    override: dict = field(default_factory=dict)
+    schematic: bool = False
+    models: Path = verilog_match.MODELS
+
+
+def simulate(chosen, rundir, setup, override=None, schematic=False, models=verilog_match.MODELS) -> ChainRun:
+    """Every chosen chain whose cells have a netlist, both corners in one run each; the
+    figures and the Verilog match of each chain and corner."""
+    rundir, override = Path(rundir), override or {}
+    nets, errors = netlists(chosen, rundir, override, schematic)
+    run = ChainRun(list(chosen), nets, errors, [ch for ch in chosen if not any(c in errors for c in ch.cells)],
+                   override=override, schematic=schematic, models=Path(models))
+    if not run.runnable:
+        return run
+    files, run.seconds = C.run(run.runnable, {c: nets[c] for ch in run.runnable for c in ch.cells}, rundir, setup)
+    run.waves = {c: session.read_wrdata(f) for c, f in files.items()}
+    for ch in run.runnable:
+        run.results[ch.name] = {c: C.figures(ch, w, setup) for c, w in run.waves.items()}
+        try:
+            model = C.model(ch, setup, rundir / "icarus" / ch.name, models)
+            run.matches[ch.name] = {c: C.match(ch, w, model, setup) for c, w in run.waves.items()}
+        except (OSError, RuntimeError) as err:          # no model or no samples: a failure
+            run.matches[ch.name] = {c: str(err).replace(f"{kit.ROOT}/", "") for c in run.waves}
+    return run
+
+
+def run_report(run: ChainRun, setup) -> tuple:
+    """(reports/chain.md's text, verdict) of a run, naming the command that gives it."""
+    names = [ch.name for ch in run.chosen]
+    how = "".join(f" --netlist {c}={shown(p)}" for c, p in run.override.items())
+    how += " --schematic" if run.schematic else ""
+    how += f" --chains {','.join(names)}" if names != list(C.CHAINS) else ""
+    extracted = [] if run.schematic else [c for c in run.nets if c not in run.override]
+    return report(run.chosen, run.nets, run.errors, run.results, run.matches, setup, run.models, how, extracted)
+
+
 def _override(values) -> dict:
     out = {}
     for v in values or []:
@@ -165,29 +213,13 @@ def main(argv=None) -> int:
     ap.add_argument("--rundir", default=str(kit.BUILD / "sim" / "chain"))
     ap.add_argument("--report", default=str(REPORT))
     args = ap.parse_args(argv)
-    chosen = [C.CHAINS[n] for n in args.chains.split(",")]
     setup = ChainSetup()
     rundir = kit.run_dir(*Path(args.rundir).resolve().relative_to(kit.BUILD).parts)
-    override = _override(args.netlist)
-    nets, errors = netlists(chosen, rundir, override, args.schematic)
-    runnable = [ch for ch in chosen if not any(c in errors for c in ch.cells)]
-    results, matches = {}, {}
-    if runnable:
-        files, seconds = C.run(runnable, {c: nets[c] for ch in runnable for c in ch.cells}, rundir, setup)
-        print(", ".join(f"{c}: {s:.0f} s" for c, s in seconds.items()))
-        waves = {c: session.read_wrdata(f) for c, f in files.items()}
-        for ch in runnable:
-            results[ch.name] = {c: C.figures(ch, w, setup) for c, w in waves.items()}
-            try:
-                model = C.model(ch, setup, rundir / "icarus" / ch.name, args.models)
-                matches[ch.name] = {c: C.match(ch, w, model, setup) for c, w in waves.items()}
-            except (OSError, RuntimeError) as err:          # no model or no samples: a failure
-                matches[ch.name] = {c: str(err).replace(f"{kit.ROOT}/", "") for c in waves}
-    how = "".join(f" --netlist {c}={shown(p)}" for c, p in override.items())
-    how += " --schematic" if args.schematic else ""
-    how += f" --chains {args.chains}" if args.chains != ",".join(C.CHAINS) else ""
-    extracted = [] if args.schematic else [c for c in nets if c not in override]
-    text, verdict = report(chosen, nets, errors, results, matches, setup, args.models, how, extracted)
+    run = simulate([C.CHAINS[n] for n in args.chains.split(",")], rundir, setup,
+                   _override(args.netlist), args.schematic, args.models)
+    if run.seconds:
+        print(", ".join(f"{c}: {s:.0f} s" for c, s in run.seconds.items()))
+    text, verdict = run_report(run, setup)
     committed.write({Path(args.report): text})
     print(text)
     return 0 if verdict else 1

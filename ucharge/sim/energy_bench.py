@@ -408,6 +408,7 @@ class Results:
     cells: dict                                    # corner -> {cell: one-cell netlist}
     jobs: list
     waves: dict                                    # (kind, corner, freq) -> (Job, prefix)
+    rundir: Path = None                            # the run folder the netlists are named in
 
     def row(self, kind, corner, freq) -> Row:
         return self.rows[(kind, corner, float(freq))]
@@ -499,7 +500,7 @@ def evaluate(jobs, blocks, cells, rundir) -> Results:
                     rows[(key, job.corner, st.freq_hz)] = row
                     waves[(key, job.corner, st.freq_hz)] = (job, p)
     steps = {k: (rows[(k[0], STEP_CORNER, k[1])], r) for k, r in steps.items()}
-    return Results(rows, steps, blocks, cells, jobs, waves)
+    return Results(rows, steps, blocks, cells, jobs, waves, Path(rundir).resolve())
 
 
 def run(rundir=RUNDIR, corners=tuple(CORNERS), step_check: bool = True, workers: int = None) -> Results:

@@ -422,20 +422,27 @@ def check(sims: dict, csv_text: str = None) -> tuple:
     return source, rows, bad + findings, cmp.sweep(table, ref, sims)
 
 
-def main() -> int:
+def report_of(sims: dict) -> tuple:
+    """(reports/energy_check.md's text, whether it fails) of the bench's figures against
+    the committed reports/energy.csv; no CSV is a failure, checked against a CSV written
+    from the bench's own figures."""
     from ucharge.sim import energy_check_compare as cmp
-    rundir = kit.run_dir("sim", "energy_check")
-    sims = simulate_corners(extracted(rundir), rundir)
     own = CSV.exists()
     source, rows, findings, records = check(sims, CSV.read_text() if own else None)
     if not own:
         source += " (reports/energy.csv does not exist: NOT CHECKED)"
-    text = cmp.report(source, rows, findings, records, sims)
+    bad = bool(findings or cmp.missed(records) or not own)
+    return cmp.report(source, rows, findings, records, sims), bad
+
+
+def main() -> int:
+    rundir = kit.run_dir("sim", "energy_check")
+    sims = simulate_corners(extracted(rundir), rundir)
+    text, bad = report_of(sims)
     committed.write({REPORT: text})
     print(text)
     for c, s in sims.items():
         print(f"{c}: {s['_seconds']:.0f} s")
-    bad = findings or cmp.missed(records) or not own
     return 1 if bad else 0
 
 

@@ -29,9 +29,11 @@ def short(corner) -> str:
     return corner.split("_")[0]
 
 
-def shown(path) -> str:
+def shown(path, rundir) -> str:
+    """A netlist as the report names it: in the bench's run folder, so any run's report
+    reads alike."""
     p = Path(path).resolve()
-    return str(p.relative_to(kit.BUILD)) if p.is_relative_to(kit.BUILD) else p.name
+    return str(p.relative_to(rundir)) if rundir and p.is_relative_to(rundir) else p.name
 
 
 # ---------------------------------------------------------------- CSV
@@ -85,19 +87,6 @@ def read_sweep(text: str) -> dict:
                 raise ValueError(f"{SWEEP_CSV.name}: {name} not over the sweep {freqs}")
             cs[name] = [e for _, e in pts]
     return curves
-
-
-def sweep_differences(text: str, curves: dict, rel=0.01) -> list:
-    """Where the committed sweep curves (`text`) leave a run's `curves` by more than `rel`:
-    ["corner curve f: committed x fJ, run y fJ"]; a corner missing or extra counts."""
-    old = read_sweep(text)
-    out = [f"{c}: {'not committed' if c not in old else 'not in the run'}" for c in set(old) ^ set(curves)]
-    for c in [c for c in curves if c in old]:
-        for name in SWEEP_CURVES:
-            for f, a, b in zip(sorted(E.SWEEP), old[c][name], curves[c][name]):
-                if abs(a - b) > rel * abs(b):
-                    out.append(f"{c} {name} {E.hz(f)}: committed {fj(a, 3)} fJ, run {fj(b, 3)} fJ")
-    return sorted(out)
 
 
 # ---------------------------------------------------------------- cross-checks
@@ -187,12 +176,13 @@ def markdown(res) -> str:
           + " of a quarter, then low to the quarter's end); VPWR 3.3 V DC. The static "
           "row's eight tracks are tied to 0 V.",
           "- Netlists: each routed block's merged GDS extracted whole by Magic, flat, with R and C at the "
-          "corner's extract style (flow.energy_blocks; no floating node, every clock pin on its track):"]
+          "corner's extract style (flow.energy_blocks; no floating node, every clock pin on its track), "
+          "in the bench's run folder (build/energy/ for `python -m ucharge.sim.energy_bench`):"]
     for k, x in res.blocks.items():
         for c in corners:
             s = eb.sizes(eb.parse(x.netlists[c], x.block.name))
-            L.append(f"  - {k} {short(c)}: `{shown(x.netlists[c])}` ({s['devices']} devices, {s['R']} R, "
-                     f"{s['C']} C, {s['C_total_fF']:.1f} fF)")
+            L.append(f"  - {k} {short(c)}: `{shown(x.netlists[c], res.rundir)}` ({s['devices']} devices, "
+                     f"{s['R']} R, {s['C']} C, {s['C_total_fF']:.1f} fF)")
     L += [f"- eel_in alone (`e_driver_fj`): its one-cell extraction with R and C on its own CK3, PULSE3 and "
           f"VPWR sources, D as in the rows, {st0.load_f * 1e15:.0f} fF on each rail; "
           "e_driver = CK + PULSE (both net) + VPWR per cycle.",

@@ -254,21 +254,27 @@ def report(results: dict, sweeps: dict, stated=None) -> str:
     return "\n".join(lines) + "\n"
 
 
-def main() -> int:
-    rundir = kit.run_dir("sim", "independent")
-    sims = simulate_corners(extracted(rundir), rundir)
+def report_of(sims: dict) -> tuple:
+    """(reports/independent.md's text, whether an entry or a statement fails) of the
+    bench's figures at every corner against the committed Liberty files."""
     results, sweeps, stated = {}, {}, {}
     for c, s in sims.items():
         lib = liberty.read(lib_path(c))
         results[c] = compare(lib, s)
         stated[c] = statements(c, s)
         sweeps[c] = damage.sweep(lib, s)            # on copies calibrated to the bench
-    text = report(results, sweeps, stated)
+    bad = any(b for _, b in results.values()) or any(not ok for st in stated.values() for *_, ok in st)
+    return report(results, sweeps, stated), bad
+
+
+def main() -> int:
+    rundir = kit.run_dir("sim", "independent")
+    sims = simulate_corners(extracted(rundir), rundir)
+    text, bad = report_of(sims)
     committed.write({REPORT: text})
     print(text)
     for c, s in sims.items():
         print(f"{c}: bench {s['seconds']:.0f} s (" + ", ".join(f"{k} {v:.0f} s" for k, v in s["times"].items()) + ")")
-    bad = any(b for _, b in results.values()) or any(not ok for st in stated.values() for *_, ok in st)
     return 1 if bad else 0
 
 

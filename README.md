@@ -268,7 +268,20 @@ that file's digest (the independent bench each Liberty file, the energy check
 energy picture in docs/img are drawn from the committed files alone, and tests hold each
 equal to what its command draws from them. So `make all` on a
 clean clone leaves `git status` clean unless a figure moved past that tolerance, or a word
-changed, which is then a result to commit. What this does not give: a real change of a
+changed, which is then a result to commit. CI runs `make test`, not `make all`, and holds
+each of these committed files by the same rule to the text that the tests' own run of its
+command gives (`ucharge.committed.stale`, `tests/held.py`): signoff.md to the cells
+stage's sign-off records, chain.md to the chain run, independent.md to the independent
+bench, the energy CSVs and markdown to the energy bench, energy_check.md to the energy
+check (simulation stage) and block.md to the routed block (block stage). A committed
+figure that no run gives fails its stage, naming the report, the line and both figures;
+`tests/test_05_committed.py` names the test that holds each report and fails on a file in
+`reports/` that is neither held, drawn from committed files nor hand-written (gates.md).
+The case `c-stale-chain-report` (tests/fixtures, and ../shared/cases in CI) is read
+against the chain run the same way. The ratio table under "The result, honestly" is held
+to reports/energy.md. Not held to any run: the other figures quoted in this README's
+prose, and the sweep table of `docs/sizing.md`, whose command (`python -m
+ucharge.sim.sizing`) neither `make all` nor CI runs. What this does not give: a real change of a
 figure within 1 % is not written either (the same tolerance the tests hold the committed
 figures to). Stage and tool times go to `build/stage_times.md` and the CI log.
 

@@ -314,13 +314,13 @@ Written by `python -m ucharge.sim.energy_bench` (`make all`, step `energy`); SPE
 - Data: PRBS7 (x^7+x^6+1, seed 0x5b, msb first) on the block input D, a static level with 100 ps edges at every frequency: bit c from c*T + 2.5*T/4 in the power-clocked rows (the middle of CK3's wait quarter, before eel_in evaluates), from c*T in the static row. Bits 0-19: 10110111101100011010. 4 warm-up and 16 measured cycles; counted stage s carries bit c-1 in cycle c.
 - Loads: 10 fF from every counted output rail (y0..y3, yb0..yb3) and the dummy's (y4, yb4) to VGND; the driver's rails (yd, ybd) carry only stage 0's inputs and their wire.
 - Sources: CK0..3 trapezoids of equal quarters (evaluate, hold, recover, wait), CK(k+1) a quarter after CK(k); PULSE(k) in CK(k)'s wait quarter (10% guard, 10% rise, 40% fall of a quarter, then low to the quarter's end); VPWR 3.3 V DC. The static row's eight tracks are tied to 0 V.
-- Netlists: each routed block's merged GDS extracted whole by Magic, flat, with R and C at the corner's extract style (flow.energy_blocks; no floating node, every clock pin on its track):
-  - eel tt: `energy/blocks/eel/pex/tt_025C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 166.2 fF)
-  - eel ss: `energy/blocks/eel/pex/ss_100C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 216.4 fF)
-  - ecrl tt: `energy/blocks/ecrl/pex/tt_025C_3v30/uc1_ecrl_chain.pex.spice` (28 devices, 409 R, 395 C, 128.3 fF)
-  - ecrl ss: `energy/blocks/ecrl/pex/ss_100C_3v30/uc1_ecrl_chain.pex.spice` (28 devices, 409 R, 395 C, 168.7 fF)
-  - static tt: `energy/blocks/static/pex/tt_025C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 56.5 fF)
-  - static ss: `energy/blocks/static/pex/ss_100C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 69.4 fF)
+- Netlists: each routed block's merged GDS extracted whole by Magic, flat, with R and C at the corner's extract style (flow.energy_blocks; no floating node, every clock pin on its track), in the bench's run folder (build/energy/ for `python -m ucharge.sim.energy_bench`):
+  - eel tt: `blocks/eel/pex/tt_025C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 166.2 fF)
+  - eel ss: `blocks/eel/pex/ss_100C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 216.4 fF)
+  - ecrl tt: `blocks/ecrl/pex/tt_025C_3v30/uc1_ecrl_chain.pex.spice` (28 devices, 409 R, 395 C, 128.3 fF)
+  - ecrl ss: `blocks/ecrl/pex/ss_100C_3v30/uc1_ecrl_chain.pex.spice` (28 devices, 409 R, 395 C, 168.7 fF)
+  - static tt: `blocks/static/pex/tt_025C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 56.5 fF)
+  - static ss: `blocks/static/pex/ss_100C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 69.4 fF)
 - eel_in alone (`e_driver_fj`): its one-cell extraction with R and C on its own CK3, PULSE3 and VPWR sources, D as in the rows, 10 fF on each rail; e_driver = CK + PULSE (both net) + VPWR per cycle.
 - Sessions: per corner one single-threaded ngspice process runs the acceptance benches (the three rows and eel_in alone at 25 MHz, then at 250 kHz): one circuit, so the models are loaded once, and one transient per frequency, every PWL source set to the next frequency's waveform by `alter` between them and each run's source samples checked against it; one more per corner runs the sweep (EEL and static rows, eel_in alone) the same way at 2.5 MHz, 50 MHz, 100 MHz; the step check runs at tt in one process per acceptance frequency. Gear integration (the trapezoidal rule rings in the sources' currents after D's edges); maximum step a quarter / 400; D's edges carry a breakpoint every 6.25 ps through the edge and 3 edge lengths after it (the same waveform).
 
@@ -574,5 +574,5 @@ row is a test file under `tests/`.
 | unknown kit (test_03_nokit) | every kit-dependent entry point | - | PDK=nokit, PDK_ROOT without sky130A | NoKit with the word nokit |
 | unmet list (test_00_unmet, test_12_area, test_liberty_limits, test_sta_gate, test_sim_energy) | a miss is excused only at the items its row names, each within 1 % (a time max(1 %, 0.5 ps)) of the value stated | a named item 1.01 % above or below its value fails, 0.99 % passes; one item just past its limit while the rest pass fails, naming it (every corner and frequency of the residuals and ratios, every stage and rail of a residual, each corner of fmax and of the block's fall) | a miss at an item the row does not name, a named item that passes or that the gate does not measure, a listed figure met everywhere, a malformed measured column, a malformed or twice-listed row; the sets of case c-unmet-items (`new_miss`, `worse_listed` fail, `landed` passes) | UnmetError names the key, the item and what the row would read |
 | deliverables (test_00_deliverables) | every key of spec.yaml `deliverables` built and proven (ucharge/deliverables.py) or on UNMET.md, never both | - | an unbuilt key left off the list, a built key listed, an unknown key listed, a proof naming a test that does not exist, a cell without its LEF or its Liberty entry | the key and what it lacks |
-| committed reports a run remakes (test_05_committed, test_sim_independent, test_sim_energy_check) | the committed file stands unless a word, a line or a count differs or a figure differs by more than 1 % of the larger plus one unit of its last printed digit; the files of one command are written together; a report made from a committed file names its digest | 200.000 -> 202.030 / 197.990 written, -> 201.990 / 198.030 stand; 0.42 -> 0.44 written, -> 0.43 stands; 98 -> 99 written, 187 -> 188 stands; one figure of twenty moved 1.2 % up or down, the rest by their last digit | each committed report with every figure moved by its last digit (stands) and its largest moved 2 % (written); a word, line or count changed; one file of two past; a missing file; REPORT.md and liberty.md equal to what ucharge.report writes from the committed files, a line planted in or the loss of each report it gathers showing in it | the line and both figures, or the words, named |
+| committed reports a run remakes (test_05_committed, tests/held.py in test_14_signoff, test_sim_chain, test_sim_independent, test_sim_energy, test_sim_energy_check, test_block; test_13_readme) | the committed file stands unless a word, a line or a count differs or a figure differs by more than 1 % of the larger plus one unit of its last printed digit; the files of one command are written together; a report made from a committed file names its digest; in CI every report a command writes is held by that rule to the text of the tests' own run of the command, and the README's ratio table to reports/energy.md | 200.000 -> 202.030 / 197.990 written, -> 201.990 / 198.030 stand; 0.42 -> 0.44 written, -> 0.43 stands; 98 -> 99 written, 187 -> 188 stands; one figure of twenty moved 1.2 % up or down, the rest by their last digit; against each run's text, its largest figure moved 2 % up or down fails, 0.5 % stands | each committed report with every figure moved by its last digit (stands) and its largest moved 2 % (written); the same figure doubled or halved against the run; a word, line or count changed; one file of two past; a missing file; the files of case c-stale-chain-report (a residual halved, a CK energy doubled) against the chain run; a README ratio moved by one unit; REPORT.md and liberty.md equal to what ucharge.report writes from the committed files, a line planted in or the loss of each report it gathers showing in it | the report, the line and both figures, or the words, named |
 | stage runner (test_00_stages) | every stage has a test file, every file a stage; a stage runs only once every earlier stage has passed (pytest exit 0, nothing skipped, xfailed or xpassed) | planted stages that pytest runs: one failed test among passing ones in the first, each middle and the last stage; every stage passing runs all five | stage without a file, file in no stage; in the middle stage a collection error, a crash mid-run, exit 4 after a passing summary, one test skipped, xfailed or xpassed, a file with no test | the stage or file named; each later stage listed as not run with the stage that stopped it and proven unrun (no marker file), the failing stage's counts and reason, exit 1 |

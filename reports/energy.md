@@ -12,13 +12,13 @@ Written by `python -m ucharge.sim.energy_bench` (`make all`, step `energy`); SPE
 - Data: PRBS7 (x^7+x^6+1, seed 0x5b, msb first) on the block input D, a static level with 100 ps edges at every frequency: bit c from c*T + 2.5*T/4 in the power-clocked rows (the middle of CK3's wait quarter, before eel_in evaluates), from c*T in the static row. Bits 0-19: 10110111101100011010. 4 warm-up and 16 measured cycles; counted stage s carries bit c-1 in cycle c.
 - Loads: 10 fF from every counted output rail (y0..y3, yb0..yb3) and the dummy's (y4, yb4) to VGND; the driver's rails (yd, ybd) carry only stage 0's inputs and their wire.
 - Sources: CK0..3 trapezoids of equal quarters (evaluate, hold, recover, wait), CK(k+1) a quarter after CK(k); PULSE(k) in CK(k)'s wait quarter (10% guard, 10% rise, 40% fall of a quarter, then low to the quarter's end); VPWR 3.3 V DC. The static row's eight tracks are tied to 0 V.
-- Netlists: each routed block's merged GDS extracted whole by Magic, flat, with R and C at the corner's extract style (flow.energy_blocks; no floating node, every clock pin on its track):
-  - eel tt: `energy/blocks/eel/pex/tt_025C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 166.2 fF)
-  - eel ss: `energy/blocks/eel/pex/ss_100C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 216.4 fF)
-  - ecrl tt: `energy/blocks/ecrl/pex/tt_025C_3v30/uc1_ecrl_chain.pex.spice` (28 devices, 409 R, 395 C, 128.3 fF)
-  - ecrl ss: `energy/blocks/ecrl/pex/ss_100C_3v30/uc1_ecrl_chain.pex.spice` (28 devices, 409 R, 395 C, 168.7 fF)
-  - static tt: `energy/blocks/static/pex/tt_025C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 56.5 fF)
-  - static ss: `energy/blocks/static/pex/ss_100C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 69.4 fF)
+- Netlists: each routed block's merged GDS extracted whole by Magic, flat, with R and C at the corner's extract style (flow.energy_blocks; no floating node, every clock pin on its track), in the bench's run folder (build/energy/ for `python -m ucharge.sim.energy_bench`):
+  - eel tt: `blocks/eel/pex/tt_025C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 166.2 fF)
+  - eel ss: `blocks/eel/pex/ss_100C_3v30/uc1_eel_chain.pex.spice` (38 devices, 549 R, 476 C, 216.4 fF)
+  - ecrl tt: `blocks/ecrl/pex/tt_025C_3v30/uc1_ecrl_chain.pex.spice` (28 devices, 409 R, 395 C, 128.3 fF)
+  - ecrl ss: `blocks/ecrl/pex/ss_100C_3v30/uc1_ecrl_chain.pex.spice` (28 devices, 409 R, 395 C, 168.7 fF)
+  - static tt: `blocks/static/pex/tt_025C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 56.5 fF)
+  - static ss: `blocks/static/pex/ss_100C_3v30/uc1_static_chain.pex.spice` (12 devices, 219 R, 210 C, 69.4 fF)
 - eel_in alone (`e_driver_fj`): its one-cell extraction with R and C on its own CK3, PULSE3 and VPWR sources, D as in the rows, 10 fF on each rail; e_driver = CK + PULSE (both net) + VPWR per cycle.
 - Sessions: per corner one single-threaded ngspice process runs the acceptance benches (the three rows and eel_in alone at 25 MHz, then at 250 kHz): one circuit, so the models are loaded once, and one transient per frequency, every PWL source set to the next frequency's waveform by `alter` between them and each run's source samples checked against it; one more per corner runs the sweep (EEL and static rows, eel_in alone) the same way at 2.5 MHz, 50 MHz, 100 MHz; the step check runs at tt in one process per acceptance frequency. Gear integration (the trapezoidal rule rings in the sources' currents after D's edges); maximum step a quarter / 400; D's edges carry a breakpoint every 6.25 ps through the edge and 3 edge lengths after it (the same waveform).
 

@@ -32,5 +32,5 @@ row is a test file under `tests/`.
 | unknown kit (test_03_nokit) | every kit-dependent entry point | - | PDK=nokit, PDK_ROOT without sky130A | NoKit with the word nokit |
 | unmet list (test_00_unmet, test_12_area, test_liberty_limits, test_sta_gate, test_sim_energy) | a miss is excused only at the items its row names, each within 1 % (a time max(1 %, 0.5 ps)) of the value stated | a named item 1.01 % above or below its value fails, 0.99 % passes; one item just past its limit while the rest pass fails, naming it (every corner and frequency of the residuals and ratios, every stage and rail of a residual, each corner of fmax and of the block's fall) | a miss at an item the row does not name, a named item that passes or that the gate does not measure, a listed figure met everywhere, a malformed measured column, a malformed or twice-listed row; the sets of case c-unmet-items (`new_miss`, `worse_listed` fail, `landed` passes) | UnmetError names the key, the item and what the row would read |
 | deliverables (test_00_deliverables) | every key of spec.yaml `deliverables` built and proven (ucharge/deliverables.py) or on UNMET.md, never both | - | an unbuilt key left off the list, a built key listed, an unknown key listed, a proof naming a test that does not exist, a cell without its LEF or its Liberty entry | the key and what it lacks |
-| committed reports a run remakes (test_05_committed, test_sim_independent, test_sim_energy_check) | the committed file stands unless a word, a line or a count differs or a figure differs by more than 1 % of the larger plus one unit of its last printed digit; the files of one command are written together; a report made from a committed file names its digest | 200.000 -> 202.030 / 197.990 written, -> 201.990 / 198.030 stand; 0.42 -> 0.44 written, -> 0.43 stands; 98 -> 99 written, 187 -> 188 stands; one figure of twenty moved 1.2 % up or down, the rest by their last digit | each committed report with every figure moved by its last digit (stands) and its largest moved 2 % (written); a word, line or count changed; one file of two past; a missing file; REPORT.md and liberty.md equal to what ucharge.report writes from the committed files, a line planted in or the loss of each report it gathers showing in it | the line and both figures, or the words, named |
+| committed reports a run remakes (test_05_committed, tests/held.py in test_14_signoff, test_sim_chain, test_sim_independent, test_sim_energy, test_sim_energy_check, test_block; test_13_readme) | the committed file stands unless a word, a line or a count differs or a figure differs by more than 1 % of the larger plus one unit of its last printed digit; the files of one command are written together; a report made from a committed file names its digest; in CI every report a command writes is held by that rule to the text of the tests' own run of the command, and the README's ratio table to reports/energy.md | 200.000 -> 202.030 / 197.990 written, -> 201.990 / 198.030 stand; 0.42 -> 0.44 written, -> 0.43 stands; 98 -> 99 written, 187 -> 188 stands; one figure of twenty moved 1.2 % up or down, the rest by their last digit; against each run's text, its largest figure moved 2 % up or down fails, 0.5 % stands | each committed report with every figure moved by its last digit (stands) and its largest moved 2 % (written); the same figure doubled or halved against the run; a word, line or count changed; one file of two past; a missing file; the files of case c-stale-chain-report (a residual halved, a CK energy doubled) against the chain run; a README ratio moved by one unit; REPORT.md and liberty.md equal to what ucharge.report writes from the committed files, a line planted in or the loss of each report it gathers showing in it | the report, the line and both figures, or the words, named |
 | stage runner (test_00_stages) | every stage has a test file, every file a stage; a stage runs only once every earlier stage has passed (pytest exit 0, nothing skipped, xfailed or xpassed) | planted stages that pytest runs: one failed test among passing ones in the first, each middle and the last stage; every stage passing runs all five | stage without a file, file in no stage; in the middle stage a collection error, a crash mid-run, exit 4 after a passing summary, one test skipped, xfailed or xpassed, a file with no test | the stage or file named; each later stage listed as not run with the stage that stopped it and proven unrun (no marker file), the failing stage's counts and reason, exit 1 |
