@@ -10,6 +10,7 @@ import shutil
 
 import pytest
 
+from tests.held import largest, moved
 from ucharge import committed as C
 from ucharge import kit, report
 from ucharge.spec import SPEC
@@ -143,14 +144,6 @@ def _jitter(text):
     return C.FIGURE.sub(one, text)
 
 
-def _largest(text):
-    """(line number, figure) of the largest decimal figure of `text`."""
-    found = [(abs(float(m.group(0))), n, m) for n, line in enumerate(text.splitlines(), 1)
-             for m in C.FIGURE.finditer(line) if C._unit(m.group(0))]
-    _, n, m = max(found, key=lambda f: f[0])
-    return n, m
-
-
 @pytest.mark.parametrize("name", WRITTEN)
 def test_each_committed_report_stands_a_machines_digits_not_a_change(name):
     path = kit.ROOT / "reports" / name
@@ -158,14 +151,10 @@ def test_each_committed_report_stands_a_machines_digits_not_a_change(name):
     assert C.differences(text, text) == []
     jittered = _jitter(text)
     assert jittered != text and C.differences(text, jittered) == []
-    n, m = _largest(text)
-    lines = text.splitlines(keepends=True)
-    tok = m.group(0)
-    places = len(tok.lower().split("e")[0].split(".")[1])
-    bent = f"{float(tok) * 1.02:.{places}e}" if "e" in tok.lower() else f"{float(tok) * 1.02:.{places}f}"
-    lines[n - 1] = lines[n - 1][:m.start()] + bent + lines[n - 1][m.end():]
-    found = C.differences(text, "".join(lines))
-    assert len(found) == 1 and found[0] == f"line {n}: committed {tok}, this run {bent} (beyond 1%)", found
+    n, m = largest(text)
+    bent_text, bent = moved(text, n, m, 1.02)
+    found = C.differences(text, bent_text)
+    assert found == [f"line {n}: committed {m.group(0)}, this run {bent} (beyond 1%)"], found
 
 
 def _sweep_moved(text, by):
