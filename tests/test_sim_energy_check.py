@@ -1,10 +1,13 @@
 """Independent energy check (ucharge/sim/energy_check*.py, CI check item 10): a bench
-apart from the energy bench re-measures every column of reports/energy.csv at 25 MHz at
-both corners within max(3 %, floor); damaged copies of the CSV (a figure doubled, clock
-and PULSE swapped, gross for net, a stage count off by one, tt reported as ss) are each
-caught by a finding that names the entry; reports/energy_check.md held to this run's text
-(tests/held.py). The bench itself: independence of its imports, its PRBS7, stimulus,
-deck and measurements, a failing ngspice run."""
+apart from the energy bench re-measures every column of every row of reports/energy.csv
+(each chain at each frequency the specification asks for, both corners) within
+max(3 %, floor); one entry just past the tolerance at any corner and frequency fails
+alone; damaged copies of the CSV (a figure doubled, clock and PULSE swapped, gross for
+net, a stage count off by one, tt reported as ss) are each caught by a finding that names
+the entry; case c-energy-check-250k with its README's verdict; reports/energy_check.md
+held to this run's text (tests/held.py). The bench itself: independence of its imports,
+its PRBS7, stimulus, deck and measurements (leakage integrated from time 0), a failing
+ngspice run."""
 import re
 
 import numpy as np
@@ -25,6 +28,9 @@ FORBIDDEN = {"ucharge.sim.energy", "ucharge.sim.energy_bench", "ucharge.sim.sess
 ALLOWED = {"ucharge.kit", "ucharge.spec", "ucharge.committed", "ucharge.sim.independent_run",
            "ucharge.flow.energy_blocks", "ucharge.signoff.lvs"}
 TT, SS = list(CORNERS)
+RUNS = [(c, f) for c in CORNERS for f in ec.FREQS]
+SHARED_CASE = kit.ROOT.parent / "shared" / "cases" / "c-energy-check-250k"
+COMMITTED_CASE = kit.ROOT / "tests" / "fixtures" / "c-energy-check-250k"
 
 
 @pytest.fixture(scope="module")
@@ -34,7 +40,7 @@ def netlists():
 
 @pytest.fixture(scope="module")
 def sims(netlists):
-    return ec.simulate_corners(netlists, kit.run_dir("sim", "tests", "energy_check"))
+    return ec.simulate_all(netlists, kit.run_dir("sim", "tests", "energy_check"))
 
 
 # ------------------------------------------------------------------ independence
@@ -68,9 +74,22 @@ def _v(points, t):
     return float(np.interp(t, ts, vs))
 
 
+def test_frequencies_and_chains_are_the_specs():
+    pc, eb = SPEC["power_clock"], SPEC["energy_bench"]
+    assert ec.FREQS == sorted({float(f) for f in pc["frequencies_hz"] + eb["sweep_hz"]})
+    for f in pc["frequencies_hz"]:
+        assert ec.chains_at(float(f)) == ("eel", "ecrl", "static")
+    for f in set(eb["sweep_hz"]) - set(pc["frequencies_hz"]):
+        assert ec.chains_at(float(f)) == ("eel", "static")
+    with pytest.raises(ValueError, match="neither"):
+        ec.chains_at(10e6)
+    assert ec.step(25e6) == pytest.approx(10e-12) and ec.step(250e3) == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("f", ec.FREQS)
 @pytest.mark.parametrize("k", range(4))
-def test_clock_and_pulse_quarters(k):
-    fr, vdd = ec.frame(), 3.3
+def test_clock_and_pulse_quarters(k, f):
+    fr, vdd = ec.frame(f), 3.3
     T, Q = fr["T"], fr["Q"]
     ck, pl = ec.clock(k, vdd, fr), ec.pulse(k, vdd, fr)
     p = SPEC["power_clock"]["pulse"]
@@ -85,9 +104,10 @@ def test_clock_and_pulse_quarters(k):
         assert max(_v(pl, s + x * Q) for x in np.linspace(0, 3, 61)) == 0   # PULSE only in wait
 
 
+@pytest.mark.parametrize("f", ec.FREQS)
 @pytest.mark.parametrize("kind", ec.CHAINS)
-def test_d_carries_the_bits(kind):
-    fr, vdd = ec.frame(), 3.3
+def test_d_carries_the_bits(kind, f):
+    fr, vdd = ec.frame(f), 3.3
     bits = ec.prbs7(fr["cycles"] + 1)
     d = ec.data(kind, bits, vdd, fr)
     T, Q = fr["T"], fr["Q"]
@@ -101,12 +121,12 @@ def test_d_carries_the_bits(kind):
 def test_a_missing_kit_is_nokit(monkeypatch, rundir):
     monkeypatch.setenv("PDK_ROOT", str(rundir))
     with pytest.raises(kit.NoKit, match="nokit"):
-        ec.deck(TT, {k: (rundir / "x.spice", "x") for k in ec.CHAINS} | {"driver": rundir / "x.spice"})
+        ec.deck(TT, {k: (rundir / "x.spice", "x") for k in ec.CHAINS} | {"driver": rundir / "x.spice"}, 25e6)
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_deck_states_the_corner_and_ties_every_port(netlists, corner):
-    text, probes = ec.deck(corner, netlists[corner])
+@pytest.mark.parametrize("corner,f", RUNS)
+def test_deck_states_the_corner_and_ties_every_port(netlists, corner, f):
+    text, probes = ec.deck(corner, netlists[corner], f)
     assert deckcheck.check(text, corner) == []
     lines = [l for l in text.splitlines() if l and not l.startswith("*")]
     c = SPEC["corners"][corner]
@@ -114,8 +134,8 @@ def test_deck_states_the_corner_and_ties_every_port(netlists, corner):
     assert [l for l in lines if l.startswith(".temp")] == [f".temp {c['temp_c']}"]
     assert ".options klu" in lines
     inst = {l.split()[0]: l.split() for l in lines if l.startswith("X")}
-    assert sorted(inst) == ["Xdrv", "Xecrl", "Xeel", "Xstatic"]
-    for kind in ec.CHAINS:
+    assert sorted(inst) == sorted(["Xdrv"] + [f"X{k}" for k in ec.chains_at(f)])
+    for kind in ec.chains_at(f):
         path, top = netlists[corner][kind]
         nodes = dict(zip(ec.ports(path, top), inst[f"X{kind}"][1:-1]))
         assert nodes["VGND"] == "0" and nodes["VPWR"] == f"{kind}_pwr" and nodes["D"] == f"{kind}_d"
@@ -136,7 +156,7 @@ def test_an_untied_port_is_refused(netlists, rundir):
     bad = rundir / "eel.spice"
     bad.write_text(path.read_text().replace(" VPWR ", " VPWR extra ", 1))
     with pytest.raises(ValueError, match="extra"):
-        ec.deck(TT, dict(netlists[TT], eel=(bad, top)))
+        ec.deck(TT, dict(netlists[TT], eel=(bad, top)), 25e6)
 
 
 @pytest.mark.parametrize("extra,why", [("C2 b 0 1p\nC3 a b 1p\n", "singular matrix"),     # b floats
@@ -149,6 +169,20 @@ def test_a_failing_ngspice_run_raises(rundir, extra, why):
             ng.tran(1e-9, 1e-8, rundir / "bad.txt", ["v(a)"])
 
 
+def test_integrators_count_what_flows_at_time_0(rundir):
+    """A source that draws a steady 2 nA at 2 V from the operating point on (leakage):
+    its energy, gross energy and charge out are integrated from time 0, not parked at the
+    operating point's value."""
+    lines, probes = ec.integrators("t", {"s": ("V1", "a")})
+    deck = rundir / "steady.cir"
+    deck.write_text("* steady\nV1 a 0 2\nR1 a 0 1e9\n" + "\n".join(lines) + "\n.end\n")
+    with Ngspice(deck, rundir / "steady.log") as ng:
+        w = ng.tran(1e-9, 1e-6, rundir / "steady.txt", probes)
+    got = {v: ec.window(w, v, 0.2e-6, 0.8e-6) for v in probes}
+    assert got == pytest.approx({"v(t_es)": 2.4e-15, "v(t_gs)": 2.4e-15, "v(t_qs)": 1.2e-15}, rel=1e-3)
+    assert abs(w["v(t_es)"][0]) < 1e-21                       # 0 at the operating point
+
+
 # ------------------------------------------------------------------ measurement
 
 def _wave(fr, fn, vecs):
@@ -156,8 +190,9 @@ def _wave(fr, fn, vecs):
     return {"time": t, **{v: fn(v, t) for v in vecs}}
 
 
-def test_window_and_function_and_residual_on_a_made_wave():
-    fr, vdd = ec.frame(), 3.3
+@pytest.mark.parametrize("f", ec.FREQS)
+def test_window_and_function_and_residual_on_a_made_wave(f):
+    fr, vdd = ec.frame(f), 3.3
     T, Q = fr["T"], fr["Q"]
     bits = ec.prbs7(fr["cycles"] + 1)
     w = _wave(fr, lambda v, t: 2.0 * t, ["v(x)"])
@@ -199,8 +234,9 @@ def test_window_and_function_and_residual_on_a_made_wave():
 # ------------------------------------------------------------------ the bench and the comparison
 
 def test_bench_figures_are_sound(sims):
-    for corner, s in sims.items():
-        for kind in ec.CHAINS:
+    for (corner, f), s in sims.items():
+        assert sorted(k for k in s if not k.startswith("_")) == sorted(ec.chains_at(f)), (corner, f)
+        for kind in ec.chains_at(f):
             r = s[kind]
             assert r["func_errors"] == 0 and r["_samples"] == ec.STAGES * ec.MEASURED, (corner, kind, r["_errors"])
             for col, g in r["_gross"].items():
@@ -213,14 +249,16 @@ def test_bench_figures_are_sound(sims):
                                                   "residual_mv"))
 
 
-def test_each_corner_is_one_circuit_solved_by_klu(sims):
-    for corner in sims:
-        log = kit.BUILD / "sim" / "tests" / "energy_check" / corner / f"{corner}.log"
-        assert [s for _, s in solvers(log)] == [["KLU"]], corner
+def test_each_run_is_one_circuit_solved_by_klu(sims):
+    assert sorted(sims) == sorted(RUNS)
+    for corner, f in sims:
+        log = kit.BUILD / "sim" / "tests" / "energy_check" / corner / f"{corner}_{f:.0f}.log"
+        assert [s for _, s in solvers(log)] == [["KLU"]], (corner, f)
 
 
 def test_own_csv_passes_and_every_damage_is_caught(sims):
     ref = cmp.reference(sims)
+    assert sorted(ref) == sorted((k, c, f) for c, f in RUNS for k in ec.chains_at(f))
     text = cmp.write(ref)
     table, bad = cmp.parse(text)
     assert bad == []
@@ -229,23 +267,58 @@ def test_own_csv_passes_and_every_damage_is_caught(sims):
     recs = cmp.sweep(table, ref, sims)
     assert cmp.missed(recs) == []
     for fam in cmp.FAMILIES:
-        for corner in ([SS] if fam == "tt reported as ss" else CORNERS):
-            mine = [r for r in recs if r[0] == fam and corner in r[1]]
-            assert mine and any(cmp.status(r[3], r[4]) == "caught" for r in mine), (fam, corner)
-    # what no damage can show: a zero error count doubled, and static CMOS's gross supply
-    # energy (it returns almost nothing to VPWR)
+        for corner, f in RUNS:
+            if fam == "tt reported as ss" and corner != SS:
+                continue
+            mine = [r for r in recs if r[0] == fam and f" {corner} {cmp.hz(f)}" in r[1]]
+            assert mine and any(cmp.status(r[3], r[4]) == "caught" for r in mine), (fam, corner, f)
+    # what no damage can show: a zero error count doubled, static CMOS's gross supply energy
+    # (it returns almost nothing to VPWR), and a tt figure within the tolerance of the ss one
+    close = {cmp.entry(k, c) for k in ref if k[1] == SS for c in cmp.FIGURES
+             if ref[k][c] is not None and abs(ref[(k[0], TT, k[2])][c] - ref[k][c]) <= cmp.tolerance(c, ref[k][c])}
     for fam, target, e in cmp.invisible(recs):
-        assert e.endswith("func_errors") or (fam == "gross for net" and e.startswith("static ")), (fam, e)
+        assert e.endswith("func_errors") or (fam == "gross for net" and e.startswith("static ")) or \
+            (fam == "tt reported as ss" and e in close), (fam, e)
     # every net figure of the power-clocked rows differs from its gross one
     assert {r[1] for r in recs if r[0] == "gross for net" and cmp.status(r[3], r[4]) == "caught"} >= \
-        {cmp.entry((k, c, float(ec.FREQ)), col) for k in ("eel", "ecrl") for c in CORNERS
+        {cmp.entry(key, col) for key in ref if key[0] != "static"
          for col in ("e_clock_fj", "e_pulse_fj", "e_driver_fj")}
+
+
+def _moved(ref, key, col, by) -> str:
+    """A CSV of the bench's own figures with one entry moved by `by` times its tolerance."""
+    t = {k: dict(v) for k, v in ref.items()}
+    t[key][col] += by * cmp.tolerance(col, ref[key][col])
+    return cmp.write(t)
+
+
+@pytest.mark.parametrize("corner,f", RUNS)
+def test_one_entry_just_past_the_tolerance_fails_alone(sims, corner, f):
+    """At each corner and frequency, on each side: one entry 1.01 tolerances off fails and
+    is the only finding; 0.99 tolerances off stands. Entries where the 3 % governs and where
+    the floor does (the power-clocked rows' e_dc, 0.1 fJ)."""
+    ref = cmp.reference(sims)
+    chain = "eel"
+    cases = [((chain, corner, f), "e_clock_fj"), (("static", corner, f), "e_dc_fj"), ((chain, corner, f), "e_dc_fj")]
+    assert cmp.tolerance("e_clock_fj", ref[cases[0][0]]["e_clock_fj"]) > cmp.FLOOR_FJ
+    assert cmp.tolerance("e_dc_fj", ref[cases[2][0]]["e_dc_fj"]) == cmp.FLOOR_FJ
+    for key, col in cases:
+        for sign in (1, -1):
+            table, bad = cmp.parse(_moved(ref, key, col, sign * 1.01))
+            findings = bad + cmp.compare(table, ref)[1]
+            assert cmp.named(findings) == {cmp.entry(key, col)}, findings
+            table, _ = cmp.parse(_moved(ref, key, col, sign * 0.99))
+            assert cmp.compare(table, ref)[1] == [], (key, col, sign)
 
 
 @pytest.mark.parametrize("damage,why", [
     (lambda t: t.replace("chain,corner", "chain,corners"), "columns"),
     (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("eel,ss")) + "\n", "row missing"),
+    (lambda t: "\n".join(l for l in t.splitlines() if not l.startswith("static,tt_025C_3v30,100000000,")) + "\n",
+     "static tt_025C_3v30 100 MHz: row missing"),
     (lambda t: t + [l for l in t.splitlines() if l.startswith("ecrl,tt")][0] + "\n", "row repeated"),
+    (lambda t: t + [l for l in t.splitlines() if l.startswith("ecrl,tt_025C_3v30,250000,")][0]
+     .replace(",250000,", ",2500000,") + "\n", "ecrl tt_025C_3v30 2.5 MHz: a row the independent bench does not know"),
     (lambda t: re.sub(r"^(static,tt[^,]*,[^,]*),,", r"\1,1.0,", t, flags=re.M), "independent empty"),
     (lambda t: re.sub(r"^(eel,tt[^,]*,[^,]*),[^,]*,", r"\1,,", t, flags=re.M), "energy.csv empty"),
     (lambda t: re.sub(r"^(eel,tt.*),0$", r"\1,1", t, flags=re.M), "func_errors"),
@@ -263,9 +336,44 @@ def test_energy_csv_within_tolerance_and_its_damages_caught(sims):
     assert ec.CSV.exists(), "reports/energy.csv is missing: nothing to check (not a pass)"
     source, rows, findings, recs = ec.check(sims, ec.CSV.read_text())
     assert findings == [], "\n".join(findings)
+    table, _ = cmp.parse(ec.CSV.read_text())
+    assert len(rows) == len(table) * len(cmp.FIGURES)            # every row of the file compared
     assert cmp.missed(recs) == []
     for fam in cmp.FAMILIES:
         assert any(r[0] == fam and cmp.status(r[3], r[4]) == "caught" for r in recs), fam
+
+
+def case_entries(folder) -> set:
+    """The entries the case README's table changes, as findings name them."""
+    out = set()
+    for line in (folder / "README.md").read_text().splitlines():
+        m = re.match(r"\| (\w+), (\S+), (\d+) \| (\w+) \|", line)
+        if m:
+            out.add(cmp.entry((m[1], m[2], float(m[3])), m[4]))
+    return out
+
+
+def test_the_shared_case_is_there_and_committed():
+    assert SHARED_CASE.exists(), f"missing {SHARED_CASE}"
+    for name in ("README.md", "energy.csv"):
+        assert (SHARED_CASE / name).read_text() == (COMMITTED_CASE / name).read_text(), name
+    assert case_entries(COMMITTED_CASE) == {"eel tt_025C_3v30 250 kHz e_clock_fj",
+                                            "eel tt_025C_3v30 250 kHz residual_mv"}
+
+
+@pytest.mark.parametrize("folder", [COMMITTED_CASE, SHARED_CASE], ids=["committed", "shared"])
+def test_case_250k_fails_naming_both_entries(sims, folder):
+    """Case c-energy-check-250k: the check fails, its findings name exactly the entries
+    the case changed, and every other entry stands as it does for the landed file."""
+    assert folder.exists(), f"missing {folder}"
+    text, bad = ec.report_of(sims, folder / "energy.csv")
+    _, rows, findings, _ = ec.check(sims, (folder / "energy.csv").read_text())
+    assert bad and "2 FINDINGS" in text
+    assert cmp.named(findings) == case_entries(folder), findings
+    assert all(f"- {f}" in text for f in findings)
+    _, landed_rows, _, _ = ec.check(sims, ec.CSV.read_text())
+    oks = {(k, c): ok for k, c, _, _, _, ok in rows}
+    assert {cmp.entry(k, c) for k, c, _, _, _, ok in landed_rows if ok != oks[(k, c)]} == case_entries(folder)
 
 
 def test_committed_report_is_this_runs(sims):
@@ -281,10 +389,13 @@ def test_committed_report_lists_every_comparison():
     assert bad == []
     source = f"`reports/energy.csv` ({committed.digest(ec.CSV.read_text())})"
     assert f"Checked: {source}. Every entry within tolerance." in text
-    assert "MISSED" not in text and str(kit.ROOT) not in text
+    assert str(kit.ROOT) not in text
+    damages = [l.split(" | ") for l in text.split("## Damaged copies")[1].splitlines() if l.startswith("| ")][1:]
+    assert len(damages) == len(cmp.FAMILIES) * len(ec.FREQS)
+    for d in damages:                 # no copy MISSED
+        assert d[-1] == "- |" and int(d[2]) >= int(d[3]) > 0, d
+    assert {f for _, _, f in table} == set(ec.FREQS)
     for (chain, corner, f), vals in table.items():
-        if f != float(ec.FREQ):
-            continue
         for col, v in vals.items():
-            row = [l for l in text.splitlines() if l.startswith(f"| {chain} | {corner} | {col} | ")]
-            assert len(row) == 1 and row[0].split(" | ")[3] == cmp._f(v), (chain, corner, col)
+            row = [l for l in text.splitlines() if l.startswith(f"| {chain} | {corner} | {cmp.hz(f)} | {col} | ")]
+            assert len(row) == 1 and row[0].split(" | ")[4] == cmp._f(v), (chain, corner, f, col)

@@ -1,14 +1,15 @@
 """Independent energy bench of use case 1 (CI check item 10): re-measures every column of
-reports/energy.csv at 25 MHz at both corners; energy_check_compare compares, damages and
-reports.
+every row of reports/energy.csv, at every frequency and corner the specification asks for
+(the acceptance frequencies for the EEL, ECRL and static chains; the sweep_hz frequencies
+for the EEL and static chains); energy_check_compare compares, damages and reports.
 
 It shares with the energy bench only the extracted netlists (energy_blocks.build: each
 routed chain extracted whole; lvs.extract_cell: eel_in alone) and spec.yaml. Its own deck
 (the corner's model section, temperature and supply), its own stimulus (clocks, PULSE,
-its own PRBS7), its own ngspice runner (independent_run: one process per corner, every
-reply scanned) and its own measurement: every energy and charge is integrated inside
-ngspice (a B source of -V*I, or of max(-I, 0) for charge out, into 1 F), the waveform file
-only gives each integral at the window's ends.
+its own PRBS7), its own ngspice runner (independent_run: one process per corner and
+frequency, every reply scanned) and its own measurement: every energy and charge is
+integrated inside ngspice (a B source of -V*I, or of max(-I, 0) for charge out, into 1 F,
+from 0 V at time 0); the waveform file only gives each integral at the window's ends.
 
 Frame (period T, quarter Q = T/4): CK(k) evaluates over [cT + kQ, cT + kQ + Q] (a full-
 quarter linear ramp), holds, recovers, waits; PULSE(k) fills CK(k)'s wait quarter (guard,
@@ -34,21 +35,36 @@ from ucharge.spec import SPEC
 
 BENCH = SPEC["energy_bench"]
 PC = SPEC["power_clock"]
-FREQ = 25_000_000                         # the check's frequency (25 MHz, both corners)
-if FREQ not in PC["frequencies_hz"]:
-    raise ValueError(f"{FREQ} Hz is not an acceptance frequency of spec.yaml")
+ACCEPTANCE = [float(f) for f in PC["frequencies_hz"]]     # every chain (SPEC.md "Use case 1")
+SWEEP = [float(f) for f in BENCH["sweep_hz"]]              # the EEL and static chains (spec.yaml)
+FREQS = sorted(set(ACCEPTANCE) | set(SWEEP))
 STAGES = BENCH["stages"]                  # counted stages s0..s(STAGES-1); s(STAGES) is the dummy
 CELLS = STAGES + 2                        # cells on a chain's sources: driver, counted, dummy
 WARMUP, MEASURED = BENCH["warmup_cycles"], BENCH["measured_cycles"]
 LOAD = BENCH["load_ff_per_output"] * 1e-15
 GUARD, RISE, FALL = PC["pulse"]["guard_frac"], PC["pulse"]["rise_frac"], PC["pulse"]["fall_frac"]
 D_EDGE = 100e-12                          # D's edges, every chain (as the energy bench's)
-STEP = 10e-12                             # maximum time step (5 ps: no energy moves 0.03 fJ)
+STEPS = 1000                              # maximum time step: a quarter / 1000 (10 ps at 25 MHz)
 TAIL = 0.10                               # residual: the last 10 % of a wait quarter
 CHAINS = ("eel", "ecrl", "static")
+SWEEP_CHAINS = ("eel", "static")
 DUAL = {"eel": True, "ecrl": True, "static": False}
 DRIVER_PHASE = 3                          # eel_in sits on CK3/PULSE3 in the rows
 TRACKS = [f"CK{k}" for k in range(4)] + [f"PULSE{k}" for k in range(4)]
+
+
+def chains_at(f: float) -> tuple:
+    """The chains whose rows the specification asks for at frequency f."""
+    if f in ACCEPTANCE:
+        return CHAINS
+    if f in SWEEP:
+        return SWEEP_CHAINS
+    raise ValueError(f"{f:g} Hz is neither an acceptance nor a sweep frequency of spec.yaml")
+
+
+def step(f: float) -> float:
+    """The maximum time step at frequency f."""
+    return frame(f)["Q"] / STEPS
 
 
 def conditions(corner: str) -> dict:
@@ -73,7 +89,7 @@ def prbs7(n: int) -> list:
     return bits[:n]
 
 
-def frame(f: float = FREQ) -> dict:
+def frame(f: float) -> dict:
     t = 1.0 / f
     return {"T": t, "Q": t / 4, "t0": WARMUP * t, "t1": (WARMUP + MEASURED) * t,
             "cycles": WARMUP + MEASURED, "tstop": (WARMUP + MEASURED + 1) * t}
@@ -160,13 +176,15 @@ def integrators(b: str, sources: dict) -> tuple:
     """Lines and probes integrating, per source {name: (source, node)}: its net energy
     (-v*i, <b>_e<name>), its gross energy (max(-v*i, 0), <b>_g<name>: returned energy not
     counted back) and the charge it pushes out (max(-i, 0), <b>_q<name>). Each integral is
-    a B source into 1 F held at DC by 1 ohm (tau 1 s against a run of 1 us)."""
+    a B source into 1 F, its integrand 0 at the operating point (time 0), so the node starts
+    at 0 V and the steady part of the integrand (leakage) is integrated with the rest; 1 Gohm
+    gives the node a DC path (tau 1e9 s)."""
     lines, probes = [], []
     for name, (src, node) in sources.items():
         for what, expr in (("e", f"-v({node})*i({src})"), ("g", f"max(-v({node})*i({src}), 0)"),
                            ("q", f"max(-i({src}), 0)")):
             n = f"{b}_{what}{name}"
-            lines += [f"B{n} 0 {n} I = {expr}", f"C{n} {n} 0 1", f"R{n} {n} 0 1"]
+            lines += [f"B{n} 0 {n} I = (time > 0) ? {expr} : 0", f"C{n} {n} 0 1", f"R{n} {n} 0 1e9"]
             probes.append(f"v({n})")
     return lines, probes
 
@@ -220,9 +238,10 @@ def driver_bench(netlist, vdd: float, fr: dict, bits) -> tuple:
     return lines + ints, probes + [f"v({b}_y)", f"v({b}_yb)"]
 
 
-def deck(corner: str, netlists: dict, f: float = FREQ) -> tuple:
-    """(deck text, probes) of one corner: the three chains and eel_in alone, each on its
-    own sources. `netlists` = {'eel'|'ecrl'|'static': (path, top), 'driver': path}."""
+def deck(corner: str, netlists: dict, f: float) -> tuple:
+    """(deck text, probes) of one corner and frequency: the chains asked for there
+    (chains_at) and eel_in alone, each on its own sources.
+    `netlists` = {'eel'|'ecrl'|'static': (path, top), 'driver': path}."""
     cond = conditions(corner)
     fr, vdd = frame(f), cond["vdd"]
     bits = prbs7(fr["cycles"] + 1)
@@ -232,9 +251,9 @@ def deck(corner: str, netlists: dict, f: float = FREQ) -> tuple:
              ".option scale=1e-6",                           # Magic writes lengths in um
              ".options klu"]                                 # KLU: SPARSE's equations, faster
     lines += [f".include {Path(p).resolve()}" for p in
-              [netlists[k][0] for k in CHAINS] + [netlists["driver"]]]
+              [netlists[k][0] for k in chains_at(f)] + [netlists["driver"]]]
     probes = []
-    for kind in CHAINS:
+    for kind in chains_at(f):
         path, top = netlists[kind]
         ls, ps = chain_bench(kind, path, top, vdd, fr, bits)
         lines += [f"* chain {kind}"] + ls
@@ -331,18 +350,18 @@ def totals(w, b: str, names, fr: dict) -> dict:
     return out
 
 
-def figures(w, corner: str, fr: dict) -> dict:
-    """{chain: {column: value}} in the CSV's units (fJ per counted stage and cycle; the
-    driver's fJ per cycle; mV), with details under keys starting with '_' (gross figures:
+def figures(w, corner: str, f: float) -> dict:
+    """{chain: {column: value}} of the chains at frequency f in the CSV's units (fJ per
+    counted stage and cycle; the driver's fJ per cycle; mV), with details under keys starting with '_' (gross figures:
     max(-v*i, 0) integrated, returned energy not counted)."""
-    vdd = conditions(corner)["vdd"]
+    vdd, fr = conditions(corner)["vdd"], frame(f)
     bits = prbs7(fr["cycles"] + 1)
     per, fj = 1e15 / (MEASURED * CELLS), 1e15 / MEASURED
     k = DRIVER_PHASE
     drv = {n: totals(w, "drv", [src], fr) for n, src in (("ck", f"ck{k}"), ("pl", f"pl{k}"), ("pwr", "pwr"))}
     dsum = {what: sum(d[what] for d in drv.values()) * fj for what in "eg"}
     out = {}
-    for kind in CHAINS:
+    for kind in chains_at(f):
         pw = totals(w, kind, ["pwr"], fr)
         errs, n = func_errors(w, kind, bits, vdd, fr)
         row = {c: None for c in ("e_clock_fj", "e_pulse_fj", "e_pulse_square_fj", "e_driver_fj", "residual_mv")}
@@ -379,27 +398,32 @@ def extracted(rundir) -> dict:
     return out
 
 
-def simulate(corner: str, netlists: dict, rundir, f: float = FREQ, step: float = STEP) -> dict:
-    """One ngspice process: the corner's deck, one transient; its figures."""
+def simulate(corner: str, f: float, netlists: dict, rundir, steps: int = STEPS) -> dict:
+    """One ngspice process: the deck of one corner and frequency, one transient (maximum
+    step a quarter / steps); its figures."""
     t0 = time.monotonic()
     rundir = Path(rundir).resolve()
     rundir.mkdir(parents=True, exist_ok=True)
     text, probes = deck(corner, netlists, f)
-    path = rundir / f"energy_check_{corner}.cir"
+    name = f"{corner}_{f:.0f}"
+    path = rundir / f"energy_check_{name}.cir"
     path.write_text(text)
-    fr = frame(f)
-    with Ngspice(path, rundir / f"{corner}.log") as ng:
-        w = ng.tran(step, fr["tstop"], rundir / f"{corner}.txt", probes)
-    out = figures(w, corner, fr)
+    with Ngspice(path, rundir / f"{name}.log") as ng:
+        w = ng.tran(frame(f)["Q"] / steps, frame(f)["tstop"], rundir / f"{name}.txt", probes)
+    (rundir / f"{name}.txt").unlink()              # read: up to 0.2 GB of waveforms a run
+    out = figures(w, corner, f)
     out["_seconds"] = time.monotonic() - t0
     return out
 
 
-def simulate_corners(netlists: dict, rundir) -> dict:
-    """Both corners in parallel, one single-threaded ngspice process each."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futs = {c: pool.submit(simulate, c, netlists[c], Path(rundir) / c) for c in SPEC["corners"]}
-        return {c: f.result() for c, f in futs.items()}
+def simulate_all(netlists: dict, rundir) -> dict:
+    """{(corner, frequency): figures} of every corner at every frequency, one single-
+    threaded ngspice process each, as many at once as this process has cores; the runs
+    with all three chains first."""
+    runs = sorted(((c, f) for c in SPEC["corners"] for f in FREQS), key=lambda r: -len(chains_at(r[1])))
+    with ThreadPoolExecutor(max_workers=kit.cores()) as pool:
+        futs = {(c, f): pool.submit(simulate, c, f, netlists[c], Path(rundir) / c) for c, f in runs}
+        return {r: futs[r].result() for r in runs}
 
 
 # ------------------------------------------------------------------ main
@@ -408,41 +432,43 @@ REPORT = kit.ROOT / "reports" / "energy_check.md"
 CSV = kit.ROOT / "reports" / "energy.csv"
 
 
-def check(sims: dict, csv_text: str = None) -> tuple:
-    """(source, rows, findings, damage records) of energy.csv's text (None: a CSV written
-    from the bench's own figures)."""
+def check(sims: dict, csv_text: str = None, label: str = "reports/energy.csv") -> tuple:
+    """(source, rows, findings, damage records) of an energy.csv's text, named `label`
+    (None: a CSV written from the bench's own figures)."""
     from ucharge.sim import energy_check_compare as cmp
     ref = cmp.reference(sims)
     if csv_text is None:
         source, table, bad = "a CSV written from the bench's own figures", ref, []
     else:
-        source = f"`reports/energy.csv` ({committed.digest(csv_text)})"
+        source = f"`{label}` ({committed.digest(csv_text)})"
         table, bad = cmp.parse(csv_text)
     rows, findings = cmp.compare(table, ref)
     return source, rows, bad + findings, cmp.sweep(table, ref, sims)
 
 
-def report_of(sims: dict) -> tuple:
-    """(reports/energy_check.md's text, whether it fails) of the bench's figures against
-    the committed reports/energy.csv; no CSV is a failure, checked against a CSV written
-    from the bench's own figures."""
+def report_of(sims: dict, csv: Path = CSV) -> tuple:
+    """(the report's text, whether it fails) of the bench's figures against the CSV at
+    `csv` (reports/energy.csv for the command); no CSV is a failure, checked against a CSV
+    written from the bench's own figures."""
     from ucharge.sim import energy_check_compare as cmp
-    own = CSV.exists()
-    source, rows, findings, records = check(sims, CSV.read_text() if own else None)
+    csv = Path(csv).resolve()
+    own = csv.exists()
+    label = str(csv.relative_to(kit.ROOT)) if csv.is_relative_to(kit.ROOT) else str(csv)
+    source, rows, findings, records = check(sims, csv.read_text() if own else None, label)
     if not own:
-        source += " (reports/energy.csv does not exist: NOT CHECKED)"
+        source += f" ({label} does not exist: NOT CHECKED)"
     bad = bool(findings or cmp.missed(records) or not own)
     return cmp.report(source, rows, findings, records, sims), bad
 
 
 def main() -> int:
     rundir = kit.run_dir("sim", "energy_check")
-    sims = simulate_corners(extracted(rundir), rundir)
+    sims = simulate_all(extracted(rundir), rundir)
     text, bad = report_of(sims)
     committed.write({REPORT: text})
     print(text)
-    for c, s in sims.items():
-        print(f"{c}: {s['_seconds']:.0f} s")
+    for (c, f), s in sims.items():
+        print(f"{c} {f:g} Hz: {s['_seconds']:.0f} s")
     return 1 if bad else 0
 
 

@@ -1,15 +1,16 @@
 """Independent energy check, part 2: an energy.csv against the independent figures
 (energy_check), the damaged copies the comparison must catch, and the report.
 
-Only the rows at energy_check.FREQ are compared (every chain at both corners); a missing,
-repeated or unknown row at that frequency, a wrong header, an empty cell where the bench
-has a figure and a figure where it has none are findings too. Each finding names its
-entry: '<chain> <corner> <frequency> <column>', e.g. 'eel tt_025C_3v30 25 MHz e_clock_fj'.
+Every row is compared: every chain the specification asks for at each of its frequencies
+(energy_check.chains_at), at both corners. A missing, repeated or unknown row, a wrong
+header, an empty cell where the bench has a figure and a figure where it has none are
+findings too. Each finding names its entry: '<chain> <corner> <frequency> <column>', e.g.
+'eel tt_025C_3v30 250 kHz e_clock_fj'.
 """
 import csv
 import io
 
-from ucharge.sim.energy_check import CELLS, CHAINS, FREQ
+from ucharge.sim.energy_check import CELLS, CHAINS
 from ucharge.spec import SPEC
 
 COLUMNS = ["chain", "corner", "freq_hz", "e_clock_fj", "e_pulse_fj", "e_pulse_square_fj", "e_dc_fj",
@@ -17,9 +18,9 @@ COLUMNS = ["chain", "corner", "freq_hz", "e_clock_fj", "e_pulse_fj", "e_pulse_sq
 FIGURES = COLUMNS[3:]
 PER_STAGE = ("e_clock_fj", "e_pulse_fj", "e_pulse_square_fj", "e_dc_fj")   # divided by the cells
 REL = 0.03
-# Floors for near-zero figures (e_dc of the power-clocked rows, a few fJ of e_pulse):
-# halving the time step moves no energy by 0.03 fJ and no residual by 0.01 mV; 0.1 fJ is
-# 0.25 % of a stage's clock energy, 0.5 mV 1 % of the 50 mV residual limit.
+# Floors for near-zero figures (e_dc of the power-clocked rows, a few fJ of e_pulse): halving
+# the time step moves none by 0.004 fJ and no residual by 0.01 mV; 0.1 fJ is under 0.6 % of
+# a stage's clock energy at any frequency, 0.5 mV 1 % of the 50 mV residual limit.
 FLOOR_FJ = 0.1
 FLOOR_MV = 0.5
 CORNERS = list(SPEC["corners"])
@@ -46,8 +47,8 @@ def entry(key, col=None) -> str:
 # ------------------------------------------------------------------ tables
 
 def reference(sims: dict) -> dict:
-    """{(chain, corner, FREQ): {column: figure or None}} from energy_check.simulate."""
-    return {(k, c, float(FREQ)): {col: sims[c][k][col] for col in FIGURES} for c in sims for k in CHAINS}
+    """{(chain, corner, frequency): {column: figure or None}} from energy_check.simulate_all."""
+    return {(k, c, f): {col: s[k][col] for col in FIGURES} for (c, f), s in sims.items() for k in CHAINS if k in s}
 
 
 def parse(text: str) -> tuple:
@@ -88,11 +89,9 @@ def write(table: dict) -> str:
 
 
 def compare(table: dict, ref: dict) -> tuple:
-    """(rows [(key, column, csv, independent, tolerance, ok)], findings) of the rows of
-    `ref`'s frequency."""
+    """(rows [(key, column, csv, independent, tolerance, ok)], findings) of every row."""
     rows, bad = [], []
-    freqs = {k[2] for k in ref}
-    for key in sorted(k for k in table if k[2] in freqs and k not in ref):
+    for key in sorted(k for k in table if k not in ref):
         bad.append(f"{entry(key)}: a row the independent bench does not know")
     for key in sorted(ref):
         got = table.get(key)
@@ -145,8 +144,7 @@ def damages(table: dict, sims: dict) -> list:
     counted back); the per-stage figures of a row taken over 5 or 7 cells (x 6/5, x 6/7);
     a chain's ss row given its tt figures."""
     out = []
-    keys = sorted(k for k in table if k[2] == float(FREQ))
-    for key in keys:
+    for key in sorted(table):
         for col in FIGURES:
             if table[key][col] is not None:
                 t = _copy(table)
@@ -156,8 +154,8 @@ def damages(table: dict, sims: dict) -> list:
             t = _copy(table)
             t[key]["e_clock_fj"], t[key]["e_pulse_fj"] = t[key]["e_pulse_fj"], t[key]["e_clock_fj"]
             out.append(("clock and PULSE swapped", entry(key), t))
-        chain, corner, _ = key
-        for col, g in sims[corner][chain]["_gross"].items():
+        chain, corner, f = key
+        for col, g in sims.get((corner, f), {}).get(chain, {}).get("_gross", {}).items():
             if table[key][col] is not None:
                 t = _copy(table)
                 t[key][col] = g
@@ -169,9 +167,9 @@ def damages(table: dict, sims: dict) -> list:
                     t[key][col] *= CELLS / n
             out.append((fam, entry(key), t))
     tt, ss = CORNERS
-    for chain in CHAINS:
-        a, b = (chain, tt, float(FREQ)), (chain, ss, float(FREQ))
-        if a in table and b in table:
+    for chain, _, f in sorted(k for k in table if k[1] == ss):
+        a, b = (chain, tt, f), (chain, ss, f)
+        if a in table:
             t = _copy(table)
             t[b] = dict(table[a])
             out.append(("tt reported as ss", entry(b), t))
@@ -227,17 +225,22 @@ def report(source: str, rows, findings, records, sims: dict, own_rows=None) -> s
         "by `signoff.lvs.extract_cell`) and spec.yaml. Its own deck (the corner's model section, "
         "temperature and supply), its own stimulus (clocks, PULSE, D and its own PRBS7 reading: the "
         "seed's seven bits msb first, then b[i] = b[i-7] XOR b[i-6]), its own ngspice runner "
-        "(one single-threaded process per corner, every reply scanned for a singular matrix, a "
+        "(one single-threaded process per corner and frequency, every reply scanned for a singular matrix, a "
         "too-small time step, an error or a failed operating point) and its own measurement: every "
         "energy and charge is integrated inside ngspice (a B source of -V*I, max(-V*I, 0) or "
-        "max(-I, 0) per source into 1 F) and read at the window's ends.", "",
-        f"Bench: {FREQ / 1e6:g} MHz (period T, quarter Q = T/4; CK(k) evaluates from c T + k Q), "
+        "max(-I, 0) per source into 1 F, its integrand 0 at the operating point so that leakage is "
+        "integrated too) and read at the window's ends.", "",
+        f"Bench: one run per corner and frequency, every row of energy.csv: the EEL, ECRL and static "
+        f"chains at {' and '.join(hz(f) for f in ec.ACCEPTANCE)} (spec.yaml `frequencies_hz`), the EEL and "
+        f"static chains also at {', '.join(hz(f) for f in ec.SWEEP if f not in ec.ACCEPTANCE)} (`sweep_hz`). "
+        "Period T, quarter Q = T/4; CK(k) evaluates from c T + k Q; "
         f"{ec.WARMUP} warm-up and {ec.MEASURED} measured cycles: each CK(k) and PULSE(k) source over "
         f"its own whole cycles [{ec.WARMUP} T + k Q, {ec.WARMUP + ec.MEASURED} T + k Q], VPWR over "
         f"[{ec.WARMUP} T, {ec.WARMUP + ec.MEASURED} T] (D's edges {ec.WARMUP}..{ec.WARMUP + ec.MEASURED - 1}); "
         f"{ec.LOAD * 1e15:g} fF on every rail of the counted stages and the dummy; D with 100 ps edges, bit c "
         "centred at c T + 2.5 Q (power-clocked rows) or rising from c T (static row, its eight tracks "
-        f"at 0 V); maximum time step {ec.STEP * 1e12:g} ps, trapezoidal integration. Figures per counted "
+        f"at 0 V); maximum time step Q / {ec.STEPS} ({ec.step(25e6) * 1e12:g} ps at 25 MHz), trapezoidal "
+        "integration. Figures per counted "
         f"stage and cycle are the row's totals divided by {ec.MEASURED} cycles and {CELLS} cells "
         "(driver, four counted stages, dummy). e_pulse_square: VDD times the charge the PULSE "
         "sources push out (returned charge not counted) while a square driver's pull-up would "
@@ -254,14 +257,17 @@ def report(source: str, rows, findings, records, sims: dict, own_rows=None) -> s
         "mid-cycle, inverted on odd stages).", "",
         f"Tolerance: energies within max({REL:.0%}, {FLOOR_FJ:g} fJ), the residual within "
         f"max({REL:.0%}, {FLOOR_MV:g} mV), function errors exactly; an empty cell must be empty "
-        "in both. The floors serve the near-zero figures (e_dc of the power-clocked rows, e_pulse): "
-        "halving the time step to 5 ps moves no energy by 0.03 fJ and no residual by 0.01 mV; "
-        "0.1 fJ is 0.25 % of a stage's clock energy, 0.5 mV 1 % of the 50 mV residual limit.", "",
+        "in both. Halving the maximum step (Q / 2000, tt, every frequency) moves no figure by "
+        "more than 0.4 % (the static row's e_dc at 2.5 MHz; every other by 0.21 % or less) and no "
+        "residual by 0.01 mV. The floors serve the near-zero figures (e_dc of the power-clocked "
+        "rows, e_pulse), which halving the step moves by 0.004 fJ or less; 0.1 fJ is under 0.6 % "
+        "of a stage's clock energy at any frequency, 0.5 mV 1 % of the 50 mV residual limit.", "",
         f"Checked: {source}. " + ("Every entry within tolerance." if not findings
                                    else f"{len(findings)} FINDINGS (below)."), "",
-        "| chain | corner | column | energy.csv | independent | tolerance | |", "|---|---|---|---|---|---|---|"]
+        "| chain | corner | frequency | column | energy.csv | independent | tolerance | |",
+        "|---|---|---|---|---|---|---|---|"]
     for key, col, a, b, tol, ok in rows:
-        lines.append(f"| {key[0]} | {key[1]} | {col} | {_f(a)} | {_f(b)} | "
+        lines.append(f"| {key[0]} | {key[1]} | {hz(key[2])} | {col} | {_f(a)} | {_f(b)} | "
                      f"{'' if tol is None else _f(tol)} | {'ok' if ok else 'DIFFERS'} |")
     lines += [""] + [f"- {b}" for b in findings] + [""]
     lines += ["## Details of the independent figures", "",
@@ -270,11 +276,11 @@ def report(source: str, rows, findings, records, sims: dict, own_rows=None) -> s
               "use them); e_pulse_square as compared (pull-up on) beside VDD times the PULSE sources' "
               "charge out over their whole measured cycles; eel_in "
               "alone per cycle (CK3, PULSE3, VPWR net); function samples.", "",
-              "| chain | corner | residual per output (mV) | gross e_clock / e_pulse / e_dc (fJ) | "
+              "| chain | corner | frequency | residual per output (mV) | gross e_clock / e_pulse / e_dc (fJ) | "
               "e_pulse_square pull-up on / whole cycles (fJ) | eel_in CK / PULSE / VPWR (fJ) | samples, errors |",
-              "|---|---|---|---|---|---|---|"]
-    for corner, s in sims.items():
-        for chain in CHAINS:
+              "|---|---|---|---|---|---|---|---|"]
+    for (corner, f), s in sorted(sims.items(), key=lambda kv: (kv[0][1], kv[0][0])):
+        for chain in ec.chains_at(f):
             r = s[chain]
             g = r["_gross"]
             res = ", ".join(f"{k}: {v:.2f}" for k, v in r.get("_residual", {}).items()) or "-"
@@ -282,28 +288,45 @@ def report(source: str, rows, findings, records, sims: dict, own_rows=None) -> s
             sq = f"{r['e_pulse_square_fj']:.4g} / {r['_pulse_square_whole']:.4g}" if ec.DUAL[chain] else "-"
             d = r.get("_driver")
             drv = f"{d['ck']:.4g} / {d['pl']:.4g} / {d['pwr']:.4g}" if d else "-"
-            lines.append(f"| {chain} | {corner} | {res} | {gross} | {sq} | {drv} | "
+            lines.append(f"| {chain} | {corner} | {hz(f)} | {res} | {gross} | {sq} | {drv} | "
                          f"{r['_samples']}, {r['func_errors']} |")
     lines += ["", "## Damaged copies", "",
-              "Each damage on a copy of the CSV checked above, one entry (or row) at a time, both "
-              "corners: every figure doubled; e_clock and e_pulse swapped; a net figure replaced by "
+              "Each damage on a copy of the CSV checked above, one entry (or row) at a time, every "
+              "row: every figure doubled; e_clock and e_pulse swapped; a net figure replaced by "
               "the bench's own gross figure (the sign of returned charge flipped: returned energy "
               "counted as drawn); a row's per-stage figures over 5 or 7 cells instead of 6 (x 6/5, "
-              "x 6/7); a chain's ss row given its tt figures. A damage is caught when a finding "
+              "x 6/7); a chain's ss row given its tt figures. A copy is caught when a finding "
               "names every entry it moves beyond the tolerance; invisible when it moves none beyond "
-              "it (the copy still states the independent figure within the tolerance); 'already "
-              "differs' where the undamaged CSV's entry is a finding above.", "",
-              "| damage | on | entries named by a finding | moved within tolerance | |",
-              "|---|---|---|---|---|"]
-    for fam, target, moved, should, caught, prior in records:
-        lines.append(f"| {fam} | {target} | {', '.join(_short(e, target) for e in sorted(caught)) or '-'} | "
-                     f"{', '.join(_short(e, target) for e in sorted(moved - should)) or '-'} | "
-                     f"{status(should, caught)}{' (already differs)' if prior & should else ''} |")
+              "it (the copy still states the independent figure within the tolerance; the entries "
+              "are listed, 'no change' where the damage leaves the copy equal, as a 0 doubled); MISSED otherwise; 'already differs' counts the copies whose entries "
+              "the undamaged CSV's findings above already name.", "",
+              "| damage | frequency | copies | caught | already differs | invisible: entries moved within tolerance "
+              "| MISSED |", "|---|---|---|---|---|---|---|"]
+    for fam in FAMILIES:
+        for f in sorted({_freq(r[1]) for r in records if r[0] == fam}, key=_value):
+            mine = [r for r in records if r[0] == fam and _freq(r[1]) == f]
+            st = [status(r[3], r[4]) for r in mine]
+            inv = [_row(e) for r in mine if status(r[3], r[4]) == "invisible" for e in sorted(r[2] - r[3])]
+            inv += [f"{_row(r[1])} (no change)" for r in mine if not r[2]]
+            miss = [e for r in mine for e in sorted(r[3] - r[4])]
+            lines.append(f"| {fam} | {f} | {len(mine)} | {st.count('caught')} | "
+                         f"{sum(bool(r[5] & r[3]) for r in mine)} | {', '.join(inv) or '-'} | "
+                         f"{', '.join(miss) or '-'} |")
     return "\n".join(lines) + "\n"
 
 
-def _short(e: str, target: str) -> str:
-    """An entry without the row the target already names."""
-    if e == target:
-        return "itself"
-    return e[len(target) + 1:] if e.startswith(target + " ") else e
+def _freq(target: str) -> str:
+    """The frequency a damage's target names ('250 kHz')."""
+    return " ".join(target.split()[2:4])
+
+
+def _value(h: str) -> float:
+    """Hz of a frequency as hz() writes it."""
+    n, unit = h.split()
+    return float(n) * {"MHz": 1e6, "kHz": 1e3, "Hz": 1.0}[unit]
+
+
+def _row(e: str) -> str:
+    """An entry without its frequency ('eel tt_025C_3v30 func_errors')."""
+    w = e.split()
+    return " ".join(w[:2] + w[4:])

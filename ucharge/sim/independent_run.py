@@ -35,7 +35,9 @@ class Ngspice:
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, bufsize=1)
         try:
-            self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            # numdgt 15: times apart by ngspice's smallest steps after a breakpoint (1e-20 s
+            # late in an 8 us run) are written apart, so the file's time rises
+            self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
                        f"source {self.deck.name}"])
         except NgspiceError:
             self.close()

@@ -60,8 +60,8 @@ files, which the views stage holds equal to the regenerated ones.
 
 **CI time.** SPEC.md "The CI check" gives CI 60 minutes, on a machine that may have two
 cores. Most of it is ngspice: each simulation runs once per CI run, in single-threaded
-processes: the energy bench's as many at once as the cores the run may use (`kit.cores()`,
-which honours `taskset`), the other benches' one per corner. Transients are solved by ngspice's KLU solver (`.options klu`) instead of its
+processes: the energy bench's and the energy check's as many at once as the cores the run
+may use (`kit.cores()`, which honours `taskset`), the other benches' one per corner. Transients are solved by ngspice's KLU solver (`.options klu`) instead of its
 default SPARSE 1.3: the same equations, and every committed report and Liberty figure
 stands (`make all` on a clean clone leaves `git status` clean). KLU's share of SPARSE's
 time, measured on the same decks side by side: 57 % on the energy bench's extracted rows,
@@ -94,7 +94,7 @@ through static cells, are timed for the phase.
 | `ucharge/geometry/` | layers, the row template (`template.py`), gdstk drawing in integer nm |
 | `ucharge/cells/` | the cell list with kinds (`library.py`), one generator per cell family (`eel.py`: eel_buf, ecrl_buf, eel_in; `static.py`: inv_3v3; `tap.py`; `fill.py`), test structures (`arrays.py`) |
 | `ucharge/signoff/` | Magic DRC, KLayout DRC, extraction and netgen LVS (Tcl beside Python), the fill-row test, relaxed-rule report, kit XOR |
-| `ucharge/sim/` | ngspice sessions (one process per corner), power-clock stimulus, the chains of every cell kind, measurements, Verilog match, deck check, sizing, the independent Liberty bench (`independent*.py`) |
+| `ucharge/sim/` | ngspice sessions (one process per corner), power-clock stimulus, the chains of every cell kind, measurements, Verilog match, deck check, sizing, the independent Liberty bench (`independent*.py`), the independent energy check (`energy_check*.py`) |
 | `ucharge/views/` | Liberty characterisation (`char_clocked.py`, `char_static.py`) and writer, Verilog models, LEF writer, cell pictures, each cell's pin order (`pins.py`) |
 | `ucharge/flow/` | SDC, phase rule, the routed block (OpenROAD) |
 | `views/lef`, `views/lib`, `views/verilog`, `views/spice` | committed views; `views/spice` holds the hand-written schematics, each `.subckt` line in the cell's pin order: the Verilog header's ports, then VGND VNB VPB VPWR as the LEF has them |
@@ -354,7 +354,13 @@ bench (`ucharge/sim/independent*.py`) writes its own deck, stimulus, ngspice run
 measurement and shares with characterisation only the extracted netlist and spec.yaml; it
 also checks the library-level entries and every cell's area, and each Liberty damage is
 applied to every entry of its type (the entries where a damage changes nothing beyond
-tolerance are listed in `reports/independent.md`). Extracted netlists for simulation carry
+tolerance are listed in `reports/independent.md`). The independent energy check
+(`ucharge/sim/energy_check*.py`, `reports/energy_check.md`) re-simulates every row of
+`reports/energy.csv` from its own deck, stimulus and measurement on the same extracted
+rows: the EEL, ECRL and static chains at 25 MHz and 250 kHz and the EEL and static chains
+at the other `sweep_hz` frequencies, at tt and ss, one ngspice process per corner and
+frequency; each entry within max(3 %, 0.1 fJ or 0.5 mV), and a missing, unknown or
+repeated row is a finding. Extracted netlists for simulation carry
 the eight clock tracks as ports that every bench ties (docs/template.md), so no simulated
 node floats. Workers that run beside one another set `UCHARGE_BUILD` to a run folder of
 their own under build/.

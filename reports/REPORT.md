@@ -532,11 +532,11 @@ Every CSV figure at tt with half the maximum step (a quarter / 800) in a process
 
 ## Independent energy check
 
-Written by `python -m ucharge.sim.energy_check` (ucharge/sim/energy_check*.py). A bench written apart from the energy bench: it shares with it only the extracted netlists (the three routed chains extracted whole by `flow.energy_blocks`, eel_in's one-cell extraction by `signoff.lvs.extract_cell`) and spec.yaml. Its own deck (the corner's model section, temperature and supply), its own stimulus (clocks, PULSE, D and its own PRBS7 reading: the seed's seven bits msb first, then b[i] = b[i-7] XOR b[i-6]), its own ngspice runner (one single-threaded process per corner, every reply scanned for a singular matrix, a too-small time step, an error or a failed operating point) and its own measurement: every energy and charge is integrated inside ngspice (a B source of -V*I, max(-V*I, 0) or max(-I, 0) per source into 1 F) and read at the window's ends.
+Written by `python -m ucharge.sim.energy_check` (ucharge/sim/energy_check*.py). A bench written apart from the energy bench: it shares with it only the extracted netlists (the three routed chains extracted whole by `flow.energy_blocks`, eel_in's one-cell extraction by `signoff.lvs.extract_cell`) and spec.yaml. Its own deck (the corner's model section, temperature and supply), its own stimulus (clocks, PULSE, D and its own PRBS7 reading: the seed's seven bits msb first, then b[i] = b[i-7] XOR b[i-6]), its own ngspice runner (one single-threaded process per corner and frequency, every reply scanned for a singular matrix, a too-small time step, an error or a failed operating point) and its own measurement: every energy and charge is integrated inside ngspice (a B source of -V*I, max(-V*I, 0) or max(-I, 0) per source into 1 F, its integrand 0 at the operating point so that leakage is integrated too) and read at the window's ends.
 
-Bench: 25 MHz (period T, quarter Q = T/4; CK(k) evaluates from c T + k Q), 4 warm-up and 16 measured cycles: each CK(k) and PULSE(k) source over its own whole cycles [4 T + k Q, 20 T + k Q], VPWR over [4 T, 20 T] (D's edges 4..19); 10 fF on every rail of the counted stages and the dummy; D with 100 ps edges, bit c centred at c T + 2.5 Q (power-clocked rows) or rising from c T (static row, its eight tracks at 0 V); maximum time step 10 ps, trapezoidal integration. Figures per counted stage and cycle are the row's totals divided by 16 cycles and 6 cells (driver, four counted stages, dummy). e_pulse_square: VDD times the charge the PULSE sources push out (returned charge not counted) while a square driver's pull-up would drive them, from the start of each measured PULSE's rise to the start of its fall; outside that a CMOS driver's pull-down holds the net and gives from ground, not from VDD, the charge the tracks' coupling pulls out (the whole-cycle charge is shown beside, in the details). e_driver: eel_in's one-cell extraction alone on its own CK3, PULSE3 and VPWR sources (the other tracks at 0 V, 10 fF on each rail), the net energy of the three per cycle. Residual: max |V| over the last 10 % of every wait quarter of the measured cycles (PULSE has fallen), both rails of the four counted stages (the driver's and the dummy's in the details). Function: at every mid-hold of the measured cycles the counted stages' sign(Y-YB), with |Y-YB| >= VDD/2, equals the bit expected from the PRBS7 and the stage's latency (static: Y against VDD/2 at mid-cycle, inverted on odd stages).
+Bench: one run per corner and frequency, every row of energy.csv: the EEL, ECRL and static chains at 25 MHz and 250 kHz (spec.yaml `frequencies_hz`), the EEL and static chains also at 2.5 MHz, 50 MHz, 100 MHz (`sweep_hz`). Period T, quarter Q = T/4; CK(k) evaluates from c T + k Q; 4 warm-up and 16 measured cycles: each CK(k) and PULSE(k) source over its own whole cycles [4 T + k Q, 20 T + k Q], VPWR over [4 T, 20 T] (D's edges 4..19); 10 fF on every rail of the counted stages and the dummy; D with 100 ps edges, bit c centred at c T + 2.5 Q (power-clocked rows) or rising from c T (static row, its eight tracks at 0 V); maximum time step Q / 1000 (10 ps at 25 MHz), trapezoidal integration. Figures per counted stage and cycle are the row's totals divided by 16 cycles and 6 cells (driver, four counted stages, dummy). e_pulse_square: VDD times the charge the PULSE sources push out (returned charge not counted) while a square driver's pull-up would drive them, from the start of each measured PULSE's rise to the start of its fall; outside that a CMOS driver's pull-down holds the net and gives from ground, not from VDD, the charge the tracks' coupling pulls out (the whole-cycle charge is shown beside, in the details). e_driver: eel_in's one-cell extraction alone on its own CK3, PULSE3 and VPWR sources (the other tracks at 0 V, 10 fF on each rail), the net energy of the three per cycle. Residual: max |V| over the last 10 % of every wait quarter of the measured cycles (PULSE has fallen), both rails of the four counted stages (the driver's and the dummy's in the details). Function: at every mid-hold of the measured cycles the counted stages' sign(Y-YB), with |Y-YB| >= VDD/2, equals the bit expected from the PRBS7 and the stage's latency (static: Y against VDD/2 at mid-cycle, inverted on odd stages).
 
-Tolerance: energies within max(3%, 0.1 fJ), the residual within max(3%, 0.5 mV), function errors exactly; an empty cell must be empty in both. The floors serve the near-zero figures (e_dc of the power-clocked rows, e_pulse): halving the time step to 5 ps moves no energy by 0.03 fJ and no residual by 0.01 mV; 0.1 fJ is 0.25 % of a stage's clock energy, 0.5 mV 1 % of the 50 mV residual limit.
+Tolerance: energies within max(3%, 0.1 fJ), the residual within max(3%, 0.5 mV), function errors exactly; an empty cell must be empty in both. Halving the maximum step (Q / 2000, tt, every frequency) moves no figure by more than 0.4 % (the static row's e_dc at 2.5 MHz; every other by 0.21 % or less) and no residual by 0.01 mV. The floors serve the near-zero figures (e_dc of the power-clocked rows, e_pulse), which halving the step moves by 0.004 fJ or less; 0.1 fJ is under 0.6 % of a stage's clock energy at any frequency, 0.5 mV 1 % of the 50 mV residual limit.
 
 Checked: `reports/energy.csv` (sha256_33267880c6b9369f). Every entry within tolerance.
 
@@ -565,6 +565,7 @@ row is a test file under `tests/`.
 | LEF (test_lef) | equals the regenerated view; pins on GDS pin shapes | one coordinate 5 nm off fails, unchanged copy passes | pin A moved by 5 nm and by a site | "differs from the regenerated view" and the pin named |
 | Liberty regeneration (test_liberty_regen, test_liberty) | time max(1 %, 0.5 ps), other 1 % | times x1.011 / x0.989 fail, x1.009 / x0.991 pass; 0.6 ps fails, 0.4 ps passes; capacitance +1.1 / -1.1 % fail, +0.9 / -0.9 % pass | delay halved, index changed, setup_falling, pin removed | the entry path |
 | independent bench (test_sim_independent, test_sim_arc_limit) | arcs max(5 %, 2 ps), constraints max(2 %, 2 ps), others max(5 %, 0.01 fF/fJ) | arc x1.051 / x0.949 fail, x1.049 / x0.951 pass; 2 ps floor +-2.1 ps fails, 1.9 ps passes | every entry of its type: factor 2 both ways, rise/fall swapped, sense swapped, min for max, setup/hold swapped, unknown entry | the finding names the entry; damages that change nothing beyond tolerance are listed in reports/independent.md |
+| independent energy check (test_sim_energy_check) | every entry of every row of energy.csv (each chain at each frequency spec.yaml asks for, tt and ss) within max(3 %, 0.1 fJ), a residual max(3 %, 0.5 mV), function errors exactly | at every corner and frequency one entry 1.01 tolerances above or below fails alone, 0.99 stands (where the 3 % governs and where the 0.1 fJ floor does) | every entry of every row: figure doubled, clock and PULSE swapped, gross for net, 5 or 7 cells for 6, tt reported as ss; a row missing, unknown or repeated; columns, an empty cell; the case c-energy-check-250k (EEL tt 250 kHz clock energy and residual doubled); a steady current from time 0 integrated | the finding names the entry (chain, corner, frequency, column) |
 | SDC read-back (test_sdc) | every figure equals spec.yaml phase_sdc | each figure just off fails: 0.001 ns, 0.0002 pF, one fanout, a port delay on another clock | clock missing | the figure's name |
 | corner/RC pairs (test_sdc_corners) | equal to spec.yaml corners and rc | - | one pair off per kind, corner missing | the corner and key |
 | phase rule (test_phase) | every gate on CK(k) fed from CK(k-1) or an input declared for k-1 | - | gate on the wrong phase, input for the wrong phase, undeclared input, PULSE on another phase, undriven input, output for another phase | the instance, its pin and both phases |

@@ -23,6 +23,7 @@ row is a test file under `tests/`.
 | LEF (test_lef) | equals the regenerated view; pins on GDS pin shapes | one coordinate 5 nm off fails, unchanged copy passes | pin A moved by 5 nm and by a site | "differs from the regenerated view" and the pin named |
 | Liberty regeneration (test_liberty_regen, test_liberty) | time max(1 %, 0.5 ps), other 1 % | times x1.011 / x0.989 fail, x1.009 / x0.991 pass; 0.6 ps fails, 0.4 ps passes; capacitance +1.1 / -1.1 % fail, +0.9 / -0.9 % pass | delay halved, index changed, setup_falling, pin removed | the entry path |
 | independent bench (test_sim_independent, test_sim_arc_limit) | arcs max(5 %, 2 ps), constraints max(2 %, 2 ps), others max(5 %, 0.01 fF/fJ) | arc x1.051 / x0.949 fail, x1.049 / x0.951 pass; 2 ps floor +-2.1 ps fails, 1.9 ps passes | every entry of its type: factor 2 both ways, rise/fall swapped, sense swapped, min for max, setup/hold swapped, unknown entry | the finding names the entry; damages that change nothing beyond tolerance are listed in reports/independent.md |
+| independent energy check (test_sim_energy_check) | every entry of every row of energy.csv (each chain at each frequency spec.yaml asks for, tt and ss) within max(3 %, 0.1 fJ), a residual max(3 %, 0.5 mV), function errors exactly | at every corner and frequency one entry 1.01 tolerances above or below fails alone, 0.99 stands (where the 3 % governs and where the 0.1 fJ floor does) | every entry of every row: figure doubled, clock and PULSE swapped, gross for net, 5 or 7 cells for 6, tt reported as ss; a row missing, unknown or repeated; columns, an empty cell; the case c-energy-check-250k (EEL tt 250 kHz clock energy and residual doubled); a steady current from time 0 integrated | the finding names the entry (chain, corner, frequency, column) |
 | SDC read-back (test_sdc) | every figure equals spec.yaml phase_sdc | each figure just off fails: 0.001 ns, 0.0002 pF, one fanout, a port delay on another clock | clock missing | the figure's name |
 | corner/RC pairs (test_sdc_corners) | equal to spec.yaml corners and rc | - | one pair off per kind, corner missing | the corner and key |
 | phase rule (test_phase) | every gate on CK(k) fed from CK(k-1) or an input declared for k-1 | - | gate on the wrong phase, input for the wrong phase, undeclared input, PULSE on another phase, undriven input, output for another phase | the instance, its pin and both phases |
