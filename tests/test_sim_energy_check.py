@@ -83,7 +83,7 @@ def test_frequencies_and_chains_are_the_specs():
         assert ec.chains_at(float(f)) == ("eel", "static")
     with pytest.raises(ValueError, match="neither"):
         ec.chains_at(10e6)
-    assert ec.step(25e6) == pytest.approx(10e-12) and ec.step(250e3) == pytest.approx(1e-9)
+    assert ec.step(25e6) == pytest.approx(10e-9 / 1024) and ec.step(250e3) == pytest.approx(1e-6 / 1024)
 
 
 @pytest.mark.parametrize("f", ec.FREQS)
@@ -247,6 +247,27 @@ def test_bench_figures_are_sound(sims):
             else:
                 assert all(r[c] is None for c in ("e_clock_fj", "e_pulse_fj", "e_pulse_square_fj", "e_driver_fj",
                                                   "residual_mv"))
+
+
+def test_no_run_crawls(sims):
+    """No run takes a time step below MIN_STEP: ngspice crawling in steps of a few ulps
+    near a breakpoint would show here first."""
+    for run, s in sims.items():
+        assert s["_min_step"] >= ec.MIN_STEP, (run, s["_min_step"])
+
+
+@pytest.mark.parametrize("corner,f", RUNS)
+def test_a_crawling_run_is_a_finding(sims, corner, f):
+    """One run's smallest step just below MIN_STEP fails the check naming that run alone;
+    just at it stands."""
+    planted = {r: dict(s) for r, s in sims.items()}
+    planted[(corner, f)]["_min_step"] = ec.MIN_STEP * 0.99
+    assert ec.crawled(planted) == [f"{corner} {cmp.hz(f)}: a time step of {ec.MIN_STEP * 0.99:.3g} s, "
+                                   f"below {ec.MIN_STEP:g} s"]
+    text, bad = ec.report_of(planted)
+    assert bad and "1 FINDINGS" in text
+    planted[(corner, f)]["_min_step"] = ec.MIN_STEP
+    assert ec.crawled(planted) == []
 
 
 def test_each_run_is_one_circuit_solved_by_klu(sims):

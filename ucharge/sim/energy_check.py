@@ -44,7 +44,12 @@ WARMUP, MEASURED = BENCH["warmup_cycles"], BENCH["measured_cycles"]
 LOAD = BENCH["load_ff_per_output"] * 1e-15
 GUARD, RISE, FALL = PC["pulse"]["guard_frac"], PC["pulse"]["rise_frac"], PC["pulse"]["fall_frac"]
 D_EDGE = 100e-12                          # D's edges, every chain (as the energy bench's)
-STEPS = 1000                              # maximum time step: a quarter / 1000 (10 ps at 25 MHz)
+STEPS = 1024                              # maximum time step: a quarter / 1024 (9.77 ps at 25 MHz)
+# Not a quarter / 1000: in one extraction (ss, 2.5 MHz) steps of Q / 1000 landed 6e-20 s
+# short of a D edge, and ngspice crawled on from there in steps of a few ulps without end.
+# Steps of Q / 1024 are incommensurate with the stimulus's breakpoints (Q / 10, 50 ps);
+# every run is held to MIN_STEP (crawled()).
+MIN_STEP = 1e-15                          # no time step below 1 fs in any run (s)
 TAIL = 0.10                               # residual: the last 10 % of a wait quarter
 CHAINS = ("eel", "ecrl", "static")
 SWEEP_CHAINS = ("eel", "static")
@@ -412,6 +417,7 @@ def simulate(corner: str, f: float, netlists: dict, rundir, steps: int = STEPS) 
         w = ng.tran(frame(f)["Q"] / steps, frame(f)["tstop"], rundir / f"{name}.txt", probes)
     (rundir / f"{name}.txt").unlink()              # read: up to 0.2 GB of waveforms a run
     out = figures(w, corner, f)
+    out["_min_step"] = float(np.min(np.diff(w["time"])))
     out["_seconds"] = time.monotonic() - t0
     return out
 
@@ -446,6 +452,13 @@ def check(sims: dict, csv_text: str = None, label: str = "reports/energy.csv") -
     return source, rows, bad + findings, cmp.sweep(table, ref, sims)
 
 
+def crawled(sims: dict) -> list:
+    """Findings of the runs that took a time step below MIN_STEP."""
+    from ucharge.sim.energy_check_compare import hz
+    return [f"{c} {hz(f)}: a time step of {s['_min_step']:.3g} s, below {MIN_STEP:g} s"
+            for (c, f), s in sorted(sims.items()) if s["_min_step"] < MIN_STEP]
+
+
 def report_of(sims: dict, csv: Path = CSV) -> tuple:
     """(the report's text, whether it fails) of the bench's figures against the CSV at
     `csv` (reports/energy.csv for the command); no CSV is a failure, checked against a CSV
@@ -455,6 +468,7 @@ def report_of(sims: dict, csv: Path = CSV) -> tuple:
     own = csv.exists()
     label = str(csv.relative_to(kit.ROOT)) if csv.is_relative_to(kit.ROOT) else str(csv)
     source, rows, findings, records = check(sims, csv.read_text() if own else None, label)
+    findings += crawled(sims)
     if not own:
         source += f" ({label} does not exist: NOT CHECKED)"
     bad = bool(findings or cmp.missed(records) or not own)

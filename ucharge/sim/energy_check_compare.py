@@ -239,7 +239,8 @@ def report(source: str, rows, findings, records, sims: dict, own_rows=None) -> s
         f"[{ec.WARMUP} T, {ec.WARMUP + ec.MEASURED} T] (D's edges {ec.WARMUP}..{ec.WARMUP + ec.MEASURED - 1}); "
         f"{ec.LOAD * 1e15:g} fF on every rail of the counted stages and the dummy; D with 100 ps edges, bit c "
         "centred at c T + 2.5 Q (power-clocked rows) or rising from c T (static row, its eight tracks "
-        f"at 0 V); maximum time step Q / {ec.STEPS} ({ec.step(25e6) * 1e12:g} ps at 25 MHz), trapezoidal "
+        f"at 0 V); maximum time step Q / {ec.STEPS} ({ec.step(25e6) * 1e12:.3g} ps at 25 MHz; a run with a step below "
+        f"{ec.MIN_STEP * 1e15:g} fs is a finding), trapezoidal "
         "integration. Figures per counted "
         f"stage and cycle are the row's totals divided by {ec.MEASURED} cycles and {CELLS} cells "
         "(driver, four counted stages, dummy). e_pulse_square: VDD times the charge the PULSE "
@@ -257,9 +258,9 @@ def report(source: str, rows, findings, records, sims: dict, own_rows=None) -> s
         "mid-cycle, inverted on odd stages).", "",
         f"Tolerance: energies within max({REL:.0%}, {FLOOR_FJ:g} fJ), the residual within "
         f"max({REL:.0%}, {FLOOR_MV:g} mV), function errors exactly; an empty cell must be empty "
-        "in both. Halving the maximum step (Q / 2000, tt, every frequency) moves no figure by "
-        "more than 0.4 % (the static row's e_dc at 2.5 MHz; every other by 0.21 % or less) and no "
-        "residual by 0.01 mV. The floors serve the near-zero figures (e_dc of the power-clocked "
+        "in both. Halving the maximum step (Q / 2048, tt, every frequency) moves no figure by "
+        "more than 0.2 % (the power-clocked rows' e_dc at 250 kHz, 0.004 fJ) and no residual by "
+        "0.01 mV. The floors serve the near-zero figures (e_dc of the power-clocked "
         "rows, e_pulse), which halving the step moves by 0.004 fJ or less; 0.1 fJ is under 0.6 % "
         "of a stage's clock energy at any frequency, 0.5 mV 1 % of the 50 mV residual limit.", "",
         f"Checked: {source}. " + ("Every entry within tolerance." if not findings

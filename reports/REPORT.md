@@ -534,9 +534,9 @@ Every CSV figure at tt with half the maximum step (a quarter / 800) in a process
 
 Written by `python -m ucharge.sim.energy_check` (ucharge/sim/energy_check*.py). A bench written apart from the energy bench: it shares with it only the extracted netlists (the three routed chains extracted whole by `flow.energy_blocks`, eel_in's one-cell extraction by `signoff.lvs.extract_cell`) and spec.yaml. Its own deck (the corner's model section, temperature and supply), its own stimulus (clocks, PULSE, D and its own PRBS7 reading: the seed's seven bits msb first, then b[i] = b[i-7] XOR b[i-6]), its own ngspice runner (one single-threaded process per corner and frequency, every reply scanned for a singular matrix, a too-small time step, an error or a failed operating point) and its own measurement: every energy and charge is integrated inside ngspice (a B source of -V*I, max(-V*I, 0) or max(-I, 0) per source into 1 F, its integrand 0 at the operating point so that leakage is integrated too) and read at the window's ends.
 
-Bench: one run per corner and frequency, every row of energy.csv: the EEL, ECRL and static chains at 25 MHz and 250 kHz (spec.yaml `frequencies_hz`), the EEL and static chains also at 2.5 MHz, 50 MHz, 100 MHz (`sweep_hz`). Period T, quarter Q = T/4; CK(k) evaluates from c T + k Q; 4 warm-up and 16 measured cycles: each CK(k) and PULSE(k) source over its own whole cycles [4 T + k Q, 20 T + k Q], VPWR over [4 T, 20 T] (D's edges 4..19); 10 fF on every rail of the counted stages and the dummy; D with 100 ps edges, bit c centred at c T + 2.5 Q (power-clocked rows) or rising from c T (static row, its eight tracks at 0 V); maximum time step Q / 1000 (10 ps at 25 MHz), trapezoidal integration. Figures per counted stage and cycle are the row's totals divided by 16 cycles and 6 cells (driver, four counted stages, dummy). e_pulse_square: VDD times the charge the PULSE sources push out (returned charge not counted) while a square driver's pull-up would drive them, from the start of each measured PULSE's rise to the start of its fall; outside that a CMOS driver's pull-down holds the net and gives from ground, not from VDD, the charge the tracks' coupling pulls out (the whole-cycle charge is shown beside, in the details). e_driver: eel_in's one-cell extraction alone on its own CK3, PULSE3 and VPWR sources (the other tracks at 0 V, 10 fF on each rail), the net energy of the three per cycle. Residual: max |V| over the last 10 % of every wait quarter of the measured cycles (PULSE has fallen), both rails of the four counted stages (the driver's and the dummy's in the details). Function: at every mid-hold of the measured cycles the counted stages' sign(Y-YB), with |Y-YB| >= VDD/2, equals the bit expected from the PRBS7 and the stage's latency (static: Y against VDD/2 at mid-cycle, inverted on odd stages).
+Bench: one run per corner and frequency, every row of energy.csv: the EEL, ECRL and static chains at 25 MHz and 250 kHz (spec.yaml `frequencies_hz`), the EEL and static chains also at 2.5 MHz, 50 MHz, 100 MHz (`sweep_hz`). Period T, quarter Q = T/4; CK(k) evaluates from c T + k Q; 4 warm-up and 16 measured cycles: each CK(k) and PULSE(k) source over its own whole cycles [4 T + k Q, 20 T + k Q], VPWR over [4 T, 20 T] (D's edges 4..19); 10 fF on every rail of the counted stages and the dummy; D with 100 ps edges, bit c centred at c T + 2.5 Q (power-clocked rows) or rising from c T (static row, its eight tracks at 0 V); maximum time step Q / 1024 (9.77 ps at 25 MHz; a run with a step below 1 fs is a finding), trapezoidal integration. Figures per counted stage and cycle are the row's totals divided by 16 cycles and 6 cells (driver, four counted stages, dummy). e_pulse_square: VDD times the charge the PULSE sources push out (returned charge not counted) while a square driver's pull-up would drive them, from the start of each measured PULSE's rise to the start of its fall; outside that a CMOS driver's pull-down holds the net and gives from ground, not from VDD, the charge the tracks' coupling pulls out (the whole-cycle charge is shown beside, in the details). e_driver: eel_in's one-cell extraction alone on its own CK3, PULSE3 and VPWR sources (the other tracks at 0 V, 10 fF on each rail), the net energy of the three per cycle. Residual: max |V| over the last 10 % of every wait quarter of the measured cycles (PULSE has fallen), both rails of the four counted stages (the driver's and the dummy's in the details). Function: at every mid-hold of the measured cycles the counted stages' sign(Y-YB), with |Y-YB| >= VDD/2, equals the bit expected from the PRBS7 and the stage's latency (static: Y against VDD/2 at mid-cycle, inverted on odd stages).
 
-Tolerance: energies within max(3%, 0.1 fJ), the residual within max(3%, 0.5 mV), function errors exactly; an empty cell must be empty in both. Halving the maximum step (Q / 2000, tt, every frequency) moves no figure by more than 0.4 % (the static row's e_dc at 2.5 MHz; every other by 0.21 % or less) and no residual by 0.01 mV. The floors serve the near-zero figures (e_dc of the power-clocked rows, e_pulse), which halving the step moves by 0.004 fJ or less; 0.1 fJ is under 0.6 % of a stage's clock energy at any frequency, 0.5 mV 1 % of the 50 mV residual limit.
+Tolerance: energies within max(3%, 0.1 fJ), the residual within max(3%, 0.5 mV), function errors exactly; an empty cell must be empty in both. Halving the maximum step (Q / 2048, tt, every frequency) moves no figure by more than 0.2 % (the power-clocked rows' e_dc at 250 kHz, 0.004 fJ) and no residual by 0.01 mV. The floors serve the near-zero figures (e_dc of the power-clocked rows, e_pulse), which halving the step moves by 0.004 fJ or less; 0.1 fJ is under 0.6 % of a stage's clock energy at any frequency, 0.5 mV 1 % of the 50 mV residual limit.
 
 Checked: `reports/energy.csv` (sha256_33267880c6b9369f). Every entry within tolerance.
 
