@@ -73,10 +73,15 @@ tolerance, so that figure reproduces only with the same solver.
 Measured on two cores of an 8-core machine (`taskset -c 0,1`, nothing else running), two
 runs: 1181 s (setup 19 s, spec and rules 7, cells 162, simulation 780, views 147, block
 67) and 1440 s. Before KLU and one process per core it was 1871 s there, with other work
-on the other cores. Wall times on that machine vary by about 20 % from run to run. A
-two-core machine whose cores simulate about 2.4 times more slowly took 4312 s before.
-Nothing has measured it since; stage by stage in the same proportions it would take 2600
-to 3200 s. No check in CI times CI itself, so `ci_minutes` stays in UNMET.md. The stage
+on the other cores. Wall times on that machine vary by about 20 % from run to run. The
+energy check now simulates every row of `reports/energy.csv` (ten runs, each corner at
+five frequencies) instead of 25 MHz alone: its module takes 584 s on those two cores
+alone, 420 s more than before. One full run since took 2097 s (simulation 1546 s), with
+other simulations on the other six cores for its first quarter hour. A two-core machine
+whose cores simulate about 2.4 times more slowly took 4312 s before KLU. Nothing has
+measured it since; stage by stage in the same proportions it would now take 3600 to
+4200 s, over the 60 minutes. No check in CI times CI itself, so `ci_minutes` stays in
+UNMET.md. The stage
 runner prints each stage's eight slowest tests.
 
 The routed block (`ucharge/flow/block.py`, `reports/block.md`) is one row: a block input
