@@ -76,11 +76,13 @@ runs: 1181 s (setup 19 s, spec and rules 7, cells 162, simulation 780, views 147
 on the other cores. Wall times on that machine vary by about 20 % from run to run. The
 energy check now simulates every row of `reports/energy.csv` (ten runs, each corner at
 five frequencies) instead of 25 MHz alone: its module takes 584 s on those two cores
-alone, 420 s more than before. One full run since took 2097 s (simulation 1546 s), with
-other simulations on the other six cores for its first quarter hour. A two-core machine
-whose cores simulate about 2.4 times more slowly took 4312 s before KLU. Nothing has
-measured it since; stage by stage in the same proportions it would now take 3600 to
-4200 s, over the 60 minutes. No check in CI times CI itself, so `ci_minutes` stays in
+alone, 420 s more than before. Two full runs since took 2097 s (other simulations on the
+other six cores for its first quarter hour) and 2160 s (nothing else running; setup 18 s,
+spec and rules 21, cells 165, simulation 1591, views 304, block 61), every stage 15 to 30 %
+slower than in the runs above, the energy bench's among them. A two-core machine whose
+cores simulate about 2.4 times more slowly took 4312 s before KLU. Nothing has measured
+it since; stage by stage in the same proportions it would now take 3600 to 4800 s, over
+the 60 minutes. No check in CI times CI itself, so `ci_minutes` stays in
 UNMET.md. The stage
 runner prints each stage's eight slowest tests.
 
