@@ -62,7 +62,8 @@ PROOF = {
         "tests/test_sim_independent.py::test_every_liberty_entry_matches"),
     "ci_kit_xor": (
         "tests/test_xor.py::test_library_cells_differ",
-        "tests/test_xor.py::test_copy_flagged_in_each_orientation"),
+        "tests/test_xor.py::test_copy_flagged_in_each_orientation",
+        "tests/test_xor.py::test_li1_changed_is_still_flagged"),
     "ci_nokit": (
         "tests/test_03_nokit.py::test_every_entry_point_is_tested",
         "tests/test_03_nokit.py::test_unknown_kit_name"),

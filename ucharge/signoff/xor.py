@@ -1,8 +1,11 @@
 """XOR of library cells against every cell of the kit's sky130_fd_sc_hd library.
 
-Compared layers: diff, poly, li1, met1. A cell's box is the bounding box of the union of
-those four layers (flattened); each kit cell is aligned on it by the lower-left corner
-in R0, MX, MY and R180, and counts as equal when the XOR of all four layers is empty.
+Compared layers: diff, poly, li1, met1 (SPEC.md, Definitions: XOR). The verdict is the
+CI check's (SPEC.md, CI check 7): diff, poly and met1. A cell's box is the bounding box of
+the union of those three layers (flattened); each kit cell is aligned on it by the
+lower-left corner in R0, MX, MY and R180, and counts as equal when the XOR of each of the
+three is empty, whatever li1 holds. li1 is XORed at the same placement and its area
+reported beside the verdict; it neither moves the box nor lets a copy through.
 The gate fails when any library cell equals a kit cell, or when the report is missing,
 incomplete or holds an error line. KLayout does the geometry (xor.rb beside this file).
 
@@ -19,7 +22,9 @@ from ucharge.geometry.layers import LAYERS
 
 SCRIPT = Path(__file__).with_suffix(".rb")
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
-COMPARED = ("diff", "poly", "li1", "met1")
+VERDICT = ("diff", "poly", "met1")        # SPEC.md, CI check 7
+REPORTED = ("li1",)                       # compared (Definitions: XOR), not in the verdict
+COMPARED = VERDICT + REPORTED
 
 
 class XorError(RuntimeError):
@@ -37,11 +42,16 @@ def parse(text: str, expected: int) -> list:
             done = True
         elif tag == "cell":
             row["distance"] = float(row["distance"])
+            row["reported_xor_um2"] = float(row["reported_xor_um2"])
             row["equal"] = [] if row["equal"] == "-" else row["equal"].split(",")
             rows.append(row)
     if not done or len(rows) != expected:
         raise XorError(f"xor report incomplete: {len(rows)} of {expected} cells, done={done}")
     return rows
+
+
+def specs(names) -> str:
+    return ",".join("%d/%d" % LAYERS[name] for name in names)
 
 
 def run(gds_paths, outdir: Path) -> list:
@@ -54,9 +64,9 @@ def run(gds_paths, outdir: Path) -> list:
     listing.write_text("".join(f"{Path(p).resolve()}\n" for p in gds_paths))
     if report.exists():
         report.unlink()
-    layers = ",".join("%d/%d" % LAYERS[name] for name in COMPARED)
     cmd = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"kit={kit_gds}", "-rd", f"list={listing}",
-           "-rd", f"layers={layers}", "-rd", f"report={report}"]
+           "-rd", f"layers={specs(VERDICT)}", "-rd", f"reported={specs(REPORTED)}",
+           "-rd", f"report={report}"]
     proc = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
     (outdir / "xor.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
@@ -69,10 +79,12 @@ def failures(rows) -> list:
 
 
 def summary(rows) -> str:
-    lines = ["cell\tbox_um\tsame_box\tclosest\torient\tdistance\tequal"]
+    lines = ["\t".join(["cell", "box_um", "same_box", "closest", "orient", "distance",
+                        "+".join(REPORTED) + "_xor_um2", "equal"])]
     for r in rows:
         lines.append("\t".join([r["name"], r["box_um"], r["same_box"], r["closest"], r["orient"],
-                                f"{r['distance']:.4f}", ",".join(r["equal"]) or "-"]))
+                                f"{r['distance']:.4f}", f"{r['reported_xor_um2']:.4f}",
+                                ",".join(r["equal"]) or "-"]))
     return "\n".join(lines)
 
 

@@ -354,7 +354,18 @@ block is the same circuit and netgen matches it; an odd count (ecrl_buf, eel_in)
 block's outputs (`tests/test_block.py`). Every device's W and L, 1.1 times the kit netgen
 setup's tolerance (1 %) above and below, fails the cell LVS with a property error naming
 that device and property, and 0.9 times passes; so do the files of the case `c-lvs-tol`
-(tests/fixtures, and ../shared/cases in CI) with their README's verdicts. Every deck the project writes is checked against
+(tests/fixtures, and ../shared/cases in CI) with their README's verdicts.
+The kit XOR (`ucharge/signoff/xor.py`) decides on diff, poly and met1, the layers of
+SPEC.md's CI check 7: a cell whose three layers equal a kit cell's, in R0, MX, MY or R180
+with the lower-left corners of the three layers' boxes aligned, is a copy whatever its li1
+holds. SPEC.md's definition "XOR" names li1 as a fourth compared layer: li1 is XORed at
+the same placement and its area reported beside the verdict, but it neither moves the box
+nor enters the verdict, since a gate that also needed li1 equal passes a kit cell with one
+li1 square added. So does the case `c-xor-kit-copy` (tests/fixtures, and ../shared/cases
+in CI) with its README's verdicts; its inputs are built from the kit as that README says,
+since no kit cell is committed. What does not hold: a kit cell changed on diff, poly or
+met1 by as little as a 10 nm square is not flagged; the gate finds copies, not near-copies
+(the closest kit cell and its distance are reported). Every deck the project writes is checked against
 spec.yaml's corner (.lib section, .temp, supply). A missing or unknown kit (`PDK=nokit`)
 makes every kit-dependent entry point fail with the word nokit. The independent Liberty
 bench (`ucharge/sim/independent*.py`) writes its own deck, stimulus, ngspice runner and
