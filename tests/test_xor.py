@@ -150,7 +150,7 @@ def test_library_cells_differ():
 
 
 def case_inputs(folder) -> list:
-    """The case README's table: (file, top cell, kit cell, li1-style squares added as
+    """The case README's table: (file, top cell, kit cell, squares added as
     (layer, datatype, x0, y0, x1, y1) in um, expected `equal` list)."""
     out, source = [], None
     for line in (folder / "README.md").read_text().splitlines():

@@ -24,7 +24,6 @@ SCRIPT = Path(__file__).with_suffix(".rb")
 KIT_GDS = "libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 VERDICT = ("diff", "poly", "met1")        # SPEC.md, CI check 7
 REPORTED = ("li1",)                       # compared (Definitions: XOR), not in the verdict
-COMPARED = VERDICT + REPORTED
 
 
 class XorError(RuntimeError):
