@@ -21,6 +21,7 @@ signoff: venv
 	$(PY) -m ucharge.signoff.run $(BUILD)/signoff
 	$(PY) -m ucharge.signoff.relaxed
 	$(PY) -m ucharge.signoff.xor
+	$(PY) -m ucharge.signoff.contacts
 
 sim: venv
 	$(PY) -m ucharge.sim.chain --extracted

@@ -15,7 +15,7 @@ import pytest
 from ucharge import kit
 from ucharge.flow import corners, merge, route, sdc, sta
 from ucharge.flow.tools import FlowError
-from ucharge.signoff import drc, lvs, relaxed, xor
+from ucharge.signoff import contacts, drc, lvs, relaxed, xor
 from ucharge.sim import chain, independent_run, session, verilog_match
 from ucharge.views import characterize, lefcheck, picture
 
@@ -46,6 +46,7 @@ def _cases(cells, d):
             ("klayout_drc", lambda: drc.klayout_drc(gds, "eel_buf", d / "k1"), drc.SignoffError, "KLayout DRC"),
             ("relaxed", lambda: relaxed.run([gds], d / "k2"), relaxed.RelaxedError, "no report"),
             ("xor", lambda: xor.run([gds], d / "k3"), xor.XorError, "no report"),
+            ("contacts", lambda: contacts.run([gds], d / "k5"), contacts.ContactsError, "no report"),
             ("picture", lambda: picture.render(gds, "eel_buf", d / "k4.png", 4.32), RuntimeError, "drew no"),
         ],
         "netgen": [      # two files: with the real netgen these inputs match
@@ -86,7 +87,7 @@ def _cases(cells, d):
 
 STAND_INS = {"iverilog": ("iverilog", "vvp")}
 CASES = [(tool, name) for tool, names in {
-    "magic": ["magic_drc", "extract", "merge"], "klayout": ["klayout_drc", "relaxed", "xor", "picture"],
+    "magic": ["magic_drc", "extract", "merge"], "klayout": ["klayout_drc", "relaxed", "xor", "contacts", "picture"],
     "netgen": ["netgen"], "ngspice": ["session.run", "characterize", "independent"],
     "openroad": ["lef readback", "route", "rcx"], "sta": ["sta", "sdc readback"],
     "iverilog": ["verilog model"]}.items() for name in names]

@@ -84,6 +84,7 @@ PROOF = {
     "ci_just_past": (       # one test per gate of reports/gates.md with a limit to be just past
         "tests/test_10_drc.py::test_inv_3v3_li1_spacing_at_and_below_kit_rule",
         "tests/test_relaxed.py::test_below_relaxed_is_listed",
+        "tests/test_15_contacts.py::test_one_cut_fails_alone_where_two_or_three_fit",
         "tests/test_11_lvs.py::test_one_device_w_or_l_just_past_the_tolerance_fails_just_inside_matches",
         "tests/test_sim_measure.py::test_residual_just_past_limit_fails",
         "tests/test_sim_measure.py::test_residual_just_inside_limit_passes",

@@ -10,7 +10,6 @@ holds an error line (a rule on a layer the script cannot draw or derive).
 
     python -m ucharge.signoff.relaxed [CELL.gds ...]   # no argument: build the library first
 """
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -70,27 +69,11 @@ def run(gds_paths, outdir: Path, rules=None) -> dict:
     outdir.mkdir(parents=True, exist_ok=True)
     rules_file = outdir / "relaxed_rules.txt"
     rules_file.write_text(rules_text(rules))
-    reports = {Path(g): outdir / f"relaxed_{Path(g).stem}.txt" for g in gds_paths}
-    if len(set(reports.values())) != len(reports):
-        raise RelaxedError("relaxed: two input GDS files share a name")
-    for report in reports.values():
-        if report.exists():
-            report.unlink()
-    jobs = outdir / "relaxed_jobs.txt"
-    jobs.write_text("".join(f"{g.resolve()}\t{r}\n" for g, r in reports.items()))
     layers = ",".join(f"{name}=%d/%d" % ld for name, ld in LAYERS.items())
-    cmd = ["klayout", "-b", "-r", str(SCRIPT), "-rd", f"list={jobs}",
-           "-rd", f"rules={rules_file}", "-rd", f"layers={layers}"]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=1800)
-    (outdir / "relaxed.log").write_text(proc.stdout + proc.stderr)
+    texts = tagged.per_gds(SCRIPT, "relaxed", gds_paths, outdir, {"rules": rules_file, "layers": layers},
+                           RelaxedError)
     names = [r.name for r in rules]
-    result = {}
-    for gds, report in reports.items():
-        if not report.exists():
-            raise RelaxedError(f"relaxed: no report for {gds} (klayout exit {proc.returncode}), "
-                               f"see {outdir / 'relaxed.log'}")
-        result[gds] = parse(report.read_text(), names)
-    return result
+    return {gds: parse(text, names) for gds, text in texts.items()}
 
 
 def describe(fig) -> str:

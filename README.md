@@ -100,7 +100,7 @@ through static cells, are timed for the phase.
 | `ucharge/rules/` | design-rule table (`rules.yaml`: kit minimum and relaxed columns, each naming its Magic/KLayout rule) and its loader |
 | `ucharge/geometry/` | layers, the row template (`template.py`), gdstk drawing in integer nm |
 | `ucharge/cells/` | the cell list with kinds (`library.py`), one generator per cell family (`eel.py`: eel_buf, ecrl_buf, eel_in; `static.py`: inv_3v3; `tap.py`; `fill.py`), test structures (`arrays.py`) |
-| `ucharge/signoff/` | Magic DRC, KLayout DRC, extraction and netgen LVS (Tcl beside Python), the fill-row test, relaxed-rule report, kit XOR |
+| `ucharge/signoff/` | Magic DRC, KLayout DRC, extraction and netgen LVS (Tcl beside Python), the fill-row test, relaxed-rule report, kit XOR, contacts per terminal |
 | `ucharge/sim/` | ngspice sessions (one process per corner), power-clock stimulus, the chains of every cell kind, measurements, Verilog match, deck check, sizing, the independent Liberty bench (`independent*.py`), the independent energy check (`energy_check*.py`) |
 | `ucharge/views/` | Liberty characterisation (`char_clocked.py`, `char_static.py`) and writer, Verilog models, LEF writer, cell pictures, each cell's pin order (`pins.py`) |
 | `ucharge/flow/` | SDC, phase rule, the routed block (OpenROAD) |
@@ -177,8 +177,9 @@ falls), so MN/MNR are at the device minimum; the PMOS is at the row's maximum, w
 costs the least CK energy. The PULSE pin and the cross-couple lines are placed, and a CK
 li1 shield drawn, so that PULSE couples alike and little into Y and YB.
 The n strip has one contact per terminal (a 0.42 um strip has no room for two); the
-cross-coupled gate contacts have one each (no room between the strips); every other
-terminal has two or more.
+cross-coupled gate contacts have one each (no room between the strips); the CK
+shield joins the CK pin by one mcon (its li1 is one cut high); every other terminal
+has two or more (the contacts check, "How the gates decide").
 
 ## Verilog models
 
@@ -365,7 +366,28 @@ li1 square added. So does the case `c-xor-kit-copy` (tests/fixtures, and ../shar
 in CI) with its README's verdicts; its inputs are built from the kit as that README says,
 since no kit cell is committed. What does not hold: a kit cell changed on diff, poly or
 met1 by as little as a 10 nm square is not flagged; the gate finds copies, not near-copies
-(the closest kit cell and its distance are reported). Every deck the project writes is checked against
+(the closest kit cell and its distance are reported).
+The contacts check (`ucharge/signoff/contacts.py`, KLayout in `contacts.rb` beside it)
+holds every built cell to SPEC.md's Design rules: at least two contacts or vias
+(spec.yaml `template.contacts_per_terminal_min`) on every terminal that has room. A
+terminal is a connected piece that holds a cut: diffusion between gates, a tap shape or
+poly outside diffusion (licon1), an li1/met1 overlap (mcon), a met1/met2 overlap (via).
+Its room is the count of cuts that fit by the relaxed column: inside the terminal by its
+enclosures (all round and in one direction) and, for licon1, clear of gates (licon.11),
+of diffusion (licon.14, licon.9) and of other nets' li1 (li.3), its own li1 free to
+grow. A terminal with fewer cuts than the least of that minimum and its room fails, named
+with its cell, kind, net, box and count (`tap: tap terminal of net VPWR at (0.360,
+2.940)-(0.600, 3.710) um: 1 licon1 where 2 fit`). The built cells' one-cut terminals all
+have room for one only: the n-strip terminals and cross-coupled gates of eel_buf, ecrl_buf
+and eel_in, eel_buf's CK shield mcon, fill_1's rail mcons. Drawn terminals of each kind
+and keep-out fail with one cut where two just fit and pass 5 nm shorter; copies of the
+generators patched to draw fewer cuts fail; so do the inputs of the case
+`c-contacts-room` (tests/fixtures, and ../shared/cases in CI), built from the landed
+cells as its README says (`tests/test_15_contacts.py`). What does not hold: a via
+terminal's room is its two layers' overlap as drawn, so a generator that draws that
+overlap for one cut only passes; beyond two, the room is counted on one grid in one
+rectangle, a lower bound where the legal region is not one rectangle; the routed block
+is not read by this check. Every deck the project writes is checked against
 spec.yaml's corner (.lib section, .temp, supply). A missing or unknown kit (`PDK=nokit`)
 makes every kit-dependent entry point fail with the word nokit. The independent Liberty
 bench (`ucharge/sim/independent*.py`) writes its own deck, stimulus, ngspice runner and

@@ -553,6 +553,7 @@ row is a test file under `tests/`.
 | rule table (test_02_rules) | every rule has kit and relaxed columns, relaxed >= kit, 5 nm grid | - | missing column, relaxed below kit, unknown layer, not a number, off grid | RuleTableError names the rule and the fault |
 | DRC, Magic drc(full) and KLayout deck (test_10_drc) | 0 error items on tap\|cell\|tap and the abutment array | met1 gap 5 nm under the kit rule fails, at the kit rule passes | one-error reports; missing report, fast style, no items section, malformed item | rule id per item: Magic `met1.2`, KLayout `m1.2`, and no other rule |
 | relaxed-rule report (test_relaxed) | nothing drawn below the relaxed column | each kind 5 nm under relaxed listed, at relaxed not listed | gate-flush extension; unknown layer; report that did not run every rule | listed under its rule with its value |
+| contacts per terminal (test_15_contacts) | at least min(spec.yaml template.contacts_per_terminal_min, room) cuts on every terminal (SPEC.md, Design rules); room by the relaxed column | drawn diff, tap, poly, li1/met1 and met1/met2 terminals and terminals bounded by a gate, n or p diffusion or another net's li1: one cut where two just fit fails alone (the rest passing), 5 nm shorter passes; two cuts pass; one cut where three fit fails, two pass | generator copies drawing one licon per tap tie, per eel_buf/eel_in p column, per input gate, on the PULSE bar, per inv_3v3 n terminal, one PULSE mcon, rail mcons every other site; the inputs of case c-contacts-room with their README's verdicts | the cell, the terminal's kind, net and box, its cuts and the cuts that fit |
 | LVS, netgen (test_11_lvs) | "Circuits match uniquely." and no "Property errors were found."; each cell instantiated in the pin order of its Verilog and LEF | every device's W and L x1.011 / x0.989 fail, x1.009 / x0.991 pass (the kit setup's 1 %); the files of case c-lvs-tol with their README's verdicts | only contact removed, A/AB labels swapped, MNR1 drain cut, hvi removed (01v8), nsdm removed, Y renamed, strip without taps; every pair of ports swapped in a view's .subckt line (cell LVS, tap strip) | netgen's kind: circuits differ (first four, strip), property errors naming the device and property (W/L), pin mismatch (renamed); a port swap: pin mismatch or circuits differ with both ports named |
 | XOR against the kit (test_xor) | no library cell equal to a kit cell on diff, poly and met1 (SPEC.md, CI check 7); li1 compared and its XOR area reported | diff, poly or met1 nicked by a 10 nm square passes | renamed kit cell in four orientations, moved copy, uncompared layers changed; li1 alone changed (nicked, a square outside the box, removed); the inputs of case c-xor-kit-copy with their README's verdicts | flagged with the kit cell's name and orientation |
 | wait residual (test_sim_measure, test_sim_chain, test_sim_energy) | 50 mV | +51 / -51 mV fail, +49 / -49 mV pass, over the whole wait and over the early or late part of its last 10 %; the chains' residual and the routed rows' read the same files; a bump just before the last 10 % is no residual | - | the stage, rail and value over the limit |
