@@ -371,7 +371,8 @@ The contacts check (`ucharge/signoff/contacts.py`, KLayout in `contacts.rb` besi
 holds every built cell to SPEC.md's Design rules: at least two contacts or vias
 (spec.yaml `template.contacts_per_terminal_min`) on every terminal that has room. A
 terminal is a connected piece that holds a cut: diffusion between gates, a tap shape or
-poly outside diffusion (licon1), an li1/met1 overlap (mcon), a met1/met2 overlap (via).
+poly outside diffusion (licon1), an li1/met1 overlap (mcon), a met1/met2 overlap (via);
+a node left with no cut at all is LVS's to find (`tests/test_11_lvs.py`).
 Its room is the count of cuts that fit by the relaxed column: inside the terminal by its
 enclosures (all round and in one direction) and, for licon1, clear of gates (licon.11),
 of diffusion (licon.14, licon.9) and of other nets' li1 (li.3), its own li1 free to
