@@ -1,4 +1,4 @@
-"""Energy bench results built by hand, as the gates see them (no simulation): every row
+"""Energy bench results written out in code, as the gates see them (no simulation): every row
 at every corner and sweep frequency, every counted stage and rail, the driver's rails."""
 from ucharge.sim import energy_bench as E
 from ucharge.spec import CORNERS

@@ -20,7 +20,7 @@ from ucharge.spec import SPEC
 WRITTEN = ["signoff.md", "chain.md", "independent.md", "block.md", "energy.csv", "energy.md",
            "energy_sweep.csv", "energy_check.md"]
 DRAWN = ["REPORT.md", "liberty.md"]          # from committed files alone (a test below)
-HAND_WRITTEN = ["gates.md"]
+BY_NO_COMMAND = ["gates.md"]         # written beside the tests it names
 # each written report -> the test that holds it to the text of the tests' own run (tests/held.py)
 HELD = {
     "signoff.md": "tests/test_14_signoff.py::test_committed_signoff_report_is_this_runs",
@@ -34,8 +34,8 @@ HELD = {
 }
 
 
-def test_every_report_is_written_drawn_or_hand_written():
-    assert sorted(p.name for p in (kit.ROOT / "reports").iterdir()) == sorted(WRITTEN + DRAWN + HAND_WRITTEN)
+def test_every_report_is_written_drawn_or_by_no_command():
+    assert sorted(p.name for p in (kit.ROOT / "reports").iterdir()) == sorted(WRITTEN + DRAWN + BY_NO_COMMAND)
 
 
 @pytest.mark.parametrize("name", WRITTEN)

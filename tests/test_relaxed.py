@@ -1,4 +1,4 @@
-"""Relaxed-rule report: hand-drawn pairs (tests/cases/checks/draw.py) with one figure
+"""Relaxed-rule report: drawn pairs (tests/cases/checks/draw.py) with one figure
 5 nm under the relaxed column, listed under its rule with its value, and the same figure
 at the relaxed column, not listed. One pair per kind, derived layers included; an
 extension whose layer stops at the gate edge is listed as 0. The library's cells list

@@ -62,7 +62,7 @@ def test_prbs7_reads_the_spec():
     assert (data["polynomial"], data["seed"], data["bit_order"]) == ("x^7+x^6+1", 0x5B, "msb_first")
     b = ec.prbs7(127 + 20)
     assert b[:7] == [1, 0, 1, 1, 0, 1, 1]                     # 0x5B, msb first
-    assert b[7:14] == [1, 1, 0, 1, 1, 0, 0]                   # by hand: b[i] = b[i-7] ^ b[i-6]
+    assert b[7:14] == [1, 1, 0, 1, 1, 0, 0]                   # written out: b[i] = b[i-7] ^ b[i-6]
     assert all(b[i] == b[i - 7] ^ b[i - 6] for i in range(7, len(b)))
     assert b[127:] == b[:20]                                  # maximal length
     states = {tuple(b[i:i + 7]) for i in range(127)}

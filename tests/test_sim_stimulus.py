@@ -24,7 +24,7 @@ def crossing(points, level, t0, t1, rising):
 
 
 def test_prbs7_known_sequence():
-    # b0..b6 = 0x5B msb first, then b[n] = b[n-6] ^ b[n-7], worked by hand
+    # b0..b6 = 0x5B msb first, then b[n] = b[n-6] ^ b[n-7], written out term by term
     assert st.prbs7(20) == [1, 0, 1, 1, 0, 1, 1, 1, 1, 0, 1, 1, 0, 0, 0, 1, 1, 0, 1, 0]
 
 

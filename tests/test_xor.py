@@ -1,6 +1,6 @@
 """XOR against the kit: a kit cell copied under a new name at run time (in every
 orientation, moved, with uncompared layers changed, with li1 changed) is flagged; the same
-copy with diff, poly or met1 changed by a 10 nm square is not; a hand-drawn cell and the
+copy with diff, poly or met1 changed by a 10 nm square is not; a drawn test cell and the
 library's cells are not; the inputs of case c-xor-kit-copy, built from the kit as its
 README says, get its README's verdicts. Kit-dependent: a missing kit fails with nokit."""
 import importlib.util

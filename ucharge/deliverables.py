@@ -97,6 +97,7 @@ PROOF = {
         "tests/test_sdc.py::test_sdc_just_off_fails",
         "tests/test_sta_gate.py::test_slack",
         "tests/test_00_unmet.py::test_a_listed_item_past_the_tolerance_fails_alone",
+        "tests/test_06_words.py::test_one_planted_phrase_is_the_only_finding",
         "tests/test_05_committed.py::test_a_figure_stands_within_the_tolerance_only",
         "tests/test_00_stages.py::test_each_kind_of_failure_stops_the_run"),
 }

@@ -1,4 +1,4 @@
-"""Hand-drawn test cells for the sign-off checks (XOR and relaxed-rule report).
+"""Test cells drawn shape by shape for the sign-off checks (XOR and relaxed-rule report).
 
     python tests/cases/checks/draw.py OUTDIR      # writes OUTDIR/<case>.gds
 

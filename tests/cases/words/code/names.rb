@@ -1,0 +1,2 @@
+mine = pairs.select { |ep| ep }
+puts "#{mine.size} pairs"

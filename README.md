@@ -284,7 +284,8 @@ bench, the energy CSVs and markdown to the energy bench, energy_check.md to the 
 check (simulation stage) and block.md to the routed block (block stage). A committed
 figure that no run gives fails its stage, naming the report, the line and both figures;
 `tests/test_05_committed.py` names the test that holds each report and fails on a file in
-`reports/` that is neither held, drawn from committed files nor hand-written (gates.md).
+`reports/` that is neither held nor drawn from committed files, other than gates.md (written
+beside the tests, not by a command).
 The case `c-stale-chain-report` (tests/fixtures, and ../shared/cases in CI) is read
 against the chain run the same way. The ratio table under "The result, honestly" is held
 to reports/energy.md. Not held to any run: the other figures quoted in this README's
@@ -405,3 +406,19 @@ repeated row is a finding. Extracted netlists for simulation carry
 the eight clock tracks as ports that every bench ties (docs/template.md), so no simulated
 node floats. Workers that run beside one another set `UCHARGE_BUILD` to a run folder of
 their own under build/.
+The project's words (SPEC.md, Definitions: Words) are held by `ucharge/words.py`
+(`tests/test_06_words.py`; `python -m ucharge.words` prints the findings): no file of the
+checkout that git does not ignore, tracked or not, says that a person did the work. A
+finding is a word in the first person, a phrase that gives the work to a person (the hand
+or the eye as its means, a maker as its subject) or one that names a tool as the code's
+maker (`KINDS` in that module), named by file, line, words and kind. Documents are read
+whole (Markdown, text, YAML, CSV, SPICE, views); Python by its comments and its strings
+that hold a space, Tcl, Ruby, shell and Makefiles by their comments and double-quoted
+strings, substitutions and f-string expressions left out, since identifiers and one-word
+strings (a unit, an orientation key) are code. `tests/cases/words/` holds the phrases that
+must be found, the near misses that must not (V*I, a time such as 1 us, MY, the hand-written
+schematics) and one phrase planted in each kind of file of a copy of the checkout, which
+must be the only finding; that folder alone is not read. What does not hold: the check
+reads words, not meaning, so a sentence that gives the work to a person in other words
+passes, and so does a pronoun in an identifier; binary files (docs/img) are listed, not
+read.

@@ -53,7 +53,7 @@ still listed here and on an unbuilt key missing from here.
 | `ci_no_logic_dc_test` | tap and fill cells get a stated DC or transient test | The CI check, item 4 | they get connectivity tests by extraction and netgen (the tap strip, the fill row), no DC or transient simulation |
 | `ci_damages` | every damaged copy of item 8 caught | The CI check, item 8 | no asymmetric cell to swap inputs of (eel_aoi21) |
 | `ci_independent` | every reported figure compared with an independent simulation | The CI check, item 10 | Liberty entries and every row of energy.csv (both acceptance frequencies and the sweep, both corners) are; the lone chains' residual, settled level and swing (reports/chain.md) and the sizing sweep (docs/sizing.md) are not |
-| `ci_minutes` | CI within 60 minutes on two cores | The CI check | measured by hand, not held by any check (nothing fails a CI run past 60 minutes): 1181 s and 1440 s in two runs on two cores of one machine (taskset -c 0,1) before the energy check compared every row of energy.csv, which adds 420 s there (2097 s and 2160 s in two runs since, every stage 15 to 30 % slower than before); a machine whose two cores simulate about 2.4 times more slowly took 4312 s before the KLU solver and one ngspice process per core, has not run it since, and in the same proportions would now take 3600 to 4800 s, over the 60 minutes (README "CI time") |
+| `ci_minutes` | CI within 60 minutes on two cores | The CI check | measured on runs outside CI, not held by any check (nothing fails a CI run past 60 minutes): 1181 s and 1440 s in two runs on two cores of one machine (taskset -c 0,1) before the energy check compared every row of energy.csv, which adds 420 s there (2097 s and 2160 s in two runs since, every stage 15 to 30 % slower than before); a machine whose two cores simulate about 2.4 times more slowly took 4312 s before the KLU solver and one ngspice process per core, has not run it since, and in the same proportions would now take 3600 to 4800 s, over the 60 minutes (README "CI time") |
 | `dmg_asymmetric_inputs_swapped` | two inputs of an asymmetric cell swapped, caught | The CI check, item 8 | eel_aoi21 is not built; the A/AB swaps of eel_buf and ecrl_buf stand in |
 | `pulse_driver_cell` | a PULSE driver cell counted in the energy figures | Next release | not started (PULSE square energy is the cost of record) |
 | `operation_5v` | 5 V operation | Next release | not started |

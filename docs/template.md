@@ -46,7 +46,7 @@ must connect them (`sim.netlist.instance` refuses an unconnected port): the chai
 ties track CKk and PULSEk to the sources of phase k, exactly as a row's straps do; the
 single-cell benches (characterisation, the independent bench) drive the cell's own
 tracks (CK0, PULSE0) with its CK and PULSE and hold the other six at 0 V, a quiet
-neighbour as a Liberty table assumes. We chose ports over tying the tracks inside the
+neighbour as a Liberty table assumes. The tracks are ports rather than tied inside the
 extraction because a bench then says which source each track hangs on, and the same
 netlist serves both. The cell's share of its own tracks shows in the Liberty figures:
 C(CK) grows by about 2 fF (the track and its coupling to the quiet neighbours), C(PULSE)

@@ -544,13 +544,14 @@ Checked: `reports/energy.csv` (sha256_33267880c6b9369f). Every entry within tole
 
 Each gate of the suite, its limit, the cases just past the limit on each side (the
 outer one must fail, the inner one pass), the damaged copies it must catch, and the reason
-each is caught (what the test asserts). Hand-written beside the tests it names; every
-row is a test file under `tests/`.
+each is caught (what the test asserts). Written beside the tests it names, not by a
+command; every row is a test file under `tests/`.
 
 | gate (test) | limit | just past / just inside | damaged copies | caught because |
 |---|---|---|---|---|
 | spec copy (test_01_spec) | byte-identical to ../shared/spec/spec.yaml | - | missing shared copy | the assertion names the missing path |
 | rule table (test_02_rules) | every rule has kit and relaxed columns, relaxed >= kit, 5 nm grid | - | missing column, relaxed below kit, unknown layer, not a number, off grid | RuleTableError names the rule and the fault |
+| words (test_06_words) | no file of the checkout says that a person did the work (SPEC.md, Definitions: Words): no finding of `ucharge/words.py` KINDS in its prose | each phrase of tests/cases/words/flagged.txt found as its kind and words; each near miss of clean.txt (V*I, I(VPWR), a time such as 1 us, MY, Web, four, the hand-written schematics) passes; identifiers and one-word strings pass | one phrase planted in one file of each kind read (Markdown, Python comment, docstring and f-string message, Tcl, Ruby, shell, Makefile, YAML, SPICE, Liberty, CSV) in a copy of the checkout; an untracked file; a missing file; no git checkout | the file, line, words and kind, the only finding |
 | DRC, Magic drc(full) and KLayout deck (test_10_drc) | 0 error items on tap\|cell\|tap and the abutment array | met1 gap 5 nm under the kit rule fails, at the kit rule passes | one-error reports; missing report, fast style, no items section, malformed item | rule id per item: Magic `met1.2`, KLayout `m1.2`, and no other rule |
 | relaxed-rule report (test_relaxed) | nothing drawn below the relaxed column | each kind 5 nm under relaxed listed, at relaxed not listed | gate-flush extension; unknown layer; report that did not run every rule | listed under its rule with its value |
 | contacts per terminal (test_15_contacts) | at least min(spec.yaml template.contacts_per_terminal_min, room) cuts on every terminal (SPEC.md, Design rules); room by the relaxed column | drawn diff, tap, poly, li1/met1 and met1/met2 terminals and terminals bounded by a gate, n or p diffusion or another net's li1: one cut where two just fit fails alone (the rest passing), 5 nm shorter passes; two cuts pass; one cut where three fit fails, two pass | generator copies drawing one licon per tap tie, per eel_buf/eel_in p column, per input gate, on the PULSE bar, per inv_3v3 n terminal, one PULSE mcon, rail mcons every other site; the inputs of case c-contacts-room with their README's verdicts | the cell, the terminal's kind, net and box, its cuts and the cuts that fit |

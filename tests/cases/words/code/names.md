@@ -1,0 +1,1 @@
+mine = [p for p in polygons]
