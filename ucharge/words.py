@@ -6,8 +6,8 @@ subject) or one that names a tool as the maker of the code: KINDS below.
 Read: the prose of every file in the checkout that git does not ignore (tracked or not).
 Documents (Markdown, text, YAML, CSV, SPICE, views) are read whole; Python by its
 comments and strings (docstrings, messages) that hold a space, an f-string's expressions
-left out; Tcl, Ruby, shell and Makefiles by their comments and their double-quoted strings
-that hold a space, substitutions left out. Identifiers, and strings of one word
+left out; Tcl, Ruby, shell and Makefiles by their comments and their quoted strings that
+hold a space, substitutions left out. Identifiers, and strings of one word
 (dictionary keys, units), are code, not prose.
 Not read: binary files (they are listed), and tests/cases/words/, which holds the planted
 phrases of this check's tests.
@@ -74,15 +74,15 @@ def _python(text):
 
 
 def _hash_code(text):
-    """(line, text) of each '#' comment (not Ruby's '#{') and each double-quoted string
-    holding a space, its substitutions ($name, ${name}, [command], #{expression}) blanked."""
+    """(line, text) of each '#' comment (not Ruby's '#{') and each quoted string holding a
+    space, its substitutions ($name, ${name}, [command], #{expression}) blanked."""
     for n, line in enumerate(text.splitlines(), 1):
         m = re.search(r"(?:^|(?<=[\s;]))#(?!\{)", line)
         code = line[:m.start()] if m else line
         if m:
             yield n, line[m.start():]
-        for s in re.findall(r'"((?:[^"\\]|\\.)*)"', code):
-            s = re.sub(r"#\{[^{}]*\}|\$\{?\w+\}?|\[[^\[\]]*\]", lambda sub: " " * len(sub.group(0)), s)
+        for dq, sq in re.findall(r'"((?:[^"\\]|\\.)*)"|\'((?:[^\'\\]|\\.)*)\'', code):
+            s = re.sub(r"#\{[^{}]*\}|\$\{?\w+\}?|\[[^\[\]]*\]", lambda sub: " " * len(sub.group(0)), dq or sq)
             if re.search(r"\s", s.strip()):
                 yield n, s
 

@@ -13,6 +13,7 @@
 - {file: ucharge/flow/sta.tcl, append: "\nputs \"my count\"\n", words: my, kind: first person}
 - {file: ucharge/signoff/contacts.rb, append: "\nx = 1  # checked by eye\n", words: by eye, kind: work of a person}
 - {file: ucharge/signoff/contacts.rb, append: "\nputs \"done by #{x}, the author\"\n", words: author, kind: work of a person}
+- {file: ucharge/signoff/xor.rb, append: "\nputs 'the cells we drew'\n", words: we, kind: first person}
 - {file: Makefile, append: "\n# hand-tuned order\n", words: hand-tuned, kind: work of a person}
 - {file: .ci/run, append: "\necho \"the maintainer ran it\"\n", words: maintainer, kind: work of a person}
 - {file: spec.yaml, append: "\n# this gave me 3 ps more\n", words: me, kind: first person}

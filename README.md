@@ -413,8 +413,8 @@ finding is a word in the first person, a phrase that gives the work to a person 
 or the eye as its means, a maker as its subject) or one that names a tool as the code's
 maker (`KINDS` in that module), named by file, line, words and kind. Documents are read
 whole (Markdown, text, YAML, CSV, SPICE, views); Python by its comments and its strings
-that hold a space, Tcl, Ruby, shell and Makefiles by their comments and double-quoted
-strings, substitutions and f-string expressions left out, since identifiers and one-word
+that hold a space, Tcl, Ruby, shell and Makefiles by their comments and quoted strings,
+substitutions and f-string expressions left out, since identifiers and one-word
 strings (a unit, an orientation key) are code. `tests/cases/words/` holds the phrases that
 must be found, the near misses that must not (V*I, a time such as 1 us, MY, the hand-written
 schematics) and one phrase planted in each kind of file of a copy of the checkout, which
